@@ -1,0 +1,49 @@
+# ==============================================================================
+# cli.py: isearchsizer command line
+# ==============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+from isearchsizer import cells, netlist, rom
+
+GENERATOR = "make views (isearchsizer views)"
+
+
+def views(args):
+    code = rom.read_rom(args.rom)
+    if code.depth != 1:
+        raise SystemExit(f"{args.rom}: a word file holds one word, not {code.depth}")
+    sizing = cells.read_sizing(code.width)
+    library = cells.library(code.words[0], sizing)
+    wanted = [cell for cell in library if not args.cells or cell.name in args.cells]
+    if "spice" in args.views:
+        netlist.write(library, args.spice, f"{GENERATOR} from {args.rom} and sizing/m{code.width}.toml")
+    if "gds" in args.views:
+        from isearchsizer.layout import build
+        build.write(wanted if args.cells else library, args.gds)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="isearchsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    one = commands.add_parser("views", help="netlists and layouts of one word's cells")
+    one.add_argument("--rom", default="tests/cases/word8.rom")
+    one.add_argument("--views", nargs="+", default=["spice", "gds"], choices=["spice", "gds"])
+    one.add_argument("--spice", default="spice")
+    one.add_argument("--gds", default="build/gds")
+    one.add_argument("--cells", nargs="*", default=[])
+    one.set_defaults(run=views)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (rom.RomError, FileNotFoundError, ValueError) as error:
+        print(f"isearchsizer: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
