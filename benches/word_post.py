@@ -140,21 +140,23 @@ def figures(searches, values, vdd):
     if unknown:
         raise PostError(f"the log holds {', '.join(unknown[:6])}, which the deck's table does not list")
 
-    band, wrong = BAND * vdd, []
+    band, wrong, lost = BAND * vdd, [], []
     for index, search in searches.items():
         level = vdd if search["expect"] else 0.0
         decided, low, high = (values[f"{quantity}_{index}"] for quantity in ("match_lat", "match_min", "match_max"))
         cycle_high = values[f"match_cyc_{index}"]
+        heading = f"search {index} (key {search['key']} mask {search['mask']}, expected {level:.3f} V): "
         reasons = []
         if abs(decided - level) > band:
             reasons.append(f"MATCH {decided:.3f} V as LAT falls")
-        if low < level - band or high > level + band:
-            reasons.append(f"MATCH from {low:.3f} V to {high:.3f} V while held")
         if search["dh"] >= 1 and cycle_high > FALSE_MATCH * vdd:
             reasons.append(f"MATCH up to {cycle_high:.3f} V in the cycle")
         if reasons:
-            wrong.append(f"search {index} (key {search['key']} mask {search['mask']}, expected {level:.3f} V): "
-                         + ", ".join(reasons))
+            wrong.append(heading + ", ".join(reasons))
+
+        # Held result, from LAT falling until RST rises
+        if low < level - band or high > level + band:
+            lost.append(heading + f"MATCH from {low:.3f} V to {high:.3f} V while held")
 
     # Repeated searches after different ones
     # The first search follows the lead-in reset, not a search, so it takes no part.
@@ -174,7 +176,7 @@ def figures(searches, values, vdd):
             spread = difference if spread is None else max(spread, difference)
     if spread is None:
         raise PostError("no search repeats after a different search, so the history spread is undefined")
-    return wrong, spread * 1000
+    return wrong, lost, spread * 1000
 
 
 def main(argv=None):
@@ -191,14 +193,17 @@ def main(argv=None):
         searches = read_table(args.deck)
         values = read_log(args.log)
         vdd = supply(values)
-        wrong, spread_mv = figures(searches, values, vdd)
+        wrong, lost, spread_mv = figures(searches, values, vdd)
     except PostError as error:
         print(f"word_post: {error}", file=sys.stderr)
         return 2
 
     for line in wrong:
         print(f"word_post: wrong output, {line}", file=sys.stderr)
+    for line in lost:
+        print(f"word_post: hold error, {line}", file=sys.stderr)
     print(f"wrong_outputs = {len(wrong)}")
+    print(f"hold_errors = {len(lost)}")
     print(f"history_spread_mv = {spread_mv:.2f}")
     return 0
 

@@ -20,6 +20,8 @@ class Device:
     params: dict
 
     def __post_init__(self):
+        if self.model not in kit.DEVICES:
+            raise ValueError(f"{self.name}: {self.model} is not a device of {kit.KIT} that isearchsizer draws")
         terminals, needed = kit.DEVICES[self.model]
         if set(self.pins) != set(terminals):
             raise ValueError(f"{self.name}: {self.model} takes terminals {terminals}, not {tuple(self.pins)}")

@@ -349,62 +349,63 @@ def run_post(tmp_path, log=None, deck=None, environment=None, arguments=None):
 
 
 def figures(done):
+    """(wrong_outputs, hold_errors, history_spread_mv) printed by the post script."""
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert len(lines) == 2 and lines[0].startswith("wrong_outputs = ") and lines[1].startswith("history_spread_mv = ")
-    return int(lines[0].split("=")[1]), float(lines[1].split("=")[1])
+    assert [line.split(" = ")[0] for line in lines] == ["wrong_outputs", "hold_errors", "history_spread_mv"]
+    return int(lines[0].split("=")[1]), int(lines[1].split("=")[1]), float(lines[2].split("=")[1])
 
 
 def refused(done):
     assert done.returncode != 0
-    assert "wrong_outputs" not in done.stdout and "history_spread_mv" not in done.stdout
+    assert not any(name in done.stdout for name in ("wrong_outputs", "hold_errors", "history_spread_mv"))
     assert done.stderr.strip()
     return done.stderr
 
 
 def test_post_all_right(tmp_path):
-    assert figures(run_post(tmp_path, log_text(healthy()))) == (0, 0.0)
+    assert figures(run_post(tmp_path, log_text(healthy()))) == (0, 0, 0.0)
 
 
 def test_post_reads_signoff_dir(tmp_path):
     (tmp_path / "run.log").write_text(log_text(healthy()))
     deck = table_deck(tmp_path)
     done = run_post(tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)}, arguments=["--deck", str(deck)])
-    assert figures(done) == (0, 0.0)
+    assert figures(done) == (0, 0, 0.0)
 
 
 def test_post_default_deck_path(tmp_path):
     (tmp_path / "benches").mkdir()
     table_deck(tmp_path).rename(tmp_path / "benches" / "word.sp")
     (tmp_path / "run.log").write_text(log_text(healthy()))
-    assert figures(run_post(tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)}, arguments=[])) == (0, 0.0)
+    assert figures(run_post(tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)}, arguments=[])) == (0, 0, 0.0)
 
 
 # Search 1 is a match, search 2 a D_H = 1 and search 0 an all-mismatch.
 BAND_CASES = [
-    ("match_lat_inside", 1, "match_lat", 1.081, 0),
-    ("match_lat_outside", 1, "match_lat", 1.079, 1),
-    ("mismatch_lat_inside", 2, "match_lat", 0.119, 0),
-    ("mismatch_lat_outside", 2, "match_lat", 0.121, 1),
-    ("mismatch_lat_negative_outside", 0, "match_lat", -0.121, 1),
-    ("hold_dip_inside", 1, "match_min", 1.081, 0),
-    ("hold_dip_outside", 1, "match_min", 1.079, 1),
-    ("hold_overshoot_outside", 1, "match_max", 1.321, 1),
-    ("mismatch_hold_rise_inside", 2, "match_max", 0.119, 0),
-    ("mismatch_hold_rise_outside", 2, "match_max", 0.121, 1),
-    ("mismatch_hold_undershoot_outside", 2, "match_min", -0.121, 1),
-    ("dh1_cycle_below_half", 2, "match_cyc", 0.599, 0),
-    ("dh1_cycle_above_half", 2, "match_cyc", 0.601, 1),
-    ("all_mismatch_cycle_above_half", 0, "match_cyc", 0.601, 1),
-    ("match_cycle_free", 1, "match_cyc", 1.3, 0),
+    ("match_lat_inside", 1, "match_lat", 1.081, (0, 0)),
+    ("match_lat_outside", 1, "match_lat", 1.079, (1, 0)),
+    ("mismatch_lat_inside", 2, "match_lat", 0.119, (0, 0)),
+    ("mismatch_lat_outside", 2, "match_lat", 0.121, (1, 0)),
+    ("mismatch_lat_negative_outside", 0, "match_lat", -0.121, (1, 0)),
+    ("hold_dip_inside", 1, "match_min", 1.081, (0, 0)),
+    ("hold_dip_outside", 1, "match_min", 1.079, (0, 1)),
+    ("hold_overshoot_outside", 1, "match_max", 1.321, (0, 1)),
+    ("mismatch_hold_rise_inside", 2, "match_max", 0.119, (0, 0)),
+    ("mismatch_hold_rise_outside", 2, "match_max", 0.121, (0, 1)),
+    ("mismatch_hold_undershoot_outside", 2, "match_min", -0.121, (0, 1)),
+    ("dh1_cycle_below_half", 2, "match_cyc", 0.599, (0, 0)),
+    ("dh1_cycle_above_half", 2, "match_cyc", 0.601, (1, 0)),
+    ("all_mismatch_cycle_above_half", 0, "match_cyc", 0.601, (1, 0)),
+    ("match_cycle_free", 1, "match_cyc", 1.3, (0, 0)),
 ]
 
 
-@pytest.mark.parametrize("name, index, quantity, value, wrong", BAND_CASES, ids=[case[0] for case in BAND_CASES])
-def test_post_band_limits(tmp_path, name, index, quantity, value, wrong):
+@pytest.mark.parametrize("name, index, quantity, value, counts", BAND_CASES, ids=[case[0] for case in BAND_CASES])
+def test_post_band_limits(tmp_path, name, index, quantity, value, counts):
     values = healthy()
     values[index][quantity] = value
-    assert figures(run_post(tmp_path, log_text(values)))[0] == wrong
+    assert figures(run_post(tmp_path, log_text(values)))[:2] == counts
 
 
 def test_post_counts_a_search_once(tmp_path):
@@ -412,7 +413,7 @@ def test_post_counts_a_search_once(tmp_path):
     values[2].update(match_lat=1.2, match_max=1.2, match_cyc=1.2)
     values[4].update(match_lat=0.0, match_min=0.0)
     done = run_post(tmp_path, log_text(values))
-    assert figures(done)[0] == 2
+    assert figures(done)[:2] == (2, 2)
     assert "search 2" in done.stderr and "search 4" in done.stderr
 
 
@@ -449,14 +450,14 @@ SPREAD_CASES = [
 
 @pytest.mark.parametrize("name, group_ten, group_zero_one, others, spread", SPREAD_CASES, ids=[case[0] for case in SPREAD_CASES])
 def test_post_history_spread(tmp_path, name, group_ten, group_zero_one, others, spread):
-    wrong, found = figures(run_post(tmp_path, log_text(spread_values(group_ten, group_zero_one, **others))))
-    assert wrong == 0
+    wrong, lost, found = figures(run_post(tmp_path, log_text(spread_values(group_ten, group_zero_one, **others))))
+    assert wrong == 0 and lost == 0
     assert found == pytest.approx(spread, abs=0.005)
 
 
 def test_post_spread_printed_to_hundredths(tmp_path):
     done = run_post(tmp_path, log_text(spread_values((0.640, 0.6401234, 0.640, 0.640), (0.16, 0.16))))
-    assert done.stdout.splitlines()[1] == "history_spread_mv = 0.12"
+    assert done.stdout.splitlines()[2] == "history_spread_mv = 0.12"
 
 
 def test_post_refuses_spread_without_repeats(tmp_path):
@@ -562,14 +563,14 @@ def test_post_matches_second_calculation(tmp_path, deck, searches):
     deck_path.write_text(deck)
     done = run_post(tmp_path, log_text(values), deck=deck_path)
 
-    wrong = 0
+    wrong = lost = 0
     for search in searches:
         quantities = values[search.index]
         target = search.expect * VDD
         bad = abs(quantities["match_lat"] - target) > 0.1 * VDD
-        bad |= quantities["match_min"] < target - 0.1 * VDD or quantities["match_max"] > target + 0.1 * VDD
         bad |= search.dh > 0 and quantities["match_cyc"] > VDD / 2
         wrong += bad
+        lost += quantities["match_min"] < target - 0.1 * VDD or quantities["match_max"] > target + 0.1 * VDD
 
     spread = 0.0
     followers = [search for search in searches if search.after is not None]
@@ -582,7 +583,7 @@ def test_post_matches_second_calculation(tmp_path, deck, searches):
             if lead_one != lead_other:
                 spread = max(spread, abs(values[one.index]["sum_lat"] - values[other.index]["sum_lat"]) * 1000)
 
-    assert wrong > 0 and spread > 0
-    found_wrong, found_spread = figures(done)
-    assert found_wrong == wrong
+    assert wrong > 0 and lost > 0 and spread > 0
+    found_wrong, found_lost, found_spread = figures(done)
+    assert (found_wrong, found_lost) == (wrong, lost)
     assert found_spread == pytest.approx(round(spread, 2), abs=0.005)

@@ -60,17 +60,16 @@ def draw(sheet, cell):
     # transistors
     x0 = ring_x + rows.RING_WIDTH + RING_MARGIN
     pmos_y = plan["pmos_y"]
-    p = {}
-    p["MPC"] = rows.at_x(sheet, cell.device("MPC"), x0, pmos_y)
-    p["MPI"] = rows.at_x(sheet, cell.device("MPI"), p["MPC"].active.x1 + DEVICE_GAP, pmos_y)
-    mni_width = 0.3 + 0.51 * cell.device("MNI").params["ng"]
-    mni_x = p["MPI"].active.cx - mni_width / 2
-    n = {}
-    n["MNI"] = rows.at_x(sheet, cell.device("MNI"), mni_x, NMOS_Y)
-    mnc_width = 0.3 + 0.51 * cell.device("MNC").params["ng"]
-    n["MNC"] = rows.at_x(sheet, cell.device("MNC"), mni_x - DEVICE_GAP - mnc_width, NMOS_Y)
-    switch_y = plan["nmos_top"] - rows.finger_width(cell.device("MSW"))
-    n["MSW"] = rows.at_x(sheet, cell.device("MSW"), n["MNI"].active.x1 + DEVICE_GAP, switch_y)
+    devices = {name: cell.device(name) for name in ("MPC", "MPI", "MNC", "MNI", "MSW")}
+    mpi_x = x0 + rows.activ_width(devices["MPC"]) + DEVICE_GAP
+    mni_x = mpi_x + (rows.activ_width(devices["MPI"]) - rows.activ_width(devices["MNI"])) / 2
+    shift = max(0.0, x0 + rows.activ_width(devices["MNC"]) + DEVICE_GAP - mni_x)
+    p = {"MPC": rows.at_x(sheet, devices["MPC"], x0, pmos_y),
+         "MPI": rows.at_x(sheet, devices["MPI"], mpi_x + shift, pmos_y)}
+    n = {"MNC": rows.at_x(sheet, devices["MNC"], x0, NMOS_Y),
+         "MNI": rows.at_x(sheet, devices["MNI"], mni_x + shift, NMOS_Y)}
+    switch_y = plan["nmos_top"] - rows.finger_width(devices["MSW"])
+    n["MSW"] = rows.at_x(sheet, devices["MSW"], n["MNI"].active.x1 + DEVICE_GAP, switch_y)
     right = max(n["MSW"].active.x1, p["MPI"].active.x1) + 1.4
     ring = Box(ring_x, 0, right + RING_MARGIN + rows.RING_WIDTH, top)
 

@@ -37,6 +37,11 @@ def finger_width(device):
     return device.params["w"] / device.params["ng"]
 
 
+def activ_width(device):
+    """Width of a SG13_dev MOS PCell's Activ: end diffusions and one gate pitch a finger."""
+    return 0.3 + device.params["ng"] * (device.params["l"] + 0.38)
+
+
 # ------------------------------------------------------------------------------
 # Gates
 # ------------------------------------------------------------------------------

@@ -1,0 +1,73 @@
+# isearchsizer
+
+isearchsizer sizes and compiles a capacitive-threshold content-addressable ROM (CAROM) for the
+IHP SG13G2 kit at 1.2 V (1.08 V to 1.32 V). Each word couples its bits to a summing node (SUM)
+through unit MIM capacitors, and a clocked neuron-CMOS inverter on SUM raises MATCH only when
+every unmasked bit agrees with the search key. Don't-care bits are stored by connection. The
+detector follows "Configuration of a Low Power CAROM Using Clocked Neuron CMOS Inverters and Its
+Operating Characteristics" (section 3).
+
+## 1 Set-up
+
+Two commands, run from the repository root, do all set-up on a fresh machine.
+
+    make compile     # venv from pyproject.toml, then every view of the default cells
+    make test        # pytest, then signoff run signoff/carom.toml
+
+`make test` needs the machine's `signoff` command, which judges DRC, LVS, extraction and every
+row of the specification after extraction. The project does not carry its own copy. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which CI prints. The tools ngspice, Magic, Netgen and KLayout and the kit under
+$PDK_ROOT (ihp-sg13g2) are used where the machine has them. The Python packages named in
+pyproject.toml (numpy, scipy, pandas, klayout, gdstk, spicelib, pytest) are installed from PyPI
+into .venv.
+
+`.ci/run` is the CI job. It installs missing Debian packages, runs `make test`, prints
+signoff/pending and the wall time, and fails unless the verdict is PASS or OPEN.
+
+## 2 Cells
+
+The cells of one word are listed in the following table. Every device is a kit PCell of SG13_dev
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim); wiring, taps and the guard ring are drawn by the project.
+
+| Cell | Contents | Ports |
+|------|----------|-------|
+| carom_bit0, carom_bit1, carom_bitx | one unit cap_cmim, PLUS on SUM, MINUS on BL, BLB or XL | SUM BL BLB XL |
+| carom_det8 | drawn C_R, reset nMOS, clocked neuron inverter, p+ guard ring on VSS | SUM RST EVAL EVALB MID VDD VSS |
+| carom_latch | clocked-CMOS latch, cleared while RST is high, MATCH high on a match | MID LAT LATB RST MATCH VDD VSS |
+| carom_word8 | eight bit cells from tests/cases/word8.rom, carom_det8, carom_latch | BL0..BL7 BLB0..BLB7 XL RST EVAL EVALB LAT LATB MATCH VDD VSS |
+
+Bit i's lines are BLi and BLBi, bit 0 being the least significant. SUM is labelled in the top
+cell of the word so that benches can probe it after extraction.
+
+## 3 Commands
+
+The make targets are listed in the following table.
+
+| Target | Does |
+|--------|------|
+| compile | views and benches |
+| views | spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word |
+| benches | benches/word.sp from the ROM word |
+| first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table into data/ |
+| pytest | the project's tests |
+| signoff | signoff run signoff/carom.toml |
+
+Corner crossings run outside CI with `signoff sim signoff/crossings.toml word --corner NAME`.
+Generated files (spice/, benches/word.sp, data/first_cut_*) say in their first line which command
+wrote them.
+
+## 4 Repository
+
+The layout of the repository is as follows.
+
+    isearchsizer/    cells.py (one description a cell), netlist.py, rom.py, benches.py, kit.py, cli.py
+    isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, rows, draw, build
+    sizing/          sizes of each word width
+    spice/           netlists from the netlister
+    benches/         ngspice decks and their post scripts
+    signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
+    study/           first-cut study and the equation (1) check
+    data/            tables that the studies write
+    doc/             design_review.rst, word8.rst
+    tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere
