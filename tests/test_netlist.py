@@ -137,3 +137,20 @@ def test_refuses_garbled_sizing(tmp_path):
     (tmp_path / "m8.toml").write_text("bits = [8\n")
     with pytest.raises(ValueError):
         cells.read_sizing(8, tmp_path)
+
+
+@pytest.mark.parametrize("text", ["10x1001x\n10x1\n", "10x1201x\n", "# nothing\n"], ids=["ragged", "bad_character", "empty"])
+def test_views_write_nothing_for_bad_rom(tmp_path, text):
+    from isearchsizer import cli
+    source = tmp_path / "bad.rom"
+    source.write_text(text)
+    spice, layouts = tmp_path / "spice", tmp_path / "gds"
+    assert cli.main(["views", "--rom", str(source), "--spice", str(spice), "--gds", str(layouts)]) == 1
+    assert not spice.exists() and not layouts.exists()
+
+
+def test_views_refuse_missing_rom(tmp_path, capsys):
+    from isearchsizer import cli
+    assert cli.main(["views", "--rom", str(tmp_path / "none.rom"), "--spice", str(tmp_path / "spice")]) == 1
+    assert "no such file" in capsys.readouterr().err
+    assert not (tmp_path / "spice").exists()
