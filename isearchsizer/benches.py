@@ -17,7 +17,7 @@ EDGE_PS         = 100
 LEAD_RESET_PS   = 10000
 TAIL_PS         = 1000
 LONG_HOLD_PS    = 40000
-MAX_STEP_PS     = 10
+MAX_STEP_PS     = 25
 
 CLK_RISE_PS     = 0
 RST_FALL_PS     = 200
