@@ -212,7 +212,7 @@ def test_measures_named_for_each_search(deck, searches):
 
 
 def test_windows_inside_the_run(deck, searches):
-    stop = picoseconds(re.search(r"(?m)^tran 10p (\S+) 0 10p$", deck)[1])
+    stop = picoseconds(re.search(r"(?m)^tran (\S+) (\S+) 0 \1$", deck)[2])
     times = [picoseconds(word) for word in re.findall(r"(?:at|from|to)=(\S+)", deck)]
     assert max(times) <= stop
     starts, end = cycle_starts(searches)
