@@ -5,7 +5,6 @@ import os
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-VDD_RANGE = (1.08, 1.32)
 GRID_UM = 0.005
 
 # ------------------------------------------------------------------------------
@@ -23,7 +22,6 @@ PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
 MIM_FF_PER_UM2 = 1.5
 MIM_FF_PER_UM = 0.04
-MIM_MIN_SIDE_UM = 1.14
 
 
 def mim_ff(width_um, length_um):
@@ -42,11 +40,6 @@ def pdk_root():
     if not root or not Path(root, KIT).is_dir():
         raise RuntimeError(f"PDK_ROOT must name a folder holding {KIT} (now {root!r})")
     return Path(root)
-
-
-def on_grid(value_um):
-    steps = round(value_um / GRID_UM)
-    return abs(steps * GRID_UM - value_um) < 1e-9
 
 
 def snap(value_um):

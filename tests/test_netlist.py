@@ -154,3 +154,9 @@ def test_views_refuse_missing_rom(tmp_path, capsys):
     assert cli.main(["views", "--rom", str(tmp_path / "none.rom"), "--spice", str(tmp_path / "spice")]) == 1
     assert "no such file" in capsys.readouterr().err
     assert not (tmp_path / "spice").exists()
+
+
+def test_mim_capacitance_against_ngspice():
+    # ngspice 45 'show c' on cap_cmim w=l=3.6u at cap_typ printed 2.0016e-14 F
+    assert kit.mim_ff(3.6, 3.6) == pytest.approx(20.016, abs=1e-3)
+    assert kit.mim_ff(20.75, 3.6) > 5 * kit.mim_ff(3.6, 3.6)

@@ -43,8 +43,6 @@ CUT_RULES = {
     "Via4":    (0.19, 0.22, 0.005, 0.05, 0.005, 0.05),
     "TopVia1": (0.42, 0.42, 0.10, 0.10, 0.42, 0.42),
 }
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
-MIN_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
 CONT = 0.16
 CONT_SPACE = 0.18
 CONT_ENCLOSURE = 0.07

@@ -16,7 +16,6 @@ COLUMNS = [
     ("MNB2", ("NB1", "MATCH"), "MPB1", ("PB1", "VDD")),
     ("MNK",  ("VSS", "MB"),    "MPK",  ("VDD", "MB")),
 ]
-SHARED_GATES  = ("MID", "MATCH")
 PORT_LINES    = {"RST": 0.6, "LATB": 1.3, "LAT": 2.0}
 FIRST_COLUMN  = 2.8
 COLUMN_PITCH  = 1.3

@@ -6,8 +6,6 @@ from isearchsizer.layout.draw import Box
 # ------------------------------------------------------------------------------
 # Rules used here (um)
 # ------------------------------------------------------------------------------
-ACTIVE_GAP    = 0.5
-GATE_EXTEND   = 0.18   # PCell poly beyond Activ
 STRAP_NEAR    = 0.15   # Activ edge to poly strap
 STRAP_HEIGHT  = 0.33
 PAD_INSET     = 0.05   # poly strap edge to Metal1 pad edge
@@ -15,17 +13,6 @@ PAD_LEAST     = 0.36   # poly strap width that holds a contact
 TRACK_WIDTH   = 0.26
 RING_WIDTH    = 0.36
 PSD_OVER      = 0.03
-
-
-def place_row(sheet, devices, x, y, gap=ACTIVE_GAP):
-    """Devices left to right with their Activ bottoms at y. Returns {name: Placed}."""
-    placed = {}
-    for device in devices:
-        params = {"w": device.params["w"], "l": device.params["l"], "ng": device.params["ng"]}
-        one = sheet.device(device.model, params, x, y)
-        placed[device.name] = one
-        x = one.active.x1 + gap
-    return placed
 
 
 def at_x(sheet, device, x, y):
@@ -45,11 +32,11 @@ def activ_width(device):
 # ------------------------------------------------------------------------------
 # Gates
 # ------------------------------------------------------------------------------
-def strap(sheet, placed, side, x0=None, x1=None, contacts=None):
+def strap(sheet, placed, side):
     """Poly strap over the gate ends on one side, with a Metal1 pad. Returns the pad."""
     gates, active = placed.gates, placed.active
-    left = min(gate.x0 for gate in gates) if x0 is None else x0
-    right = max(gate.x1 for gate in gates) if x1 is None else x1
+    left = min(gate.x0 for gate in gates)
+    right = max(gate.x1 for gate in gates)
     if right - left < PAD_LEAST:
         middle = (left + right) / 2
         left, right = middle - PAD_LEAST / 2, middle + PAD_LEAST / 2
@@ -64,15 +51,9 @@ def strap(sheet, placed, side, x0=None, x1=None, contacts=None):
         for gate in gates:
             sheet.box("GatPoly", gate.x0, y1 - 0.02, gate.x1, gate.y0 + 0.02)
     poly = sheet.box("GatPoly", left, y0, right, y1)
-    cuts = sheet.contacts(Box(poly.x0, poly.y0, poly.x1, poly.y1) if contacts is None else Box(contacts[0], poly.y0, contacts[1], poly.y1))
+    cuts = sheet.contacts(poly)
     grow = max(0.05, (0.09 / (poly.height - 2 * PAD_INSET + 0.02) - cuts.width) / 2 + 0.005)
     return sheet.box("Metal1", cuts.x0 - grow, poly.y0 + PAD_INSET - 0.01, cuts.x1 + grow, poly.y1 - PAD_INSET + 0.01)
-
-
-def strap_y(placed, side):
-    if side == "top":
-        return placed.active.y1 + STRAP_NEAR + STRAP_HEIGHT / 2
-    return placed.active.y0 - STRAP_NEAR - STRAP_HEIGHT / 2
 
 
 # ------------------------------------------------------------------------------
