@@ -31,7 +31,7 @@ part that will.
      - MIM corners scale C_i and C_R but not the gate and wiring, so the divider ratio moves
        with the cap corner
      - high
-     - non-MIM share of C_tot kept near 10 % (12 % on the extracted word8); the sizer solves
+     - non-MIM share of C_tot kept near 10 % (12 % on the extracted word8, study/equation_one.py); the sizer solves
        the charge balance per paired corner and at the crossings
      - word_function at ss/wcs and ff/bcs on the extracted word; the sizer's phi_F tests
        against ngspice at typ, bcs and wcs come with the sizer
@@ -117,7 +117,7 @@ shows it where the part exists.
      - carom_latch keeps a clocked feedback inverter that holds MATCH while LAT is low. The
        word bench checks MATCH from LAT falling until RST rises for every search and runs one
        match with CLK high 40 ns longer; hold_errors is its own row (word_hold), 0 at tt, ss
-       and ff on the extracted word
+       and ff on the extracted word (signoff run signoff/carom.toml)
    * - 5
      - the agreement figure divides by a signed simulated margin, so a failing word passes
      - not built yet

@@ -8,7 +8,8 @@ carom_word8: first signed-off cells
 carom_word8 holds the test word ``10x1001x`` of tests/cases/word8.rom (most significant bit
 first). Eight unit capacitors couple their bitlines to SUM, the drawn C_R ties SUM to VSS, and a
 clocked neuron inverter on SUM drives MID into the clocked-CMOS latch. The sizes are the first cut
-of sizing/m8.toml, listed in the following table.
+of sizing/m8.toml, listed in the following table with cap_cmim values from the kit's typical
+area and fringe terms (kit.mim_ff).
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +19,7 @@ of sizing/m8.toml, listed in the following table.
    * - unit cap_cmim C_1
      - 3.6 x 3.6 um (20.0 fF at typ)
    * - drawn C_R
-     - 20.75 x 3.6 um (113.9 fF at typ)
+     - 20.75 x 3.6 um (114.0 fF at typ)
    * - MNI / MPI (input pair)
      - 4 / 8 um, L 0.13 um, 2 um fingers
    * - MNC / MPC (clock pair)
@@ -29,8 +30,9 @@ of sizing/m8.toml, listed in the following table.
      - 0.5 / 1.0 um and 0.3 / 0.5 um, L 0.13 um
 
 MP_in was centred by a DC sweep of the clocked inverter (make first-cut): the trip is 0.6004 V
-at tt, 27 C, 1.2 V. C_R was first set on the schematic word (20 um) and then lengthened to
-20.75 um so that the mean of phi_F(0) and phi_F(1) of the extracted word sits on the trip.
+at tt, 27 C, 1.2 V. C_R was first set on the schematic word (20 um, make first-cut) and then lengthened to
+20.75 um so that the mean of phi_F(0) and phi_F(1) of the extracted word sits on the trip
+(``signoff sim signoff/carom.toml word --corner tt``, recorded in sizing/m8.toml).
 
 2 Sign-off
 ==========

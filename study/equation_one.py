@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from isearchsizer import kit, rom  # noqa: E402
+from isearchsizer import benches, kit, rom  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Net levels in reset and in evaluation (fractions of VDD)
@@ -107,14 +107,13 @@ def main(argv=None):
     word = rom.read_rom(args.rom).words[0]
     capacitors, mim = sum_capacitors(args.netlist)
     charge = gate_charge(args.charge)
-    match_key = "10010010"
-    miss_key = "10010000"
+    searches = benches.word_searches(word)
+    match = next(search for search in searches if search.dh == 0)
+    miss = next(search for search in searches if search.dh == 1)
     print(f"{'quantity':<12}{'equation (1)':>14}{'ngspice':>10}{'difference':>12}")
-    for name, key, index in (("phi_F(0)", match_key, 1), ("phi_F(1)", miss_key, 2)):
-        if rom.mismatches(word, key) != (0 if index == 1 else 1):
-            raise ValueError(f"key {key} is not the search that sum_lat_{index} measures")
-        value = phi(capacitors, levels(word, key, args.vdd), charge)
-        measured = simulated(args.log, index)
+    for name, search in (("phi_F(0)", match), ("phi_F(1)", miss)):
+        value = phi(capacitors, levels(word, search.key, args.vdd), charge)
+        measured = simulated(args.log, search.index)
         print(f"{name:<12}{value:>12.4f} V{measured:>8.4f} V{1000 * (value - measured):>9.1f} mV")
     total = sum(capacitors.values())
     print(f"linear capacitance on SUM {total * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, wiring {(total - mim) * 1e15:.1f} fF")
