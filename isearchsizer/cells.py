@@ -64,11 +64,16 @@ def read_sizing(bits, folder=None):
     return sizing
 
 
-def fingers(width_um, finger_um):
-    count = max(1, round(width_um / finger_um))
-    if abs(count * finger_um - width_um) > 1e-6:
-        raise ValueError(f"width {width_um} um is not a whole number of {finger_um} um fingers")
-    return count
+def fingers(width_um, count):
+    """Finger count of a device, checked against the kit's least width and the drawing grid."""
+    if int(count) != count or count < 1:
+        raise ValueError(f"finger count {count} is not a positive whole number")
+    finger = width_um / count
+    if finger < kit.MOS_MIN_W_UM - 1e-9:
+        raise ValueError(f"width {width_um} um in {count} fingers gives {finger:.4f} um, under the kit's least width of {kit.MOS_MIN_W_UM} um")
+    if abs(kit.snap(finger) - finger) > 1e-9:
+        raise ValueError(f"width {width_um} um in {count} fingers gives {finger:.6f} um, off the {kit.GRID_UM} um grid")
+    return int(count)
 
 
 def nmos(name, d, g, s, w, l, ng=1):
@@ -94,15 +99,15 @@ def bit_cell(state, sizing):
 def detector(sizing):
     bits = sizing["bits"]
     ref, inv, switch = sizing["reference_cap"], sizing["inverter"], sizing["switch"]
-    finger, ratio = inv["finger_um"], inv["clock_ratio"]
-    wn, wp = inv["wn_um"], inv["wp_um"]
+    ratio, wn, wp = inv["clock_ratio"], inv["wn_um"], inv["wp_um"]
+    count_n, count_p = inv["fingers_n"], inv["fingers_p"]
     devices = [
         cmim("CR", "SUM", "VSS", ref["w_um"], ref["l_um"]),
         nmos("MSW", "SUM", "RST", "VSS", switch["w_um"], switch["l_um"]),
-        nmos("MNC", "N1", "EVAL", "VSS", ratio * wn, inv["clock_l_um"], fingers(ratio * wn, finger)),
-        nmos("MNI", "MID", "SUM", "N1", wn, inv["l_um"], fingers(wn, finger)),
-        pmos("MPI", "MID", "SUM", "P1", wp, inv["l_um"], fingers(wp, finger)),
-        pmos("MPC", "P1", "EVALB", "VDD", ratio * wp, inv["clock_l_um"], fingers(ratio * wp, finger)),
+        nmos("MNC", "N1", "EVAL", "VSS", ratio * wn, inv["clock_l_um"], fingers(ratio * wn, ratio * count_n)),
+        nmos("MNI", "MID", "SUM", "N1", wn, inv["l_um"], fingers(wn, count_n)),
+        pmos("MPI", "MID", "SUM", "P1", wp, inv["l_um"], fingers(wp, count_p)),
+        pmos("MPC", "P1", "EVALB", "VDD", ratio * wp, inv["clock_l_um"], fingers(ratio * wp, ratio * count_p)),
     ]
     return Cell(f"carom_det{bits}", ("SUM", "RST", "EVAL", "EVALB", "MID", "VDD", "VSS"), devices)
 
@@ -129,7 +134,8 @@ def latch(sizing):
         nmos("MNR", "MATCH", "RST", "VSS", kn, l),
     ]
     # the latch is drawn to the detector's height so that rails and MID line up
-    frame = {"finger_um": sizing["inverter"]["finger_um"]}
+    inverter = sizing["inverter"]
+    frame = {"finger_n_um": inverter["wn_um"] / inverter["fingers_n"], "finger_p_um": inverter["wp_um"] / inverter["fingers_p"]}
     return Cell("carom_latch", ("MID", "LAT", "LATB", "RST", "MATCH", "VDD", "VSS"), devices, frame=frame)
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 GRID_UM = 0.005
+MOS_MIN_W_UM = 0.15
 
 # ------------------------------------------------------------------------------
 # Devices

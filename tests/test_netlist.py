@@ -111,10 +111,15 @@ def test_refuses_unknown_subcircuit(library):
         netlist.write(broken, "/nonexistent/never", GENERATOR)
 
 
-def test_refuses_fractional_fingers():
-    assert cells.fingers(8.0, 2.0) == 4
-    with pytest.raises(ValueError, match="fingers"):
-        cells.fingers(7.0, 2.0)
+def test_refuses_fingers_off_grid_or_too_narrow():
+    assert cells.fingers(8.0, 4) == 4
+    assert cells.fingers(7.0, 4) == 4
+    with pytest.raises(ValueError, match="grid"):
+        cells.fingers(7.0, 3)
+    with pytest.raises(ValueError, match="least width"):
+        cells.fingers(0.28, 2)
+    with pytest.raises(ValueError, match="whole number"):
+        cells.fingers(8.0, 2.5)
 
 
 def test_refuses_missing_sizing(tmp_path):

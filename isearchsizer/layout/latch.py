@@ -27,7 +27,7 @@ EDGE          = 1.0
 
 
 def draw(sheet, cell):
-    height = detector.plan_for(cell.frame["finger_um"], cell.frame["finger_um"])
+    height = detector.plan_for(cell.frame["finger_n_um"], cell.frame["finger_p_um"])
     pmos_y = NMOS_TOP + CHANNEL
     devices = {device.name: device for device in cell.devices}
     nets = {device.name: device.pins for device in cell.devices}
