@@ -1,6 +1,7 @@
 # ==============================================================================
 # cells.py: one description a cell, read by netlister and layout
 # ==============================================================================
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,7 @@ from isearchsizer import kit
 ROOT = Path(__file__).resolve().parent.parent
 BIT_CELLS = {"0": "carom_bit0", "1": "carom_bit1", "x": "carom_bitx"}
 BIT_PLATE = {"0": "BL", "1": "BLB", "x": "XL"}
+WIDEST_FINGER_UM = 2.0
 
 
 @dataclass
@@ -64,6 +66,16 @@ def read_sizing(bits, folder=None):
     return sizing
 
 
+def finger_count(width_um, widest_um=WIDEST_FINGER_UM):
+    """Fewest fingers of at most widest_um that put each finger on the drawing grid."""
+    if abs(kit.snap(width_um) - width_um) > 1e-9:
+        raise ValueError(f"width {width_um} um is off the {kit.GRID_UM} um grid")
+    count = max(1, math.ceil(width_um / widest_um - 1e-9))
+    while abs(kit.snap(width_um / count) - width_um / count) > 1e-9:
+        count += 1
+    return count
+
+
 def fingers(width_um, count):
     """Finger count of a device, checked against the kit's least width and the drawing grid."""
     if int(count) != count or count < 1:
@@ -109,7 +121,7 @@ def detector(sizing):
         pmos("MPI", "MID", "SUM", "P1", wp, inv["l_um"], fingers(wp, count_p)),
         pmos("MPC", "P1", "EVALB", "VDD", ratio * wp, inv["clock_l_um"], fingers(ratio * wp, ratio * count_p)),
     ]
-    return Cell(f"carom_det{bits}", ("SUM", "RST", "EVAL", "EVALB", "MID", "VDD", "VSS"), devices)
+    return Cell(f"carom_det{bits}", ("SUM", "RST", "EVAL", "EVALB", "MID", "VDD", "VSS"), devices, frame=frame(sizing))
 
 
 def latch(sizing):
@@ -133,10 +145,15 @@ def latch(sizing):
         # clear
         nmos("MNR", "MATCH", "RST", "VSS", kn, l),
     ]
-    # the latch is drawn to the detector's height so that rails and MID line up
-    inverter = sizing["inverter"]
-    frame = {"finger_n_um": inverter["wn_um"] / inverter["fingers_n"], "finger_p_um": inverter["wp_um"] / inverter["fingers_p"]}
-    return Cell("carom_latch", ("MID", "LAT", "LATB", "RST", "MATCH", "VDD", "VSS"), devices, frame=frame)
+    return Cell("carom_latch", ("MID", "LAT", "LATB", "RST", "MATCH", "VDD", "VSS"), devices, frame=frame(sizing))
+
+
+def frame(sizing):
+    """Row sizes that detector and latch share, so that rails and MID line up."""
+    inverter, size = sizing["inverter"], sizing["latch"]
+    return {"finger_n_um": inverter["wn_um"] / inverter["fingers_n"],
+            "finger_p_um": inverter["wp_um"] / inverter["fingers_p"],
+            "latch_p_um":  max(size["forward_wp_um"], size["keeper_wp_um"])}
 
 
 def word_ports(bits):

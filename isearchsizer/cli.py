@@ -14,11 +14,11 @@ def views(args):
     code = rom.read_rom(args.rom)
     if code.depth != 1:
         raise SystemExit(f"{args.rom}: a word file holds one word, not {code.depth}")
-    sizing = cells.read_sizing(code.width)
+    sizing = cells.read_sizing(code.width, args.sizing)
     library = cells.library(code.words[0], sizing)
     wanted = [cell for cell in library if not args.cells or cell.name in args.cells]
     if "spice" in args.views:
-        netlist.write(library, args.spice, f"{GENERATOR} from {args.rom} and sizing/m{code.width}.toml")
+        netlist.write(library, args.spice, f"{GENERATOR} from {args.rom} and {Path(args.sizing) / f'm{code.width}.toml'}")
     if "gds" in args.views:
         from isearchsizer.layout import build
         build.write(wanted if args.cells else library, args.gds)
@@ -31,6 +31,7 @@ def main(argv=None):
 
     one = commands.add_parser("views", help="netlists and layouts of one word's cells")
     one.add_argument("--rom", default="tests/cases/word8.rom")
+    one.add_argument("--sizing", default="sizing", help="folder holding m{bits}.toml")
     one.add_argument("--views", nargs="+", default=["spice", "gds"], choices=["spice", "gds"])
     one.add_argument("--spice", default="spice")
     one.add_argument("--gds", default="build/gds")

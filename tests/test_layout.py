@@ -115,3 +115,100 @@ def test_reference_cap_follows_description(sizing, tmp_path):
     area = draw.db().Region(top.begin_shapes_rec(index)).area() / 1e6
     reference = detector.device("CR").params
     assert area == pytest.approx(reference["w"] * reference["l"], rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Sizings across the sizer's range
+# ------------------------------------------------------------------------------
+# bits, unit side, C_R w, wn, wp/wn, l, fingers_n, fingers_p
+SWEEP = {
+    "smallest":       (8,  1.145, 1.145, 1.0,   1, 0.13, 1, 1),
+    "largest_side":   (8,  5.8,   40.0,  16.0,  2, 0.13, 8, 16),
+    "long_channel":   (8,  3.6,   20.75, 4.0,   6, 0.5,  2, 12),
+    "narrow_fingers": (8,  1.145, 2.0,   1.085, 1, 0.13, 7, 7),
+    "banded_word4":   (4,  2.4,   1.145, 1.0,   3, 0.2,  1, 2),
+    "word16":         (16, 3.6,   60.0,  8.0,   2, 0.13, 4, 8),
+}
+ROM_LINES = {4: "1x01", 8: WORD, 16: "10x1001x01x1x100"}
+
+
+def swept_sizing(bits, side, reference_w, wn, ratio, l, fingers_n, fingers_p):
+    sizing = copy.deepcopy(cells.read_sizing(8))
+    sizing["bits"] = bits
+    sizing["unit_cap"]["side_um"] = side
+    sizing["reference_cap"].update(w_um=reference_w, l_um=side)
+    sizing["inverter"].update(wn_um=wn, wp_um=round(wn * ratio, 3), l_um=l, fingers_n=fingers_n, fingers_p=fingers_p)
+    return sizing
+
+
+@pytest.fixture(scope="module", params=list(SWEEP))
+def swept(request, tmp_path_factory):
+    bits, *size = SWEEP[request.param]
+    library = cells.library(ROM_LINES[bits], swept_sizing(bits, *size))
+    paths = {path.stem: path for path in build.write(library, tmp_path_factory.mktemp(request.param))}
+    return paths, {cell.name: cell for cell in library}
+
+
+def described(cell, known, pick):
+    """Sum of pick(device) over a cell and everything it instantiates."""
+    total = sum(pick(device) for device in cell.devices)
+    return total + sum(described(known[one.cell], known, pick) for one in cell.instances)
+
+
+def mim_area(layout, top):
+    index = layout.find_layer(*draw.LAYERS["MIM"])
+    return draw.db().Region(top.begin_shapes_rec(index)).area() / 1e6
+
+
+def test_swept_ports_labelled_in_top_cell(swept):
+    paths, known = swept
+    for name, cell in known.items():
+        layout, top = read(paths[name])
+        assert set(cell.ports) <= set(top_labels(layout, top)), name
+
+
+def test_swept_gates_follow_description(swept):
+    paths, known = swept
+    for name, cell in known.items():
+        layout, top = read(paths[name])
+        for model, in_well in (("sg13_lv_pmos", True), ("sg13_lv_nmos", False)):
+            area = described(cell, known, lambda one: one.params["w"] * one.params["l"] if one.model == model else 0.0)
+            assert gate_area(layout, top, in_well) == pytest.approx(area, rel=1e-3), f"{name} {model}"
+
+
+def test_swept_mim_follows_description(swept):
+    paths, known = swept
+    for name, cell in known.items():
+        layout, top = read(paths[name])
+        area = described(cell, known, lambda one: one.params["w"] * one.params["l"] if one.model == "cap_cmim" else 0.0)
+        assert mim_area(layout, top) == pytest.approx(area, rel=1e-6), name
+
+
+def pin_boxes(layout, top):
+    """{net: pin box in um} of the labelled pins in a cell's top."""
+    found = {}
+    for number in METAL_NUMBERS:
+        labels = layout.find_layer(number, draw.LABEL_DATATYPE)
+        pins = layout.find_layer(number, draw.PIN_DATATYPE)
+        if labels is None or pins is None:
+            continue
+        boxes = [shape.dbbox() for shape in top.shapes(pins).each()]
+        for shape in top.shapes(labels).each():
+            found.update({shape.dtext.string: box for box in boxes if box.contains(shape.dtext.trans.disp)})
+    return found
+
+
+def test_swept_latch_rails_meet_detector(swept):
+    paths, known = swept
+    detector = next(name for name in known if name.startswith("carom_det"))
+    rails = {}
+    for name in (detector, "carom_latch"):
+        pins = pin_boxes(*read(paths[name]))
+        rails[name] = [(pins[net].bottom, pins[net].top) for net in ("VDD", "MID", "RST")]
+    assert rails[detector] == rails["carom_latch"]
+
+
+def test_sizes_given_as_whole_numbers_stay_in_um():
+    assert draw.param_text("w", 16) == "16u"
+    assert draw.param_text("l", 0.13) == "0.13u"
+    assert draw.param_text("ng", 8) == "8"

@@ -1,7 +1,8 @@
 # ==============================================================================
 # bitcell.py: unit capacitor bit cells
 # ==============================================================================
-from isearchsizer.layout.draw import Box
+from isearchsizer import kit
+from isearchsizer.layout.draw import Box, floor_grid
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -15,6 +16,9 @@ STRAP_WIDTH   = 0.3
 SUM_WIDTH     = 1.8
 TOP_MARGIN    = 0.2
 LINE_SPACE    = 1.1
+TAB_WIDTH     = 0.6
+M5_SPACE      = 0.21
+TM1_LEAST     = 1.64   # TopMetal1 least width and space
 
 
 def geometry(side):
@@ -22,9 +26,41 @@ def geometry(side):
     width = side + 2 * MIM_MARGIN
     mim = Box(MIM_MARGIN, TAB_BOTTOM + 0.75 + M5_ENCLOSURE, MIM_MARGIN + side, TAB_BOTTOM + 0.75 + M5_ENCLOSURE + side)
     height = mim.y1 + M5_ENCLOSURE + TOP_MARGIN
-    middle = width / 2
-    lines = {"BL": middle - LINE_SPACE, "BLB": middle, "XL": middle + LINE_SPACE}
+    middle = floor_grid(width / 2)
+
+    # small units pull BL and XL in, so that the plate tabs of neighbouring cells keep their space
+    space = min(LINE_SPACE, floor_grid((width - TAB_WIDTH - M5_SPACE) / 2))
+    lines = {"BL": middle - space, "BLB": middle, "XL": middle + space}
     return width, height, mim, lines
+
+
+def rail_y(mim):
+    """Height of the SUM strip and the XL strap, on the grid whatever the unit's side."""
+    return kit.snap(mim.cy)
+
+
+def sum_strip(mim, x0, x1):
+    return Box(x0, rail_y(mim) - SUM_WIDTH / 2, x1, rail_y(mim) + SUM_WIDTH / 2)
+
+
+def top_plate(sheet, w, l):
+    """TopMetal1 that the PCell draws on a cap_cmim, in the cell's coordinates when the MIM sits in the unit's row."""
+    _, _, mim, _ = geometry(l)
+    return sheet.footprint("cap_cmim", {"w": w, "l": l}, "TopMetal1").moved(MIM_MARGIN, mim.y0)
+
+
+def band(sheet, side):
+    """TopMetal1 across the cell over the unit's top plate, or None where the SUM strip will do."""
+    # At some sides the PCell's top plate stands out of the SUM strip and reaches past the MIM, and the
+    # plates of neighbouring cells would leave a notch under TopMetal1's least space.
+    width, _, mim, _ = geometry(side)
+    plate = top_plate(sheet, side, side)
+    strip = sum_strip(mim, 0, width)
+    if strip.y0 <= plate.y0 and plate.y1 <= strip.y1:
+        return None
+    if plate.x0 + width - plate.x1 >= TM1_LEAST:
+        return None
+    return Box(0, plate.y0, width, plate.y1)
 
 
 def draw(sheet, cell):
@@ -39,7 +75,7 @@ def draw(sheet, cell):
 
     # plate to its line
     x = lines[plate_net]
-    sheet.box("Metal5", x - 0.3, TAB_BOTTOM, x + 0.3, plate.y0 + 0.1)
+    sheet.box("Metal5", x - TAB_WIDTH / 2, TAB_BOTTOM, x + TAB_WIDTH / 2, plate.y0 + 0.1)
     sheet.stack("Metal2", "Metal5", x, VIA_Y, along="y")
 
     # vertical lines
@@ -48,11 +84,14 @@ def draw(sheet, cell):
         sheet.pin("Metal2", net, Box(line.x0, height - 0.4, line.x1, height))
 
     # XL strap joins the don't-care lines of a word
-    strap_y = plate.cy
+    strap_y = rail_y(mim)
     sheet.box("Metal3", 0, strap_y - STRAP_WIDTH / 2, width, strap_y + STRAP_WIDTH / 2)
     sheet.cut("Via2", lines["XL"], strap_y, along="y")
 
     # SUM strip on TopMetal1
-    sum_box = sheet.box("TopMetal1", 0, mim.cy - SUM_WIDTH / 2, width, mim.cy + SUM_WIDTH / 2)
+    sum_box = sheet.rect("TopMetal1", sum_strip(mim, 0, width))
+    cover = band(sheet, side)
+    if cover:
+        sheet.rect("TopMetal1", cover)
     sheet.pin("TopMetal1", "SUM", Box(sum_box.x0, sum_box.y0, sum_box.x0 + 1.0, sum_box.y1))
     return Box(0, 0, width, height)

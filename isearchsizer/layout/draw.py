@@ -1,6 +1,7 @@
 # ==============================================================================
 # draw.py: layers, kit PCells, vias and labels on a KLayout cell
 # ==============================================================================
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -180,10 +181,7 @@ class Sheet:
     # kit devices ---------------------------------------------------------------
     def device(self, model, params, x, y):
         """Place the kit PCell of a device with the lower left corner of its Activ (MIM for cmim) at (x, y)."""
-        load_pcells()
-        pcell = self.layout.create_cell(kit.PCELLS[model], "SG13_dev", {key: _um_text(value) for key, value in params.items()})
-        if pcell is None:
-            raise RuntimeError(f"the kit's PCell library has no {kit.PCELLS[model]}")
+        pcell = self._pcell(model, params)
         klayout = db()
         origin = self._origin(pcell)
         trans = klayout.Trans(um(x) - origin[0], um(y) - origin[1])
@@ -197,7 +195,33 @@ class Sheet:
             for polygon in region.each():
                 box = polygon.bbox()
                 shapes.setdefault(name, []).append(Box(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
-        return Placed(model, shapes)
+        placed = Placed(model, shapes)
+        if model != "cap_cmim" and "Cont" not in shapes:
+            self._mend_contacts(placed)
+        return placed
+
+    def footprint(self, model, params, layer=None):
+        """Box of one layer of a device's PCell (default its Activ, MIM for cmim), placed as device() places it at (0, 0)."""
+        pcell = self._pcell(model, params)
+        left, bottom = self._origin(pcell)
+        index = self.layout.find_layer(*LAYERS[layer or ("MIM" if model == "cap_cmim" else "Activ")])
+        box = db().Region(pcell.begin_shapes_rec(index)).bbox()
+        return Box((box.left - left) / 1000, (box.bottom - bottom) / 1000, (box.right - left) / 1000, (box.top - bottom) / 1000)
+
+    def _pcell(self, model, params):
+        load_pcells()
+        pcell = self.layout.create_cell(kit.PCELLS[model], "SG13_dev", {key: param_text(key, value) for key, value in params.items()})
+        if pcell is None:
+            raise RuntimeError(f"the kit's PCell library has no {kit.PCELLS[model]}")
+        return pcell
+
+    def _mend_contacts(self, placed):
+        # The kit's MOS PCell leaves out the contacts of fingers under 0.3 um that are odd multiples of
+        # 5 nm. One cut on each strip's 0.3 um landing, with Metal1 end caps, puts them back.
+        y0 = placed.active.y0 + CONT_ENCLOSURE
+        for strip in placed.strips:
+            self.box("Cont", strip.x0, y0, strip.x1, y0 + CONT)
+            self.box("Metal1", strip.x0, y0 - 0.05, strip.x1, y0 + CONT + 0.05)
 
     def _origin(self, pcell):
         anchor = "MIM" if pcell.name.startswith("cmim") else "Activ"
@@ -264,12 +288,19 @@ class Sheet:
         self.cell.shapes(self.layer(metal, LABEL_DATATYPE)).insert(klayout.Text(net, klayout.Trans(um(x), um(y))))
 
 
-def _um_text(value):
-    if isinstance(value, str):
-        return value
-    if isinstance(value, int):
-        return str(value)
-    return f"{value:.4g}u"
+def param_text(key, value):
+    """PCell parameter text: a count as it is, a size in um even when the sizing gives a whole number."""
+    if key == "ng":
+        return str(int(value))
+    return f"{float(value):.6g}u"
+
+
+def floor_grid(value):
+    return kit.snap(math.floor(value / kit.GRID_UM + 1e-6) * kit.GRID_UM)
+
+
+def ceil_grid(value):
+    return kit.snap(math.ceil(value / kit.GRID_UM - 1e-6) * kit.GRID_UM)
 
 
 def _snapped(box):

@@ -24,10 +24,16 @@ NMOS_TOP      = 3.45
 CHANNEL       = 1.4
 P_TRACKS      = {"LAT": 0.5, "LATB": 1.0, "RST": 1.5, "MB": 1.0}
 EDGE          = 1.0
+TAP_CLEAR     = 0.35   # top pMOS track to the VDD tap
+
+
+def tap_least(widest_p):
+    """Lowest VDD tap over the latch's pMOS row and its tracks; the detector's rows stretch to it."""
+    return NMOS_TOP + CHANNEL + rows.activ_height(widest_p) + max(P_TRACKS.values()) + TAP_CLEAR
 
 
 def draw(sheet, cell):
-    height = detector.plan_for(cell.frame["finger_n_um"], cell.frame["finger_p_um"])
+    height = detector.plan_for(cell.frame)
     pmos_y = NMOS_TOP + CHANNEL
     devices = {device.name: device for device in cell.devices}
     nets = {device.name: device.pins for device in cell.devices}
@@ -36,7 +42,7 @@ def draw(sheet, cell):
     n, p = {}, {}
     for index, (n_name, _, p_name, _) in enumerate(COLUMNS):
         x = FIRST_COLUMN + index * COLUMN_PITCH
-        n[n_name] = rows.at_x(sheet, devices[n_name], x, NMOS_TOP - rows.finger_width(devices[n_name]))
+        n[n_name] = rows.at_x(sheet, devices[n_name], x, NMOS_TOP - rows.activ_height(rows.finger_width(devices[n_name])))
         p[p_name] = rows.at_x(sheet, devices[p_name], x, pmos_y)
     right = FIRST_COLUMN + (len(COLUMNS) - 1) * COLUMN_PITCH + 0.81 + EDGE
     p_top = max(one.active.y1 for one in p.values())

@@ -13,20 +13,29 @@ PAD_LEAST     = 0.36   # poly strap width that holds a contact
 TRACK_WIDTH   = 0.26
 RING_WIDTH    = 0.36
 PSD_OVER      = 0.03
+LANDING       = 0.3    # least Activ height of a kit MOS PCell, its contact landings
 
 
 def at_x(sheet, device, x, y):
-    params = {"w": device.params["w"], "l": device.params["l"], "ng": device.params["ng"]}
-    return sheet.device(device.model, params, x, y)
+    return sheet.device(device.model, _params(device), x, y)
+
+
+def footprint(sheet, device):
+    """Activ box of a device's PCell, lower left corner at the origin."""
+    return sheet.footprint(device.model, _params(device))
+
+
+def _params(device):
+    return {"w": device.params["w"], "l": device.params["l"], "ng": device.params["ng"]}
 
 
 def finger_width(device):
     return device.params["w"] / device.params["ng"]
 
 
-def activ_width(device):
-    """Width of a SG13_dev MOS PCell's Activ: end diffusions and one gate pitch a finger."""
-    return 0.3 + device.params["ng"] * (device.params["l"] + 0.38)
+def activ_height(finger):
+    """Activ height of a row of fingers; the PCell draws narrow fingers on full-height landings."""
+    return max(finger, LANDING)
 
 
 # ------------------------------------------------------------------------------

@@ -38,7 +38,8 @@ def draw(sheet, cell, drawn):
     sheet.box("Metal3", det_x + det_rst - 0.15, top - 0.45, latch_x + latch_rst + 0.15, top - 0.15)
 
     # port labels in the top cell
-    sheet.pin("TopMetal1", "SUM", Box(0, mim.cy - 0.5, 1.0, mim.cy + 0.5))
+    sum_y = bitcell.rail_y(mim)
+    sheet.pin("TopMetal1", "SUM", Box(0, sum_y - 0.5, 1.0, sum_y + 0.5))
     for net in ("RST", "EVAL", "EVALB", "VDD", "VSS"):
         box = _pin_box(det, net)
         sheet.pin(_pin_layer(det, net), net, box.moved(det_x, 0))

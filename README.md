@@ -40,6 +40,12 @@ The cells of one word are listed in the following table. Every device is a kit P
 Bit i's lines are BLi and BLBi, bit 0 being the least significant. SUM is labelled in the top
 cell of the word so that benches can probe it after extraction.
 
+The generators draw every sizing in the sizer's range: unit side 1.145 to 5.8 um, C_R from the
+kit's least MIM up to 150 um long at the unit's height, Wn 1 to 16 um with Wp/Wn 1 to 8 and L 0.13
+to 0.5 um in fingers of 0.15 to 2 um, and words of 4, 8 and 16 bits. C_R stays one plate. The
+inverter stays one row of each type, so that a high Wp/Wn gives a long detector (about 170 um for
+Wn 16 um at Wp/Wn 8). Units under 1.41 um pull BL and XL in towards BLB.
+
 ## 3 Commands
 
 The make targets are listed in the following table.
@@ -53,7 +59,9 @@ The make targets are listed in the following table.
 | pytest | the project's tests |
 | signoff | signoff run signoff/carom.toml |
 
-Corner crossings run outside CI with `signoff sim signoff/crossings.toml word --corner NAME`.
+`isearchsizer.cli views --sizing DIR` reads m{bits}.toml from DIR in place of sizing/, for trial
+sizings kept under build/. Corner crossings run outside CI with
+`signoff sim signoff/crossings.toml word --corner NAME`.
 Generated files (spice/, benches/word.sp, data/first_cut_*) say in their first line which command
 wrote them.
 
