@@ -5,8 +5,13 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 ROM     ?= tests/cases/word8.rom
 SIGNOFF ?= signoff
+JOBS    ?= 4
+TARGET  ?= 4
+SUPPLY  ?= 1.08
+SIZED   := 4 8 16
+UNSERVED := 32
 
-.PHONY: compile views benches first-cut test pytest signoff clean
+.PHONY: compile views benches first-cut characterise sizing wiring test pytest signoff clean
 
 compile: views benches
 
@@ -27,6 +32,25 @@ benches: $(VENV)/installed
 
 first-cut: $(VENV)/installed
 	$(PYTHON) study/first_cut.py
+
+# ------------------------------------------------------------------------------
+# Sizer: ngspice tables, wiring from the extracted word, sizings
+# ------------------------------------------------------------------------------
+characterise: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS)
+
+wiring: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli wiring --rom $(ROM)
+
+# Widths in UNSERVED are expected to be infeasible: the sizer exits 1 and writes only its report.
+sizing: $(VENV)/installed
+	for bits in $(SIZED); do \
+		$(PYTHON) -m isearchsizer.cli size --bits $$bits --vdd $(SUPPLY) --target $(TARGET) || exit 1; \
+	done
+	for bits in $(UNSERVED); do \
+		$(PYTHON) -m isearchsizer.cli size --bits $$bits --vdd $(SUPPLY) --target $(TARGET); \
+		test $$? -eq 1 || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and signoff

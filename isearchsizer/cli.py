@@ -25,9 +25,24 @@ def views(args):
     return 0
 
 
+# Commands with their own parsers
+DELEGATED = {
+    "characterise": ("isearchsizer.characterise", "the sizer's ngspice tables under data/"),
+    "size":         ("isearchsizer.sizer", "size a word's unit capacitor and inverter"),
+    "wiring":       ("isearchsizer.wiring", "SUM's wiring capacitance from the extracted word"),
+}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in DELEGATED:
+        import importlib
+        return importlib.import_module(DELEGATED[argv[0]][0]).main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="isearchsizer")
     commands = parser.add_subparsers(dest="command", required=True)
+    for name, (_, text) in DELEGATED.items():
+        commands.add_parser(name, help=text, add_help=False)
 
     one = commands.add_parser("views", help="netlists and layouts of one word's cells")
     one.add_argument("--rom", default="tests/cases/word8.rom")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from isearchsizer import cells, rom
+from isearchsizer import cells, kit, rom
 from isearchsizer.layout import build, draw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,7 +100,8 @@ def expected_gate_area(cell, model):
 @pytest.mark.parametrize("scale", [1.0, 0.25], ids=["as_sized", "pmos_quartered"])
 def test_detector_gates_follow_description(sizing, tmp_path, scale):
     changed = copy.deepcopy(sizing)
-    changed["inverter"]["wp_um"] *= scale
+    changed["inverter"]["wp_um"] = kit.snap(changed["inverter"]["wp_um"] * scale)
+    changed["inverter"]["fingers_p"] = cells.finger_count(changed["inverter"]["wp_um"])
     detector = cells.detector(changed)
     path = build.write([detector], tmp_path)[0]
     layout, top = read(path)
