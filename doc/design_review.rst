@@ -31,17 +31,22 @@ part that will.
      - MIM corners scale C_i and C_R but not the gate and wiring, so the divider ratio moves
        with the cap corner
      - high
-     - non-MIM share of C_tot kept near 10 % (12 % on the extracted word8, study/equation_one.py); the sizer solves
-       the charge balance per paired corner and at the crossings
-     - word_function at ss/wcs and ff/bcs on the extracted word; the sizer's phi_F tests
-       against ngspice at typ, bcs and wcs come with the sizer
+     - the sizer solves the charge balance at tt/typ, ss/wcs, ff/bcs and the crossings ss/bcs,
+       ff/wcs over 1.08 to 1.32 V and -40 to 125 C, with the MIM corner on the area term only;
+       the least-area word8 carries a non-MIM share of 19 % (study/equation_one.py) rather than
+       the plan's 10 %, because the shift is solved, not budgeted
+     - tests/test_sizer_spice.py: phi_F of the sized word at cap typ, bcs and wcs against
+       ngspice within 2 mV (0.35 mV seen); word_function at ss/wcs and ff/bcs on the extracted
+       word; crossings ss_bcs and ff_wcs in doc/word8.rst
    * - R3
      - first-cut pMOS not centred: the 1 / 4.5 / 0.5 um inverter tripped 25 mV low
      - medium
-     - MP_in centred by a DC sweep of the clocked inverter before drawing (Wp 8.0 um for
-       Wn 4 um at L 0.13 um, trip 0.6004 V at tt, 27 C, 1.2 V)
-     - make first-cut (data/first_cut_trip.csv, data/first_cut_corners.csv); the comparison
-       with the sizer's trip table comes with the sizer
+     - MP_in centred by a DC sweep of the clocked inverter before the first drawing (make
+       first-cut); the sizer now takes Wp/Wn from the trip table, where the centring ratio is
+       1.63 at L 0.13 um and 3.23 at 0.18 um, and C_R places phi_F about the trip
+     - data/trip.csv (make characterise): DC sweep at tt, ss, ff, sf, fs, three temperatures and
+       three supplies for 390 sizes; the first-cut sweep's 0.6004 V at 4 / 8 / 0.13 um was taken
+       with single fingers, and the table's fingered device trips at 0.6102 V
    * - R4
      - a static latch held MATCH from a previous match into a D_H = 1 search, and two matches
        in a row left no rising edge to time
@@ -55,7 +60,9 @@ part that will.
      - medium
      - ramp overdriven from -2 VDD to 3 VDD, signed margins, a log without a crossing is a
        failed run
-     - agreement benches and the sizer_no_cgate fault come with the sizer
+     - the sizer's charge balance fails on a phi_F outside its tables rather than clipping
+       (tests/test_detector.py); the agreement benches and the sizer_no_cgate fault are not built
+       yet (signoff/pending)
    * - R6
      - C_R doubled in the netlister alone never reached the simulated (extracted) netlist
      - medium
@@ -97,13 +104,13 @@ shows it where the part exists.
    * - 2
      - mos_sf and mos_fs move the inverter trip with no counterpart in SUM
      - still open
-     - Confirmed. Schematic (make first-cut): the trip moves +29 to +35 mV at sf and -31 to
-       -35 mV at fs, so margin_hi falls to -0.7 mV at sf, 1.08 V, 125 C. Extracted word
-       (signoff sim signoff/crossings.toml word): 14 wrong outputs at sf, 1.2 V, 27 C and at
-       sf, 1.08 V, 125 C, every match missed; none at fs. No width ratio centres both skews.
-       A fix needs the threshold to track the trip (for example an autozeroed detector that
-       resets SUM to its own trip point), which changes the architecture and is left for a
-       review of its own (pending study:crossings:skew)
+     - Confirmed on the hand-estimate word: 14 wrong outputs at sf, every match missed. The
+       sizer now characterises sf and fs and reports the sized word's margins there, and
+       signoff/crossings.toml holds sf and fs at 1.08, 1.2 and 1.32 V and -40, 27 and 125 C. The
+       sized word8 passes all twelve skewed crossings, but with 2.7 mV at sf, 1.08 V, 125 C and
+       3.2 mV at fs, 1.08 V, 27 C against a trip sigma of 4.6 mV (doc/word8.rst). A fixed trip
+       cannot hold margin/sigma there; the autozeroed detector is the fix (pending
+       study:crossings:skew)
    * - 3
      - KEY and MASK are not stored, so the circuit answers the key after the CLK edge while
        the Verilog registers the one before

@@ -12,6 +12,8 @@ import numpy as np
 from isearchsizer import kit
 from isearchsizer.characterise import CLOCK_L_UM, CLOCK_RATIO, SWITCH_UM, Condition, Inverter
 from isearchsizer.detector import BalanceError, SumNode, phi_f
+from isearchsizer.layout import bitcell
+from isearchsizer.layout import detector as detector_floorplan
 from isearchsizer.tables import DATA, TableError, load
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -60,7 +62,8 @@ class Point:
         return f"{self.mos}/{self.cap}, {self.vdd:g} V, {self.temp:g} C"
 
 
-def points(vdd, pairs=PAIRED, supplies=None):
+def points(vdd, pairs, supplies):
+    """Every pair of MOS and cap corners at each characterised supply from vdd up, at each temperature."""
     supplies = [value for value in supplies if value >= vdd - 1e-9]
     return [Point(mos, cap, supply, temp) for mos, cap in pairs for supply in supplies for temp in TEMPERATURES]
 
@@ -109,7 +112,7 @@ class Word:
     # wiring that scales with the bit cell's width
     def still(self, side):
         wiring = self.tables.wiring
-        pitch = (side + 1.6) / (wiring["side_um"] + 1.6)
+        pitch = bitcell.geometry(side)[0] / bitcell.geometry(wiring["side_um"])[0]
         return (wiring["still_fixed"] + self.bits * wiring["still_per_bit"] * pitch) * 1e-15
 
     def unit(self, side, point):
@@ -118,12 +121,11 @@ class Word:
     def reference(self, width, side, point):
         return kit.mim_ff(width, side, point.cap, point.temp) * 1e-15
 
-    def node(self, index, side, width, mismatches, bits=None):
+    def node(self, index, side, width, mismatches):
         """SUM at one point with `mismatches` bit capacitors at 0 V; no C_R when width is None."""
         point = self.points[index]
-        bits = self.bits if bits is None else bits
         unit = self.unit(side, point)
-        couplings = [(unit, point.vdd)] * (bits - mismatches) + [(unit, 0.0)] * mismatches
+        couplings = [(unit, point.vdd)] * (self.bits - mismatches) + [(unit, 0.0)] * mismatches
         if width is not None:
             couplings.append((self.reference(width, side, point), 0.0))
         couplings.append((self.still(side), 0.0))
@@ -252,12 +254,11 @@ def activ(width, length, fingers):
 
 
 def word_area(bits, size, side, width):
-    from isearchsizer.layout import detector as floorplan
-    bit_width, bit_height = side + 1.6, side + 2.4
+    bit_width, bit_height, _, _ = bitcell.geometry(side)
     nmos_row = activ(CLOCK_RATIO * size.wn, CLOCK_L_UM, CLOCK_RATIO * size.fingers_n) + activ(size.wn, size.l, size.fingers_n) \
         + activ(*SWITCH_UM, 1) + 1.0
     pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) + 0.5
-    plan = floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
+    plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
                                "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
     detector_width = 0.8 + width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
     latch_width = 11.11

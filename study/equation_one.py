@@ -1,27 +1,29 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# equation_one.py: phi_F of the extracted word from equation (1)
+# equation_one.py: phi_F of the extracted word from the charge balance
 # ==============================================================================
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from isearchsizer import benches, kit, rom  # noqa: E402
+from isearchsizer import benches, cells, kit, rom, tables  # noqa: E402
+from isearchsizer.characterise import Condition, Inverter  # noqa: E402
+from isearchsizer.detector import SumNode, phi_f  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Net levels in reset and in evaluation (fractions of VDD)
 # ------------------------------------------------------------------------------
 QUIET = {"vdd": (1, 1), "vss": (0, 0), "eval": (1, 1), "evalb": (0, 0), "rst": (1, 0),
-         "lat": (0, 1), "latb": (1, 0), "match": (0, 0), "mid": (1, 1), "xd_n1": (0, 0), "xd_p1": (1, 1),
+         "lat": (0, 1), "latb": (1, 0), "match": (0, 0), "xd_n1": (0, 0), "xd_p1": (1, 1),
          "untied_substrate": (0, 0), "0": (0, 0)}
+CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
 def sum_capacitors(netlist):
-    """{other net: farads} of every capacitor on SUM in an extracted netlist."""
-    found, mim = {}, 0.0
+    """({other net: farads} of every capacitor on SUM but MID, farads to MID, farads of cap_cmim) in an extracted netlist."""
+    found, mim, miller = {}, 0.0, 0.0
     for number, line in enumerate(Path(netlist).read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("*") or words[0].startswith("."):
@@ -40,27 +42,13 @@ def sum_capacitors(netlist):
             continue
         if other == "sum":
             raise ValueError(f"{netlist}:{number}: capacitor from SUM to itself")
+        if other == "mid":
+            miller += value
+            continue
         found[other] = found.get(other, 0.0) + value
     if not found:
         raise ValueError(f"{netlist}: no capacitor on SUM")
-    return found, mim
-
-
-def gate_charge(table):
-    """Q_g(V) of the enabled inverter and switch, in coulombs, from the first-cut table."""
-    rows = [row for row in csv.reader(line for line in Path(table).read_text().splitlines() if not line.startswith("#"))]
-    header, points = rows[0], rows[1:]
-    volts = [0.0] + [float(row[header.index("sum_v")]) for row in points]
-    charge = [0.0] + [float(row[header.index("q_g_fc")]) * 1e-15 for row in points]
-
-    def at(v):
-        if not 0 <= v <= volts[-1]:
-            raise ValueError(f"{v:.3f} V is outside the gate-charge table")
-        for index in range(1, len(volts)):
-            if v <= volts[index]:
-                share = (v - volts[index - 1]) / (volts[index] - volts[index - 1])
-                return charge[index - 1] + share * (charge[index] - charge[index - 1])
-    return at
+    return found, miller, mim
 
 
 def levels(word, key, vdd):
@@ -73,19 +61,15 @@ def levels(word, key, vdd):
     return found
 
 
-def phi(capacitors, plates, charge):
-    """phi_F by equation (1), C_R,eff holding the gate's Q_g(phi)/phi; solved by bisection."""
+def phi(capacitors, miller, plates, loaded, size, condition):
+    """phi_F by the charge balance (equations 1 and 4) with the characterised gate, switch and MID."""
     unknown = sorted(set(capacitors) - set(plates))
     if unknown:
         raise ValueError(f"no level for nets {unknown}")
-    lifted = sum(value * (plates[net][1] - plates[net][0]) for net, value in capacitors.items())
-    linear = sum(capacitors.values())
-    low, high = 1e-4, 0.69
-    for _ in range(60):
-        middle = (low + high) / 2
-        residue = linear * middle + charge(middle) - lifted
-        low, high = (middle, high) if residue < 0 else (low, middle)
-    return (low + high) / 2
+    couplings = [(value, plates[net][1] - plates[net][0]) for net, value in capacitors.items()]
+    node = SumNode(condition.vdd, couplings, loaded.gates[condition, size], loaded.switches[condition],
+                   loaded.injected[condition], miller, loaded.mids[condition, size])
+    return phi_f(node)
 
 
 def simulated(log, index):
@@ -96,28 +80,49 @@ def simulated(log, index):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="phi_F of the extracted word by the charge balance, against ngspice.")
     parser.add_argument("--netlist", default="build/signoff/carom/netlists/carom_word8.spice")
-    parser.add_argument("--log", default="build/signoff/carom/spec/word/tt/run.log")
-    parser.add_argument("--charge", default="data/first_cut_charge.csv")
+    parser.add_argument("--runs", default="build/signoff/carom/spec/word")
     parser.add_argument("--rom", default="tests/cases/word8.rom")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
 
     word = rom.read_rom(args.rom).words[0]
-    capacitors, mim = sum_capacitors(args.netlist)
-    charge = gate_charge(args.charge)
+    sizing = cells.read_sizing(len(word))["inverter"]
+    size = Inverter(sizing["wn_um"], round(sizing["wp_um"] / sizing["wn_um"], 6), sizing["l_um"])
+    loaded = tables.load()
+    capacitors, miller, mim = sum_capacitors(args.netlist)
     searches = benches.word_searches(word)
     match = next(search for search in searches if search.dh == 0)
     miss = next(search for search in searches if search.dh == 1)
-    print(f"{'quantity':<12}{'equation (1)':>14}{'ngspice':>10}{'difference':>12}")
-    for name, search in (("phi_F(0)", match), ("phi_F(1)", miss)):
-        value = phi(capacitors, levels(word, search.key, args.vdd), charge)
-        measured = simulated(args.log, search.index)
-        print(f"{name:<12}{value:>12.4f} V{measured:>8.4f} V{1000 * (value - measured):>9.1f} mV")
-    total = sum(capacitors.values())
-    print(f"linear capacitance on SUM {total * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, wiring {(total - mim) * 1e15:.1f} fF")
+
+    print(f"{'corner':<8}{'quantity':<12}{'balance':>10}{'ngspice':>10}{'difference':>12}")
+    for mos, cap in CORNERS.items():
+        # cap_cmim of the extracted netlist at this cap corner; wiring stays put
+        at_corner = {net: value_at_corner(args.netlist, net, value, cap) for net, value in capacitors.items()}
+        condition = Condition(mos, args.vdd, 27)
+        log = Path(args.runs) / mos / "run.log"
+        for name, search in (("phi_F(0)", match), ("phi_F(1)", miss)):
+            value = phi(at_corner, miller, levels(word, search.key, args.vdd), loaded, size, condition)
+            measured = simulated(log, search.index)
+            print(f"{mos:<8}{name:<12}{value:>8.4f} V{measured:>8.4f} V{1000 * (value - measured):>9.1f} mV")
+    total = sum(capacitors.values()) + miller
+    print(f"linear capacitance on SUM at typ {total * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, "
+          f"wiring {(total - mim) * 1e15:.1f} fF (to MID {miller * 1e15:.2f} fF)")
     return 0
+
+
+def value_at_corner(netlist, net, typical, cap):
+    """A net's capacitance to SUM with its cap_cmim moved to the cap corner."""
+    mim_typ = mim_at = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 3 and words[3] == "cap_cmim" and net in (words[1].lower(), words[2].lower()) \
+                and "sum" in (words[1].lower(), words[2].lower()):
+            size = dict(re.findall(r"(\w+)=([\d.eE+-]+)u", line))
+            mim_typ += kit.mim_ff(float(size["w"]), float(size["l"])) * 1e-15
+            mim_at += kit.mim_ff(float(size["w"]), float(size["l"]), cap) * 1e-15
+    return typical - mim_typ + mim_at
 
 
 if __name__ == "__main__":

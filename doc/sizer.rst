@@ -1,0 +1,317 @@
+==========================================
+isearchsizer: sizer of the fixed-trip word
+==========================================
+
+1 Design
+========
+
+The sizer picks the unit cap_cmim C_1, the clocked neuron inverter (Wn, Wp, L) and the drawn C_R
+of an m-bit word so that the worst margin over the corners, divided by the trip sigma at the
+Monte Carlo corner, meets a target, at the least word area. It is run as
+
+    isearchsizer size --bits M --vdd V --target T
+
+and writes sizing/m{M}.toml (read by the netlister and the layout generators) and
+sizing/m{M}_report.txt. ``make sizing`` sizes m = 4, 8 and 16 at 1.08 V with target 4 and
+records m = 32, which is infeasible. The autozeroed detector's mode (``--detector autozero``) is
+not built yet and exits with status 2.
+
+1.1 Charge balance
+------------------
+
+SUM is reset to 0 V while every plate is at its reset level. At the decision each capacitance
+C_k on SUM has moved its far plate by a swing s_k, and SUM settles where the charge it held in
+reset is restored (isearchsizer/detector.py):
+
+    sum_k C_k (phi_F - s_k) + Q_g(phi_F) - Q_g(0) + Q_sw(phi_F) - Q_sw(0)
+        + C_M (phi_F - MID(phi_F) + VDD) + Q_inj = 0
+
+The couplings C_k are the bit capacitors (swing VDD for a matching or masked bit and for a
+don't-care on XL, 0 for a mismatching bit), the drawn C_R and the wiring to quiet nets (swing 0),
+the wiring to each bit's own plate line (the plate's swing), and the wiring to RST (-VDD), LAT
+(+VDD) and LATB (-VDD). Q_g(V) is the charge drawn by the enabled inverter's input with MID on its
+transfer curve, Q_sw(V) that of the open reset switch, C_M the wiring from SUM to MID, and Q_inj
+the charge that the reset switch takes from SUM as it opens. phi_F is the root of this balance
+(scipy brentq over the tables' range). It reduces to equation (4) of the plan, and with ideal
+parts to equations (1) and (2). The margin is derived from phi_F(0) and phi_F(1) as
+min(phi_F(0) - V_trip, V_trip - max phi_F(1)). With ideal parts and V_trip = VDD/2 it equals
+VDD / (2 (2m - 1)) for m = 4, 8, 16 and 32 at 1.08 V and 1.32 V (tests/test_detector.py).
+
+Each MIM corner scales the area term of every C_i and of C_R by 0.9 (bcs) or 1.1 (wcs), while the
+fringe term (0.04 fF/um), the gate, the switch and the wiring stay put, as in the kit's
+capacitors_mod.lib. The divider ratio therefore moves with the cap corner, and the sizer solves
+the balance at each point instead of budgeting that shift (design review R2).
+
+1.2 Search
+----------
+
+The margin is taken at every pair of MOS and cap corners in the following table, at each
+characterised supply from V up to 1.32 V, and at -40, 27 and 125 C, each with the trip of the
+inverter there (data/trip.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS corner
+     - Cap corner
+     - Kind
+   * - tt
+     - typ
+     - paired
+   * - ss
+     - wcs
+     - paired
+   * - ff
+     - bcs
+     - paired
+   * - ss
+     - bcs
+     - crossing
+   * - ff
+     - wcs
+     - crossing
+   * - sf, fs
+     - typ
+     - reported only, not sized for (section 6)
+
+For each inverter of the charge table (Wn 1 to 32 um, L 0.13 to 0.5 um, Wp/Wn near the ratio
+that centres the trip at each length) the sizer scans square unit sides on the 5 nm grid from the
+kit's least cap_cmim (1.145 um, from MIM.a and MIM.f) up to the side whose cap_cmim holds 50 fF at
+typ. For each side it finds the C_R width that maximises the worst margin over all points. The
+charge balance is monotonic in C_R, so every point gives an upper bound on C_R for phi_F(0) to
+clear its trip by a margin M and a lower bound for phi_F(1) to stay under it. The largest M for
+which the bounds still overlap is the worst margin, and the overlap is the C_R. The width is then
+put on the grid, held to at least the kit's least cap_cmim, and the margins are recomputed by the
+charge balance. Gate, switch and wiring terms thereby come off the drawn C_R, which is smaller than
+(m - 1) C_1 in every sizing below.
+
+sigma is the trip sigma of the fit of section 3 at the Monte Carlo corner (ss, V, 27 C), combined
+with the spread of phi_F from cap_cmim mismatch (1 % over the square root of the area in um2,
+capacitors_mod_mismatch.lib). A design meets the target when the worst margin over sigma is at
+least the target, taken inclusively. The least side that meets it is found for each inverter and
+the design of least estimated area is kept. Equal areas go to the smaller inverter, then to the
+smaller C_1. A design must also have a SUM-to-MID delay within 2.0 ns at every ss point, read from
+data/delay.csv at the match-side overdrive with 10 fF on MID. A width that no design within the
+bounds (C_1 <= 50 fF, W L <= 40 um2) serves is reported as infeasible with its binding reason, and
+the sizer exits with status 1 without writing a sizing. It never changes m, VDD or the target.
+
+The area estimate follows the generators' floorplan (bit cell pitch of isearchsizer/layout/bitcell.py,
+detector rows, a fixed latch). For carom_word8 it gives 541 um2 against the 555.67 um2 that
+``signoff run signoff/carom.toml`` reports for the drawn word.
+
+2 Characterisation tables
+=========================
+
+``make characterise`` (isearchsizer/characterise.py) writes the tables in the following table.
+Each run is one ngspice process with one thread, started through spicelib in its own folder under
+build/characterise/, in a pool of JOBS runs (4 by default). Mismatch runs use fixed seeds
+(.options seed). The whole set took 730 s with ``--jobs 6`` on this machine. Every MOS is written
+with pre_layout=0, as extraction writes the drawn devices. That shortens the kit's overlap and
+charge lengths and lowers the gate charge of the 1 / 2.5 / 0.18 um inverter by 27 % at 0.6 V
+against the schematic default, so tables taken at pre_layout=1 would misplace phi_F of the
+extracted word by about 15 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Contents
+     - Conditions
+   * - data/trip.csv
+     - DC trip of the clocked inverter (MID at VDD/2, clock pair 4x at 0.13 um) for Wn 1, 2, 4, 8,
+       16, 32 um, L 0.13, 0.18, 0.25, 0.35, 0.5 um and Wp/Wn 1 to 8 (390 sizes)
+     - tt, ss, ff, sf, fs x 1.08, 1.2, 1.32 V x -40, 27, 125 C
+   * - data/charge.csv
+     - Q_g(V) and MID(V) of the enabled inverter on a 90 ns ramp of SUM, at 0 and from 0.25 to
+       0.8 VDD (0.01 VDD steps from 0.3 to 0.7 VDD), for the 114 sizes whose Wp/Wn lies within
+       1.35 of the centring ratio
+     - as trip.csv
+   * - data/switch.csv
+     - Q_sw(V) of the 0.3 / 0.13 um reset switch held off, and Q_inj of the switch opening onto
+       200 fF with a 100 ps RST edge
+     - as trip.csv
+   * - data/delay.csv
+     - SUM step (100 ps) to MID at VDD/2, at 5, 10, 20 and 40 mV over the trip and 5 and 10 fF
+       on MID, for the charge table's sizes
+     - ss x 1.08, 1.2, 1.32 V x -40, 27, 125 C
+   * - data/sigma.csv, data/sigma_samples.csv
+     - trip of 100 mismatch samples (mos_ss_mismatch) at Wn 1, 2, 4, 8, 16 um for each length at
+       its centring ratio, their sigma and the fit of section 3
+     - ss, 1.08, 1.2, 1.32 V, 27 C
+   * - data/wiring.csv
+     - SUM's wiring on the extracted carom_word8, by how its far net moves (``make wiring``, from
+       the netlists of ``signoff run signoff/carom.toml``)
+     - layout
+
+The ratios that centre the trip at tt, 1.2 V, 27 C are 1.63, 3.23, 4.64, 5.61 and 6.33 for L of
+0.13, 0.18, 0.25, 0.35 and 0.5 um. Wiring for another side is scaled from the extracted word by the
+bit cell pitch, and so are the wiring terms of other word widths. The sizing of m8, its drawing,
+its extraction and ``make wiring`` were repeated until sizing/m8.toml no longer changed (three
+passes).
+
+3 Trip sigma
+============
+
+The trip sigma is fitted to sigma = A / sqrt(W L) + B for each gate length, W L being the input
+nMOS's gate area, because at L = 0.13 um the kit's length mismatch (2 nm) keeps sigma up at large
+widths and one fit over all lengths missed the widest 0.13 um point by 28 %. The points and fits
+at ss, 1.08 V, 27 C are listed in the following table (data/sigma.csv, ``make characterise``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - Wp/Wn
+     - sigma at Wn 1 / 2 / 4 / 8 / 16 um (mV)
+     - A (mV um)
+     - B (mV)
+     - rms residual (mV)
+   * - 0.13
+     - 1.75
+     - 6.56 / 4.29 / 2.85 / 2.27 / 1.79
+     - 2.304
+     - -0.040
+     - 0.215
+   * - 0.18
+     - 3
+     - 4.58 / 3.44 / 2.13 / 1.53 / 1.48
+     - 1.888
+     - 0.130
+     - 0.182
+   * - 0.25
+     - 5
+     - 3.51 / 2.71 / 2.10 / 1.29 / 0.94
+     - 1.728
+     - 0.167
+     - 0.128
+   * - 0.35
+     - 6
+     - 2.79 / 1.93 / 1.61 / 1.01 / 0.71
+     - 1.606
+     - 0.084
+     - 0.087
+   * - 0.5
+     - 6
+     - 2.46 / 1.81 / 1.33 / 0.86 / 0.65
+     - 1.726
+     - 0.049
+     - 0.041
+
+With 100 samples a sigma is known to about 7 %. The fit is held against a Pelgrom estimate from
+the kit's A_VT (3.9 mV um nMOS, 2.2 mV um pMOS, each threshold weighted one half near the trip) at
+4 / 7 / 0.13 um and 4 / 24 / 0.5 um, and Q_g(0.36 V) of the 4 / 24 / 0.5 um inverter against the
+oxide capacitance over the kit's charge length (tests/test_hand.py).
+
+4 Sizes and predicted margins
+=============================
+
+``make sizing`` and ``isearchsizer size --bits 32 --vdd 1.08 --target 4`` gave the sizes in the
+following table at 1.08 V with target 4 (sizing/m{M}_report.txt lists every point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - m
+     - C_1
+     - drawn C_R ((m - 1) C_1)
+     - Wn / Wp / L (um)
+     - worst margin
+     - sigma
+     - margin/sigma
+     - SUM to MID
+     - area estimate
+   * - 4
+     - 1.605 um, 4.12 fF
+     - 2.98 fF, the kit's least (12.36 fF)
+     - 1 / 1.5 / 0.13
+     - 26.23 mV, ff/bcs, 1.08 V, -40 C
+     - 6.44 mV
+     - 4.08
+     - 1.95 ns
+     - 321 um2
+   * - 8
+     - 1.87 um, 5.54 fF
+     - 26.72 fF (38.81 fF)
+     - 1 / 2.5 / 0.18
+     - 18.56 mV, ff/bcs, 1.08 V, 125 C
+     - 4.63 mV
+     - 4.01
+     - 1.60 ns
+     - 541 um2
+   * - 16
+     - 3.14 um, 15.29 fF
+     - 206.13 fF (229.38 fF)
+     - 4 / 10 / 0.18
+     - 9.51 mV, ff/bcs, 1.08 V, 125 C
+     - 2.37 mV
+     - 4.01
+     - 0.81 ns
+     - 1560 um2
+   * - 32
+     - infeasible
+     -
+     - best 16 / 40 / 0.18 at C_1 50 fF
+     - 3.5 mV, ss/bcs, 1.2 V, -40 C
+     - 1.25 mV
+     - 2.79
+     -
+     -
+
+The widest word served at 1.08 V with target 4 is m = 26 (C_1 47.85 fF, Wn / Wp / L of
+16 / 40 / 0.18 um, margin/sigma 4.00). Every width from 27 to 32 is infeasible: margin/sigma
+reaches 3.88, 3.65, 3.44, 3.21, 3.00 and 2.79, each with C_1 at its 50 fF bound
+(``isearchsizer size --bits M --vdd 1.08 --target 4`` for each M, and tests/test_sizer.py for
+26 and 27). The bound
+that binds from m = 27 up is C_1 <= 50 fF: a larger inverter lowers sigma but adds gate charge,
+which a capped C_1 cannot dilute. The W L <= 40 um2 bound does not bind, and the charge table
+stops at 16 um2 (Wn 32 um at 0.5 um). The m = 4 word wants less C_R than the kit's least cap_cmim
+and carries it at that minimum. The wiring of the 16- and 26-bit words is scaled from the 8-bit
+extraction and has not been extracted at those sizes.
+
+5 Against ngspice
+=================
+
+The charge balance with the tables was compared with ngspice transients of detector netlists
+(the netlister's carom_det with pre_layout=0, RST falling 1 ns before the plates rise, phi_F read
+4 ns after) in tests/test_sizer_spice.py. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - phi_F compared
+     - Largest difference
+   * - bit caps of 10, 20, 30, 40 fF, and 40, 30, 20, 10 fF, on the 2 / 3.5 / 0.13 um inverter
+     - D_H = 0 and each single mismatch, both orders
+     - 0.12 mV
+   * - sizing/m8.toml at cap typ, bcs and wcs
+     - D_H = 0 and D_H = 1
+     - 0.35 mV
+
+``python study/equation_one.py`` solves the same balance with every capacitance that extraction
+reports on SUM of carom_word8 and compares it with the word bench of
+``signoff run signoff/carom.toml`` at 1.2 V, 27 C. The balance lies 2.6 to 2.8 mV above ngspice
+for phi_F(0) and 1.0 to 1.3 mV above for phi_F(1) at tt, ss and ff, so the predicted match-side
+margin is 2 to 3 mV high. The non-MIM share of C_tot on that word is 19 % (wiring 8.5 fF, gate 7.4 fF
+at 0.62 V, switch 0.3 fF, against 71.1 fF of cap_cmim). That is above the plan's 10 % guide,
+because the least-area search takes the cap-corner shift into the balance rather than keeping it
+small.
+
+The margins of the extracted word at the crossings of signoff/crossings.toml
+(``signoff sim signoff/crossings.toml word --corner NAME``, trip from data/trip.csv) are set
+against the sizer's in doc/word8.rst, section 5. At those 16 points the sizer was 1.7 to 3.2 mV
+optimistic on the match side and 0.7 to 1.5 mV pessimistic on the D_H = 1 side.
+
+The agreement rows (agreement_m4, _m8, _m16) and their benches on extracted words, and the
+sizer_no_cgate fault, are not built yet and stay in signoff/pending.
+
+6 Skewed MOS corners
+====================
+
+The fixed trip is not sized for mos_sf and mos_fs, where the inverter's trip moves by about
++30 mV and -30 mV against a SUM that does not follow. The report lists the margins there. For
+sizing/m8.toml the least are 4.4 mV on the match side at sf, 1.08 V, 125 C and 1.7 mV on the
+D_H = 1 side at fs, 1.08 V, 27 C, under one trip sigma (4.6 mV). The extracted word passes the
+word bench at all twelve skewed crossings, with 2.7 mV at sf, 1.08 V, 125 C (doc/word8.rst), but the
+fixed trip cannot hold margin/sigma there. That case stays open for the autozeroed detector
+(signoff/pending, study:crossings:skew).

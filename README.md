@@ -55,27 +55,37 @@ The make targets are listed in the following table.
 | compile | views and benches |
 | views | spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word |
 | benches | benches/word.sp from the ROM word |
-| first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table into data/ |
+| first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
+| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6) |
+| wiring | data/wiring.csv from the extracted word of the last signoff run |
+| sizing | sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4); m32 is recorded as infeasible |
 | pytest | the project's tests |
 | signoff | signoff run signoff/carom.toml |
+
+The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T`. It exits with
+status 1 and writes only its report when no size within C_1 <= 50 fF and W L <= 40 um2 serves the
+width, and with status 2 on a request it refuses. doc/sizer.rst describes its equations, tables
+and results.
 
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml from DIR in place of sizing/, for trial
 sizings kept under build/. Corner crossings run outside CI with
 `signoff sim signoff/crossings.toml word --corner NAME`.
-Generated files (spice/, benches/word.sp, data/first_cut_*) say in their first line which command
-wrote them.
+Generated files (spice/, benches/word.sp, sizing/, data/) say in their first line which command
+wrote them. The data tables are committed, so that CI sizes and tests without rerunning
+`make characterise`.
 
 ## 4 Repository
 
 The layout of the repository is as follows.
 
-    isearchsizer/    cells.py (one description a cell), netlist.py, rom.py, benches.py, kit.py, cli.py
+    isearchsizer/    cells.py (one description a cell), netlist.py, rom.py, benches.py, kit.py, cli.py,
+                     detector.py (charge balance), characterise.py, tables.py, sizer.py, wiring.py
     isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, rows, draw, build
-    sizing/          sizes of each word width
+    sizing/          sizes of each word width, written by the sizer, with its reports
     spice/           netlists from the netlister
     benches/         ngspice decks and their post scripts
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
-    study/           first-cut study and the equation (1) check
-    data/            tables that the studies write
-    doc/             design_review.rst, word8.rst
+    study/           first-cut study and the equation (1) check on the extracted word
+    data/            characterisation tables, wiring, first-cut tables
+    doc/             design_review.rst, sizer.rst, word8.rst
     tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere
