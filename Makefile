@@ -1,14 +1,14 @@
 # ==============================================================================
 # Makefile: views, benches, tests and signoff of isearchsizer
 # ==============================================================================
-VENV    := .venv
-PYTHON  := $(VENV)/bin/python
-ROM     ?= tests/cases/word8.rom
-SIGNOFF ?= signoff
-JOBS    ?= 4
-TARGET  ?= 4
-SUPPLY  ?= 1.08
-SIZED   := 4 8 16
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+ROM      ?= tests/cases/word8.rom
+SIGNOFF  ?= signoff
+JOBS     ?= 4
+TARGET   ?= 4
+SUPPLY   ?= 1.08
+SIZED    := 4 8 16
 UNSERVED := 32
 
 .PHONY: compile views benches first-cut characterise sizing wiring test pytest signoff clean

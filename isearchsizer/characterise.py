@@ -35,7 +35,7 @@ CLOCK_RATIO   = 4
 CLOCK_L_UM    = 0.13
 SWITCH_UM     = (0.3, 0.13)
 # Extraction writes every MOS with pre_layout=0, which shortens the kit's overlap and charge lengths;
-# the gate charge of a drawn word is 25 % under the schematic's, so the tables take the drawn device.
+# a drawn inverter's gate charge is about a quarter under the schematic's, so the tables take the drawn device.
 DRAWN         = "pre_layout=0"
 CENTRE        = ("tt", 1.2, 27)
 CHARGE_SPREAD = 1.35     # ratios kept for the charge table, either side of the centred one
@@ -48,7 +48,7 @@ RAMP_STEP_PS  = 50
 CHARGE_X      = (0.0, 0.25, 0.275) + tuple(round(0.30 + 0.01 * k, 2) for k in range(41)) + (0.725, 0.75, 0.8)
 INJECT_LOAD_F = 200e-15
 INJECT_AT_NS  = 1.0
-INJECT_READ_NS = 5.0
+SETTLED_NS    = 5.0      # SUM read after the switch has opened
 
 # Delay from SUM to MID
 DELAY_CORNER  = "ss"
@@ -65,13 +65,13 @@ SAMPLES       = 100
 SEED_BASE     = 4100
 SIGMA_POINTS  = tuple((wn, l) for l in LENGTHS_UM for wn in (1, 2, 4, 8, 16))
 
-ERROR_LINE = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                        r"no such command|unable to open|undefined parameter|unknown subckt|could not find|"
-                        r"too (?:few|many) parameters", re.I)
+ERROR_LINE  = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                         r"no such command|unable to open|undefined parameter|unknown subckt|could not find|"
+                         r"too (?:few|many) parameters", re.I)
 FAILED_LINE = re.compile(r"^\s*(?:error:\s*measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
-TRAILER = re.compile(r"^(?:\s+(?:at|from|to|targ|trig)\s*=\s*\S+)*\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+VALUE_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
+TRAILER     = re.compile(r"^(?:\s+(?:at|from|to|targ|trig)\s*=\s*\S+)*\s*$")
+NUMBER      = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class CharacteriseError(RuntimeError):
@@ -284,7 +284,7 @@ def charge_deck(condition, sizes):
     lines.append(".save " + " ".join(saved))
     lines += ["", ".control", "set num_threads=1",
               f"tran {RAMP_STEP_PS}p {RAMP_NS:g}n 0 {RAMP_STEP_PS}p",
-              f"meas tran sum_injected find v(sinj) at={INJECT_READ_NS:g}n",
+              f"meas tran sum_injected find v(sinj) at={SETTLED_NS:g}n",
               "write charge.raw " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

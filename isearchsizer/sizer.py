@@ -453,10 +453,7 @@ def skewed_margins(design, tables):
     """Margins of the chosen design at the skewed MOS corners, which the fixed trip is not sized for."""
     found = []
     chosen = points(design.vdd, SKEWED, tables.supplies())
-    try:
-        word = Word(design.bits, design.size, chosen, tables)
-    except TableError:
-        return found
+    word = Word(design.bits, design.size, chosen, tables)
     match, miss = word.levels(design.side, design.width)
     for index, point in enumerate(chosen):
         found.append((point, float(match[index] - word.trips[index]), float(word.trips[index] - miss[index])))

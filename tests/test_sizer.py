@@ -48,6 +48,13 @@ def test_committed_sizing_is_current(design8):
     assert (ROOT / "sizing" / "m8.toml").read_text() == sizer.sizing_text(design8), "sizing/m8.toml is stale: run make sizing"
 
 
+@pytest.mark.parametrize("bits", [4, 16])
+def test_other_committed_sizings_are_current(bits):
+    design = sizer.size(bits, SUPPLY, TARGET)
+    assert (ROOT / "sizing" / f"m{bits}.toml").read_text() == sizer.sizing_text(design), f"sizing/m{bits}.toml is stale"
+    assert (ROOT / "sizing" / f"m{bits}_report.txt").read_text() == sizer.report_text(bits, SUPPLY, TARGET, design)
+
+
 def test_drawn_cr_is_less_than_ideal(design8):
     # gate, switch and wiring terms come off the drawn C_R
     assert design8.cr_ff < (design8.bits - 1) * design8.c1_ff
