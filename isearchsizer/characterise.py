@@ -510,18 +510,6 @@ def fit_sigma(areas_um2, sigmas_mv):
 TABLES = ("trip", "charge", "delay", "sigma")
 
 
-def read_trips(path=None):
-    path = Path(path or DATA / "trip.csv")
-    if not path.is_file():
-        raise CharacteriseError(f"{path} is missing: run the trip table first")
-    trips = {}
-    with path.open() as stream:
-        for row in csv.DictReader(line for line in stream if not line.startswith("#")):
-            point = Condition(row["mos"], float(row["vdd_v"]), float(row["temp_c"]))
-            trips[point, Inverter(float(row["wn_um"]), float(row["ratio"]), float(row["l_um"]))] = float(row["trip_v"])
-    return trips
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isearchsizer characterise", description="The sizer's ngspice tables under data/.")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time")
@@ -533,7 +521,14 @@ def main(argv=None):
     start = time.monotonic()
     try:
         spiceinit = kit_environment()
-        trips = trip_table(args.jobs, spiceinit, kit.MOS_CORNERS) if "trip" in args.tables else read_trips()
+        if "trip" in args.tables:
+            trips = trip_table(args.jobs, spiceinit, kit.MOS_CORNERS)
+        else:
+            from isearchsizer.tables import TableError, read_trips
+            try:
+                trips = read_trips(DATA)
+            except TableError as error:
+                raise CharacteriseError(str(error)) from None
         centred = centred_ratios(trips)
         print("characterise: centred ratios " + ", ".join(f"L {l:g}: {r:.2f}" for l, r in centred.items()))
         if "charge" in args.tables:

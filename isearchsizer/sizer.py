@@ -14,6 +14,7 @@ from isearchsizer.characterise import CLOCK_L_UM, CLOCK_RATIO, SWITCH_UM, Condit
 from isearchsizer.detector import BalanceError, SumNode, phi_f
 from isearchsizer.layout import bitcell
 from isearchsizer.layout import detector as detector_floorplan
+from isearchsizer.layout import latch as latch_floorplan
 from isearchsizer.tables import DATA, TableError, load
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -261,7 +262,8 @@ def word_area(bits, size, side, width):
     plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
                                "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
     detector_width = 0.8 + width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
-    latch_width = 11.11
+    latch_width = latch_floorplan.FIRST_COLUMN + (len(latch_floorplan.COLUMNS) - 1) * latch_floorplan.COLUMN_PITCH \
+        + 0.81 + latch_floorplan.EDGE
     height = max(bit_height, plan["height"])
     return (bits * bit_width + detector_width + latch_width) * height
 
@@ -376,10 +378,10 @@ def interpolate_delay(table, overdrive_mv, load_ff):
     if overdrive_mv < drives[0]:
         return None
     overdrive_mv = min(overdrive_mv, drives[-1])
-    loads = sorted({load for _, load in table})
+    loads = sorted({mid_load for _, mid_load in table})
     at_load = []
-    for load in loads:
-        values = [table[drive, load] for drive in drives]
+    for mid_load in loads:
+        values = [table[drive, mid_load] for drive in drives]
         at_load.append(float(np.interp(math.log(overdrive_mv), np.log(drives), values)))
     return float(np.interp(load_ff, loads, at_load))
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from isearchsizer import benches, cells, kit, rom, tables  # noqa: E402
+from isearchsizer import benches, cells, kit, rom, tables, wiring  # noqa: E402
 from isearchsizer.characterise import Condition, Inverter  # noqa: E402
 from isearchsizer.detector import SumNode, phi_f  # noqa: E402
 
@@ -21,34 +21,27 @@ QUIET = {"vdd": (1, 1), "vss": (0, 0), "eval": (1, 1), "evalb": (0, 0), "rst": (
 CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
-def sum_capacitors(netlist):
-    """({other net: farads} of every capacitor on SUM but MID, farads to MID, farads of cap_cmim) in an extracted netlist."""
-    found, mim, miller = {}, 0.0, 0.0
-    for number, line in enumerate(Path(netlist).read_text().splitlines(), start=1):
+def mim_on_sum(netlist):
+    """[(other net, w um, l um)] of every cap_cmim with a plate on SUM in an extracted netlist."""
+    found = []
+    for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        nets = [word.lower() for word in words[1:3]]
-        if "sum" not in nets:
-            continue
-        other = nets[1] if nets[0] == "sum" else nets[0]
-        if words[0][0] in "Cc":
-            value = float(words[3])
-        elif len(words) > 3 and words[3] == "cap_cmim":
+        if len(words) > 3 and words[3] == "cap_cmim" and "sum" in (words[1].lower(), words[2].lower()):
+            other = words[2].lower() if words[1].lower() == "sum" else words[1].lower()
             size = dict(re.findall(r"(\w+)=([\d.eE+-]+)u", line))
-            value = kit.mim_ff(float(size["w"]), float(size["l"])) * 1e-15
-            mim += value
-        else:
-            continue
-        if other == "sum":
-            raise ValueError(f"{netlist}:{number}: capacitor from SUM to itself")
-        if other == "mid":
-            miller += value
-            continue
-        found[other] = found.get(other, 0.0) + value
+            found.append((other, float(size["w"]), float(size["l"])))
     if not found:
-        raise ValueError(f"{netlist}: no capacitor on SUM")
-    return found, miller, mim
+        raise ValueError(f"{netlist}: no cap_cmim on SUM")
+    return found
+
+
+def capacitors_at(netlist, cap):
+    """({other net: farads} on SUM but MID, farads to MID), cap_cmim at the cap corner and wiring as extracted."""
+    found = wiring.sum_capacitors(netlist)
+    miller = found.pop("mid", 0.0)
+    for net, width, length in mim_on_sum(netlist):
+        found[net] = found.get(net, 0.0) + kit.mim_ff(width, length, cap) * 1e-15
+    return found, miller
 
 
 def levels(word, key, vdd):
@@ -91,38 +84,26 @@ def main(argv=None):
     sizing = cells.read_sizing(len(word))["inverter"]
     size = Inverter(sizing["wn_um"], round(sizing["wp_um"] / sizing["wn_um"], 6), sizing["l_um"])
     loaded = tables.load()
-    capacitors, miller, mim = sum_capacitors(args.netlist)
     searches = benches.word_searches(word)
     match = next(search for search in searches if search.dh == 0)
     miss = next(search for search in searches if search.dh == 1)
 
     print(f"{'corner':<8}{'quantity':<12}{'balance':>10}{'ngspice':>10}{'difference':>12}")
     for mos, cap in CORNERS.items():
-        # cap_cmim of the extracted netlist at this cap corner; wiring stays put
-        at_corner = {net: value_at_corner(args.netlist, net, value, cap) for net, value in capacitors.items()}
+        capacitors, miller = capacitors_at(args.netlist, cap)
         condition = Condition(mos, args.vdd, 27)
         log = Path(args.runs) / mos / "run.log"
         for name, search in (("phi_F(0)", match), ("phi_F(1)", miss)):
-            value = phi(at_corner, miller, levels(word, search.key, args.vdd), loaded, size, condition)
+            value = phi(capacitors, miller, levels(word, search.key, args.vdd), loaded, size, condition)
             measured = simulated(log, search.index)
             print(f"{mos:<8}{name:<12}{value:>8.4f} V{measured:>8.4f} V{1000 * (value - measured):>9.1f} mV")
-    total = sum(capacitors.values()) + miller
-    print(f"linear capacitance on SUM at typ {total * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, "
-          f"wiring {(total - mim) * 1e15:.1f} fF (to MID {miller * 1e15:.2f} fF)")
+
+    mim = sum(kit.mim_ff(width, length) for _, width, length in mim_on_sum(args.netlist)) * 1e-15
+    wires = wiring.sum_capacitors(args.netlist)
+    total = sum(wires.values())
+    print(f"linear capacitance on SUM at typ {(total + mim) * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, "
+          f"wiring {total * 1e15:.1f} fF (to MID {wires.get('mid', 0.0) * 1e15:.2f} fF)")
     return 0
-
-
-def value_at_corner(netlist, net, typical, cap):
-    """A net's capacitance to SUM with its cap_cmim moved to the cap corner."""
-    mim_typ = mim_at = 0.0
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 3 and words[3] == "cap_cmim" and net in (words[1].lower(), words[2].lower()) \
-                and "sum" in (words[1].lower(), words[2].lower()):
-            size = dict(re.findall(r"(\w+)=([\d.eE+-]+)u", line))
-            mim_typ += kit.mim_ff(float(size["w"]), float(size["l"])) * 1e-15
-            mim_at += kit.mim_ff(float(size["w"]), float(size["l"]), cap) * 1e-15
-    return typical - mim_typ + mim_at
 
 
 if __name__ == "__main__":

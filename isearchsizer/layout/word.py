@@ -65,7 +65,7 @@ def _boxes(sheet, layer, datatype):
 
 def _pins(sheet):
     """{net: (metal, box)} from the pin shapes and labels drawn in a cell's own top."""
-    from isearchsizer.layout.draw import LABEL_DATATYPE, LAYERS, PIN_DATATYPE, db
+    from isearchsizer.layout.draw import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
     found = {}
     for metal in ("Metal1", "Metal2", "Metal3", "TopMetal1"):
         number = LAYERS[metal][0]
