@@ -96,7 +96,8 @@ bounds (C_1 <= 50 fF, W L <= 40 um2) serves is reported as infeasible with its b
 the sizer exits with status 1 without writing a sizing. It never changes m, VDD or the target.
 
 The area estimate follows the generators' floorplan (bit cell pitch of isearchsizer/layout/bitcell.py,
-detector rows, a fixed latch). For carom_word8 it gives 541 um2 against the 555.67 um2 that
+detector rows, the latch generator's width). For carom_word8 it gives 541 um2
+(sizing/m8_report.txt, ``make sizing``) against the 555.67 um2 that
 ``signoff run signoff/carom.toml`` reports for the drawn word.
 
 2 Characterisation tables
@@ -107,9 +108,10 @@ Each run is one ngspice process with one thread, started through spicelib in its
 build/characterise/, in a pool of JOBS runs (4 by default). Mismatch runs use fixed seeds
 (.options seed). The whole set took 730 s with ``--jobs 6`` on this machine. Every MOS is written
 with pre_layout=0, as extraction writes the drawn devices. That shortens the kit's overlap and
-charge lengths and lowers the gate charge of the 1 / 2.5 / 0.18 um inverter by 27 % at 0.6 V
-against the schematic default, so tables taken at pre_layout=1 would misplace phi_F of the
-extracted word by about 15 mV.
+charge lengths. In a one-off run of the charge deck at tt, 1.2 V, 27 C, whose folder was not kept,
+it lowered Q_g(0.6 V) of the 1 / 2.5 / 0.18 um inverter from 5.71 fC (pre_layout=1, the
+schematic default) to 4.18 fC. With tables taken at pre_layout=1, the balance of
+``study/equation_one.py`` had put phi_F of the extracted word about 14 mV below ngspice at tt.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +145,7 @@ extracted word by about 15 mV.
        the netlists of ``signoff run signoff/carom.toml``)
      - layout
 
-The ratios that centre the trip at tt, 1.2 V, 27 C are 1.63, 3.23, 4.64, 5.61 and 6.33 for L of
+The ratios that centre the trip at tt, 1.2 V, 27 C (printed by ``make characterise``) are 1.63, 3.23, 4.64, 5.61 and 6.33 for L of
 0.13, 0.18, 0.25, 0.35 and 0.5 um. Wiring for another side is scaled from the extracted word by the
 bit cell pitch, and so are the wiring terms of other word widths. The sizing of m8, its drawing,
 its extraction and ``make wiring`` were repeated until sizing/m8.toml no longer changed (three
@@ -154,7 +156,8 @@ passes).
 
 The trip sigma is fitted to sigma = A / sqrt(W L) + B for each gate length, W L being the input
 nMOS's gate area, because at L = 0.13 um the kit's length mismatch (2 nm) keeps sigma up at large
-widths and one fit over all lengths missed the widest 0.13 um point by 28 %. The points and fits
+widths. In the first sigma run of ``make characterise``, whose fit was one over all lengths, that
+fit missed the widest 0.13 um point by 28 %. The points and fits
 at ss, 1.08 V, 27 C are listed in the following table (data/sigma.csv, ``make characterise``).
 
 .. list-table::
@@ -292,8 +295,8 @@ The charge balance with the tables was compared with ngspice transients of detec
 reports on SUM of carom_word8 and compares it with the word bench of
 ``signoff run signoff/carom.toml`` at 1.2 V, 27 C. The balance lies 2.6 to 2.8 mV above ngspice
 for phi_F(0) and 1.0 to 1.3 mV above for phi_F(1) at tt, ss and ff, so the predicted match-side
-margin is 2 to 3 mV high. The non-MIM share of C_tot on that word is 19 % (wiring 8.5 fF, gate 7.4 fF
-at 0.62 V, switch 0.3 fF, against 71.1 fF of cap_cmim). That is above the plan's 10 % guide,
+margin is 2 to 3 mV high. The same script puts the non-MIM share of C_tot on that word at 19 %
+(wiring 8.5 fF, gate 7.4 fF and switch 0.26 fF at 0.621 V, against 71.1 fF of cap_cmim). That is above the plan's 10 % guide,
 because the least-area search takes the cap-corner shift into the balance rather than keeping it
 small.
 

@@ -118,7 +118,7 @@ against the inverter's DC trip in data/trip.csv (0.5899, 0.5928 and 0.5881 V).
 ===========================
 
 ``python study/equation_one.py`` reads every capacitance on SUM from the extracted netlist of
-the same run (71.1 fF of cap_cmim and 8.5 fF of wiring at typ, 0.79 fF of it to MID), takes
+the same run (71.1 fF of cap_cmim and 8.5 fF of wiring at typ, 0.79 fF of it to MID by make wiring), takes
 Q_g(V), MID(V), Q_sw(V) and Q_inj of the word's inverter and switch from the characterisation
 tables, and solves equation (1), with the gate charge held in C_R,eff as the balance of equation
 (4) puts it, for the searches 1 and 2 at each corner. The results are listed in the following

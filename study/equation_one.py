@@ -99,10 +99,18 @@ def main(argv=None):
             print(f"{mos:<8}{name:<12}{value:>8.4f} V{measured:>8.4f} V{1000 * (value - measured):>9.1f} mV")
 
     mim = sum(kit.mim_ff(width, length) for _, width, length in mim_on_sum(args.netlist)) * 1e-15
-    wires = wiring.sum_capacitors(args.netlist)
-    total = sum(wires.values())
-    print(f"linear capacitance on SUM at typ {(total + mim) * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, "
-          f"wiring {total * 1e15:.1f} fF (to MID {wires.get('mid', 0.0) * 1e15:.2f} fF)")
+    wires = sum(wiring.sum_capacitors(args.netlist).values())
+    print(f"linear capacitance on SUM at typ {(wires + mim) * 1e15:.1f} fF: cap_cmim {mim * 1e15:.1f} fF, "
+          f"wiring {wires * 1e15:.1f} fF")
+
+    # non-MIM share at tt, with the gate and switch as Q(V)/V at phi_F(0)
+    typical = Condition("tt", args.vdd, 27)
+    level = simulated(Path(args.runs) / "tt" / "run.log", match.index)
+    gate = loaded.gates[typical, size](level) / level
+    switch = loaded.switches[typical](level) / level
+    share = (wires + gate + switch) / (wires + gate + switch + mim)
+    print(f"non-MIM share at tt: {100 * share:.0f} % (gate {gate * 1e15:.1f} fF, switch {switch * 1e15:.2f} fF "
+          f"at {level:.3f} V)")
     return 0
 
 
