@@ -11,7 +11,7 @@ SUPPLY   ?= 1.08
 SIZED    := 4 8 16
 UNSERVED := 32
 
-.PHONY: compile views benches first-cut characterise sizing wiring test pytest signoff clean
+.PHONY: compile views benches first-cut characterise sizing wiring test pytest pytest-extracted rules signoff mc500 clean
 
 compile: views benches
 
@@ -29,6 +29,7 @@ views: $(VENV)/installed
 
 benches: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.benches word --rom $(ROM) --out benches/word.sp
+	$(PYTHON) -m isearchsizer.benches mc --rom $(ROM) --out benches/mc.sp
 
 first-cut: $(VENV)/installed
 	$(PYTHON) study/first_cut.py
@@ -55,13 +56,28 @@ sizing: $(VENV)/installed
 # ------------------------------------------------------------------------------
 # Tests and signoff
 # ------------------------------------------------------------------------------
-test: compile pytest signoff
+test: compile pytest rules signoff pytest-extracted
 
 pytest: $(VENV)/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -m "not extracted"
+
+pytest-extracted: $(VENV)/installed
+	$(PYTHON) -m pytest -q -m extracted
+
+rules: $(VENV)/installed
+	$(PYTHON) rules/guard_ring.py build/gds
 
 signoff:
 	$(SIGNOFF) run signoff/carom.toml
+
+# ------------------------------------------------------------------------------
+# Outside CI: the mc rows with 500 samples
+# ------------------------------------------------------------------------------
+MC500_OUT := build/mc500
+
+mc500: $(VENV)/installed
+	$(SIGNOFF) sim signoff/carom.toml mc --samples 500 -j $(JOBS) --out $(MC500_OUT)
+	$(PYTHON) -m isearchsizer.montecarlo $(MC500_OUT)/spec/mc --out data/mc500_word8.csv
 
 clean:
 	rm -rf build

@@ -32,23 +32,28 @@ class PostError(Exception):
 # ------------------------------------------------------------------------------
 # Search table
 # ------------------------------------------------------------------------------
-def read_table(deck_path):
+def table_lines(deck_path, tag, needed, what):
+    """(place, index, fields) of each table line of the deck that starts with tag."""
     try:
         text = Path(deck_path).read_text()
     except OSError as error:
         raise PostError(f"can't read the deck {deck_path} ({error.strerror or error})") from None
 
-    searches = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line.startswith(TABLE_TAG):
+        if not line.startswith(tag):
             continue
-        parts = line[len(TABLE_TAG):].split()
+        parts = line[len(tag):].split()
         fields = dict(part.split("=", 1) for part in parts[1:] if "=" in part)
         where = f"{deck_path}:{number}"
-        if not parts or not parts[0].isdigit() or any(name not in fields for name in TABLE_FIELDS):
-            raise PostError(f"{where}: search line without index, {', '.join(TABLE_FIELDS)}")
+        if not parts or not parts[0].isdigit() or any(name not in fields for name in needed):
+            raise PostError(f"{where}: {what} line without index, {', '.join(needed)}")
+        yield where, int(parts[0]), fields
 
-        index, key, mask = int(parts[0]), fields["key"], fields["mask"]
+
+def read_table(deck_path):
+    searches = {}
+    for where, index, fields in table_lines(deck_path, TABLE_TAG, TABLE_FIELDS, "search"):
+        key, mask = fields["key"], fields["mask"]
         if not key or len(key) != len(mask) or set(key + mask) - {"0", "1"}:
             raise PostError(f"{where}: key {key!r} and mask {mask!r} must be equal strings of 0 and 1")
         if fields["expect"] not in ("0", "1") or not fields["dh"].isdigit():
@@ -77,7 +82,7 @@ def read_table(deck_path):
 # ------------------------------------------------------------------------------
 # Log
 # ------------------------------------------------------------------------------
-def read_log(log_path):
+def read_log(log_path, names=OWN_NAME):
     try:
         text = Path(log_path).read_text(errors="replace")
     except OSError as error:
@@ -94,7 +99,7 @@ def read_log(log_path):
             raise PostError(f"{where}: ngspice reported {line.strip()[:160]!r}")
 
         value = VALUE_LINE.match(line)
-        if not value or not OWN_NAME.fullmatch(value[1].lower()):
+        if not value or not names.fullmatch(value[1].lower()):
             continue
         name = value[1].lower()
         if value[2].lower() == "failed":
@@ -130,13 +135,15 @@ def supply(values):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def figures(searches, values, vdd):
+def outputs(searches, values, vdd):
+    """Wrong outputs and lost holds, one line each."""
     missing = [f"{quantity}_{index}" for index in searches for quantity in MEASURES
                if f"{quantity}_{index}" not in values]
     if missing:
         shown = ", ".join(missing[:6]) + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")
         raise PostError(f"the log lacks {shown}")
-    unknown = sorted(name for name in values if name != VDD_MEASURE and int(name.rsplit("_", 1)[1]) not in searches)
+    unknown = sorted(name for name in values if OWN_NAME.fullmatch(name) and name != VDD_MEASURE
+                     and int(name.rsplit("_", 1)[1]) not in searches)
     if unknown:
         raise PostError(f"the log holds {', '.join(unknown[:6])}, which the deck's table does not list")
 
@@ -157,8 +164,11 @@ def figures(searches, values, vdd):
         # Held result, from LAT falling until RST rises
         if low < level - band or high > level + band:
             lost.append(heading + f"MATCH from {low:.3f} V to {high:.3f} V while held")
+    return wrong, lost
 
-    # Repeated searches after different ones
+
+def history(searches, values):
+    """Largest difference of phi_F over repeats of one search after different searches, in mV."""
     # The first search follows the lead-in reset, not a search, so it takes no part.
     def predecessor(search):
         return searches[search["after"]]["key"], searches[search["after"]]["mask"]
@@ -176,7 +186,20 @@ def figures(searches, values, vdd):
             spread = difference if spread is None else max(spread, difference)
     if spread is None:
         raise PostError("no search repeats after a different search, so the history spread is undefined")
-    return wrong, lost, spread * 1000
+    return spread * 1000
+
+
+def figures(searches, values, vdd):
+    wrong, lost = outputs(searches, values, vdd)
+    return wrong, lost, history(searches, values)
+
+
+def log_path(given):
+    if given is not None:
+        return given
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise PostError("no log: give --log or set SIGNOFF_DIR")
+    return os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
 
 
 def main(argv=None):
@@ -186,12 +209,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.log is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise PostError("no log: give --log or set SIGNOFF_DIR")
-            args.log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
         searches = read_table(args.deck)
-        values = read_log(args.log)
+        values = read_log(log_path(args.log))
         vdd = supply(values)
         wrong, lost, spread_mv = figures(searches, values, vdd)
     except PostError as error:

@@ -53,22 +53,30 @@ part that will.
      - high
      - MATCH cleared while RST is high and raised only on a match
      - word bench: match then D_H = 1 and match then match give no wrong output at tt, ss, ff;
-       search time and the pmos_quarter fault come with the array bench and the faults
+       the planted fault pmos_quarter (MPI at a quarter width) is caught by word_function with
+       9 false matches at D_H = 1 (faults check of signoff run signoff/carom.toml); search time
+       comes with the array bench
    * - R5
      - with C_gate ignored the x* ramp never crossed, so a planted fault voided the agreement
        run instead of failing it
      - medium
      - ramp overdriven from -2 VDD to 3 VDD, signed margins, a log without a crossing is a
        failed run
-     - the sizer's charge balance fails on a phi_F outside its tables rather than clipping
-       (tests/test_detector.py); the agreement benches and the sizer_no_cgate fault are not built
-       yet (signoff/pending)
+     - benches/mc.sp ramps the mismatching line of bit 1 from -2 VDD to 3 VDD and
+       benches/mc_post.py prints signed margins; a ramp without a crossing, MID low at the
+       ramp's start or a step that is not positive fails the run (tests/test_mc_bench.py). The
+       sizer's charge balance fails on a phi_F outside its tables rather than clipping
+       (tests/test_detector.py). The agreement benches and the sizer_no_cgate fault are not
+       built yet (signoff/pending)
    * - R6
      - C_R doubled in the netlister alone never reached the simulated (extracted) netlist
      - medium
      - one patch doubles C_R where netlister and layout both read it (cells.py); a second
        doubles it in the netlister only and fails LVS
-     - fault entries come with the detector study
+     - faults check of signoff run signoff/carom.toml: cr_doubled (tests/faults/cr_doubled.patch,
+       cells.py) is caught by word_function with 14 wrong outputs, no match at D_H = 0 at tt, ss
+       and ff; cr_doubled_netlist (netlist.py only) is caught by lvs:carom_det8 on the
+       capacitor's area
    * - R7
      - the CI count left out the stretch rows and the Liberty build
      - medium
@@ -131,3 +139,50 @@ shows it where the part exists.
      - The agreement benches are not built. Rule for their post script: divide by the
        absolute simulated margin, fail the run when it is zero, and test it with a negative
        simulated margin and a positive prediction (pending carom:spec:agreement_m8)
+
+3 Detector study
+================
+
+The detector study adds the checks below to the sized word. Each row names the failing case it
+guards against and the test or run that shows it caught. Figures come from ``signoff run
+signoff/carom.toml`` unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 48
+
+   * - Check
+     - Failing case
+     - Covered by
+   * - mc rows
+     - a word that meets its rows at the corners but not under mismatch at ss, 1.08 V
+     - benches/mc.sp on the extracted word, 40 samples: no discrimination error, sigma/mean 0.134
+       (match side) and 0.166 (D_H = 1 side) against 0.25; 0.145 and 0.183 at 1.0 V (stretch)
+   * - x* against a DC trip
+     - a margin off by a factor of 2 or taken on the wrong side
+     - tests/test_mc_point.py, run by make test after signoff: both x* margins within 1.2 mV of
+       phi_F at LAT against the DC trip of the same extracted word at tt, 1.2 V (0.73 mV seen)
+   * - mc post script
+     - a log without a crossing, a failed measure or a garbled line read as a figure
+     - tests/test_mc_bench.py: margins just past zero on each side, two ramps in both orders,
+       an unparsed value, a missing measure, a failed crossing, MID low at the ramp's start, a
+       step that is not positive and bad ramp tables
+   * - guard ring
+     - a detector drawn without its ring, with a gap in it, or with the ring off VSS
+     - rules/guard_ring.py in make test; tests/test_guard_ring.py; fault no_guard_ring caught
+   * - cr_doubled, cr_doubled_netlist
+     - C_R changed in both views, or in the netlist alone (R6)
+     - word_function (14 wrong outputs) and lvs:carom_det8
+   * - pmos_quarter
+     - an inverter whose trip falls under phi_F(1)
+     - word_function, 9 false matches at D_H = 1
+   * - cmim_open_lvs, cmim_open_pattern
+     - one bit capacitor left floating by the word generator
+     - lvs:carom_word8 and word_function (2 to 14 wrong outputs)
+   * - sum_short
+     - SUM shorted to a bitline by the word generator
+     - word_function, 7 wrong outputs
+   * - sf and fs crossings
+     - the fixed trip leaves the skewed MOS corners (case 2)
+     - signoff/crossings.toml, run outside CI (doc/word8.rst, section 5): 0 wrong outputs at all
+       twelve points, with 2.7 mV at sf, 1.08 V, 125 C; still open under study:crossings:skew

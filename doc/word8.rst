@@ -250,3 +250,173 @@ sf. The margins there are a fraction of the trip sigma (4.6 mV at ss, 1.08 V): 2
 1.08 V, 125 C and 3.2 mV at fs, 1.08 V, 27 C, before mismatch. This is case 2 of the second review
 (doc/design_review.rst) and stays open in signoff/pending until the autozeroed detector holds the
 skewed corners with margin.
+
+6 Monte Carlo
+=============
+
+benches/mc.sp (``make benches``) runs on the extracted word. It holds an all-mismatch lead-in,
+then all-match and D_H = 1 at each of the six stored bits, each D_H = 1 after a match, and one
+ramp cycle. In the ramp cycle the key mismatches bit 1 alone. After PHI rises, BLB1 is taken to
+-2 VDD and ramped to 3 VDD over 800 ns with EVAL high, and x* is v(BLB1)/VDD where MID falls
+through VDD/2. benches/mc_post.py takes the step from phi_F of searches 1 and 2 (all-match, then
+D_H = 1 at bit 1) and prints the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - discrimination_errors
+     - wrong outputs of the 13 searches, plus each side of the ramp whose margin is not positive
+   * - margin_hi_mv
+     - (1 - x*) step, the match side
+   * - margin_lo_mv
+     - x* step, the D_H = 1 side
+   * - x_star, step_mv, trip_offset_mv
+     - x*, phi_F(0) - phi_F(1), and v(SUM) at the crossing less VDD/2
+
+A log without a crossing inside the ramp, with MID below VDD/2 as the ramp starts, with a step
+that is not positive, a failed measure or an unparsed line fails the run.
+
+One ramp serves the word because the six D_H = 1 levels agree within 0.1 mV. The ramp time was
+chosen from two one-off runs at tt, 1.08 V, which were not kept. In those runs the crossing read
+SUM 0.73 mV above the DC trip with a 200 ns ramp and 0.18 mV above it with 800 ns.
+
+tests/test_mc_point.py (``make pytest-extracted``, after signoff) runs the deck once at tt,
+1.2 V on the extracted netlist of the last signoff run and a DC sweep of SUM on the same
+netlist. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - From x*
+     - From the DC trip
+   * - margin_hi
+     - 30.56 mV
+     - 31.29 mV (phi_F(0) 0.6212 V less trip 0.5899 V)
+   * - margin_lo
+     - 28.13 mV
+     - 27.40 mV (trip less phi_F(1) 0.5625 V)
+
+The test holds each side within 1.2 mV. Both sides differ by 3.9 mV, so a swapped side would
+fail. The x* figure reads 0.73 mV more on the D_H = 1 side than the DC trip gives. Ramp lag
+accounts for 0.14 mV of this. The rest arises because SUM follows the ramped line less than
+linearly between the two levels, since the inverter's gate charge changes along the ramp. The
+rows are judged on x*, as the specification defines it.
+
+The mc rows of ``signoff run signoff/carom.toml`` (ss / wcs, 27 C, 40 samples with the
+kit's mismatch models and the fixed seeds of signoff) gave the results in the following table.
+The 1.0 V rows are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - Side
+     - Mean
+     - Sigma
+     - Sigma/mean (limit 0.25)
+     - Margin/sigma
+     - Worst sample
+     - Discrimination errors
+   * - 1.08 V
+     - match (margin_hi)
+     - 32.69 mV
+     - 4.39 mV
+     - 0.134
+     - 7.44
+     - 22.84 mV
+     - 0 in 40 samples
+   * - 1.08 V
+     - D_H = 1 (margin_lo)
+     - 21.70 mV
+     - 3.60 mV
+     - 0.166
+     - 6.02
+     - 13.35 mV
+     - 0 in 40 samples
+   * - 1.0 V
+     - match (margin_hi)
+     - 30.63 mV
+     - 4.43 mV
+     - 0.145
+     - 6.92
+     - 21.17 mV
+     - 0 in 40 samples
+   * - 1.0 V
+     - D_H = 1 (margin_lo)
+     - 19.64 mV
+     - 3.60 mV
+     - 0.183
+     - 5.45
+     - 11.28 mV
+     - 0 in 40 samples
+
+The sizer predicted 18.63 mV on the D_H = 1 side at ss / wcs, 1.08 V, 27 C, with a trip sigma
+of 4.63 mV. The mean of the samples is 3.1 mV higher and their sigma 1.0 mV lower.
+
+7 Guard ring
+============
+
+rules/guard_ring.py (``make rules``, run by ``make test`` before signoff) checks every cell
+named carom_det{m} or carom_azdet{m} in build/gds. It checks the standalone detector and the copy
+inside each word. The following conditions must hold:
+
+* Activ and pSD merge into a closed loop whose hole holds every gate (GatPoly over Activ).
+* Metal1 closes round the same gates.
+* Cont lies on the ring on each of its four sides.
+* The ring's net, traced through Cont and the metals, carries the VSS label and no other.
+
+A missing ring, a gap in Activ, pSD or Metal1, a ring on another net, a gate outside the ring, a
+missing or unreadable GDS and a folder without a detector each fail with their own message
+(tests/test_guard_ring.py). On the current build both carom_det8 copies pass, with 16 gates
+inside the ring.
+
+8 Planted faults
+================
+
+Each fault is a patch under tests/faults/ that the faults check of ``signoff run
+signoff/carom.toml`` applies to a copy of the project before ``make views``. The results of
+that run are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - cr_doubled
+     - C_R twice as wide in cells.py, in both views
+     - spec:word_function
+     - caught, 14 wrong outputs (no match at D_H = 0) at tt, ss and ff
+   * - cr_doubled_netlist
+     - C_R twice as wide in the netlister only
+     - lvs:carom_det8
+     - caught, XCR area 34.445 in the schematic against 17.223 in the layout
+   * - pmos_quarter
+     - MPI at a quarter of its width (0.625 um, one finger), in both views
+     - spec:word_function
+     - caught, 9 wrong outputs (false match at D_H = 1) at tt, ss and ff
+   * - cmim_open_lvs
+     - the most significant bit cell's SUM strip and top plate left floating by the word
+       generator
+     - lvs:carom_word8
+     - caught, a floating top-plate net in the layout
+   * - cmim_open_pattern
+     - the same patch
+     - spec:word_function
+     - caught, 2 to 14 wrong outputs (false matches with bit 7 mismatching at tt and ss, no
+       match at ff)
+   * - sum_short
+     - SUM joined to the plate tab of the most significant bit cell (BLB7) by the word
+       generator
+     - spec:word_function
+     - caught, 7 wrong outputs at tt, ss and ff
+   * - no_guard_ring
+     - the detector drawn without its guard ring
+     - make rules prints "no p+ guard ring"
+     - caught
+
+cmim_open_pattern fails the word's row until the array's pattern row exists.

@@ -37,6 +37,15 @@ EVAL_EDGES      = ((EVAL_FALL_PS, True,  0), (EVAL_RISE_PS, True, 1))
 LAT_EDGES       = ((LAT_RISE_PS,  False, 1), (LAT_FALL_PS,  False, 0))
 PHI_EDGES       = ((PHI_RISE_PS,  False, 1), (PHI_FALL_PS,  True, 0))
 
+# Ramp of the mismatching bitline of a D_H = 1 cycle (levels in VDD, offsets in ps)
+RAMP_LOW        = -2
+RAMP_HIGH       = 3
+RAMP_FALL_PS    = 1000
+RAMP_START_PS   = 3000
+RAMP_RISE_PS    = 800000
+RAMP_BACK_PS    = 1000
+RAMP_HOLD_PS    = RAMP_START_PS + RAMP_RISE_PS + RAMP_BACK_PS - LAT_FALL_PS
+
 VDD_SAMPLE_PS   = LEAD_RESET_PS // 2
 MATCH_LOAD      = "5f"
 POINTS_PER_LINE = 4
@@ -59,6 +68,16 @@ class Search:
         return int(self.dh == 0)
 
 
+@dataclass(frozen=True)
+class Ramp:
+    index: int
+    bit: int
+    line: str
+    match: int
+    dh1: int
+    cycle: Search
+
+
 # ------------------------------------------------------------------------------
 # Search list
 # ------------------------------------------------------------------------------
@@ -68,17 +87,22 @@ def _flip(key, bit, value=None):
     return key[:place] + value + key[place + 1:]
 
 
-def word_searches(word):
-    width = len(word)
-    cared = [bit for bit in range(width) if word[width - 1 - bit] != "x"]
-    free = [bit for bit in range(width) if word[width - 1 - bit] == "x"]
+def _keys(word):
+    """Stored bits, the all-match key (don't-care bits searched as 0) and the all-mismatch key."""
+    cared = [bit for bit in range(len(word)) if word[len(word) - 1 - bit] != "x"]
     if not cared:
         raise ValueError(f"word {word} has no bit that can mismatch")
-
     match_key = word.replace("x", "0")
     mismatch_key = match_key
     for bit in cared:
         mismatch_key = _flip(mismatch_key, bit)
+    return cared, match_key, mismatch_key
+
+
+def word_searches(word):
+    width = len(word)
+    cared, match_key, mismatch_key = _keys(word)
+    free = [bit for bit in range(width) if word[width - 1 - bit] == "x"]
     open_mask = "0" * width
 
     searches = []
@@ -113,6 +137,37 @@ def word_searches(word):
     add("all_match", "long_hold", match_key, hold_ps=LONG_HOLD_PS)
     add("dh1", "after_long_hold", _flip(match_key, cared[len(cared) // 2]), bit=cared[len(cared) // 2])
     return searches
+
+
+def mc_searches(word, ramp_bits=None):
+    """All-match and D_H = 1 at each stored bit, then a ramp cycle for each of ramp_bits (the first stored bit)."""
+    width = len(word)
+    cared, match_key, mismatch_key = _keys(word)
+    open_mask = "0" * width
+
+    searches = []
+
+    def add(kind, case, key, bit=None, hold_ps=0):
+        after = searches[-1].index if searches else None
+        searches.append(Search(len(searches), kind, case, key, open_mask, bit, mismatches(word, key, open_mask), after, hold_ps))
+        return searches[-1].index
+
+    add("all_mismatch", "lead_in", mismatch_key)
+    pairs = {}
+    for bit in cared:
+        match = add("all_match", "main", match_key)
+        pairs[bit] = (match, add("dh1", "main", _flip(match_key, bit), bit=bit))
+
+    ramps = []
+    for bit in cared[:1] if ramp_bits is None else ramp_bits:
+        if bit not in cared:
+            raise ValueError(f"bit {bit} of word {word} can't mismatch, so it can't be ramped")
+        key = _flip(match_key, bit)
+        line = f"{'bl' if word[width - 1 - bit] == '0' else 'blb'}{bit}"
+        cycle = Search(len(searches) + len(ramps), "ramp", "ramp", key, open_mask, bit,
+                       mismatches(word, key, open_mask), None, RAMP_HOLD_PS)
+        ramps.append(Ramp(len(ramps), bit, line, *pairs[bit], cycle))
+    return searches, ramps
 
 
 def rom_word(rom_path):
@@ -152,15 +207,25 @@ def _edges(searches, starts, changes, level=lambda search: True):
     return events
 
 
-def _pwl(name, node, initial, events, inverted=False):
+def _pwl(name, node, initial, events, inverted=False, extra=()):
+    """Logic levels at the events, and extra (time, value) points, written as given, where the line is low."""
     levels = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    points, state = [(0, initial)], initial
+    points, edges, state = [(0, levels[initial])], [], initial
     for time, value in sorted(events):
         if value != state:
-            points += [(time, state), (time + EDGE_PS, value)]
+            points += [(time, levels[state]), (time + EDGE_PS, levels[value])]
+            edges.append((time, time + EDGE_PS))
             state = value
 
-    words = [f"{ns(time) if time else 0} {levels[value]}" for time, value in points]
+    for time, _ in extra:
+        level = [value for at, value in points if at <= time][-1]
+        if level != "0" or any(start <= time <= end for start, end in edges):
+            raise ValueError(f"{name}: a written point at {ns(time)} falls on an edge or while the line is high")
+    points = sorted(points + list(extra), key=lambda point: point[0])
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ValueError(f"{name}: two points at one time")
+
+    words = [f"{ns(time) if time else 0} {value}" for time, value in points]
     rows = [" ".join(words[i:i + POINTS_PER_LINE]) for i in range(0, len(words), POINTS_PER_LINE)]
     text = f"{name:<8} {node:<6} 0  pwl({rows[0]}"
     for row in rows[1:]:
@@ -176,16 +241,17 @@ def _rule(title):
     return [line, f"* {title}", line]
 
 
-def word_deck(word, searches, rom_label):
+def word_deck(word, searches, rom_label, ramps=(), bench="word"):
     width = len(word)
     cell = f"carom_word{width}"
-    starts, end = cycle_starts(searches)
+    cycles = list(searches) + [ramp.cycle for ramp in ramps]
+    starts, end = cycle_starts(cycles)
     stop = end + TAIL_PS
-    lines = [f"* word bench on {cell}: generated by make benches (isearchsizer.benches) from {rom_label}; do not edit", ""]
+    lines = [f"* {bench} bench on {cell}: generated by make benches (isearchsizer.benches) from {rom_label}; do not edit", ""]
 
     # Search table
     # Table lines start with *> because ngspice runs lines that start with *# as commands.
-    lines += _rule("Search table, read by benches/word_post.py")
+    lines += _rule(f"Search table, read by benches/{bench}_post.py")
     lines.append(f"*> word {word}")
     for search, start in zip(searches, starts):
         after = "none" if search.after is None else search.after
@@ -193,6 +259,11 @@ def word_deck(word, searches, rom_label):
         lines.append(f"*> search {search.index} key={search.key} mask={search.mask} expect={search.expect} "
                      f"dh={search.dh} after={after} kind={search.kind} case={search.case} bit={bit} "
                      f"start={ns(start)} hold={ns(search.hold_ps) if search.hold_ps else 0}")
+    ramp_starts = starts[len(searches):]
+    for ramp, start in zip(ramps, ramp_starts):
+        lines.append(f"*> ramp {ramp.index} bit={ramp.bit} line={ramp.line} key={ramp.cycle.key} match={ramp.match} "
+                     f"dh1={ramp.dh1} low={RAMP_LOW} high={RAMP_HIGH} start={ns(start + RAMP_START_PS)} "
+                     f"rise={ns(RAMP_RISE_PS)}")
     lines.append("")
 
     # Word under test
@@ -203,14 +274,16 @@ def word_deck(word, searches, rom_label):
     lines.append(f"Xdut {' '.join(ports)} {cell}")
     lines.append(f"Cmatch   match  0  {MATCH_LOAD}")
     lines.append("Vsupply  vdd    0  {vdd}")
+    if ramps:
+        lines.append("Vhalf    half   0  {vdd/2}")
     lines.append("")
 
     # Clock and phases
-    clk = _edges(searches, starts, CLK_EDGES)
-    rst = _edges(searches, starts, RST_EDGES)
-    evaluate = _edges(searches, starts, EVAL_EDGES)
-    lat = _edges(searches, starts, LAT_EDGES)
-    phi = _edges(searches, starts, PHI_EDGES)
+    clk = _edges(cycles, starts, CLK_EDGES)
+    rst = _edges(cycles, starts, RST_EDGES)
+    evaluate = _edges(cycles, starts, EVAL_EDGES)
+    lat = _edges(cycles, starts, LAT_EDGES)
+    phi = _edges(cycles, starts, PHI_EDGES)
 
     lines += _rule("Clock and phases, CLK for reference only")
     lines.append(_pwl("Vclk", "clk", 0, clk))
@@ -222,14 +295,18 @@ def word_deck(word, searches, rom_label):
     lines.append(_pwl("Vxl", "xl", 0, phi))
     lines.append("")
 
-    # Bitlines
+    # Bitlines, and the ramps on the mismatching line of their cycles
     lines += _rule("Bitlines, BL = PHI & (MASK | !KEY), BLB = PHI & (MASK | KEY)")
-    levels = [bitlines(search.key, search.mask) for search in searches]
+    levels = [bitlines(cycle.key, cycle.mask) for cycle in cycles]
     for bit in range(width):
         for side, node in enumerate((bl_nodes[bit], blb_nodes[bit])):
-            drive = {search.index: level[bit][side] for search, level in zip(searches, levels)}
-            events = _edges(searches, starts, PHI_EDGES, lambda search: drive[search.index])
-            lines.append(_pwl(f"V{node}", node, 0, events))
+            drive = {cycle.index: level[bit][side] for cycle, level in zip(cycles, levels)}
+            events = _edges(cycles, starts, PHI_EDGES, lambda cycle: drive[cycle.index])
+            extra = []
+            for ramp, start in zip(ramps, ramp_starts):
+                if ramp.line == node:
+                    extra += ramp_points(start)
+            lines.append(_pwl(f"V{node}", node, 0, events, extra=extra))
     lines.append("")
 
     # Run and measures
@@ -247,17 +324,39 @@ def word_deck(word, searches, rom_label):
         lines.append(f"meas tran match_max_{k:<3} max  v(match) from={decide} to={release}")
         lines.append(f"meas tran match_cyc_{k:<3} max  v(match) from={cycle[0]} to={cycle[1]}")
         lines.append(f"meas tran sum_lat_{k:<5} find v(xdut.sum) at={decide}")
+    for ramp, start in zip(ramps, ramp_starts):
+        k, rise = ramp.index, (ns(start + RAMP_START_PS), ns(start + RAMP_START_PS + RAMP_RISE_PS))
+        crossing = f"when v(xdut.mid)=v(half) fall=1 from={rise[0]} to={rise[1]}"
+        lines.append(f"meas tran ramp_mid_{k:<4} find v(xdut.mid) at={rise[0]}")
+        lines.append(f"meas tran ramp_line_{k:<3} find v({ramp.line}) {crossing}")
+        lines.append(f"meas tran ramp_sum_{k:<4} find v(xdut.sum) {crossing}")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
-def word_bench(rom_path, out_path):
-    word = rom_word(rom_path)
-    text = word_deck(word, word_searches(word), str(rom_path))
+def ramp_points(start):
+    """The ramped line leaves 0 V after PHI rises, and is back at 0 V before PHI falls."""
+    low, high = f"{{{RAMP_LOW}*vdd}}", f"{{{RAMP_HIGH}*vdd}}"
+    return [(start + RAMP_FALL_PS, "0"), (start + RAMP_START_PS, low),
+            (start + RAMP_START_PS + RAMP_RISE_PS, high), (start + RAMP_START_PS + RAMP_RISE_PS + RAMP_BACK_PS, "0")]
+
+
+def _write(text, out_path):
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
+
+
+def word_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    return _write(word_deck(word, word_searches(word), str(rom_path)), out_path)
+
+
+def mc_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    searches, ramps = mc_searches(word)
+    return _write(word_deck(word, searches, str(rom_path), ramps, bench="mc"), out_path)
 
 
 # ------------------------------------------------------------------------------
@@ -269,10 +368,13 @@ def main(argv=None):
     word = benches.add_parser("word", help="search bench of one word")
     word.add_argument("--rom", default="tests/cases/word8.rom")
     word.add_argument("--out", default="benches/word.sp")
+    mc = benches.add_parser("mc", help="Monte Carlo bench of one word: searches and x* ramps")
+    mc.add_argument("--rom", default="tests/cases/word8.rom")
+    mc.add_argument("--out", default="benches/mc.sp")
     args = parser.parse_args(argv)
 
     try:
-        path = word_bench(args.rom, args.out)
+        path = {"word": word_bench, "mc": mc_bench}[args.bench](args.rom, args.out)
     except (RomError, ValueError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1

@@ -87,7 +87,7 @@ def test_device_line_format():
 # ------------------------------------------------------------------------------
 def test_refuses_device_outside_kit():
     with pytest.raises(ValueError, match="not a device of"):
-        cells.Device("M1", "nfet_01v8", {"d": "D", "g": "G", "s": "S", "b": "B"}, {"w": 1, "l": 1, "ng": 1})
+        cells.Device("M1", "nokit_nmos", {"d": "D", "g": "G", "s": "S", "b": "B"}, {"w": 1, "l": 1, "ng": 1})
 
 
 def test_refuses_missing_terminal():

@@ -12,7 +12,8 @@ Operating Characteristics" (section 3).
 Two commands, run from the repository root, do all set-up on a fresh machine.
 
     make compile     # venv from pyproject.toml, then every view of the default cells
-    make test        # pytest, then signoff run signoff/carom.toml
+    make test        # pytest, the guard-ring rule, signoff run signoff/carom.toml, then the
+                     # tests that read the netlists signoff extracted
 
 `make test` needs the machine's `signoff` command, which judges DRC, LVS, extraction and every
 row of the specification after extraction. The project does not carry its own copy. Only a last
@@ -54,13 +55,16 @@ The make targets are listed in the following table.
 |--------|------|
 | compile | views and benches |
 | views | spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word |
-| benches | benches/word.sp from the ROM word |
+| benches | benches/word.sp and benches/mc.sp from the ROM word |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
 | characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6) |
 | wiring | data/wiring.csv from the extracted word of the last signoff run |
 | sizing | sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4); m32 is recorded as infeasible |
-| pytest | the project's tests |
+| pytest | the project's tests, less those marked extracted |
+| rules | rules/guard_ring.py on every detector in build/gds: a closed p+ ring on VSS round its transistors |
 | signoff | signoff run signoff/carom.toml |
+| pytest-extracted | the tests that read build/signoff/carom/netlists (the x* margins against a DC trip) |
+| mc500 | outside CI: the mc rows with 500 samples (JOBS cores), then data/mc500_word8.csv |
 
 The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T`. It exits with
 status 1 and writes only its report when no size within C_1 <= 50 fF and W L <= 40 um2 serves the
@@ -70,7 +74,7 @@ and results.
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml from DIR in place of sizing/, for trial
 sizings kept under build/. Corner crossings run outside CI with
 `signoff sim signoff/crossings.toml word --corner NAME`.
-Generated files (spice/, benches/word.sp, sizing/, data/) say in their first line which command
+Generated files (spice/, benches/word.sp, benches/mc.sp, sizing/, data/) say in their first line which command
 wrote them. The data tables are committed, so that CI sizes and tests without rerunning
 `make characterise`.
 
@@ -79,13 +83,16 @@ wrote them. The data tables are committed, so that CI sizes and tests without re
 The layout of the repository is as follows.
 
     isearchsizer/    cells.py (one description a cell), netlist.py, rom.py, benches.py, kit.py, cli.py,
-                     detector.py (charge balance), characterise.py, tables.py, sizer.py, wiring.py
+                     detector.py (charge balance), characterise.py, tables.py, sizer.py, wiring.py,
+                     montecarlo.py (per-sample table of mc runs)
     isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, rows, draw, build
     sizing/          sizes of each word width, written by the sizer, with its reports
     spice/           netlists from the netlister
     benches/         ngspice decks and their post scripts
+    rules/           the project's own layout rule scripts (guard ring)
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
     study/           first-cut study and the equation (1) check on the extracted word
     data/            characterisation tables, wiring, first-cut tables
     doc/             design_review.rst, sizer.rst, word8.rst
-    tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere
+    tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere, faults/
+                     the planted faults that signoff applies to a copy
