@@ -356,6 +356,45 @@ The 1.0 V rows are stretch rows.
 The sizer predicted 18.63 mV on the D_H = 1 side at ss / wcs, 1.08 V, 27 C, with a trip sigma
 of 4.63 mV. The mean of the samples is 3.1 mV higher and their sigma 1.0 mV lower.
 
+``make mc500`` runs the same rows with 500 samples outside CI (``signoff sim signoff/carom.toml mc
+--samples 500``, 52 minutes on 4 cores) and writes one line a sample to data/mc500_word8.csv. Its
+results are listed in the following table. No sample of either supply gave a discrimination
+error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - Side
+     - Mean
+     - Sigma
+     - Margin/sigma
+     - Worst sample
+   * - 1.08 V
+     - match (margin_hi)
+     - 33.18 mV
+     - 4.25 mV
+     - 7.81
+     - 22.79 mV (sample 137)
+   * - 1.08 V
+     - D_H = 1 (margin_lo)
+     - 21.31 mV
+     - 3.47 mV
+     - 6.15
+     - 10.76 mV (sample 125)
+   * - 1.0 V
+     - match (margin_hi)
+     - 31.12 mV
+     - 4.29 mV
+     - 7.26
+     - 20.96 mV (sample 187)
+   * - 1.0 V
+     - D_H = 1 (margin_lo)
+     - 19.25 mV
+     - 3.43 mV
+     - 5.61
+     - 8.80 mV (sample 125)
+
 7 Guard ring
 ============
 
