@@ -3,7 +3,9 @@
 # ==============================================================================
 import math
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 
 from isearchsizer import kit
@@ -65,7 +67,15 @@ def load_pcells():
             sys.path.insert(0, str(folder))
     os.environ.setdefault("KLAYOUT_PATH", str(python.parent))
     import pya  # noqa: F401
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes its preprocessed PCell modules under one fixed name in the temporary folder, so
+    # builds running side by side (fault copies) overwrite each other's; each import gets a folder of its own.
+    shared, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="isearchsizer-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
     _loaded = True
 
 
