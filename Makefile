@@ -30,6 +30,11 @@ views: $(VENV)/installed
 benches: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.benches word --rom $(ROM) --out benches/word.sp
 	$(PYTHON) -m isearchsizer.benches mc --rom $(ROM) --out benches/mc.sp
+	$(PYTHON) -m isearchsizer.benches azword --rom $(ROM) --out benches/azword.sp
+	$(PYTHON) -m isearchsizer.benches azmc --rom $(ROM) --out benches/azmc.sp
+	for bench in azwake azenergy azstandby azref_early azref_late; do \
+		$(PYTHON) -m isearchsizer.benches $$bench --rom $(ROM) --out benches/$$bench.sp || exit 1; \
+	done
 
 first-cut: $(VENV)/installed
 	$(PYTHON) study/first_cut.py
@@ -39,6 +44,7 @@ first-cut: $(VENV)/installed
 # ------------------------------------------------------------------------------
 characterise: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS)
+	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS) --tables az_trip az_charge az_inject az_wake az_sigma az_history
 
 wiring: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli wiring --rom $(ROM)
@@ -52,6 +58,7 @@ sizing: $(VENV)/installed
 		$(PYTHON) -m isearchsizer.cli size --bits $$bits --vdd $(SUPPLY) --target $(TARGET); \
 		test $$? -eq 1 || exit 1; \
 	done
+	$(PYTHON) -m isearchsizer.cli size --bits 8 --vdd $(SUPPLY) --target $(TARGET) --detector autozero
 
 # ------------------------------------------------------------------------------
 # Tests and signoff

@@ -186,3 +186,53 @@ signoff/carom.toml`` unless another command is named.
      - the fixed trip leaves the skewed MOS corners (case 2)
      - signoff/crossings.toml, run outside CI (doc/word8.rst, section 5): 0 wrong outputs at all
        twelve points, with 2.7 mV at sf, 1.08 V, 125 C; still open under study:crossings:skew
+
+4 Faults of the autozeroed detector
+===================================
+
+The second round of the plan's review (A1 to A5) gave the autozeroed detector of section 2.4 its
+present form. The rows below give the fix that carom_azword8 carries and the test or run that
+covers it. Figures come from ``signoff run signoff/carom.toml`` unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - No.
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - A1
+     - the autozero did not settle in the search, so phi_F of a search depended on the one
+       before it
+     - the autozero runs through the whole reset phase with EVAL high from RST rising until LAT
+       falls; the sizer keeps a gate whose history spread in data/az_history.csv is within 1 mV
+       (0.6 / 1.2 um, 0.19 mV predicted)
+     - az_word_history 0.00 mV at tt, ss, ff, sf and fs; outside CI
+       (signoff/crossings.toml) 0.00 mV at thirteen crossings and 2.34 mV at ss, 1.08 V, -40 C,
+       which stays open (azdetector:crossings:ss_cold_low, strict expected failure in
+       tests/test_az_point.py)
+   * - A2
+     - a reference line moving against the bitlines with LAT open raised MATCH of a D_H = 1 word
+     - lines high in reset, mismatching plates fall, C_Z of C_1 / 2 on REF, REF at 0.8 ns after
+       the lines fall at 0.4 ns, LAT at 1.2 ns
+     - az_ref_early (REF 0.2 ns before the lines fall) and az_ref_late (REF 0.4 ns after LAT
+       opens): 0 wrong outputs at five corners; the array bench at ss, 1.08 V is not built yet
+   * - A3
+     - SUM and MID floated in standby, so the first D_H = 1 search after it read as a match
+     - hold device MNH on ENB holds MID, and SUM through the closed gate, at VSS; EN rises the
+       sizer's wake time (4.62 ns) before the first CLK edge
+     - az_wake: the first search after EN rises 4.7 ns before CLK is a D_H = 1 word, 0 wrong
+       outputs at ss, 1.08 V, -40 C; az_standby 0.29 nA with EN low
+   * - A4
+     - the crowbar current of a large self-biased inverter broke the energy and standby budgets
+     - inverter Wn / Wp 1 / 1.75 um, the sizer refuses inverters over 0.2 pJ of autozero energy
+     - az_energy 0.137 pJ for an all-mismatch search at tt, 1.2 V (limit 1 pJ); az_standby
+       0.29 nA (limit 20 nA)
+   * - A5
+     - the specification's rows and faults named the fixed-trip word, which the array might not
+       use
+     - the specification's rows and faults stay on carom_word8; the autozeroed word carries the
+       same rows as project rows at five MOS corners; doc/azword8.rst says why pmos_quarter runs
+       on the fixed-trip word only
+     - the run lists both words' rows; the faults check catches 7 of 7 on carom_word8

@@ -13,8 +13,8 @@ Monte Carlo corner, meets a target, at the least word area. It is run as
 
 and writes sizing/m{M}.toml (read by the netlister and the layout generators) and
 sizing/m{M}_report.txt. ``make sizing`` sizes m = 4, 8 and 16 at 1.08 V with target 4 and
-records m = 32, which is infeasible. The autozeroed detector's mode (``--detector autozero``) is
-not built yet and exits with status 2.
+records m = 32, which is infeasible. ``make sizing`` also sizes the autozeroed 8-bit word
+(section 7).
 
 1.1 Charge balance
 ------------------
@@ -318,3 +318,213 @@ D_H = 1 side at fs, 1.08 V, 27 C, under one trip sigma (4.6 mV). The extracted w
 word bench at all twelve skewed crossings, with 2.7 mV at sf, 1.08 V, 125 C (doc/word8.rst), but the
 fixed trip cannot hold margin/sigma there. That case stays open for the autozeroed detector
 (signoff/pending, study:crossings:skew).
+
+7 Autozeroed detector
+=====================
+
+``isearchsizer size --bits M --vdd V --target T --detector autozero`` sizes carom_azdet{m} and
+writes sizing/az{M}.toml and sizing/az{M}_report.txt. ``make sizing`` sizes m = 8 at 1.08 V with
+target 4.
+
+7.1 Charge balance
+------------------
+
+In reset the transmission gate holds SUM at the inverter's own trip V_T. When RST falls the gate
+leaves Q_inj on SUM, the plate of each mismatching bit then falls by VDD, and REF lifts C_Z by VDD.
+Charge conservation gives equation (5) of the plan (isearchsizer/detector.py), where F_i is 1 for a
+mismatching bit:
+
+    phi_F - V_T = (C_Z VDD - sum_i C_i F_i VDD + Q_inj) / C_tot
+
+phi_F is the root of this balance. The inverter's gate charge Q_g(V) - Q_g(V_T), taken with MID on
+its transfer curve, and the wiring from SUM to MID enter it as charges, so C_tot holds them as
+effective capacitances between V_T and phi_F. C_tot also holds the open gate, the wiring to quiet
+nets and the wiring to RST, RSTB, LAT and LATB with their swings. C_Z is drawn as
+C_1/2 - Q_inj/VDD, where C_1 is a bit's whole coupling to its plate line (cap_cmim and plate
+wiring) and Q_inj is taken at tt, V and 27 C. With equal capacitors this gives
+
+    phi_F(D_H) - V_T = (1/2 - D_H) C_1 VDD / C_tot
+    margin           = C_1 VDD / (2 C_tot),   C_tot = (m + 1/2) C_1 + C_par
+
+The margin is derived from phi_F(0) and phi_F(1), and tests/test_detector.py holds it to
+VDD / (2m + 1) for ideal parts at m = 4, 8 and 16 and at 1.08 V and 1.32 V. A cap corner scales
+C_Z and every C_i together. The sign of phi_F - V_T and the D_H at which it changes therefore stay
+put when every MIM value is scaled by 0.9 or 1.1, and only the margin follows. The wiring is that of
+the extracted carom_word8, and RSTB is taken to couple to SUM as RST does.
+
+7.2 Characterisation tables
+---------------------------
+
+``make characterise`` writes the tables in the following table in a second pass
+(``--tables az_trip az_charge az_inject az_wake az_sigma az_history``), which took 225 s with ``--jobs 4``
+for the first five and 495 s for az_history.
+The inverters are Wn = 1 um at each length with the Wp/Wn nearest the centring ratio of section 2,
+and the gates are nMOS / pMOS widths of 0.15 / 0.3, 0.3 / 0.6 and 0.6 / 1.2 um at L = 0.13 um.
+MID carries 5 fF for the latch and its wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Contents
+     - Conditions
+   * - data/az_trip.csv
+     - V_T of the inverter with its input tied to its output, the crowbar current and the
+       small-signal conductance there, for Wn 1, 2 and 4 um
+     - tt, ss, ff, sf, fs x 1.08, 1.2, 1.32 V x -40, 27, 125 C
+   * - data/az_charge.csv
+     - Q_g(V) - Q_g(V_T) and MID(V) within 0.2 V of V_T in 4 mV steps, the mean of an 80 ns ramp up
+       and one down
+     - as az_trip.csv
+   * - data/az_inject.csv
+     - the SUM step as RST falls and RSTB rises (100 ps edges), SUM's own capacitance from a 0.1 fC
+       kick, their product Q_inj, and the open gate's capacitance on SUM, at SUM loads of 25, 50
+       and 100 fF
+     - as az_trip.csv
+   * - data/az_wake.csv
+     - SUM from VSS (hold device on, EVAL low) to within 1 mV of V_T after EN rises with RST high,
+       and the settling of its last 50 mV, at SUM loads from 15 to 120 fF
+     - tt, ss, ff, sf, fs x 1.08 V x -40, 27, 125 C
+   * - data/az_sigma.csv, data/az_sigma_samples.csv
+     - phi_F - V_T of an 8-bit word (4.5 fF units, C_Z 2.25 fF, 5.5 fF of still wiring, 0.8 fF to
+       MID) at D_H = 0 and 1 over 60 samples of mos_ss_mismatch, one run and seed (5100 plus the
+       sample) each
+     - ss, 1.08 V, 27 C
+   * - data/az_history.csv
+     - history spread of phi_F of an 8-bit word (the az_sigma word with its units scaled to SUM loads
+       of 20 to 100 fF, the carom_azlatch latch on MID with 1 fF of wiring, 5 fF on MATCH)
+     - ss x 1.08 V x -40, 27 C, tt x 1.2 V x 27 C
+
+The gate charge of data/charge.csv is not used here. Its 90 ns ramp from 0 V leaves MID lagging,
+which puts its MID = SUM point 3 to 5 mV above the V_T of data/az_trip.csv. In a one-off
+comparison, whose script was not kept, that curve tilted the balance by 1.5 mV (L = 0.13 um) to
+3.8 mV (L = 0.5 um) between the two sides. The mean of the up and down ramps cancels the lag.
+With data/az_charge.csv, equation (5) on the tables gives the mean phi_F - V_T of the sigma deck
+within 0.05 mV at L = 0.13 um and 0.6 mV at L = 0.5 um for every inverter and gate
+(tests/test_hand.py).
+
+data/az_history.csv runs the word through seven searches on the word bench's 10 ns cycle
+(all-mismatch, D_H = 1, match, D_H = 1, D_H = 1, match, match) and reads phi_F as v(SUM) when LAT
+falls. Its history spread is the largest difference of phi_F between searches of equal D_H, the
+first search left out. The spread depends on the load on MID, so the deck draws the word's own latch
+there. With a 5 fF capacitor in its place, the 0.6 / 1.2 um gate gave 1.3 mV at 45 fF where the
+latch gives 0.2 mV (one-off runs, not kept).
+
+Each table is checked at one point in tests/test_hand.py, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Check
+     - Result
+   * - az_inject.csv
+     - Q_inj of the 0.6 / 1.2 um gate at tt, 1.2 V, 27 C against a rerun with SUM held at V_T by a
+       source
+     - 0.1607 fC held, 0.1602 to 0.1610 fC in the table (limit 15 %)
+   * - az_trip.csv
+     - V_T, crowbar current and conductance against a DC sweep of the forced node
+     - within 0.2 mV, 1 % and 3 %
+   * - az_charge.csv
+     - slope at V_T against the kick capacitance less the load and the open gate
+     - 21.3 fF, within 10 %
+   * - az_wake.csv
+     - wake at ss, 1.08 V, -40 C, 120 fF, 0.6 / 1.2 um gate against (C/g) ln(V_T / 1 mV)
+     - 9.42 ns against 9.67 ns (limit 0.75 to 1.33)
+   * - az_sigma.csv
+     - sample 0 rerun from its seed, and the sigma between the gate's channel-charge Pelgrom
+       floor and a tenth of the inverter's trip sigma
+     - equal to 0.2 uV, 0.22 mV against a trip sigma of 6.56 mV
+   * - az_history.csv
+     - 1 / 1.75 / 0.13 um inverter with the 0.15 / 0.3 um gate at ss, 1.08 V, -40 C, 45 fF rerun on
+       its own, and the spread against gate width at 45 and 50 fF
+     - 5.446 mV in both, and 5.45, 2.29 and 0.19 mV at 45 fF for the three gates
+
+7.3 Search
+----------
+
+The margin is taken at every MOS corner (tt, ss, ff, sf, fs) with each cap corner (typ, bcs, wcs),
+at each characterised supply from V up and at -40, 27 and 125 C, each with the V_T, gate charge and
+Q_inj of that point. An inverter whose crowbar current through a 5 ns reset at tt, 1.2 V, 27 C costs
+more than 0.2 pJ a search is not used, which leaves out L = 0.25 and 0.35 um (0.21 pJ). For each
+remaining inverter and gate the sizer scans unit sides on the 5 nm grid from the kit's least
+cap_cmim up. C_Z is drawn square, with its side on the grid nearest C_1/2 - Q_inj/VDD, and a side
+whose C_Z would fall under the kit's least cap_cmim (2.15 fF) is not drawn.
+
+sigma combines in quadrature the MOS part of data/az_sigma.csv, the spread from cap_cmim mismatch of
+every C_i and of C_Z, and kT/C, all at ss/wcs, V, 27 C. The MOS part moves charge, so it is carried
+over as the table's sigma times the deck's C_tot over the design's C_tot. For each inverter and gate
+the least side with margin/sigma at least the target is kept. It must then settle SUM in reset
+within 4 ns, which is CLK low of a 10 ns cycle less the phase edges. That time is read from the last
+50 mV of the wake table at every corner and temperature, with SUM loaded at the wcs cap corner. SUM
+rings at small loads, so the slower of the two neighbouring table loads is taken. A design must also keep
+its history spread within 1 mV, half the 2 mV of row az_word_history, because extraction and the
+wiring on MID add to the deck's figure. The spread is read at each condition of
+data/az_history.csv with SUM loaded at the wcs cap corner, and the larger of the two neighbouring
+table loads is taken, as for the reset settling. When no pair that meets margin/sigma and reset
+settling also meets this limit, the binding reason names the search history. The design of
+least area is kept, and equal areas go to the lower crowbar current. A width that no inverter and
+gate serve is reported with its binding reason, and the sizer exits with status 1 and writes only
+the report. When no side up to the C_1 bound gives a C_Z of at least the kit's least cap_cmim, the
+reason names C_Z.
+
+7.4 Sizes and predicted figures
+-------------------------------
+
+The command gave the sizes in the following table at 1.08 V with target 4. Only az8 is committed
+(sizing/az8_report.txt lists every point). m = 4 and 16 were sized once with ``--out`` into a
+scratch folder, which was not kept, before the history limit existed, so their gates may change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - m
+     - C_1
+     - C_Z
+     - inverter / gate (um)
+     - worst margin
+     - sigma
+     - margin/sigma
+     - crowbar, energy
+     - wake
+     - area estimate
+   * - 4
+     - 1.615 um, 4.17 fF
+     - 1.145 um, 2.15 fF
+     - 1 / 1.75 / 0.13, 0.3 / 0.6
+     - 44.30 mV, sf/bcs, 1.08 V, -40 C
+     - 1.242 mV
+     - 35.66
+     - 19.55 uA, 0.117 pJ
+     - 4.67 ns
+     - 334 um2
+   * - 8
+     - 1.645 um, 4.32 fF
+     - 1.145 um, 2.15 fF
+     - 1 / 1.75 / 0.13, 0.6 / 1.2
+     - 29.26 mV, ss/bcs, 1.08 V, -40 C
+     - 0.703 mV
+     - 41.60
+     - 19.55 uA, 0.117 pJ
+     - 4.62 ns
+     - 454 um2
+   * - 16
+     - 1.615 um, 4.17 fF
+     - 1.145 um, 2.15 fF
+     - 1 / 3 / 0.18, 0.3 / 0.6
+     - 16.35 mV, ss/bcs, 1.08 V, -40 C
+     - 0.376 mV
+     - 43.46
+     - 27.62 uA, 0.166 pJ
+     - 5.07 ns
+     - 689 um2
+
+C_1 is set by the kit's least cap_cmim for C_Z, not by margin/sigma. For az8 the worst margin at
+each MOS corner lies between 29.3 mV (ss) and 30.9 mV (ff), and the threshold
+((margin_hi - margin_lo) / 2) moves by about a millivolt over all 135 points. The fixed trip of
+sizing/m8.toml keeps 1.7 mV at fs. C_tot of az8 is 78.1 fF at ss/wcs, 27 C. In the first az8
+sizing (0.15 / 0.3 um gate, 75.7 fF) 28.5 fF of it was the inverter's gate charge, mostly Miller
+charge as MID swings. That is why the margin is about half
+the 64 mV of equation (7) without C_par. The MOS mismatch part of sigma (0.18 mV) is a thirtieth of the same inverter's trip sigma (6.56 mV), so cap_cmim mismatch
+dominates. m = 32 is refused (status 2), because its SUM load of 170 fF lies outside the wake
+table. A supply other than 1.08 V is refused too, because data/az_sigma.csv holds only 1.08 V.

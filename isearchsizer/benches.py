@@ -2,7 +2,9 @@
 # benches.py: ngspice testbench decks for CAROM words
 # ==============================================================================
 import argparse
+import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -37,6 +39,17 @@ EVAL_EDGES      = ((EVAL_FALL_PS, True,  0), (EVAL_RISE_PS, True, 1))
 LAT_EDGES       = ((LAT_RISE_PS,  False, 1), (LAT_FALL_PS,  False, 0))
 PHI_EDGES       = ((PHI_RISE_PS,  False, 1), (PHI_FALL_PS,  True, 0))
 
+# Autozeroed word: lines high in reset, REF once the lines have fallen, LAT once REF has settled
+REF_RISE_PS     = 800
+AZ_LAT_RISE_PS  = 1200
+REF_EDGES       = ((REF_RISE_PS,    False, 1), (PHI_FALL_PS, True,  0))
+AZ_LAT_EDGES    = ((AZ_LAT_RISE_PS, False, 1), (LAT_FALL_PS, False, 0))
+LINE_DROP_EDGES = ((PHI_RISE_PS,    False, 0), (PHI_FALL_PS, True,  1))
+REF_EARLY_PS    = PHI_RISE_PS - 2 * EDGE_PS    # REF up before the lines fall
+REF_LATE_PS     = AZ_LAT_RISE_PS + 4 * EDGE_PS  # REF up after LAT opens
+STANDBY_PS      = 200000
+AZ_SIZING       = Path(__file__).resolve().parent.parent / "sizing" / "az8.toml"
+
 # Ramp of the mismatching bitline of a D_H = 1 cycle (levels in VDD, offsets in ps)
 RAMP_LOW        = -2
 RAMP_HIGH       = 3
@@ -66,6 +79,19 @@ class Search:
     @property
     def expect(self):
         return int(self.dh == 0)
+
+
+@dataclass(frozen=True)
+class Style:
+    """What the two detectors' cycles differ in."""
+    prefix: str
+    controls: tuple
+    lat_edges: tuple
+    lines_high_in_reset: bool
+
+
+FIXED     = Style("", ("xl", "rst", "eval", "evalb", "lat", "latb"), LAT_EDGES, False)
+AUTOZERO  = Style("az", ("rst", "rstb", "eval", "evalb", "ref", "enb", "lat", "latb"), AZ_LAT_EDGES, True)
 
 
 @dataclass(frozen=True)
@@ -241,9 +267,12 @@ def _rule(title):
     return [line, f"* {title}", line]
 
 
-def word_deck(word, searches, rom_label, ramps=(), bench="word"):
+def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, post=None, ref_rise_ps=REF_RISE_PS,
+              wake_ps=None, energy_cycle=None):
+    """wake_ps: standby (ENB high, EVAL low) until that long before the first search; energy_cycle: the
+    search whose whole cycle the energy of every source is integrated over."""
     width = len(word)
-    cell = f"carom_word{width}"
+    cell = f"carom_{style.prefix}word{width}"
     cycles = list(searches) + [ramp.cycle for ramp in ramps]
     starts, end = cycle_starts(cycles)
     stop = end + TAIL_PS
@@ -251,7 +280,7 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word"):
 
     # Search table
     # Table lines start with *> because ngspice runs lines that start with *# as commands.
-    lines += _rule(f"Search table, read by benches/{bench}_post.py")
+    lines += _rule(f"Search table, read by benches/{post or bench + '_post.py'}")
     lines.append(f"*> word {word}")
     for search, start in zip(searches, starts):
         after = "none" if search.after is None else search.after
@@ -269,7 +298,7 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word"):
     # Word under test
     bl_nodes = [f"bl{bit}" for bit in range(width)]
     blb_nodes = [f"blb{bit}" for bit in range(width)]
-    ports = bl_nodes + blb_nodes + ["xl", "rst", "eval", "evalb", "lat", "latb", "match", "vdd", "0"]
+    ports = bl_nodes + blb_nodes + list(style.controls) + ["match", "vdd", "0"]
     lines += _rule("Word under test")
     lines.append(f"Xdut {' '.join(ports)} {cell}")
     lines.append(f"Cmatch   match  0  {MATCH_LOAD}")
@@ -282,31 +311,52 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word"):
     clk = _edges(cycles, starts, CLK_EDGES)
     rst = _edges(cycles, starts, RST_EDGES)
     evaluate = _edges(cycles, starts, EVAL_EDGES)
-    lat = _edges(cycles, starts, LAT_EDGES)
+    lat = _edges(cycles, starts, style.lat_edges)
     phi = _edges(cycles, starts, PHI_EDGES)
 
     lines += _rule("Clock and phases, CLK for reference only")
     lines.append(_pwl("Vclk", "clk", 0, clk))
     lines.append(_pwl("Vrst", "rst", 1, rst))
-    lines.append(_pwl("Veval", "eval", 1, evaluate))
-    lines.append(_pwl("Vevalb", "evalb", 1, evaluate, inverted=True))
+    if "rstb" in style.controls:
+        lines.append(_pwl("Vrstb", "rstb", 1, rst, inverted=True))
+    awake = 1
+    if wake_ps is not None:
+        if "enb" not in style.controls or not 0 < wake_ps < LEAD_RESET_PS - EDGE_PS:
+            raise ValueError(f"a wake of {wake_ps} ps needs the autozeroed word and less than the lead-in reset")
+        awake = 0
+        evaluate = [(LEAD_RESET_PS - wake_ps, 1)] + evaluate
+    lines.append(_pwl("Veval", "eval", awake, evaluate))
+    lines.append(_pwl("Vevalb", "evalb", awake, evaluate, inverted=True))
     lines.append(_pwl("Vlat", "lat", 0, lat))
     lines.append(_pwl("Vlatb", "latb", 0, lat, inverted=True))
-    lines.append(_pwl("Vxl", "xl", 0, phi))
+    if "xl" in style.controls:
+        lines.append(_pwl("Vxl", "xl", 0, phi))
+    if "ref" in style.controls:
+        ref_edges = ((ref_rise_ps, False, 1),) + REF_EDGES[1:]
+        lines.append(_pwl("Vref", "ref", 0, _edges(cycles, starts, ref_edges)))
+        if wake_ps is None:
+            lines.append("Venb     enb    0  0")
+        else:
+            lines.append(_pwl("Venb", "enb", 1, [(LEAD_RESET_PS - wake_ps, 0)]))
     lines.append("")
 
     # Bitlines, and the ramps on the mismatching line of their cycles
-    lines += _rule("Bitlines, BL = PHI & (MASK | !KEY), BLB = PHI & (MASK | KEY)")
+    if style.lines_high_in_reset:
+        lines += _rule("Bitlines, BL = !PHI | MASK | !KEY, BLB = !PHI | MASK | KEY")
+        changes, initial, moves = LINE_DROP_EDGES, 1, lambda level: not level
+    else:
+        lines += _rule("Bitlines, BL = PHI & (MASK | !KEY), BLB = PHI & (MASK | KEY)")
+        changes, initial, moves = PHI_EDGES, 0, lambda level: level
     levels = [bitlines(cycle.key, cycle.mask) for cycle in cycles]
     for bit in range(width):
         for side, node in enumerate((bl_nodes[bit], blb_nodes[bit])):
-            drive = {cycle.index: level[bit][side] for cycle, level in zip(cycles, levels)}
-            events = _edges(cycles, starts, PHI_EDGES, lambda cycle: drive[cycle.index])
+            drive = {cycle.index: moves(level[bit][side]) for cycle, level in zip(cycles, levels)}
+            events = _edges(cycles, starts, changes, lambda cycle: drive[cycle.index])
             extra = []
             for ramp, start in zip(ramps, ramp_starts):
                 if ramp.line == node:
                     extra += ramp_points(start)
-            lines.append(_pwl(f"V{node}", node, 0, events, extra=extra))
+            lines.append(_pwl(f"V{node}", node, initial, events, extra=extra))
     lines.append("")
 
     # Run and measures
@@ -324,6 +374,14 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word"):
         lines.append(f"meas tran match_max_{k:<3} max  v(match) from={decide} to={release}")
         lines.append(f"meas tran match_cyc_{k:<3} max  v(match) from={cycle[0]} to={cycle[1]}")
         lines.append(f"meas tran sum_lat_{k:<5} find v(xdut.sum) at={decide}")
+    if energy_cycle is not None:
+        start = starts[energy_cycle]
+        sources = [line.split()[:2] for line in lines if re.match(r"V\w+\s+\w+\s+0\s", line) and not line.startswith("Vclk")]
+        power = " + ".join(f"v({node})*i({name.lower()})" for name, node in sources)
+        lines.append(f"let power = -({power})")
+        lines.append(f"meas tran e_cycle integ power from={ns(start)} to={ns(start + PERIOD_PS)}")
+        lines.append("let e_word_mismatch_pj = e_cycle*1e12")
+        lines.append("print e_word_mismatch_pj")
     for ramp, start in zip(ramps, ramp_starts):
         k, rise = ramp.index, (ns(start + RAMP_START_PS), ns(start + RAMP_START_PS + RAMP_RISE_PS))
         crossing = f"when v(xdut.mid)=v(half) fall=1 from={rise[0]} to={rise[1]}"
@@ -359,22 +417,116 @@ def mc_bench(rom_path, out_path):
     return _write(word_deck(word, searches, str(rom_path), ramps, bench="mc"), out_path)
 
 
+def azword_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    return _write(word_deck(word, word_searches(word), str(rom_path), bench="azword", style=AUTOZERO, post="word_post.py"),
+                  out_path)
+
+
+def azmc_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    searches, ramps = mc_searches(word)
+    return _write(word_deck(word, searches, str(rom_path), ramps, bench="azmc", style=AUTOZERO, post="mc_post.py"), out_path)
+
+
+def wake_searches(word):
+    """The first search after standby is a D_H = 1 word, then match, D_H = 1 and match again, so that the match
+    repeats after two different searches."""
+    cared, match_key, _ = _keys(word)
+    open_mask = "0" * len(word)
+    keys = [_flip(match_key, cared[0]), match_key, _flip(match_key, cared[-1]), match_key]
+    bits = [cared[0], None, cared[-1], None]
+    kinds = ["dh1", "all_match", "dh1", "all_match"]
+    return [Search(index, kind, "wake", key, open_mask, bit, mismatches(word, key, open_mask), index - 1 if index else None, 0)
+            for index, (kind, key, bit) in enumerate(zip(kinds, keys, bits))]
+
+
+def energy_searches(word):
+    _, _, mismatch_key = _keys(word)
+    open_mask = "0" * len(word)
+    return [Search(index, "all_mismatch", "energy", mismatch_key, open_mask, None, mismatches(word, mismatch_key, open_mask),
+                   index - 1 if index else None, 0) for index in range(3)]
+
+
+def wake_time_ps(sizing_path=AZ_SIZING):
+    """The sizer's wake time, rounded up to 100 ps."""
+    try:
+        with Path(sizing_path).open("rb") as handle:
+            wake_ns = tomllib.load(handle)["predicted"]["wake_ns"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"no wake time in {sizing_path} ({error})") from None
+    if not 0 < wake_ns:
+        raise ValueError(f"{sizing_path} gives a wake time of {wake_ns} ns")
+    return int(-(-round(wake_ns * 1000) // 100) * 100)
+
+
+def azwake_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    deck = word_deck(word, wake_searches(word), str(rom_path), bench="azwake", style=AUTOZERO, post="word_post.py",
+                     wake_ps=wake_time_ps())
+    return _write(deck, out_path)
+
+
+def azenergy_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    deck = word_deck(word, energy_searches(word), str(rom_path), bench="azenergy", style=AUTOZERO, post="word_post.py",
+                     energy_cycle=1)
+    return _write(deck, out_path)
+
+
+def azref_bench(rom_path, out_path, rise_ps, name):
+    word = rom_word(rom_path)
+    deck = word_deck(word, word_searches(word), str(rom_path), bench=name, style=AUTOZERO, post="word_post.py",
+                     ref_rise_ps=rise_ps)
+    return _write(deck, out_path)
+
+
+def azstandby_bench(rom_path, out_path):
+    """EN low with CLK parked low: RST high, EVAL low, every line high, REF and LAT low."""
+    word = rom_word(rom_path)
+    width = len(word)
+    cell = f"carom_azword{width}"
+    high = [f"bl{bit}" for bit in range(width)] + [f"blb{bit}" for bit in range(width)] + ["rst", "evalb", "enb", "latb"]
+    ports = [f"bl{bit}" for bit in range(width)] + [f"blb{bit}" for bit in range(width)] + list(AUTOZERO.controls)
+    lines = [f"* azstandby bench on {cell}: generated by make benches (isearchsizer.benches) from {rom_path}; do not edit", ""]
+    lines += _rule("Word under test, parked with EN low")
+    lines.append(f"Xdut {' '.join(ports + ['match', 'vdd', '0'])} {cell}")
+    lines.append(f"Cmatch   match  0  {MATCH_LOAD}")
+    lines.append("Vsupply  vdd    0  {vdd}")
+    for node in ports:
+        lines.append(f"V{node:<7} {node:<6} 0  {'{vdd}' if node in high else '0'}")
+    lines.append("")
+    lines += _rule("Run and measures")
+    lines += [".control", f"tran 1n {ns(STANDBY_PS)}", f"meas tran i_supply avg i(vsupply) from={ns(STANDBY_PS // 2)} to={ns(STANDBY_PS)}",
+              "let i_leak_word_na = -i_supply*1e9", "print i_leak_word_na", ".endc"]
+    return _write("\n".join(lines) + "\n", out_path)
+
+
+BENCHES = {"word": word_bench, "mc": mc_bench, "azword": azword_bench, "azmc": azmc_bench, "azwake": azwake_bench,
+           "azenergy": azenergy_bench, "azstandby": azstandby_bench,
+           "azref_early": lambda rom, out: azref_bench(rom, out, REF_EARLY_PS, "azref_early"),
+           "azref_late": lambda rom, out: azref_bench(rom, out, REF_LATE_PS, "azref_late")}
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m isearchsizer.benches", description="Write a testbench deck.")
     benches = parser.add_subparsers(dest="bench", required=True)
-    word = benches.add_parser("word", help="search bench of one word")
-    word.add_argument("--rom", default="tests/cases/word8.rom")
-    word.add_argument("--out", default="benches/word.sp")
-    mc = benches.add_parser("mc", help="Monte Carlo bench of one word: searches and x* ramps")
-    mc.add_argument("--rom", default="tests/cases/word8.rom")
-    mc.add_argument("--out", default="benches/mc.sp")
+    helps = {"word": "search bench of one word", "mc": "Monte Carlo bench of one word: searches and an x* ramp",
+             "azword": "search bench of one autozeroed word", "azmc": "Monte Carlo bench of one autozeroed word",
+             "azwake": "first searches after EN rises", "azenergy": "energy of one all-mismatch search",
+             "azstandby": "supply current with EN low", "azref_early": "REF rising before the lines fall",
+             "azref_late": "REF rising after LAT opens"}
+    for name, text in helps.items():
+        bench = benches.add_parser(name, help=text)
+        bench.add_argument("--rom", default="tests/cases/word8.rom")
+        bench.add_argument("--out", default=f"benches/{name}.sp")
     args = parser.parse_args(argv)
 
     try:
-        path = {"word": word_bench, "mc": mc_bench}[args.bench](args.rom, args.out)
+        path = BENCHES[args.bench](args.rom, args.out)
     except (RomError, ValueError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1

@@ -9,9 +9,15 @@ from pathlib import Path
 from isearchsizer import kit
 
 ROOT = Path(__file__).resolve().parent.parent
-BIT_CELLS = {"0": "carom_bit0", "1": "carom_bit1", "x": "carom_bitx"}
-BIT_PLATE = {"0": "BL", "1": "BLB", "x": "XL"}
+BIT_CELLS    = {"0": "carom_bit0", "1": "carom_bit1", "x": "carom_bitx"}
+BIT_PLATE    = {"0": "BL", "1": "BLB", "x": "XL"}
+AZ_BIT_CELLS = {"0": "carom_azbit0", "1": "carom_azbit1", "x": "carom_azbitx"}
+AZ_BIT_PLATE = {"0": "BL", "1": "BLB", "x": "VDD"}
 WIDEST_FINGER_UM = 2.0
+
+# sizing files of each detector
+SIZING_STEM = {"fixed": "m", "autozero": "az"}
+AZ_TABLES   = ("unit_cap", "zero_cap", "inverter", "gate", "hold", "latch")
 
 
 @dataclass
@@ -55,14 +61,24 @@ class Cell:
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-def read_sizing(bits, folder=None):
-    path = Path(folder or ROOT / "sizing") / f"m{bits}.toml"
+def sizing_path(bits, folder=None, detector="fixed"):
+    return Path(folder or ROOT / "sizing") / f"{SIZING_STEM[detector]}{bits}.toml"
+
+
+def read_sizing(bits, folder=None, detector="fixed"):
+    path = sizing_path(bits, folder, detector)
     if not path.is_file():
-        raise FileNotFoundError(f"no sizing for {bits}-bit words: {path} is missing")
+        kind = "" if detector == "fixed" else f"{detector} "
+        raise FileNotFoundError(f"no {kind}sizing for {bits}-bit words: {path} is missing")
     with path.open("rb") as handle:
         sizing = tomllib.load(handle)
     if sizing.get("bits") != bits:
         raise ValueError(f"{path} is for {sizing.get('bits')} bits, not {bits}")
+    if sizing.get("detector", "fixed") != detector:
+        raise ValueError(f"{path} sizes the {sizing.get('detector')} detector, not the {detector} one")
+    missing = [name for name in AZ_TABLES if name not in sizing]
+    if detector == "autozero" and missing:
+        raise ValueError(f"{path} lacks the table(s) {', '.join(f'[{name}]' for name in missing)}")
     return sizing
 
 
@@ -108,23 +124,63 @@ def bit_cell(state, sizing):
     return Cell(BIT_CELLS[state], ("SUM", "BL", "BLB", "XL"), [cmim("C1", "SUM", BIT_PLATE[state], side, side)])
 
 
-def detector(sizing):
-    bits = sizing["bits"]
-    ref, inv, switch = sizing["reference_cap"], sizing["inverter"], sizing["switch"]
+def az_bit_cell(state, sizing):
+    """A bit cell of the autozeroed word, whose don't-care plate sits on VDD in place of XL."""
+    side = sizing["unit_cap"]["side_um"]
+    return Cell(AZ_BIT_CELLS[state], ("SUM", "BL", "BLB", "VDD"), [cmim("C1", "SUM", AZ_BIT_PLATE[state], side, side)])
+
+
+def inverter(sizing):
+    """Clocked neuron inverter on SUM driving MID, common to both detectors."""
+    inv = sizing["inverter"]
     ratio, wn, wp = inv["clock_ratio"], inv["wn_um"], inv["wp_um"]
     count_n, count_p = inv["fingers_n"], inv["fingers_p"]
-    devices = [
-        cmim("CR", "SUM", "VSS", ref["w_um"], ref["l_um"]),
-        nmos("MSW", "SUM", "RST", "VSS", switch["w_um"], switch["l_um"]),
+    return [
         nmos("MNC", "N1", "EVAL", "VSS", ratio * wn, inv["clock_l_um"], fingers(ratio * wn, ratio * count_n)),
         nmos("MNI", "MID", "SUM", "N1", wn, inv["l_um"], fingers(wn, count_n)),
         pmos("MPI", "MID", "SUM", "P1", wp, inv["l_um"], fingers(wp, count_p)),
         pmos("MPC", "P1", "EVALB", "VDD", ratio * wp, inv["clock_l_um"], fingers(ratio * wp, ratio * count_p)),
     ]
+
+
+def detector(sizing):
+    bits = sizing["bits"]
+    ref, switch = sizing["reference_cap"], sizing["switch"]
+    devices = [
+        cmim("CR", "SUM", "VSS", ref["w_um"], ref["l_um"]),
+        nmos("MSW", "SUM", "RST", "VSS", switch["w_um"], switch["l_um"]),
+        *inverter(sizing),
+    ]
     return Cell(f"carom_det{bits}", ("SUM", "RST", "EVAL", "EVALB", "MID", "VDD", "VSS"), devices, frame=frame(sizing))
 
 
-def latch(sizing):
+def single_finger(name, width_um):
+    """Width of a switch drawn as one finger, refused over the widest finger."""
+    if width_um > WIDEST_FINGER_UM + 1e-9:
+        raise ValueError(f"{name}: width {width_um} um is over the {WIDEST_FINGER_UM} um that one finger is drawn at")
+    fingers(width_um, 1)
+    return width_um
+
+
+def az_detector(sizing):
+    bits = sizing["bits"]
+    zero, gate, hold = sizing["zero_cap"], sizing["gate"], sizing["hold"]
+    if min(zero["w_um"], zero["l_um"]) < kit.MIM_MIN_SIDE_UM - 1e-9:
+        raise ValueError(f"C_Z of {zero['w_um']} x {zero['l_um']} um is under the kit's least cap_cmim "
+                         f"({kit.MIM_MIN_SIDE_UM} um a side); the sizer must give a larger one, the generators never enlarge it")
+    devices = [
+        cmim("CZ", "SUM", "REF", zero["w_um"], zero["l_um"]),
+        nmos("MTN", "SUM", "RST", "MID", single_finger("MTN", gate["wn_um"]), gate["l_um"]),
+        pmos("MTP", "SUM", "RSTB", "MID", single_finger("MTP", gate["wp_um"]), gate["l_um"]),
+        *inverter(sizing),
+        nmos("MNH", "MID", "ENB", "VSS", single_finger("MNH", hold["w_um"]), hold["l_um"]),
+    ]
+    ports = ("SUM", "RST", "RSTB", "EVAL", "EVALB", "REF", "ENB", "MID", "VDD", "VSS")
+    # C_Z is not a unit long, so the frame carries the unit's side, which sets the height of SUM.
+    return Cell(f"carom_azdet{bits}", ports, devices, frame=dict(frame(sizing), unit_side_um=sizing["unit_cap"]["side_um"]))
+
+
+def latch(sizing, name="carom_latch"):
     size = sizing["latch"]
     l, fn, fp, kn, kp = size["l_um"], size["forward_wn_um"], size["forward_wp_um"], size["keeper_wn_um"], size["keeper_wp_um"]
     devices = [
@@ -145,14 +201,14 @@ def latch(sizing):
         # clear
         nmos("MNR", "MATCH", "RST", "VSS", kn, l),
     ]
-    return Cell("carom_latch", ("MID", "LAT", "LATB", "RST", "MATCH", "VDD", "VSS"), devices, frame=frame(sizing))
+    return Cell(name, ("MID", "LAT", "LATB", "RST", "MATCH", "VDD", "VSS"), devices, frame=frame(sizing))
 
 
 def frame(sizing):
     """Row sizes that detector and latch share, so that rails and MID line up."""
-    inverter, size = sizing["inverter"], sizing["latch"]
-    return {"finger_n_um": inverter["wn_um"] / inverter["fingers_n"],
-            "finger_p_um": inverter["wp_um"] / inverter["fingers_p"],
+    inv, size = sizing["inverter"], sizing["latch"]
+    return {"finger_n_um": inv["wn_um"] / inv["fingers_n"],
+            "finger_p_um": inv["wp_um"] / inv["fingers_p"],
             "latch_p_um":  max(size["forward_wp_um"], size["keeper_wp_um"])}
 
 
@@ -161,22 +217,42 @@ def word_ports(bits):
                  + ["XL", "RST", "EVAL", "EVALB", "LAT", "LATB", "MATCH", "VDD", "VSS"])
 
 
+def az_word_ports(bits):
+    return tuple([f"BL{i}" for i in range(bits)] + [f"BLB{i}" for i in range(bits)]
+                 + ["RST", "RSTB", "EVAL", "EVALB", "REF", "ENB", "LAT", "LATB", "MATCH", "VDD", "VSS"])
+
+
 def word(stored, sizing):
-    """A word from one ROM line, most significant bit first."""
+    """A word from one ROM line, most significant bit first, for the detector that the sizing is for."""
     bits = len(stored)
+    autozeroed = sizing.get("detector", "fixed") == "autozero"
+    stem = SIZING_STEM["autozero" if autozeroed else "fixed"]
     if bits != sizing["bits"]:
-        raise ValueError(f"a {bits}-bit word needs m{bits}.toml, not m{sizing['bits']}.toml")
+        raise ValueError(f"a {bits}-bit word needs {stem}{bits}.toml, not {stem}{sizing['bits']}.toml")
+    if autozeroed:
+        names, third, ports = AZ_BIT_CELLS, "VDD", az_word_ports(bits)
+        parts, name = (az_detector(sizing), latch(sizing, "carom_azlatch")), f"carom_azword{bits}"
+    else:
+        names, third, ports = BIT_CELLS, "XL", word_ports(bits)
+        parts, name = (detector(sizing), latch(sizing)), f"carom_word{bits}"
     instances = []
     for bit in range(bits):
         state = stored[bits - 1 - bit]
-        instances.append(Instance(f"XB{bit}", BIT_CELLS[state], {"SUM": "SUM", "BL": f"BL{bit}", "BLB": f"BLB{bit}", "XL": "XL"}))
-    instances.append(Instance("XD", f"carom_det{bits}", {name: name for name in detector(sizing).ports}))
-    instances.append(Instance("XL0", "carom_latch", {name: name for name in latch(sizing).ports}))
-    return Cell(f"carom_word{bits}", word_ports(bits), [], instances, labels=("SUM",))
+        instances.append(Instance(f"XB{bit}", names[state], {"SUM": "SUM", "BL": f"BL{bit}", "BLB": f"BLB{bit}", third: third}))
+    for instance, part in zip(("XD", "XL0"), parts):
+        instances.append(Instance(instance, part.name, {net: net for net in part.ports}))
+    return Cell(name, ports, [], instances, labels=("SUM",))
 
 
 def library(stored, sizing):
     """Every cell that a word needs, leaves first."""
     cells = [bit_cell(state, sizing) for state in "01x"]
     cells += [detector(sizing), latch(sizing), word(stored, sizing)]
+    return cells
+
+
+def az_library(stored, sizing):
+    """Every cell of the autozeroed word, leaves first, under names of its own."""
+    cells = [az_bit_cell(state, sizing) for state in "01x"]
+    cells += [az_detector(sizing), latch(sizing, "carom_azlatch"), word(stored, sizing)]
     return cells

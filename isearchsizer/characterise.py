@@ -65,6 +65,63 @@ SAMPLES       = 100
 SEED_BASE     = 4100
 SIGMA_POINTS  = tuple((wn, l) for l in LENGTHS_UM for wn in (1, 2, 4, 8, 16))
 
+# Autozeroed detector
+AZ_TRIP_WN_UM   = (1, 2, 4)
+AZ_WN_UM        = 1
+GATES_UM        = ((0.15, 0.3), (0.3, 0.6), (0.6, 1.2))
+GATE_L_UM       = 0.13
+HOLD_UM         = (0.3, 0.13)
+LATCH           = {"forward_wn_um": 0.5, "forward_wp_um": 1.0, "keeper_wn_um": 0.3, "keeper_wp_um": 0.5, "l_um": 0.13}
+AZ_MID_LOAD_FF  = 5.0      # latch input and MID wiring
+AZ_EDGE_NS      = 0.1
+RELEASE_NS      = 1.0      # RST falls and RSTB rises
+INJECT_LOADS_FF = (25, 50, 100)
+KICK_FF         = 1.0
+KICK_V          = 0.1
+KICK_NS         = 4.0
+INJECT_STOP_NS  = 7.0
+OFF_RAMP        = (2.0, 6.0, 0.4, 0.6)   # ns and fractions of VDD
+WAKE_SUPPLY     = 1.08
+AZ_MC_SUPPLY    = 1.08
+WAKE_LOADS_FF   = (15, 20, 25, 30, 35, 40, 45, 50, 60, 70, 85, 100, 120)
+WAKE_AT_NS      = 1.0
+WAKE_STOP_NS    = 50.0
+WAKE_BAND_MV    = 1.0
+RESET_STEP_MV   = 50.0
+SETTLED_MV      = 0.1      # largest drift over the last 10 ns of a wake run
+AZ_CHARGE_SPAN  = 0.2      # V either side of the trip
+AZ_CHARGE_STEP  = 0.004
+AZ_RAMP_NS      = 80.0
+AZ_SAMPLES      = 60
+AZ_SEED_BASE    = 5100
+AZ_BITS         = 8
+AZ_UNIT_FF      = 4.5
+# Wiring of the sigma deck's word, about that of the extracted carom_word8 (data/wiring.csv)
+AZ_STILL_FF     = 5.5
+AZ_MILLER_FF    = 0.8
+LINES_FALL_NS   = 2.0
+REF_RISE_NS     = 3.0
+DECIDE_NS       = 6.0
+
+# Search history on the word bench's 10 ns cycle, times from CLK rising
+HISTORY_POINTS   = (("ss", 1.08, -40), ("ss", 1.08, 27), ("tt", 1.2, 27))
+HISTORY_LOADS_FF = (20, 25, 30, 35, 40, 45, 50, 55, 60, 70, 80, 90, 100)
+HISTORY_SEARCHES = (8, 1, 0, 1, 1, 0, 0)     # D_H of each search, all-mismatch first
+CYCLE_NS         = 10.0
+FIRST_SEARCH_NS  = 10.0
+RST_FALL_NS      = 0.2
+PHI_RISE_NS      = 0.4
+REF_RISE_AT_NS   = 0.8
+LAT_RISE_NS      = 1.2
+LAT_FALL_NS      = 4.4
+PHI_READ_NS      = 4.45     # on the LAT edge, where the word bench reads v(SUM)
+EVAL_FALL_NS     = 4.6
+PHI_FALL_NS      = 4.8
+RST_RISE_NS      = 5.1
+# The history hangs on MID's load, so the word's own latch is drawn on it with MID wiring and the bench's MATCH load.
+HISTORY_MID_FF   = 1.0
+MATCH_LOAD_FF    = 5.0
+
 ERROR_LINE  = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                          r"no such command|unable to open|undefined parameter|unknown subckt|could not find|"
                          r"too (?:few|many) parameters", re.I)
@@ -99,15 +156,48 @@ class Inverter:
     def fingers_p(self):
         return cells.finger_count(self.wp)
 
-    def lines(self, tag, sum_net, mid_net):
+    def lines(self, tag, sum_net, mid_net, supply="vdd"):
         """The clocked inverter as kit devices, as carom_det draws and extraction gives it."""
         n, p = self.fingers_n, self.fingers_p
         return [
-            f"XMPC{tag} p{tag} evalb vdd vdd sg13_lv_pmos w={CLOCK_RATIO * self.wp:g}u l={CLOCK_L_UM:g}u ng={CLOCK_RATIO * p} {DRAWN}",
+            f"XMPC{tag} p{tag} evalb {supply} vdd sg13_lv_pmos w={CLOCK_RATIO * self.wp:g}u l={CLOCK_L_UM:g}u ng={CLOCK_RATIO * p} {DRAWN}",
             f"XMPI{tag} {mid_net} {sum_net} p{tag} vdd sg13_lv_pmos w={self.wp:g}u l={self.l:g}u ng={p} {DRAWN}",
             f"XMNI{tag} {mid_net} {sum_net} n{tag} 0 sg13_lv_nmos w={self.wn:g}u l={self.l:g}u ng={n} {DRAWN}",
             f"XMNC{tag} n{tag} eval 0 0 sg13_lv_nmos w={CLOCK_RATIO * self.wn:g}u l={CLOCK_L_UM:g}u ng={CLOCK_RATIO * n} {DRAWN}",
         ]
+
+
+@dataclass(frozen=True, order=True)
+class Gate:
+    """Transmission gate of the autozeroed detector, from SUM to MID on RST and RSTB."""
+    wn: float
+    wp: float
+    l: float = GATE_L_UM
+
+    def lines(self, tag, sum_net, mid_net):
+        return [f"XMGN{tag} {sum_net} rst {mid_net} 0 sg13_lv_nmos w={self.wn:g}u l={self.l:g}u ng=1 {DRAWN}",
+                f"XMGP{tag} {sum_net} rstb {mid_net} vdd sg13_lv_pmos w={self.wp:g}u l={self.l:g}u ng=1 {DRAWN}"]
+
+
+def hold_line(tag, mid_net):
+    width, length = HOLD_UM
+    return f"XMH{tag} {mid_net} enb 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=1 {DRAWN}"
+
+
+def latch_lines(tag, mid_net, match_net):
+    """The word's latch on MID as carom_azlatch draws it, MATCH cleared while RST is high."""
+    l, fn, fp, kn, kp = (LATCH[name] for name in ("l_um", "forward_wn_um", "forward_wp_um", "keeper_wn_um", "keeper_wp_um"))
+    devices = [("MPF1", f"pf{tag} latb vdd vdd", "p", fp), ("MPF2", f"{match_net} {mid_net} pf{tag} vdd", "p", fp),
+               ("MNF2", f"{match_net} {mid_net} nf{tag} 0", "n", fn), ("MNF1", f"nf{tag} lat 0 0", "n", fn),
+               ("MPK", f"mb{tag} {match_net} vdd vdd", "p", kp), ("MNK", f"mb{tag} {match_net} 0 0", "n", kn),
+               ("MPB1", f"pb{tag} rst vdd vdd", "p", kp), ("MPB2", f"pc{tag} lat pb{tag} vdd", "p", kp),
+               ("MPB3", f"{match_net} mb{tag} pc{tag} vdd", "p", kp), ("MNB2", f"{match_net} mb{tag} nb{tag} 0", "n", kn),
+               ("MNB1", f"nb{tag} latb 0 0", "n", kn), ("MNR", f"{match_net} rst 0 0", "n", kn)]
+    return [f"X{name}{tag} {nodes} sg13_lv_{kind}mos w={width:g}u l={l:g}u ng=1 {DRAWN}" for name, nodes, kind, width in devices]
+
+
+def gates():
+    return [Gate(wn, wp) for wn, wp in GATES_UM]
 
 
 def trip_sizes():
@@ -476,6 +566,370 @@ def sigma_table(workers, spiceinit, sizes):
 
 
 # ------------------------------------------------------------------------------
+# Autozeroed detector
+# ------------------------------------------------------------------------------
+def nearest_ratio(centred, length):
+    return min(RATIOS, key=lambda ratio: abs(ratio - centred[length]))
+
+
+def az_trip_sizes(centred):
+    return [Inverter(wn, nearest_ratio(centred, length), length) for length in LENGTHS_UM for wn in AZ_TRIP_WN_UM]
+
+
+def az_sizes(centred):
+    return [Inverter(AZ_WN_UM, nearest_ratio(centred, length), length) for length in LENGTHS_UM]
+
+
+def az_header(title, library, condition, seed=None):
+    vdd, low, high = condition.vdd, RELEASE_NS, RELEASE_NS + AZ_EDGE_NS
+    lines = [f"* {title}", f".lib cornerMOSlv.lib {library}", f".temp {condition.temp:g}"]
+    if seed is not None:
+        lines.append(f".options seed={seed}")
+    return lines + ["", f"Vdd    vdd    0  {vdd:g}", f"Veval  eval   0  {vdd:g}", "Vevalb evalb  0  0", "Venb   enb    0  0",
+                    f"Vrst   rst    0  pwl(0 {vdd:g} {low:g}n {vdd:g} {high:g}n 0)",
+                    f"Vrstb  rstb   0  pwl(0 0 {low:g}n 0 {high:g}n {vdd:g})", ""]
+
+
+def az_trip_deck(condition, sizes):
+    """Each inverter with its input tied to its output, on its own ammeter, with 1 A of ac into the node."""
+    lines = header(f"isearchsizer az_trip: self-biased clocked inverters, mos_{condition.mos}, {condition.vdd:g} V, "
+                   f"{condition.temp:g} C", f"mos_{condition.mos}", condition)
+    for index, size in enumerate(sizes):
+        lines += [f"Va{index} vdd a{index} 0", f"Ix{index} 0 x{index} dc 0 ac 1"]
+        lines += size.lines(index, f"x{index}", f"x{index}", supply=f"a{index}")
+    lines += ["", ".control", "set num_threads=1", "dc Ix0 0 1p 1p"]
+    for index in range(len(sizes)):
+        lines += [f"meas dc vt{index} find v(x{index}) at=0", f"meas dc icb{index} find i(va{index}) at=0"]
+    lines += ["ac dec 10 100 10k"] + [f"meas ac z{index} find vr(x{index}) at=1k" for index in range(len(sizes))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def az_charge_deck(condition, sizes, trips):
+    """Each inverter ramped up and ramped down through its own trip; the mean of the two cancels MID's lag."""
+    lines = header(f"isearchsizer az_charge: gate charge about the trip, mos_{condition.mos}, {condition.vdd:g} V, "
+                   f"{condition.temp:g} C", f"mos_{condition.mos}", condition)
+    saved = []
+    for index, size in enumerate(sizes):
+        low, high = trips[condition, size] - AZ_CHARGE_SPAN, trips[condition, size] + AZ_CHARGE_SPAN
+        lines += [f"Vu{index} u{index} 0 pwl(0 {low:.6f} {AZ_RAMP_NS:g}n {high:.6f})",
+                  f"Vd{index} d{index} 0 pwl(0 {high:.6f} {AZ_RAMP_NS:g}n {low:.6f})"]
+        lines += size.lines(f"u{index}", f"u{index}", f"mu{index}") + size.lines(f"d{index}", f"d{index}", f"md{index}")
+        saved += [f"v(u{index})", f"v(d{index})", f"i(vu{index})", f"i(vd{index})", f"v(mu{index})", f"v(md{index})"]
+    lines += [".save " + " ".join(saved), "", ".control", "set num_threads=1", f"tran 20p {AZ_RAMP_NS:g}n 0 20p",
+              "write azcharge.raw " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def inject_deck(condition, sizes, gate_set, loads):
+    """Detectors released from reset onto SUM loads, then kicked by a known charge; gates held off on a ramp."""
+    vdd = condition.vdd
+    lines = az_header(f"isearchsizer az_inject: gate injection onto SUM, mos_{condition.mos}, {vdd:g} V, {condition.temp:g} C",
+                      f"mos_{condition.mos}", condition)
+    lines.append(f"Vkick  kick   0  pwl(0 0 {KICK_NS:g}n 0 {KICK_NS + AZ_EDGE_NS:g}n {KICK_V:g})")
+    cases, measures = [], []
+    for size in sizes:
+        for gate in gate_set:
+            for load in loads:
+                index = len(cases)
+                cases.append((size, gate, load))
+                lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+                lines += [hold_line(index, f"m{index}"), f"Cs{index} s{index} 0 {load - KICK_FF:g}f",
+                          f"Ck{index} s{index} kick {KICK_FF:g}f", f"Cm{index} m{index} 0 {AZ_MID_LOAD_FF:g}f"]
+                measures += [f"meas tran reset{index} find v(s{index}) at={RELEASE_NS - 0.1:g}n",
+                             f"meas tran held{index} find v(s{index}) at={KICK_NS - 0.1:g}n",
+                             f"meas tran kicked{index} find v(s{index}) at={INJECT_STOP_NS:g}n"]
+    start, stop, low, high = OFF_RAMP
+    lines += ["", "* gates held off, their SUM side on a ramp and their MID side still", f"Vhalf  half   0  {vdd / 2:g}"]
+    for index, gate in enumerate(gate_set):
+        lines.append(f"Vr{index} r{index} 0 pwl(0 {low * vdd:g} {start:g}n {low * vdd:g} {stop:g}n {high * vdd:g})")
+        lines += gate.lines(f"off{index}", f"r{index}", "half")
+        measures.append(f"meas tran off{index} integ i(vr{index}) from={start:g}n to={stop:g}n")
+    lines += ["", ".control", "set num_threads=1", f"tran 5p {INJECT_STOP_NS + 0.1:g}n 0 5p"] + measures + [".endc", ".end"]
+    return "\n".join(lines) + "\n", cases
+
+
+def wake_deck(condition, sizes, gate_set, loads):
+    """Detectors held in standby (MID and SUM at VSS, EVAL low) until EN rises, with RST high throughout."""
+    vdd, low, high = condition.vdd, WAKE_AT_NS, WAKE_AT_NS + AZ_EDGE_NS
+    lines = [f"* isearchsizer az_wake: SUM from VSS to the trip, mos_{condition.mos}, {vdd:g} V, {condition.temp:g} C",
+             f".lib cornerMOSlv.lib mos_{condition.mos}", f".temp {condition.temp:g}", "",
+             f"Vdd    vdd    0  {vdd:g}", f"Vrst   rst    0  {vdd:g}", "Vrstb  rstb   0  0",
+             f"Veval  eval   0  pwl(0 0 {low:g}n 0 {high:g}n {vdd:g})",
+             f"Vevalb evalb  0  pwl(0 {vdd:g} {low:g}n {vdd:g} {high:g}n 0)",
+             f"Venb   enb    0  pwl(0 {vdd:g} {low:g}n {vdd:g} {high:g}n 0)", ""]
+    cases = []
+    for size in sizes:
+        for gate in gate_set:
+            for load in loads:
+                index = len(cases)
+                cases.append((size, gate, load))
+                lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+                lines += [hold_line(index, f"m{index}"), f"Cs{index} s{index} 0 {load:g}f", f"Cm{index} m{index} 0 {AZ_MID_LOAD_FF:g}f"]
+    saved = [f"v(s{index})" for index in range(len(cases))]
+    lines += [".save " + " ".join(saved), "", ".control", "set num_threads=1", f"tran 20p {WAKE_STOP_NS:g}n 0 50p",
+              "write wake.raw " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n", cases
+
+
+def sigma_word_deck(condition, sizes, gate_set, seed):
+    """One autozeroed word for each inverter, gate and D_H of 0 and 1, through reset, release and evaluation."""
+    vdd = condition.vdd
+    lines = az_header(f"isearchsizer az_sigma: autozeroed {AZ_BITS}-bit words, mos_{MC_CORNER}_mismatch, seed {seed}, "
+                      f"{vdd:g} V, {condition.temp:g} C", f"mos_{MC_CORNER}_mismatch", condition, seed)
+    lines += [f"Vline  line   0  pwl(0 {vdd:g} {LINES_FALL_NS:g}n {vdd:g} {LINES_FALL_NS + AZ_EDGE_NS:g}n 0)",
+              f"Vref   ref    0  pwl(0 0 {REF_RISE_NS:g}n 0 {REF_RISE_NS + AZ_EDGE_NS:g}n {vdd:g})"]
+    cases, measures = [], []
+    for size in sizes:
+        for gate in gate_set:
+            for distance in (0, 1):
+                index = len(cases)
+                cases.append((size, gate, distance))
+                lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+                lines += [hold_line(index, f"m{index}"),
+                          f"Ch{index} s{index} vdd {(AZ_BITS - distance) * AZ_UNIT_FF:g}f",
+                          f"Cz{index} s{index} ref {AZ_UNIT_FF / 2:g}f", f"Cw{index} s{index} 0 {AZ_STILL_FF:g}f",
+                          f"Cx{index} s{index} m{index} {AZ_MILLER_FF:g}f", f"Cm{index} m{index} 0 {AZ_MID_LOAD_FF:g}f"]
+                if distance:
+                    lines.append(f"Cf{index} s{index} line {AZ_UNIT_FF:g}f")
+                measures += [f"meas tran reset{index} find v(s{index}) at={RELEASE_NS - 0.1:g}n",
+                             f"meas tran decided{index} find v(s{index}) at={DECIDE_NS:g}n"]
+    lines += ["", ".control", "set num_threads=1", f"tran 5p {DECIDE_NS + 0.1:g}n 0 5p"] + measures + [".endc", ".end"]
+    return "\n".join(lines) + "\n", cases
+
+
+def search_edges(rest, active, start, stop):
+    """PWL of a phase that leaves its rest level from start to stop ns of each search where active(D_H) holds."""
+    points = [(0.0, rest)]
+    for index, distance in enumerate(HISTORY_SEARCHES):
+        if not active(distance):
+            continue
+        begin = FIRST_SEARCH_NS + index * CYCLE_NS
+        points += [(begin + start, rest), (begin + start + AZ_EDGE_NS, 1 - rest),
+                   (begin + stop, 1 - rest), (begin + stop + AZ_EDGE_NS, rest)]
+    return points
+
+
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{time:.2f}n {level * vdd:g}" for time, level in points) + ")"
+
+
+def history_deck(condition, sizes, gate_set, load):
+    """Autozeroed 8-bit words run through HISTORY_SEARCHES on the word bench's cycle, SUM at a given load."""
+    vdd = condition.vdd
+    always, missed, all_missed = (lambda distance: True), (lambda distance: distance > 0), (lambda distance: distance > 1)
+    lines = [f"* isearchsizer az_history: phi_F after each search, {load:g} fF on SUM, mos_{condition.mos}, {vdd:g} V, "
+             f"{condition.temp:g} C", f".lib cornerMOSlv.lib mos_{condition.mos}", f".temp {condition.temp:g}", "",
+             f"Vdd    vdd    0  {vdd:g}", "Venb   enb    0  0",
+             f"Vrst   rst    0  {pwl(search_edges(1, always, RST_FALL_NS, RST_RISE_NS), vdd)}",
+             f"Vrstb  rstb   0  {pwl(search_edges(0, always, RST_FALL_NS, RST_RISE_NS), vdd)}",
+             f"Veval  eval   0  {pwl(search_edges(1, always, EVAL_FALL_NS, RST_RISE_NS), vdd)}",
+             f"Vevalb evalb  0  {pwl(search_edges(0, always, EVAL_FALL_NS, RST_RISE_NS), vdd)}",
+             f"Vref   ref    0  {pwl(search_edges(0, always, REF_RISE_AT_NS, PHI_FALL_NS), vdd)}",
+             f"Vone   one    0  {pwl(search_edges(1, missed, PHI_RISE_NS, PHI_FALL_NS), vdd)}",
+             f"Vrest  rest   0  {pwl(search_edges(1, all_missed, PHI_RISE_NS, PHI_FALL_NS), vdd)}",
+             f"Vlat   lat    0  {pwl(search_edges(0, always, LAT_RISE_NS, LAT_FALL_NS), vdd)}",
+             f"Vlatb  latb   0  {pwl(search_edges(1, always, LAT_RISE_NS, LAT_FALL_NS), vdd)}", ""]
+
+    # the sigma deck's word, its units scaled to the load
+    unit = (load - AZ_STILL_FF - AZ_MILLER_FF) / (AZ_BITS + 0.5)
+    cases, measures = [], []
+    for size in sizes:
+        for gate in gate_set:
+            index = len(cases)
+            cases.append((size, gate))
+            lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+            lines += [hold_line(index, f"m{index}"),
+                      f"Co{index} s{index} one {unit:.4f}f", f"Cr{index} s{index} rest {(AZ_BITS - 1) * unit:.4f}f",
+                      f"Cz{index} s{index} ref {unit / 2:.4f}f", f"Cw{index} s{index} 0 {AZ_STILL_FF:g}f",
+                      f"Cx{index} s{index} m{index} {AZ_MILLER_FF:g}f", f"Cm{index} m{index} 0 {HISTORY_MID_FF:g}f"]
+            lines += latch_lines(index, f"m{index}", f"q{index}") + [f"Cq{index} q{index} 0 {MATCH_LOAD_FF:g}f"]
+            for search in range(len(HISTORY_SEARCHES)):
+                at = FIRST_SEARCH_NS + search * CYCLE_NS + PHI_READ_NS
+                measures.append(f"meas tran phi{index}_{search} find v(s{index}) at={at:.2f}n")
+    stop = FIRST_SEARCH_NS + (len(HISTORY_SEARCHES) - 1) * CYCLE_NS + PHI_READ_NS + 0.1
+    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.2f}n 0 5p"] + measures + [".endc", ".end"]
+    return "\n".join(lines) + "\n", cases, unit
+
+
+GATE_COLUMNS = ["gate_wn_um", "gate_wp_um", "gate_l_um"]
+
+
+def gate_fields(gate):
+    return [f"{gate.wn:g}", f"{gate.wp:g}", f"{gate.l:g}"]
+
+
+def az_trip_table(workers, spiceinit, sizes):
+    points = conditions()
+    measures = tuple(f"{name}{k}" for k in range(len(sizes)) for name in ("vt", "icb", "z"))
+    jobs = [Job(BUILD / "az_trip" / point.name, az_trip_deck(point, sizes), measures) for point in points]
+    rows = []
+    for point, result in zip(points, run_all(jobs, workers, spiceinit)):
+        for index, size in enumerate(sizes):
+            values = [result.values[f"{name}{index}"] for name in ("vt", "icb", "z")]
+            if values[1] <= 0 or values[2] <= 0:
+                raise CharacteriseError(f"{result.job.folder}: {size} draws {values[1]:.3e} A at {values[2]:.3e} ohm")
+            rows.append(condition_fields(point) + size_fields(size)
+                        + [f"{values[0]:.6f}", f"{values[1] * 1e6:.4f}", f"{1e6 / values[2]:.3f}"])
+    write_table("az_trip.csv", CONDITION_COLUMNS + SIZE_COLUMNS + ["trip_v", "crowbar_ua", "conductance_us"], rows)
+
+
+def charge_offsets():
+    count = int(round(2 * AZ_CHARGE_SPAN / AZ_CHARGE_STEP))
+    return np.round(np.linspace(-AZ_CHARGE_SPAN, AZ_CHARGE_SPAN, count + 1), 6)
+
+
+def az_charge_table(workers, spiceinit, sizes, trips):
+    points, offsets = conditions(), charge_offsets()
+    jobs = [Job(BUILD / "az_charge" / point.name, az_charge_deck(point, sizes, trips), (), "azcharge.raw") for point in points]
+    rows = []
+    for point, result in zip(points, run_all(jobs, workers, spiceinit)):
+        time_s = wave(result.raw, "time")
+        for index, size in enumerate(sizes):
+            trip = trips[point, size]
+            grid = trip + offsets
+            charges, levels = [], []
+            for ramp, order in (("u", slice(None)), ("d", slice(None, None, -1))):
+                volts = wave(result.raw, f"v({ramp}{index})")[order]
+                if np.any(np.diff(volts) <= 0):
+                    raise CharacteriseError(f"{result.job.folder}: the {ramp} ramp of case {index} is not monotonic")
+                charge = np.interp(grid, volts, integrate(time_s, wave(result.raw, f"i(v{ramp}{index})"))[order])
+                charges.append(charge - np.interp(trip, grid, charge))
+                levels.append(np.interp(grid, volts, wave(result.raw, f"v(m{ramp}{index})")[order]))
+            base = condition_fields(point) + size_fields(size) + [f"{trip:.6f}"]
+            rows.append(base + ["q_fc"] + [f"{value * 1e15:.4f}" for value in (charges[0] + charges[1]) / 2])
+            rows.append(base + ["mid_v"] + [f"{value:.5f}" for value in (levels[0] + levels[1]) / 2])
+    write_table("az_charge.csv", CONDITION_COLUMNS + SIZE_COLUMNS + ["trip_v", "quantity"]
+                + [f"d{offset:+.3f}" for offset in offsets], rows)
+
+
+def inject_table(workers, spiceinit, sizes):
+    points, gate_set = conditions(), gates()
+    jobs = []
+    for point in points:
+        deck, cases = inject_deck(point, sizes, gate_set, INJECT_LOADS_FF)
+        measures = tuple(f"{name}{k}" for k in range(len(cases)) for name in ("reset", "held", "kicked")) \
+            + tuple(f"off{k}" for k in range(len(gate_set)))
+        jobs.append(Job(BUILD / "az_inject" / point.name, deck, measures, extra={"cases": cases}))
+
+    rows = []
+    *_, low, high = OFF_RAMP
+    for point, result in zip(points, run_all(jobs, workers, spiceinit)):
+        values = result.values
+        off = [-values[f"off{k}"] / ((high - low) * point.vdd) * 1e15 for k in range(len(gate_set))]
+        for index, (size, gate, load) in enumerate(result.job.extra["cases"]):
+            reset, held, kicked = (values[f"{name}{index}"] for name in ("reset", "held", "kicked"))
+            if kicked - held <= 0:
+                raise CharacteriseError(f"{result.job.folder}: the kick of case {index} did not raise SUM")
+            # SUM's own capacitance, load included, from the known charge of the kick
+            total = KICK_FF * KICK_V / (kicked - held)
+            rows.append(condition_fields(point) + size_fields(size) + gate_fields(gate)
+                        + [f"{load:g}", f"{reset:.6f}", f"{(held - reset) * 1e3:.5f}", f"{total:.3f}",
+                           f"{total * (held - reset):.5f}", f"{off[gate_set.index(gate)]:.4f}"])
+    write_table("az_inject.csv", CONDITION_COLUMNS + SIZE_COLUMNS + GATE_COLUMNS
+                + ["load_ff", "trip_v", "held_mv", "c_sum_ff", "q_inj_fc", "c_gate_off_ff"], rows)
+
+
+def settling(time_s, sum_v, source):
+    """(wake from the EN edge, settling of the last RESET_STEP_MV, tail time constant), all in ns."""
+    final = sum_v[-1]
+    if np.abs(sum_v[time_s >= time_s[-1] - 10e-9] - final).max() > SETTLED_MV * 1e-3:
+        raise CharacteriseError(f"{source}: SUM still moves in the last 10 ns")
+    error = np.abs(sum_v - final)
+    outside = np.nonzero(error > WAKE_BAND_MV * 1e-3)[0]
+    if len(outside) == 0 or outside[-1] + 1 >= len(time_s):
+        raise CharacteriseError(f"{source}: no settling edge inside the run")
+    settled = time_s[outside[-1] + 1]
+    step = np.nonzero(error <= RESET_STEP_MV * 1e-3)[0][0]
+    tenth = np.nonzero(error > 10 * WAKE_BAND_MV * 1e-3)[0][-1] + 1
+    tail = (settled - time_s[tenth]) / math.log(10)
+    edge = (WAKE_AT_NS + AZ_EDGE_NS / 2) * 1e-9
+    return (settled - edge) * 1e9, (settled - time_s[step]) * 1e9, tail * 1e9, final
+
+
+def wake_table(workers, spiceinit, sizes):
+    points, gate_set = conditions(supplies=(WAKE_SUPPLY,)), gates()
+    jobs = []
+    for point in points:
+        deck, cases = wake_deck(point, sizes, gate_set, WAKE_LOADS_FF)
+        jobs.append(Job(BUILD / "az_wake" / point.name, deck, (), "wake.raw", extra={"cases": cases}))
+
+    rows = []
+    for point, result in zip(points, run_all(jobs, workers, spiceinit)):
+        time_s = wave(result.raw, "time")
+        for index, (size, gate, load) in enumerate(result.job.extra["cases"]):
+            wake, reset, tail, final = settling(time_s, wave(result.raw, f"v(s{index})"), f"{result.job.folder} case {index}")
+            rows.append(condition_fields(point) + size_fields(size) + gate_fields(gate)
+                        + [f"{load:g}", f"{final:.6f}", f"{wake:.3f}", f"{reset:.3f}", f"{tail:.4f}"])
+    write_table("az_wake.csv", CONDITION_COLUMNS + SIZE_COLUMNS + GATE_COLUMNS
+                + ["load_ff", "trip_v", "wake_ns", "reset_ns", "tail_ns"], rows)
+
+
+def az_sigma_table(workers, spiceinit, sizes):
+    point, gate_set = Condition(MC_CORNER, AZ_MC_SUPPLY, MC_TEMP), gates()
+    jobs = []
+    for sample in range(AZ_SAMPLES):
+        seed = AZ_SEED_BASE + sample
+        deck, cases = sigma_word_deck(point, sizes, gate_set, seed)
+        measures = tuple(f"{name}{k}" for k in range(len(cases)) for name in ("reset", "decided"))
+        jobs.append(Job(BUILD / "az_sigma" / f"sample{sample:03d}", deck, measures, extra={"cases": cases, "seed": seed}))
+    results = run_all(jobs, workers, spiceinit)
+
+    samples, found = [], {}
+    for sample, result in enumerate(results):
+        for index, (size, gate, distance) in enumerate(result.job.extra["cases"]):
+            rise = result.values[f"decided{index}"] - result.values[f"reset{index}"]
+            samples.append(condition_fields(point) + size_fields(size) + gate_fields(gate)
+                           + [result.job.extra["seed"], sample, distance, f"{rise * 1e3:.4f}"])
+            found.setdefault((size, gate), ([], []))[distance].append(rise)
+    write_table("az_sigma_samples.csv", CONDITION_COLUMNS + SIZE_COLUMNS + GATE_COLUMNS
+                + ["seed", "sample", "distance", "rise_mv"], samples)
+
+    rows = []
+    for (size, gate), (match, miss) in found.items():
+        high, low = np.array(match), -np.array(miss)
+        step = high.mean() + low.mean()
+        if step <= 0:
+            raise CharacteriseError(f"az_sigma: {size} with {gate} gives no step between D_H = 0 and 1")
+        total = AZ_UNIT_FF * point.vdd / step
+        rows.append(condition_fields(point) + size_fields(size) + gate_fields(gate)
+                    + [AZ_BITS, f"{AZ_UNIT_FF:g}", len(high), f"{high.mean() * 1e3:.4f}", f"{high.std(ddof=1) * 1e3:.4f}",
+                       f"{low.mean() * 1e3:.4f}", f"{low.std(ddof=1) * 1e3:.4f}", f"{total:.3f}"])
+    write_table("az_sigma.csv", CONDITION_COLUMNS + SIZE_COLUMNS + GATE_COLUMNS
+                + ["bits", "unit_ff", "samples", "mean_hi_mv", "sigma_hi_mv", "mean_lo_mv", "sigma_lo_mv", "c_tot_ff"], rows)
+
+
+def history_spreads(phi):
+    """Largest difference of phi_F (V) between searches of equal D_H that follow different searches."""
+    spreads = {}
+    for index, distance in enumerate(HISTORY_SEARCHES[1:], start=1):
+        spreads.setdefault(distance, []).append(phi[index])
+    return {distance: max(values) - min(values) for distance, values in spreads.items() if len(values) > 1}
+
+
+def history_table(workers, spiceinit, sizes):
+    points, gate_set = [Condition(*point) for point in HISTORY_POINTS], gates()
+    jobs = []
+    for point in points:
+        for load in HISTORY_LOADS_FF:
+            deck, cases, unit = history_deck(point, sizes, gate_set, load)
+            measures = tuple(f"phi{k}_{search}" for k in range(len(cases)) for search in range(len(HISTORY_SEARCHES)))
+            jobs.append(Job(BUILD / "az_history" / f"{point.name}_load{load:g}", deck, measures,
+                            extra={"point": point, "load": load, "unit": unit, "cases": cases}))
+
+    rows = []
+    for result in run_all(jobs, workers, spiceinit):
+        extra = result.job.extra
+        for index, (size, gate) in enumerate(extra["cases"]):
+            spreads = history_spreads([result.values[f"phi{index}_{search}"] for search in range(len(HISTORY_SEARCHES))])
+            rows.append(condition_fields(extra["point"]) + size_fields(size) + gate_fields(gate)
+                        + [f"{extra['load']:g}", f"{extra['unit']:.4f}", f"{spreads[1] * 1e3:.4f}", f"{spreads[0] * 1e3:.4f}",
+                           f"{max(spreads.values()) * 1e3:.4f}"])
+    write_table("az_history.csv", CONDITION_COLUMNS + SIZE_COLUMNS + GATE_COLUMNS
+                + ["load_ff", "unit_ff", "dh1_spread_mv", "match_spread_mv", "history_mv"], rows)
+
+
+# ------------------------------------------------------------------------------
 # Sigma fit
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
@@ -507,13 +961,14 @@ def fit_sigma(areas_um2, sigmas_mv):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-TABLES = ("trip", "charge", "delay", "sigma")
+TABLES    = ("trip", "charge", "delay", "sigma")
+AZ_TABLES = ("az_trip", "az_charge", "az_inject", "az_wake", "az_sigma", "az_history")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isearchsizer characterise", description="The sizer's ngspice tables under data/.")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time")
-    parser.add_argument("--tables", nargs="+", choices=TABLES, default=list(TABLES))
+    parser.add_argument("--tables", nargs="+", choices=TABLES + AZ_TABLES, default=list(TABLES))
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -537,6 +992,25 @@ def main(argv=None):
             delay_table(args.jobs, spiceinit, charge_sizes(centred), trips)
         if "sigma" in args.tables:
             sigma_table(args.jobs, spiceinit, sigma_sizes(centred))
+
+        # autozeroed detector
+        if "az_trip" in args.tables:
+            az_trip_table(args.jobs, spiceinit, az_trip_sizes(centred))
+        if "az_charge" in args.tables:
+            from isearchsizer.tables import TableError, read_az_trips
+            try:
+                az_trips = read_az_trips(DATA)[0]
+            except TableError as error:
+                raise CharacteriseError(str(error)) from None
+            az_charge_table(args.jobs, spiceinit, az_sizes(centred), az_trips)
+        if "az_inject" in args.tables:
+            inject_table(args.jobs, spiceinit, az_sizes(centred))
+        if "az_wake" in args.tables:
+            wake_table(args.jobs, spiceinit, az_sizes(centred))
+        if "az_sigma" in args.tables:
+            az_sigma_table(args.jobs, spiceinit, az_sizes(centred))
+        if "az_history" in args.tables:
+            history_table(args.jobs, spiceinit, az_sizes(centred))
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import sys
-from pathlib import Path
 
 from isearchsizer import cells, netlist, rom
 
@@ -14,15 +13,33 @@ def views(args):
     code = rom.read_rom(args.rom)
     if code.depth != 1:
         raise SystemExit(f"{args.rom}: a word file holds one word, not {code.depth}")
-    sizing = cells.read_sizing(code.width, args.sizing)
-    library = cells.library(code.words[0], sizing)
+    stored, bits = code.words[0], code.width
+    fixed = sizing_file(args.sizing, bits, "fixed")
+    build_views(args, cells.library(stored, cells.read_sizing(bits, fixed.parent)), fixed)
+
+    autozero = sizing_file(args.sizing, bits, "autozero")
+    if not autozero.is_file():
+        print(f"isearchsizer: {autozero} is missing, so the autozeroed cells "
+              f"(carom_azdet{bits}, carom_azword{bits} and their parts) are not built")
+        return 0
+    build_views(args, cells.az_library(stored, cells.read_sizing(bits, autozero.parent, "autozero")), autozero)
+    return 0
+
+
+def sizing_file(folder, bits, detector):
+    """The sizing in folder, else the committed one, so that a trial folder may hold one detector only."""
+    trial = cells.sizing_path(bits, folder, detector)
+    committed = cells.sizing_path(bits, "sizing", detector)
+    return trial if trial.is_file() else committed
+
+
+def build_views(args, library, source):
     wanted = [cell for cell in library if not args.cells or cell.name in args.cells]
     if "spice" in args.views:
-        netlist.write(library, args.spice, f"{GENERATOR} from {args.rom} and {Path(args.sizing) / f'm{code.width}.toml'}")
+        netlist.write(library, args.spice, f"{GENERATOR} from {args.rom} and {source}")
     if "gds" in args.views:
         from isearchsizer.layout import build
         build.write(wanted if args.cells else library, args.gds)
-    return 0
 
 
 # Commands with their own parsers
@@ -46,7 +63,7 @@ def main(argv=None):
 
     one = commands.add_parser("views", help="netlists and layouts of one word's cells")
     one.add_argument("--rom", default="tests/cases/word8.rom")
-    one.add_argument("--sizing", default="sizing", help="folder holding m{bits}.toml")
+    one.add_argument("--sizing", default="sizing", help="folder holding m{bits}.toml, az{bits}.toml or both")
     one.add_argument("--views", nargs="+", default=["spice", "gds"], choices=["spice", "gds"])
     one.add_argument("--spice", default="spice")
     one.add_argument("--gds", default="build/gds")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# sizer.py: unit capacitor and inverter sizing of a fixed-trip word
+# sizer.py: sizing of fixed-trip and autozeroed words
 # ==============================================================================
 import argparse
 import math
@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from isearchsizer import kit
-from isearchsizer.characterise import CLOCK_L_UM, CLOCK_RATIO, SWITCH_UM, Condition, Inverter
-from isearchsizer.detector import BalanceError, SumNode, phi_f
+from isearchsizer.characterise import CLOCK_L_UM, CLOCK_RATIO, HOLD_UM, LATCH, SWITCH_UM, Condition, Gate, Inverter
+from isearchsizer.detector import BalanceError, SumNode, ZeroedNode, compensated_zero, phi_f, zeroed_phi
 from isearchsizer.layout import bitcell
 from isearchsizer.layout import detector as detector_floorplan
 from isearchsizer.layout import latch as latch_floorplan
-from isearchsizer.tables import DATA, TableError, load
+from isearchsizer.tables import DATA, TableError, load, load_autozero
 
 ROOT      = Path(__file__).resolve().parent.parent
 SIZING    = ROOT / "sizing"
@@ -35,7 +35,6 @@ MARGIN_SPAN_V   = (-0.1, 0.3)
 QUICK_SLACK     = 0.02
 DELAY_BUDGET_NS = 2.0
 MID_LOAD_FF     = 10.0
-LATCH = {"forward_wn_um": 0.5, "forward_wp_um": 1.0, "keeper_wn_um": 0.3, "keeper_wp_um": 0.5, "l_um": 0.13}
 
 
 class SizerError(ValueError):
@@ -80,6 +79,12 @@ def check_request(bits, vdd, target, supplies):
         raise SizerError(f"target margin/sigma {target:g} is not positive")
 
 
+def still_wiring(wiring, bits, side):
+    """Wiring from SUM to quiet nets, scaled from the extracted word by the bit cell's pitch, in F."""
+    pitch = bitcell.geometry(side)[0] / bitcell.geometry(wiring["side_um"])[0]
+    return (wiring["still_fixed"] + bits * wiring["still_per_bit"] * pitch) * 1e-15
+
+
 # ------------------------------------------------------------------------------
 # One word on the tables
 # ------------------------------------------------------------------------------
@@ -112,9 +117,7 @@ class Word:
 
     # wiring that scales with the bit cell's width
     def still(self, side):
-        wiring = self.tables.wiring
-        pitch = bitcell.geometry(side)[0] / bitcell.geometry(wiring["side_um"])[0]
-        return (wiring["still_fixed"] + self.bits * wiring["still_per_bit"] * pitch) * 1e-15
+        return still_wiring(self.tables.wiring, self.bits, side)
 
     def unit(self, side, point):
         return kit.mim_ff(side, side, point.cap, point.temp) * 1e-15 + self.plate
@@ -262,10 +265,13 @@ def word_area(bits, size, side, width):
     plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
                                "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
     detector_width = 0.8 + width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
-    latch_width = latch_floorplan.FIRST_COLUMN + (len(latch_floorplan.COLUMNS) - 1) * latch_floorplan.COLUMN_PITCH \
-        + 0.81 + latch_floorplan.EDGE
     height = max(bit_height, plan["height"])
-    return (bits * bit_width + detector_width + latch_width) * height
+    return (bits * bit_width + detector_width + latch_width()) * height
+
+
+def latch_width():
+    return latch_floorplan.FIRST_COLUMN + (len(latch_floorplan.COLUMNS) - 1) * latch_floorplan.COLUMN_PITCH \
+        + 0.81 + latch_floorplan.EDGE
 
 
 # ------------------------------------------------------------------------------
@@ -463,6 +469,361 @@ def skewed_margins(design, tables):
 
 
 # ------------------------------------------------------------------------------
+# Autozeroed word, equations (5) to (7)
+# ------------------------------------------------------------------------------
+AZ_PAIRS          = tuple((mos, cap) for mos in kit.MOS_CORNERS for cap in kit.CAP_CORNERS)
+AZ_REFERENCE      = ("tt", "typ", 27)
+NOMINAL           = ("tt", 1.2, 27)
+RESET_NS          = 5.0
+ENERGY_BUDGET_PJ  = 0.2
+# RST is high for CLK low (5 ns of the 10 ns cycle) less about 1 ns of PHI and RST edges
+RESET_BUDGET_NS   = 4.0
+# Half of the 2 mV that the word may spread with search history, as extraction and MID's wiring add to the deck's figure
+HISTORY_BUDGET_MV = 1.0
+WAKE_POINT        = ("ss", 1.08, -40)
+BOLTZMANN         = 1.380649e-23
+
+
+@dataclass
+class AzWord:
+    """An inverter and gate pair with its tables at each point."""
+    bits: int
+    size: Inverter
+    gate: Gate
+    points: list
+    tables: object
+
+    def __post_init__(self):
+        wiring = self.tables.base.wiring
+        self.miller = wiring["mid"] * 1e-15
+        self.plate = wiring["plate_per_bit"] * 1e-15
+        # RSTB is taken to couple to SUM as RST does until the autozeroed word is extracted, so their edges cancel.
+        self.moving = [(wiring["rst"] * 1e-15, -1.0), (wiring["rst"] * 1e-15, 1.0),
+                       (wiring["lat"] * 1e-15, 1.0), (wiring["latb"] * 1e-15, -1.0)]
+        self.trips, self.gates, self.mids, self.injected = [], [], [], []
+        for point in self.points:
+            condition = point.condition
+            try:
+                self.trips.append(self.tables.trips[condition, self.size])
+                self.gates.append(self.tables.gates[condition, self.size])
+                self.mids.append(self.tables.mids[condition, self.size])
+                self.injected.append(self.tables.injected[condition, self.size, self.gate])
+            except KeyError:
+                raise TableError(f"the autozero tables hold no {self.size} with {self.gate} at {point}") from None
+        self.trips = np.array(self.trips)
+
+    def unit(self, side, point):
+        return kit.mim_ff(side, side, point.cap, point.temp) * 1e-15 + self.plate
+
+    def zero(self, zero_side, point):
+        return kit.mim_ff(zero_side, zero_side, point.cap, point.temp) * 1e-15
+
+    def still(self, side):
+        return still_wiring(self.tables.base.wiring, self.bits, side)
+
+    def gate_off(self, point):
+        try:
+            return self.tables.gate_off[point.condition, self.gate]
+        except KeyError:
+            raise TableError(f"the autozero tables hold no open {self.gate} at {point}") from None
+
+    def load(self, point, side, zero):
+        """Everything on SUM but the inverter, in F, as the injection and wake tables load SUM."""
+        return (self.bits * self.unit(side, point) + zero + self.still(side) + self.gate_off(point)
+                + sum(farads for farads, _ in self.moving) + self.miller)
+
+    def charge(self, index, load):
+        """Q_inj at a SUM load. It moves under 10 % over the table's loads, so the end values hold outside them."""
+        table = self.injected[index]
+        loads = sorted(table)
+        return float(np.interp(load * 1e15, loads, [table[value] for value in loads]))
+
+    def zero_side(self, side, reference):
+        """(side of the square C_Z on the grid or None under the kit's least cap_cmim, C_Z wanted, Q_inj) at the reference."""
+        point = self.points[reference]
+        unit = self.unit(side, point)
+        injected = self.charge(reference, self.load(point, side, unit / 2))
+        wanted = compensated_zero(unit, injected, point.vdd)
+        if wanted * 1e15 < kit.mim_ff(kit.MIM_MIN_SIDE_UM, kit.MIM_MIN_SIDE_UM) - 1e-9:
+            return None, wanted, injected
+        return max(kit.MIM_MIN_SIDE_UM, kit.snap(kit.mim_side_um(wanted * 1e15))), wanted, injected
+
+    def node(self, index, side, zero_side, mismatches):
+        point = self.points[index]
+        unit, zero, vdd = self.unit(side, point), self.zero(zero_side, point), point.vdd
+        couplings = [(unit, 0.0)] * (self.bits - mismatches) + [(unit, -vdd)] * mismatches
+        couplings += [(zero, vdd), (self.still(side), 0.0), (self.gate_off(point), 0.0)]
+        couplings += [(farads, sign * vdd) for farads, sign in self.moving]
+        injected = self.charge(index, self.load(point, side, zero))
+        return ZeroedNode(vdd, float(self.trips[index]), couplings, self.gates[index], injected, self.miller, self.mids[index])
+
+    def levels(self, side, zero_side):
+        """phi_F(0) and phi_F(1) at every point, by equation (5)."""
+        count = len(self.points)
+        match = np.array([zeroed_phi(self.node(k, side, zero_side, 0)) for k in range(count)])
+        miss = np.array([zeroed_phi(self.node(k, side, zero_side, 1)) for k in range(count)])
+        return match, miss
+
+
+@dataclass
+class AzDesign:
+    bits: int
+    vdd: float
+    target: float
+    size: Inverter
+    gate: Gate
+    side: float
+    zero_side: float
+    injected: float
+    margin: float
+    worst: str
+    sigma_mos: float
+    sigma_cap: float
+    sigma_noise: float
+    total: float
+    match: np.ndarray
+    miss: np.ndarray
+    points: list
+    trips: np.ndarray
+    area: float
+    crowbar: float = 0.0
+    wake: float | None = None
+    reset: float | None = None
+    reset_at: str = ""
+    history: float | None = None
+    history_at: str = ""
+
+    @property
+    def sigma(self):
+        return math.sqrt(self.sigma_mos ** 2 + self.sigma_cap ** 2 + self.sigma_noise ** 2)
+
+    @property
+    def ratio(self):
+        return self.margin / self.sigma
+
+    @property
+    def c1_ff(self):
+        return kit.mim_ff(self.side, self.side)
+
+    @property
+    def cz_ff(self):
+        return kit.mim_ff(self.zero_side, self.zero_side)
+
+    @property
+    def energy(self):
+        return self.crowbar * NOMINAL[1] * RESET_NS * 1e-9
+
+
+def az_word_area(bits, size, gate, side, zero_side):
+    bit_width, bit_height, _, _ = bitcell.geometry(side)
+    nmos_row = activ(CLOCK_RATIO * size.wn, CLOCK_L_UM, CLOCK_RATIO * size.fingers_n) + activ(size.wn, size.l, size.fingers_n) \
+        + activ(gate.wn, gate.l, 1) + activ(*HOLD_UM, 1) + 1.0
+    pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) \
+        + activ(gate.wp, gate.l, 1) + 0.5
+    plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
+                                        "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
+    detector_width = 0.8 + zero_side + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
+    height = max(bit_height, plan["height"], bitcell.geometry(zero_side)[1])
+    return (bits * bit_width + detector_width + latch_width()) * height
+
+
+def az_sigma(word, side, zero_side, mc_index):
+    """(MOS mismatch, cap_cmim mismatch, kT/C) spreads of phi_F - V_T at the Monte Carlo point in V, and C_tot there."""
+    point = word.points[mc_index]
+    spreads, levels = [], []
+    for mismatches in (0, 1):
+        node = word.node(mc_index, side, zero_side, mismatches)
+        phi = zeroed_phi(node)
+        levels.append(phi)
+        step = 1e-4
+        slope = (node.residual(phi + step) - node.residual(phi - step)) / (2 * step)
+        rise = phi - node.trip
+        unit = kit.MIM_MISMATCH / side * kit.mim_ff(side, side, point.cap, point.temp) * 1e-15
+        zero = kit.MIM_MISMATCH / zero_side * word.zero(zero_side, point)
+        variance = sum(((rise - swing) / slope * unit) ** 2 for _, swing in node.couplings[:word.bits])
+        variance += ((rise - point.vdd) / slope * zero) ** 2
+        spreads.append(math.sqrt(variance))
+
+    # MOS mismatch moves charge, so the deck's spread is carried over by the ratio of C_tot
+    total = word.unit(side, point) * point.vdd / (levels[0] - levels[1])
+    try:
+        condition, spread, deck_total = word.tables.sigma[word.size, word.gate]
+    except KeyError:
+        raise TableError(f"no autozero sigma of {word.size} with {word.gate}") from None
+    if (condition.mos, condition.vdd, condition.temp) != (point.mos, point.vdd, point.temp):
+        raise TableError(f"the autozero sigma is taken at {condition.name}, not at {point}")
+    noise = math.sqrt(BOLTZMANN * (point.temp + 273.15) / total)
+    return spread * deck_total / total, max(spreads), noise, total
+
+
+def evaluate_az(word, side, mc_index, reference, target):
+    """A drawn design at this side, or None when C_Z falls under the kit's least cap_cmim."""
+    zero_side, _, injected = word.zero_side(side, reference)
+    if zero_side is None:
+        return None
+    match, miss = word.levels(side, zero_side)
+    margin, where = worst_point(match - word.trips, word.trips - miss, word.points)
+    mos, cap, noise, total = az_sigma(word, side, zero_side, mc_index)
+    return AzDesign(word.bits, word.points[reference].vdd, target, word.size, word.gate, side, zero_side, injected, margin,
+                    where, mos, cap, noise, total, match, miss, word.points, word.trips,
+                    az_word_area(word.bits, word.size, word.gate, side, zero_side))
+
+
+def least_az_side(word, mc_index, reference, target, limit, area_cap=math.inf):
+    """(least unit side whose design meets the target or None, least side that C_Z allows or None)."""
+    grid = np.round(np.arange(kit.MIM_MIN_SIDE_UM, limit + 1e-9, kit.GRID_UM), 3)
+    first = next((side for side in grid if word.zero_side(side, reference)[0] is not None), None)
+    if first is None:
+        return None, None
+    if az_word_area(word.bits, word.size, word.gate, first, kit.MIM_MIN_SIDE_UM) >= area_cap:
+        return None, first
+
+    # margin/sigma rises with C_1, so a miss at the bound ends the search
+    at_bound = evaluate_az(word, limit, mc_index, reference, target)
+    if not meets(at_bound, target):
+        return None, first
+    coarse = [side for side in grid if side >= first and round((side - first) / SCAN_STEP_UM, 6) % 1 == 0]
+    previous = first
+    for side in coarse + [limit]:
+        design = evaluate_az(word, side, mc_index, reference, target)
+        if design.area >= area_cap:
+            return None, first
+        if meets(design, target):
+            for fine in grid[(grid > previous - 1e-9) & (grid <= side + 1e-9)]:
+                found = evaluate_az(word, fine, mc_index, reference, target)
+                if meets(found, target):
+                    return found, first
+        previous = side
+    return None, first
+
+
+def bracketed(table, load_ff, what):
+    """Largest value at the two table loads either side of load_ff: wake and reset times ring with the load."""
+    loads = sorted(table)
+    if not loads[0] <= load_ff <= loads[-1]:
+        raise TableError(f"SUM load {load_ff:.1f} fF lies outside the {what} table's {loads[0]:g} to {loads[-1]:g} fF")
+    upper = min(len(loads) - 1, int(np.searchsorted(loads, load_ff)))
+    return max(table[loads[max(0, upper - 1)]], table[loads[upper]])
+
+
+def settling_check(design, word, tables):
+    """Wake time at the wake point and the slowest reset settling over the wake table, SUM loaded at the wcs cap corner."""
+    wake, worst, where = None, 0.0, ""
+    for (condition, size, gate), table in tables.wake.items():
+        if (size, gate) != (design.size, design.gate):
+            continue
+        point = Point(condition.mos, "wcs", condition.vdd, condition.temp)
+        load = word.load(point, design.side, word.zero(design.zero_side, point)) * 1e15
+        reset = bracketed({key: value[1] for key, value in table.items()}, load, "wake")
+        if reset > worst:
+            worst, where = reset, str(point)
+        if (condition.mos, condition.vdd, condition.temp) == WAKE_POINT:
+            wake = bracketed({key: value[0] for key, value in table.items()}, load, "wake")
+    if wake is None:
+        raise TableError(f"no wake time of {design.size} with {design.gate} at {WAKE_POINT[0]}, {WAKE_POINT[1]:g} V, "
+                         f"{WAKE_POINT[2]:g} C")
+    return wake, worst, where
+
+
+def history_check(design, word, tables):
+    """Largest history spread of phi_F in V over the history table's conditions, SUM loaded at the wcs cap corner."""
+    worst, where = None, ""
+    for (condition, size, gate), table in tables.history.items():
+        if (size, gate) != (design.size, design.gate):
+            continue
+        point = Point(condition.mos, "wcs", condition.vdd, condition.temp)
+        load = word.load(point, design.side, word.zero(design.zero_side, point)) * 1e15
+        spread = bracketed(table, load, "history")
+        if worst is None or spread > worst:
+            worst, where = spread, str(point)
+    if worst is None:
+        raise TableError(f"no history spread of {design.size} with {design.gate}")
+    return worst, where
+
+
+def crowbar(tables, size):
+    try:
+        return tables.crowbar[Condition(*NOMINAL), size]
+    except KeyError:
+        raise TableError(f"no crowbar current of {size} at {NOMINAL[0]}, {NOMINAL[1]:g} V, {NOMINAL[2]:g} C") from None
+
+
+def size_autozero(bits, vdd, target, folder=DATA, max_c1=MAX_C1_FF):
+    tables = load_autozero(folder)
+    supplies = tables.base.supplies()
+    check_request(bits, vdd, target, supplies)
+    if max_c1 > MAX_C1_FF:
+        raise SizerError(f"bounds may only tighten C_1 <= {MAX_C1_FF:g} fF")
+    limit = side_limit(max_c1)
+    if limit < kit.MIM_MIN_SIDE_UM:
+        raise SizerError(f"C_1 bound {max_c1:g} fF lies under the kit's least cap_cmim")
+    chosen = points(vdd, AZ_PAIRS, supplies)
+    mc_index = chosen.index(Point(MC_POINT[0], MC_POINT[1], vdd, MC_POINT[2]))
+    reference = chosen.index(Point(AZ_REFERENCE[0], AZ_REFERENCE[1], vdd, AZ_REFERENCE[2]))
+
+    designs, verdicts = [], {"energy": [], "zero": [], "ratio": [], "reset": [], "history": []}
+    # Small gates and inverters first, so that the area found early prunes the larger ones
+    for size, gate in sorted(tables.candidates(), key=lambda pair: (pair[1], pair[0].wn * (1 + pair[0].ratio) * pair[0].l)):
+        current = crowbar(tables, size)
+        if current * NOMINAL[1] * RESET_NS * 1e-9 * 1e12 > ENERGY_BUDGET_PJ:
+            verdicts["energy"].append((size, gate, current))
+            continue
+        word = AzWord(bits, size, gate, chosen, tables)
+        area_cap = min((design.area for design in designs), default=math.inf)
+        design, first = least_az_side(word, mc_index, reference, target, limit, area_cap)
+        if first is None:
+            verdicts["zero"].append((size, gate, word.zero_side(limit, reference)))
+            continue
+        if design is None:
+            if area_cap == math.inf:
+                verdicts["ratio"].append(evaluate_az(word, limit, mc_index, reference, target))
+            continue
+        design.crowbar = current
+        design.wake, design.reset, design.reset_at = settling_check(design, word, tables)
+        if design.reset > RESET_BUDGET_NS:
+            verdicts["reset"].append(design)
+            continue
+        design.history, design.history_at = history_check(design, word, tables)
+        if design.history * 1e3 > HISTORY_BUDGET_MV:
+            verdicts["history"].append(design)
+            continue
+        designs.append(design)
+
+    if not designs:
+        raise Infeasible(az_binding_reason(target, verdicts, max_c1))
+    return least_az_area(designs)
+
+
+def least_az_area(designs):
+    """The design of least area; equal areas go to the lower crowbar current, then the smaller parts."""
+    return min(designs, key=lambda design: (round(design.area, 6), design.crowbar, design.size, design.gate, design.side))
+
+
+def az_binding_reason(target, verdicts, max_c1):
+    least = kit.mim_ff(kit.MIM_MIN_SIDE_UM, kit.MIM_MIN_SIDE_UM)
+    if verdicts["ratio"]:
+        best = max(verdicts["ratio"], key=lambda design: design.ratio)
+        return (f"margin/sigma reaches only {best.ratio:.2f} against {target:g} (inverter {best.size.wn:g} / {best.size.wp:g} / "
+                f"{best.size.l:g} um, gate {best.gate.wn:g} / {best.gate.wp:g} um, C_1 {best.c1_ff:.1f} fF: worst margin "
+                f"{best.margin * 1e3:.1f} mV at {best.worst}, sigma {best.sigma * 1e3:.2f} mV) within C_1 <= {max_c1:g} fF")
+    if verdicts["history"]:
+        best = min(verdicts["history"], key=lambda design: design.history)
+        return (f"every size that meets margin/sigma {target:g} and settles in reset carries too much search history: "
+                f"phi_F spreads {best.history * 1e3:.2f} mV at {best.history_at} (inverter {best.size.wn:g} / {best.size.wp:g} / "
+                f"{best.size.l:g} um, gate {best.gate.wn:g} / {best.gate.wp:g} um) against {HISTORY_BUDGET_MV:g} mV")
+    if verdicts["reset"]:
+        best = min(verdicts["reset"], key=lambda design: design.reset)
+        return (f"every size that meets margin/sigma {target:g} settles SUM too slowly in reset: {best.reset:.2f} ns at "
+                f"{best.reset_at} against {RESET_BUDGET_NS:g} ns")
+    if verdicts["zero"]:
+        _, wanted, injected = verdicts["zero"][0][2]
+        return (f"C_Z = C_1/2 - Q_inj/VDD is {wanted * 1e15:.2f} fF at the largest C_1 allowed ({max_c1:g} fF, "
+                f"Q_inj {injected * 1e15:.3f} fC), under the kit's least cap_cmim of {least:.2f} fF")
+    return (f"every inverter's autozero energy exceeds {ENERGY_BUDGET_PJ:g} pJ a search "
+            f"(crowbar through a {RESET_NS:g} ns reset at {NOMINAL[0]}, {NOMINAL[1]:g} V)")
+
+
+# ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
 def command_line(bits, vdd, target):
@@ -549,6 +910,123 @@ def report_text(bits, vdd, target, design=None, infeasible=None):
     return "\n".join(lines) + "\n"
 
 
+def az_command_line(bits, vdd, target):
+    return f"{command_line(bits, vdd, target)} --detector autozero"
+
+
+def az_sizing_text(design):
+    size, gate = design.size, design.gate
+    lines = [
+        f"# generated by {az_command_line(design.bits, design.vdd, design.target)}; do not edit",
+        'status   = "sized"',
+        'detector = "autozero"',
+        f"bits     = {design.bits}",
+        f"vdd      = {design.vdd:g}",
+        f"target   = {design.target:g}",
+        "",
+        "[unit_cap]",
+        f"side_um = {design.side:g}",
+        "",
+        "[zero_cap]",
+        f"w_um = {design.zero_side:g}",
+        f"l_um = {design.zero_side:g}",
+        "",
+        "[inverter]",
+        f"wn_um       = {size.wn:g}",
+        f"wp_um       = {size.wp:g}",
+        f"l_um        = {size.l:g}",
+        f"fingers_n   = {size.fingers_n}",
+        f"fingers_p   = {size.fingers_p}",
+        f"clock_ratio = {CLOCK_RATIO}",
+        f"clock_l_um  = {CLOCK_L_UM:g}",
+        "",
+        "[gate]",
+        f"wn_um = {gate.wn:g}",
+        f"wp_um = {gate.wp:g}",
+        f"l_um  = {gate.l:g}",
+        "",
+        "[hold]",
+        f"w_um = {HOLD_UM[0]:g}",
+        f"l_um = {HOLD_UM[1]:g}",
+        "",
+        "[latch]",
+    ]
+    lines += [f"{name:<13} = {value:g}" for name, value in LATCH.items()]
+    lines += [
+        "",
+        "[predicted]",
+        f"c1_ff              = {design.c1_ff:.3f}",
+        f"cz_ff              = {design.cz_ff:.3f}",
+        f"q_inj_fc           = {design.injected * 1e15:.4f}",
+        f"worst_margin_mv    = {design.margin * 1e3:.2f}",
+        f'worst_at           = "{design.worst}"',
+        f"sigma_mv           = {design.sigma * 1e3:.3f}",
+        f"margin_over_sigma  = {design.ratio:.2f}",
+        f"crowbar_ua         = {design.crowbar * 1e6:.2f}",
+        f"autozero_energy_pj = {design.energy * 1e12:.4f}",
+        f"wake_ns            = {design.wake:.2f}",
+        f"history_mv         = {design.history * 1e3:.3f}",
+        f"area_um2           = {design.area:.1f}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def az_report_text(bits, vdd, target, design=None, infeasible=None):
+    lines = [az_command_line(bits, vdd, target), ""]
+    if infeasible is not None:
+        lines += [f"m = {bits} at {vdd:g} V is infeasible for margin/sigma {target:g} with the autozeroed detector.",
+                  f"Binding reason: {infeasible}", ""]
+        return "\n".join(lines) + "\n"
+    size, gate = design.size, design.gate
+    ideal = design.c1_ff * 1e-15 * vdd / (2 * design.total)
+    wake_point = f"{WAKE_POINT[0]}, {WAKE_POINT[1]:g} V, {WAKE_POINT[2]:g} C"
+    lines += [
+        f"unit cap_cmim     {design.side:g} x {design.side:g} um, {design.c1_ff:.2f} fF at typ",
+        f"C_Z               {design.zero_side:g} x {design.zero_side:g} um, {design.cz_ff:.2f} fF at typ "
+        f"(C_1/2 - Q_inj/VDD with Q_inj {design.injected * 1e15:.4f} fC at tt, {vdd:g} V, 27 C)",
+        f"inverter          Wn {size.wn:g} / Wp {size.wp:g} / L {size.l:g} um, fingers {size.fingers_n} / {size.fingers_p}",
+        f"gate              Wn {gate.wn:g} / Wp {gate.wp:g} / L {gate.l:g} um, hold {HOLD_UM[0]:g} / {HOLD_UM[1]:g} um",
+        f"worst margin      {design.margin * 1e3:.2f} mV at {design.worst}",
+        f"C_tot             {design.total * 1e15:.2f} fF at ss/wcs, {vdd:g} V, 27 C (C_1 VDD / (2 C_tot) = {ideal * 1e3:.2f} mV)",
+        f"sigma             {design.sigma * 1e3:.3f} mV (MOS {design.sigma_mos * 1e3:.3f}, cap_cmim {design.sigma_cap * 1e3:.3f}, "
+        f"kT/C {design.sigma_noise * 1e3:.3f}) at ss/wcs, {vdd:g} V, 27 C",
+        f"margin/sigma      {design.ratio:.2f} (target {target:g})",
+        f"crowbar           {design.crowbar * 1e6:.2f} uA at tt, {NOMINAL[1]:g} V, 27 C",
+        f"autozero energy   {design.energy * 1e12:.4f} pJ a search ({RESET_NS:g} ns reset, budget {ENERGY_BUDGET_PJ:g} pJ)",
+        f"wake time         {design.wake:.2f} ns at {wake_point}",
+        f"reset settling    {design.reset:.2f} ns at {design.reset_at} (budget {RESET_BUDGET_NS:g} ns)",
+        f"history spread    {design.history * 1e3:.3f} mV at {design.history_at} (budget {HISTORY_BUDGET_MV:g} mV)",
+        f"area estimate     {design.area:.0f} um2",
+        "",
+        f"{'point':<28}{'V_T V':>9}{'phi_F(0) V':>12}{'phi_F(1) V':>12}{'hi mV':>8}{'lo mV':>8}",
+    ]
+    for index, point in enumerate(design.points):
+        lines.append(f"{str(point):<28}{design.trips[index]:>9.4f}{design.match[index]:>12.4f}{design.miss[index]:>12.4f}"
+                     f"{(design.match[index] - design.trips[index]) * 1e3:>8.2f}{(design.trips[index] - design.miss[index]) * 1e3:>8.2f}")
+    return "\n".join(lines) + "\n"
+
+
+def write_sizing(args, prefix, search, sizing_text_of, report_text_of):
+    """Size, then write the sizing and its report, or the report alone for an infeasible width."""
+    out = Path(args.out)
+    report = out / f"{prefix}{args.bits}_report.txt"
+    try:
+        design = search(args.bits, args.vdd, args.target, args.data)
+    except Infeasible as verdict:
+        out.mkdir(parents=True, exist_ok=True)
+        report.write_text(report_text_of(args.bits, args.vdd, args.target, infeasible=verdict.reason))
+        print(f"size: m = {args.bits} infeasible: {verdict.reason}", file=sys.stderr)
+        return 1
+    except (SizerError, TableError, BalanceError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 2
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{prefix}{args.bits}.toml").write_text(sizing_text_of(design))
+    report.write_text(report_text_of(args.bits, args.vdd, args.target, design))
+    print(report.read_text(), end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isearchsizer size", description="Size a word's unit capacitor and inverter.")
     parser.add_argument("--bits", type=int, required=True)
@@ -560,25 +1038,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.detector == "autozero":
-        print("size: the autozeroed detector's sizing (equations 5 to 7) is not built yet", file=sys.stderr)
-        return 2
-    out = Path(args.out)
-    report = out / f"m{args.bits}_report.txt"
-    try:
-        design = size(args.bits, args.vdd, args.target, args.data)
-    except Infeasible as verdict:
-        out.mkdir(parents=True, exist_ok=True)
-        report.write_text(report_text(args.bits, args.vdd, args.target, infeasible=verdict.reason))
-        print(f"size: m = {args.bits} infeasible: {verdict.reason}", file=sys.stderr)
-        return 1
-    except (SizerError, TableError, BalanceError) as error:
-        print(f"size: {error}", file=sys.stderr)
-        return 2
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"m{args.bits}.toml").write_text(sizing_text(design))
-    report.write_text(report_text(args.bits, args.vdd, args.target, design))
-    print(report.read_text(), end="")
-    return 0
+        return write_sizing(args, "az", size_autozero, az_sizing_text, az_report_text)
+    return write_sizing(args, "m", size, sizing_text, report_text)
 
 
 if __name__ == "__main__":

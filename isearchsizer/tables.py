@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from isearchsizer.characterise import Condition, Inverter, fit_sigma
+from isearchsizer.characterise import Condition, Gate, Inverter, fit_sigma
 from isearchsizer.detector import Curve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,3 +205,148 @@ def load(folder=DATA):
     switches, injected = read_switch(folder)
     return Tables(read_trips(folder), gates, mids, switches, injected, read_delays(folder), read_sigma(folder),
                   read_wiring(folder), folder)
+
+
+# ------------------------------------------------------------------------------
+# Autozeroed detector
+# ------------------------------------------------------------------------------
+GATE = ("gate_wn_um", "gate_wp_um", "gate_l_um")
+
+
+def gate_of(path, line, row):
+    return Gate(number(path, line, row, "gate_wn_um"), number(path, line, row, "gate_wp_um"), number(path, line, row, "gate_l_um"))
+
+
+def positive(path, line, row, name, unit):
+    value = number(path, line, row, name)
+    if value <= 0:
+        raise TableError(f"{path}:{line}: {name} {value:g} {unit} is not positive")
+    return value
+
+
+def once(target, key, value, path, line):
+    if key in target:
+        raise TableError(f"{path}:{line}: {key} is listed twice")
+    target[key] = value
+
+
+@dataclass
+class AzTables:
+    base: Tables
+    trips: dict          # (Condition, Inverter) -> self-biased trip V_T in V
+    gates: dict          # (Condition, Inverter) -> Curve of Q_g(V) - Q_g(V_T) in C, about V_T
+    mids: dict           # (Condition, Inverter) -> Curve of MID(V) in V, about V_T
+    crowbar: dict        # (Condition, Inverter) -> supply current at V_T in A
+    conductance: dict    # (Condition, Inverter) -> small-signal conductance at V_T in S
+    injected: dict       # (Condition, Inverter, Gate) -> {SUM load in fF: charge left on SUM in C}
+    gate_off: dict       # (Condition, Gate) -> capacitance of the open gate on SUM in F
+    wake: dict           # (Condition, Inverter, Gate) -> {SUM load in fF: (wake_ns, reset_ns)}
+    sigma: dict          # (Inverter, Gate) -> (Condition, sigma of phi_F - V_T in V, C_tot of the deck in F)
+    history: dict        # (Condition, Inverter, Gate) -> {SUM load in fF: history spread of phi_F in V}
+    folder: Path
+
+    def candidates(self):
+        """Inverter and gate pairs that every autozero table holds."""
+        injected = {(size, gate) for _, size, gate in self.injected}
+        woken = {(size, gate) for _, size, gate in self.wake}
+        remembered = {(size, gate) for _, size, gate in self.history}
+        sized = {size for _, size in self.trips} & {size for _, size in self.gates}
+        return sorted(pair for pair in injected & woken & remembered & set(self.sigma) if pair[0] in sized)
+
+
+def read_az_trips(folder):
+    path = Path(folder) / "az_trip.csv"
+    _, rows = read_rows(path, CONDITION + SIZE + ("trip_v", "crowbar_ua", "conductance_us"))
+    trips, crowbar, conductance = {}, {}, {}
+    for line, row in rows:
+        key = (condition_of(path, line, row), size_of(path, line, row))
+        once(trips, key, number(path, line, row, "trip_v"), path, line)
+        crowbar[key] = positive(path, line, row, "crowbar_ua", "uA") * 1e-6
+        conductance[key] = positive(path, line, row, "conductance_us", "uS") * 1e-6
+    return trips, crowbar, conductance
+
+
+def read_az_charges(folder):
+    path = Path(folder) / "az_charge.csv"
+    header, rows = read_rows(path, CONDITION + SIZE + ("trip_v", "quantity"))
+    columns = [name for name in header if name.startswith("d")]
+    try:
+        offsets = np.array([float(name[1:]) for name in columns])
+    except ValueError:
+        raise TableError(f"{path}: column names {columns} are not d-0.200 ... offsets from the trip") from None
+    if len(offsets) < 2 or np.any(np.diff(offsets) <= 0) or not offsets[0] < 0 < offsets[-1]:
+        raise TableError(f"{path}: the d columns do not rise through the trip")
+    gates, mids = {}, {}
+    for line, row in rows:
+        key = (condition_of(path, line, row), size_of(path, line, row))
+        volts = tuple(number(path, line, row, "trip_v") + offsets)
+        values = [number(path, line, row, name) for name in columns]
+        if row["quantity"] == "q_fc":
+            target, values, label = gates, [value * 1e-15 for value in values], "Q_g"
+        elif row["quantity"] == "mid_v":
+            target, label = mids, "MID"
+        else:
+            raise TableError(f"{path}:{line}: quantity {row['quantity']!r} is not q_fc or mid_v")
+        once(target, key, Curve(volts, tuple(values), f"{label} {key[1]} {key[0].name}"), path, line)
+    if set(gates) != set(mids):
+        raise TableError(f"{path}: Q_g and MID rows do not pair up")
+    return gates, mids
+
+
+def read_inject(folder):
+    path = Path(folder) / "az_inject.csv"
+    _, rows = read_rows(path, CONDITION + SIZE + GATE + ("load_ff", "q_inj_fc", "c_gate_off_ff"))
+    injected, gate_off = {}, {}
+    for line, row in rows:
+        condition, size, gate = condition_of(path, line, row), size_of(path, line, row), gate_of(path, line, row)
+        load = positive(path, line, row, "load_ff", "fF")
+        once(injected.setdefault((condition, size, gate), {}), load, number(path, line, row, "q_inj_fc") * 1e-15, path, line)
+        off = number(path, line, row, "c_gate_off_ff")
+        if off < 0:
+            raise TableError(f"{path}:{line}: c_gate_off_ff {off:g} fF is negative")
+        gate_off[condition, gate] = off * 1e-15
+    return injected, gate_off
+
+
+def read_wake(folder):
+    path = Path(folder) / "az_wake.csv"
+    _, rows = read_rows(path, CONDITION + SIZE + GATE + ("load_ff", "wake_ns", "reset_ns"))
+    wake = {}
+    for line, row in rows:
+        key = (condition_of(path, line, row), size_of(path, line, row), gate_of(path, line, row))
+        value = (positive(path, line, row, "wake_ns", "ns"), positive(path, line, row, "reset_ns", "ns"))
+        once(wake.setdefault(key, {}), positive(path, line, row, "load_ff", "fF"), value, path, line)
+    return wake
+
+
+def read_az_sigma(folder):
+    path = Path(folder) / "az_sigma.csv"
+    _, rows = read_rows(path, CONDITION + SIZE + GATE + ("sigma_hi_mv", "sigma_lo_mv", "c_tot_ff"))
+    sigma = {}
+    for line, row in rows:
+        spread = max(positive(path, line, row, "sigma_hi_mv", "mV"), positive(path, line, row, "sigma_lo_mv", "mV")) * 1e-3
+        value = (condition_of(path, line, row), spread, positive(path, line, row, "c_tot_ff", "fF") * 1e-15)
+        once(sigma, (size_of(path, line, row), gate_of(path, line, row)), value, path, line)
+    return sigma
+
+
+def read_history(folder):
+    path = Path(folder) / "az_history.csv"
+    _, rows = read_rows(path, CONDITION + SIZE + GATE + ("load_ff", "history_mv"))
+    history = {}
+    for line, row in rows:
+        key = (condition_of(path, line, row), size_of(path, line, row), gate_of(path, line, row))
+        spread = number(path, line, row, "history_mv")
+        if spread < 0:
+            raise TableError(f"{path}:{line}: history_mv {spread:g} mV is negative")
+        once(history.setdefault(key, {}), positive(path, line, row, "load_ff", "fF"), spread * 1e-3, path, line)
+    return history
+
+
+def load_autozero(folder=DATA):
+    folder = Path(folder)
+    trips, crowbar, conductance = read_az_trips(folder)
+    gates, mids = read_az_charges(folder)
+    injected, gate_off = read_inject(folder)
+    return AzTables(load(folder), trips, gates, mids, crowbar, conductance, injected, gate_off, read_wake(folder),
+                    read_az_sigma(folder), read_history(folder), folder)

@@ -130,3 +130,79 @@ def test_fit_refuses_negative_sigma():
 def test_fit_refuses_zero_area():
     with pytest.raises(ValueError, match="not positive"):
         fit_sigma(AREAS, [2.0 / math.sqrt(area) for area in AREAS]).at(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Autozeroed detector decks
+# ------------------------------------------------------------------------------
+AZ_SIZE = Inverter(1, 1.75, 0.13)
+GATE = characterise.Gate(0.15, 0.3)
+
+
+def test_gate_drawn_between_sum_and_mid():
+    lines = GATE.lines(3, "s3", "m3")
+    assert lines[0].startswith("XMGN3 s3 rst m3 0 sg13_lv_nmos w=0.15u l=0.13u")
+    assert lines[1].startswith("XMGP3 s3 rstb m3 vdd sg13_lv_pmos w=0.3u l=0.13u")
+    assert all(characterise.DRAWN in line for line in lines)
+
+
+def test_self_biased_inverter_on_its_own_ammeter():
+    deck = characterise.az_trip_deck(Condition("tt", 1.2, 27), [AZ_SIZE])
+    assert "Va0 vdd a0 0" in deck and "XMPC0 p0 evalb a0 vdd" in deck and "XMNI0 x0 x0 n0 0" in deck
+    assert "meas dc icb0 find i(va0) at=0" in deck and "set num_threads=1" in deck
+
+
+def test_sigma_deck_seeds_each_sample():
+    deck, cases = characterise.sigma_word_deck(Condition("ss", 1.08, 27), [AZ_SIZE], [GATE], 5107)
+    assert ".options seed=5107" in deck and ".lib cornerMOSlv.lib mos_ss_mismatch" in deck
+    assert [distance for *_, distance in cases] == [0, 1]
+    assert "Cf1 s1 line 4.5f" in deck and "Cf0 " not in deck
+    assert "Ch0 s0 vdd 36f" in deck and "Ch1 s1 vdd 31.5f" in deck and "Cz0 s0 ref 2.25f" in deck
+
+
+def test_inject_deck_loads_and_kicks():
+    deck, cases = characterise.inject_deck(Condition("ss", 1.08, -40), [AZ_SIZE], [GATE], (25, 100))
+    assert len(cases) == 2 and "Cs1 s1 0 99f" in deck and "Ck1 s1 kick 1f" in deck
+    assert "meas tran off0 integ i(vr0)" in deck
+
+
+def exponential(tau_ns, start_v=-0.5, final_v=0.55, stop_ns=40.0):
+    time = np.arange(0, stop_ns, 0.01) * 1e-9
+    edge = (characterise.WAKE_AT_NS + characterise.AZ_EDGE_NS / 2) * 1e-9
+    level = np.where(time < edge, final_v + start_v, final_v + start_v * np.exp(-(time - edge) / (tau_ns * 1e-9)))
+    return time, level
+
+
+def test_settling_of_an_exponential():
+    wake, reset, tail, final = characterise.settling(*exponential(1.0), "exp")
+    assert wake == pytest.approx(math.log(500), abs=0.02)
+    assert reset == pytest.approx(math.log(50), abs=0.02)
+    assert tail == pytest.approx(1.0, abs=0.01) and final == pytest.approx(0.55)
+
+
+def test_settling_fails_while_sum_still_moves():
+    with pytest.raises(CharacteriseError, match="still moves"):
+        characterise.settling(*exponential(6.0), "slow")
+
+
+# ------------------------------------------------------------------------------
+# Search history deck
+# ------------------------------------------------------------------------------
+def test_history_deck_runs_the_search_order():
+    deck, cases, unit = characterise.history_deck(Condition("ss", 1.08, -40), [AZ_SIZE], [GATE], 45)
+    assert cases == [(AZ_SIZE, GATE)] and unit == pytest.approx((45 - 5.5 - 0.8) / 8.5)
+    one = next(line for line in deck.splitlines() if line.startswith("Vone"))
+    rest = next(line for line in deck.splitlines() if line.startswith("Vrest"))
+    # plate of bit 0 falls in every search but the matches, the other seven in the all-mismatch only
+    assert [f"{start}.40n 1.08 {start}.50n 0" in one for start in (10, 20, 30, 40, 50, 60, 70)] == \
+        [True, True, False, True, True, False, False]
+    assert "10.40n 1.08 10.50n 0" in rest and "20.40n" not in rest
+    assert "Vrst   rst    0  pwl(0.00n 1.08 10.20n 1.08 10.30n 0 15.10n 0 15.20n 1.08" in deck
+    assert "XMNR0 q0 rst 0 0 sg13_lv_nmos" in deck and "Cq0 q0 0 5f" in deck
+    assert deck.count("meas tran phi0_") == 7 and "find v(s0) at=74.45n" in deck and "set num_threads=1" in deck
+
+
+def test_history_spreads_leave_out_the_first_search():
+    phi = [0.2, 0.510, 0.580, 0.512, 0.5105, 0.581, 0.5835]
+    spreads = characterise.history_spreads(phi)
+    assert spreads[1] == pytest.approx(0.002) and spreads[0] == pytest.approx(0.0035) and set(spreads) == {0, 1}

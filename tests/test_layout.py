@@ -213,3 +213,81 @@ def test_sizes_given_as_whole_numbers_stay_in_um():
     assert draw.param_text("w", 16) == "16u"
     assert draw.param_text("l", 0.13) == "0.13u"
     assert draw.param_text("ng", 8) == "8"
+
+
+# ------------------------------------------------------------------------------
+# Autozeroed cells
+# ------------------------------------------------------------------------------
+CASES = ROOT / "tests" / "cases"
+
+# unit side, C_Z w and l, wn, wp/wn, l, fingers_n, fingers_p, gate wn, gate wp, gate l, hold w
+AZ_SWEEP = {
+    "provisional": None,
+    "smallest":    (1.145, 1.145, 1.145, 1.0,   1, 0.13, 1, 1,  0.15, 0.15, 0.13, 0.15),
+    "largest":     (5.8,   4.1,   4.1,   16.0,  2, 0.13, 8, 16, 2.0,  2.0,  0.13, 2.0),
+    "long_cz":     (1.87,  6.0,   1.2,   1.0, 2.5, 0.18, 1, 2,  0.5,  0.5,  0.5,  0.3),
+}
+
+
+def az_swept_sizing(side, zero_w, zero_l, wn, ratio, l, fingers_n, fingers_p, gate_wn, gate_wp, gate_l, hold_w):
+    sizing = copy.deepcopy(cells.read_sizing(8, CASES, "autozero"))
+    sizing["unit_cap"]["side_um"] = side
+    sizing["zero_cap"].update(w_um=zero_w, l_um=zero_l)
+    sizing["inverter"].update(wn_um=wn, wp_um=round(wn * ratio, 3), l_um=l, fingers_n=fingers_n, fingers_p=fingers_p)
+    sizing["gate"].update(wn_um=gate_wn, wp_um=gate_wp, l_um=gate_l)
+    sizing["hold"]["w_um"] = hold_w
+    return sizing
+
+
+@pytest.fixture(scope="module", params=list(AZ_SWEEP))
+def az_swept(request, tmp_path_factory):
+    size = AZ_SWEEP[request.param]
+    sizing = az_swept_sizing(*size) if size else cells.read_sizing(8, CASES, "autozero")
+    library = cells.az_library(WORD, sizing)
+    paths = {path.stem: path for path in build.write(library, tmp_path_factory.mktemp(f"az_{request.param}"))}
+    return paths, {cell.name: cell for cell in library}
+
+
+def test_az_every_cell_drawn_and_labelled(az_swept):
+    paths, known = az_swept
+    assert set(paths) == set(known)
+    for name, cell in known.items():
+        layout, top = read(paths[name])
+        assert top.name == name
+        assert set(cell.ports) <= set(top_labels(layout, top)), name
+
+
+def test_az_word_labels(az_swept):
+    paths, _ = az_swept
+    labels = top_labels(*read(paths["carom_azword8"]))
+    assert labels["SUM"] == "TopMetal1"
+    assert all(labels[f"{line}{bit}"] == "Metal2" for line in ("BL", "BLB") for bit in range(8))
+    assert "XL" not in labels
+
+
+def test_az_gates_and_mim_follow_description(az_swept):
+    paths, known = az_swept
+    for name, cell in known.items():
+        layout, top = read(paths[name])
+        for model, in_well in (("sg13_lv_pmos", True), ("sg13_lv_nmos", False)):
+            area = described(cell, known, lambda one: one.params["w"] * one.params["l"] if one.model == model else 0.0)
+            assert gate_area(layout, top, in_well) == pytest.approx(area, rel=1e-3), f"{name} {model}"
+        area = described(cell, known, lambda one: one.params["w"] * one.params["l"] if one.model == "cap_cmim" else 0.0)
+        assert mim_area(layout, top) == pytest.approx(area, rel=1e-6), name
+
+
+def test_az_latch_rails_meet_detector(az_swept):
+    paths, _ = az_swept
+    rails = {}
+    for name in ("carom_azdet8", "carom_azlatch"):
+        pins = pin_boxes(*read(paths[name]))
+        rails[name] = [(pins[net].bottom, pins[net].top) for net in ("VDD", "MID", "RST")]
+    assert rails["carom_azdet8"] == rails["carom_azlatch"]
+
+
+def test_az_drawing_refuses_small_zero_cap(tmp_path):
+    sizing = copy.deepcopy(cells.read_sizing(8, CASES, "autozero"))
+    sizing["zero_cap"]["w_um"] = 1.0
+    with pytest.raises(ValueError, match="least cap_cmim"):
+        build.write(cells.az_library(WORD, sizing), tmp_path)
+    assert not list(tmp_path.iterdir())

@@ -165,3 +165,124 @@ def test_mim_capacitance_against_ngspice():
     # ngspice 45 'show c' on cap_cmim w=l=3.6u at cap_typ printed 2.0016e-14 F
     assert kit.mim_ff(3.6, 3.6) == pytest.approx(20.016, abs=1e-3)
     assert kit.mim_ff(20.75, 3.6) > 5 * kit.mim_ff(3.6, 3.6)
+
+
+# ------------------------------------------------------------------------------
+# Autozeroed cells
+# ------------------------------------------------------------------------------
+CASES = ROOT / "tests" / "cases"
+AZ_NAMES = {"carom_azbit0", "carom_azbit1", "carom_azbitx", "carom_azdet8", "carom_azlatch", "carom_azword8"}
+
+
+@pytest.fixture(scope="module")
+def az_sizing():
+    return cells.read_sizing(8, CASES, "autozero")
+
+
+@pytest.fixture(scope="module")
+def az_library(az_sizing):
+    return {cell.name: cell for cell in cells.az_library(WORD, az_sizing)}
+
+
+def test_az_cells_have_own_names(az_library, library):
+    assert set(az_library) == AZ_NAMES
+    assert not AZ_NAMES & {cell.name for cell in library}
+
+
+def test_az_detector_ports_and_devices(az_library):
+    detector = az_library["carom_azdet8"]
+    assert detector.ports == ("SUM", "RST", "RSTB", "EVAL", "EVALB", "REF", "ENB", "MID", "VDD", "VSS")
+    pins = {device.name: (device.model, device.pins) for device in detector.devices}
+    assert pins["CZ"] == ("cap_cmim", {"plus": "SUM", "minus": "REF"})
+    assert pins["MTN"] == ("sg13_lv_nmos", {"d": "SUM", "g": "RST", "s": "MID", "b": "VSS"})
+    assert pins["MTP"] == ("sg13_lv_pmos", {"d": "SUM", "g": "RSTB", "s": "MID", "b": "VDD"})
+    assert pins["MNH"] == ("sg13_lv_nmos", {"d": "MID", "g": "ENB", "s": "VSS", "b": "VSS"})
+    assert set(pins) == {"CZ", "MTN", "MTP", "MNC", "MNI", "MPI", "MPC", "MNH"}
+
+
+def test_az_detector_shares_the_inverter(az_library, library):
+    fixed = next(cell for cell in library if cell.name == "carom_det8")
+    for name in ("MNC", "MNI", "MPI", "MPC"):
+        assert az_library["carom_azdet8"].device(name) == fixed.device(name)
+
+
+def test_az_word_ports_and_parts(az_library):
+    word = az_library["carom_azword8"]
+    assert word.ports == tuple([f"BL{i}" for i in range(8)] + [f"BLB{i}" for i in range(8)]
+                               + ["RST", "RSTB", "EVAL", "EVALB", "REF", "ENB", "LAT", "LATB", "MATCH", "VDD", "VSS"])
+    assert "XL" not in word.ports and "SUM" in word.labels
+    parts = {instance.name: instance.cell for instance in word.instances}
+    assert parts["XD"] == "carom_azdet8" and parts["XL0"] == "carom_azlatch"
+    assert parts["XB7"] == "carom_azbit1" and parts["XB0"] == "carom_azbitx" and parts["XB3"] == "carom_azbit0"
+    assert all(instance.pins["VDD"] == "VDD" for instance in word.instances if instance.name.startswith("XB"))
+
+
+def test_az_dont_care_plate_on_vdd(az_library):
+    for state, plate in (("0", "BL"), ("1", "BLB"), ("x", "VDD")):
+        cell = az_library[cells.AZ_BIT_CELLS[state]]
+        assert cell.ports == ("SUM", "BL", "BLB", "VDD")
+        assert cell.device("C1").pins == {"plus": "SUM", "minus": plate}
+
+
+def test_az_latch_is_the_latch(az_library, library):
+    fixed = next(cell for cell in library if cell.name == "carom_latch")
+    assert az_library["carom_azlatch"].devices == fixed.devices
+
+
+def test_az_refuses_zero_cap_under_kit_least(az_sizing):
+    small = copy.deepcopy(az_sizing)
+    small["zero_cap"]["l_um"] = kit.MIM_MIN_SIDE_UM - kit.GRID_UM
+    with pytest.raises(ValueError, match="least cap_cmim"):
+        cells.az_detector(small)
+    small["zero_cap"].update(w_um=kit.MIM_MIN_SIDE_UM, l_um=kit.MIM_MIN_SIDE_UM)
+    assert cells.az_detector(small).device("CZ").params == {"w": kit.MIM_MIN_SIDE_UM, "l": kit.MIM_MIN_SIDE_UM}
+
+
+def test_az_refuses_switch_over_one_finger(az_sizing):
+    wide = copy.deepcopy(az_sizing)
+    wide["hold"]["w_um"] = 2.5
+    with pytest.raises(ValueError, match="MNH.*one finger"):
+        cells.az_detector(wide)
+
+
+def test_az_sizing_and_fixed_sizing_not_mixed(tmp_path):
+    (tmp_path / "m8.toml").write_text((CASES / "az8.toml").read_text())
+    with pytest.raises(ValueError, match="autozero detector"):
+        cells.read_sizing(8, tmp_path)
+    (tmp_path / "az8.toml").write_text('detector = "autozero"\nbits = 8\n[unit_cap]\nside_um = 1.87\n')
+    with pytest.raises(ValueError, match=r"lacks .*\[zero_cap\]"):
+        cells.read_sizing(8, tmp_path, "autozero")
+
+
+def test_views_with_az_sizing_leave_fixed_netlists(tmp_path, monkeypatch):
+    from isearchsizer import cli
+    monkeypatch.chdir(ROOT)
+    trial = tmp_path / "trial"
+    trial.mkdir()
+    (trial / "az8.toml").write_text((CASES / "az8.toml").read_text())
+    spice = tmp_path / "spice"
+    assert cli.main(["views", "--rom", "tests/cases/word8.rom", "--sizing", str(trial), "--spice", str(spice), "--views", "spice"]) == 0
+    written = {path.stem: path.read_text() for path in spice.glob("*.spice")}
+    assert set(written) == AZ_NAMES | {"carom_bit0", "carom_bit1", "carom_bitx", "carom_det8", "carom_latch", "carom_word8"}
+    for name in set(written) - AZ_NAMES:
+        assert written[name] == (ROOT / "spice" / f"{name}.spice").read_text(), name
+    assert f"generated by make views (isearchsizer views) from tests/cases/word8.rom and {trial / 'az8.toml'}" in written["carom_azdet8"]
+
+
+def test_views_skip_az_cells_without_sizing(tmp_path, monkeypatch, capsys):
+    from isearchsizer import cli
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "m8.toml").write_text((ROOT / "sizing" / "m8.toml").read_text())
+    (tmp_path / "word8.rom").write_text((ROOT / "tests" / "cases" / "word8.rom").read_text())
+    monkeypatch.chdir(tmp_path)
+    spice = tmp_path / "spice"
+    assert cli.main(["views", "--rom", "word8.rom", "--spice", str(spice), "--views", "spice"]) == 0
+    assert "autozeroed cells" in capsys.readouterr().out
+    assert not list(spice.glob("carom_az*"))
+
+
+def test_committed_az_netlists_are_current(tmp_path):
+    library = cells.az_library(WORD, cells.read_sizing(8, detector="autozero"))
+    generator = "make views (isearchsizer views) from tests/cases/word8.rom and sizing/az8.toml"
+    for path in netlist.write(library, tmp_path, generator):
+        assert (ROOT / "spice" / path.name).read_text() == path.read_text(), f"spice/{path.name} is stale: run make views"

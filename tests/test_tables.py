@@ -102,3 +102,108 @@ def test_negative_sigma_fails(copied):
 def test_sigma_fit_of_missing_length_fails():
     with pytest.raises(TableError, match="no trip sigma"):
         tables.load(ROOT / "data").sigma_fit(1.08, 0.77)
+
+
+# ------------------------------------------------------------------------------
+# Autozeroed detector
+# ------------------------------------------------------------------------------
+AZ_NAMES = ("az_trip.csv", "az_charge.csv", "az_inject.csv", "az_wake.csv", "az_sigma.csv", "az_history.csv")
+
+
+@pytest.fixture()
+def az_copied(copied):
+    for name in AZ_NAMES:
+        shutil.copy(ROOT / "data" / name, copied / name)
+    return copied
+
+
+def garble(path, column, value=None):
+    header = [line for line in path.read_text().splitlines() if not line.startswith("#")][0].split(",")
+    row = second_line(path).split(",")
+    row[header.index(column)] = row[header.index(column)] + "x" if value is None else value
+    edit(path, second_line(path), ",".join(row))
+
+
+def test_committed_az_tables_load():
+    loaded = tables.load_autozero(ROOT / "data")
+    assert loaded.candidates() and loaded.sigma and loaded.wake
+
+
+@pytest.mark.parametrize("name", AZ_NAMES)
+def test_missing_az_table_fails(az_copied, name):
+    (az_copied / name).unlink()
+    with pytest.raises(TableError, match="missing"):
+        tables.load_autozero(az_copied)
+
+
+@pytest.mark.parametrize("name, column", [("az_trip.csv", "crowbar_ua"), ("az_charge.csv", "d+0.000"),
+                                          ("az_inject.csv", "q_inj_fc"), ("az_wake.csv", "wake_ns"),
+                                          ("az_sigma.csv", "sigma_hi_mv"), ("az_history.csv", "history_mv")])
+def test_garbled_az_number_fails(az_copied, name, column):
+    garble(az_copied / name, column)
+    with pytest.raises(TableError, match="not a number"):
+        tables.load_autozero(az_copied)
+
+
+@pytest.mark.parametrize("name, column", [("az_trip.csv", "crowbar_ua"), ("az_wake.csv", "reset_ns"),
+                                          ("az_sigma.csv", "c_tot_ff"), ("az_inject.csv", "load_ff")])
+def test_non_positive_az_figure_fails(az_copied, name, column):
+    garble(az_copied / name, column, "0")
+    with pytest.raises(TableError, match="not positive"):
+        tables.load_autozero(az_copied)
+
+
+@pytest.mark.parametrize("name", AZ_NAMES)
+def test_repeated_az_row_fails(az_copied, name):
+    path = az_copied / name
+    path.write_text(path.read_text() + second_line(path) + "\n")
+    with pytest.raises(TableError, match="twice"):
+        tables.load_autozero(az_copied)
+
+
+def test_az_charge_columns_must_cross_the_trip(az_copied):
+    path = az_copied / "az_charge.csv"
+    path.write_text(path.read_text().replace(",d+0.", ",e+0."))
+    with pytest.raises(TableError, match="through the trip"):
+        tables.load_autozero(az_copied)
+
+
+def test_unknown_az_quantity_fails(az_copied):
+    edit(az_copied / "az_charge.csv", ",q_fc,", ",q_pc,")
+    with pytest.raises(TableError, match="quantity"):
+        tables.load_autozero(az_copied)
+
+
+# ------------------------------------------------------------------------------
+# Search history
+# ------------------------------------------------------------------------------
+def test_history_without_its_spread_column_fails(az_copied):
+    edit(az_copied / "az_history.csv", ",history_mv", ",history")
+    with pytest.raises(TableError, match="no column history_mv"):
+        tables.load_autozero(az_copied)
+
+
+def test_ragged_history_row_fails(az_copied):
+    path = az_copied / "az_history.csv"
+    row = second_line(path)
+    edit(path, row, row.rsplit(",", 1)[0])
+    with pytest.raises(TableError, match="fields"):
+        tables.load_autozero(az_copied)
+
+
+def test_negative_history_spread_fails(az_copied):
+    garble(az_copied / "az_history.csv", "history_mv", "-0.1")
+    with pytest.raises(TableError, match="negative"):
+        tables.load_autozero(az_copied)
+
+
+def test_history_load_must_be_positive(az_copied):
+    garble(az_copied / "az_history.csv", "load_ff", "0")
+    with pytest.raises(TableError, match="not positive"):
+        tables.load_autozero(az_copied)
+
+
+def test_history_read_in_volts():
+    loaded = tables.load_autozero(ROOT / "data")
+    spreads = [spread for table in loaded.history.values() for spread in table.values()]
+    assert spreads and max(spreads) < 0.05 and min(spreads) >= 0

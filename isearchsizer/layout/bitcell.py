@@ -63,10 +63,16 @@ def band(sheet, side):
     return Box(0, plate.y0, width, plate.y1)
 
 
+def line_nets(cell, lines):
+    """Lines of a bit cell named by its ports; the third carries XL, or VDD in the autozeroed word."""
+    return dict(zip(cell.ports[1:], lines.values()))
+
+
 def draw(sheet, cell):
     device = cell.device("C1")
     side = device.params["w"]
     width, height, mim, lines = geometry(side)
+    lines = line_nets(cell, lines)
     plate_net = device.pins["minus"]
 
     # unit capacitor
@@ -83,10 +89,10 @@ def draw(sheet, cell):
         line = sheet.box("Metal2", x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, height)
         sheet.pin("Metal2", net, Box(line.x0, height - 0.4, line.x1, height))
 
-    # XL strap joins the don't-care lines of a word
+    # strap joins the don't-care lines of a word
     strap_y = rail_y(mim)
     sheet.box("Metal3", 0, strap_y - STRAP_WIDTH / 2, width, strap_y + STRAP_WIDTH / 2)
-    sheet.cut("Via2", lines["XL"], strap_y, along="y")
+    sheet.cut("Via2", list(lines.values())[2], strap_y, along="y")
 
     # SUM strip on TopMetal1
     sum_box = sheet.rect("TopMetal1", sum_strip(mim, 0, width))

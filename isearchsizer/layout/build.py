@@ -3,22 +3,26 @@
 # ==============================================================================
 from pathlib import Path
 
-from isearchsizer.layout import bitcell, draw
+from isearchsizer.layout import draw
 
+# cell name prefix: module and function that draw it
 DRAWERS = {
-    "carom_bit0": bitcell.draw,
-    "carom_bit1": bitcell.draw,
-    "carom_bitx": bitcell.draw,
+    "carom_bit":     ("bitcell", "draw"),
+    "carom_azbit":   ("bitcell", "draw"),
+    "carom_det":     ("detector", "draw"),
+    "carom_azdet":   ("detector", "draw_autozeroed"),
+    "carom_latch":   ("latch", "draw"),
+    "carom_azlatch": ("latch", "draw"),
+    "carom_word":    ("word", "draw"),
+    "carom_azword":  ("word", "draw"),
 }
 
 
 def drawer(cell):
-    if cell.name in DRAWERS:
-        return DRAWERS[cell.name]
     import importlib
-    for prefix, module in (("carom_det", "detector"), ("carom_latch", "latch"), ("carom_word", "word")):
+    for prefix, (module, function) in DRAWERS.items():
         if cell.name.startswith(prefix):
-            return importlib.import_module(f"isearchsizer.layout.{module}").draw
+            return getattr(importlib.import_module(f"isearchsizer.layout.{module}"), function)
     raise KeyError(f"no layout generator for {cell.name}")
 
 

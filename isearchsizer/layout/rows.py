@@ -41,24 +41,28 @@ def activ_height(finger):
 # ------------------------------------------------------------------------------
 # Gates
 # ------------------------------------------------------------------------------
-def strap(sheet, placed, side):
-    """Poly strap over the gate ends on one side, with a Metal1 pad. Returns the pad."""
+def strap(sheet, placed, side, shift=0.0):
+    """Poly strap over the gate ends on one side, with a Metal1 pad, moved right by shift. Returns the pad."""
     gates, active = placed.gates, placed.active
     left = min(gate.x0 for gate in gates)
     right = max(gate.x1 for gate in gates)
     if right - left < PAD_LEAST:
         middle = (left + right) / 2
         left, right = middle - PAD_LEAST / 2, middle + PAD_LEAST / 2
+    left, right = left + shift, right + shift
+
+    # A moved strap leaves the gate's own end beside it, which runs the strap's full height to keep poly width.
+    overlap = STRAP_HEIGHT if shift else 0.02
     if side == "top":
         y0 = active.y1 + STRAP_NEAR
         y1 = y0 + STRAP_HEIGHT
         for gate in gates:
-            sheet.box("GatPoly", gate.x0, gate.y1 - 0.02, gate.x1, y0 + 0.02)
+            sheet.box("GatPoly", gate.x0, gate.y1 - 0.02, gate.x1, y0 + overlap)
     else:
         y1 = active.y0 - STRAP_NEAR
         y0 = y1 - STRAP_HEIGHT
         for gate in gates:
-            sheet.box("GatPoly", gate.x0, y1 - 0.02, gate.x1, gate.y0 + 0.02)
+            sheet.box("GatPoly", gate.x0, y1 - overlap, gate.x1, gate.y0 + 0.02)
     poly = sheet.box("GatPoly", left, y0, right, y1)
     cuts = sheet.contacts(poly)
     grow = max(0.05, (0.09 / (poly.height - 2 * PAD_INSET + 0.02) - cuts.width) / 2 + 0.005)

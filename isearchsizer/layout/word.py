@@ -7,21 +7,21 @@ from isearchsizer.layout.draw import Box
 
 def draw(sheet, cell, drawn):
     bits = [one for one in cell.instances if one.name.startswith("XB")]
-    detector = next(one for one in cell.instances if one.cell.startswith("carom_det"))
-    latch = next(one for one in cell.instances if one.cell == "carom_latch")
+    detector = next(one for one in cell.instances if one.name == "XD")
+    latch = next(one for one in cell.instances if one.name == "XL0")
     first = drawn[bits[0].cell]
-    width, height, mim, lines = bitcell.geometry(_unit_side(first))
+    width, _, mim, _ = bitcell.geometry(_unit_side(first))
 
     # bit cells, most significant on the left
     x = 0.0
     for instance in sorted(bits, key=lambda one: -int(one.name[2:])):
         sheet.instance(drawn[instance.cell], x, 0)
         bit = instance.pins["BL"][2:]
-        for net, line_x in lines.items():
+        for net, (metal, box) in _pins(drawn[instance.cell]).items():
             name = instance.pins[net]
-            if net == "XL" and bit != "0":
+            if net == "SUM" or name == "VDD" or (net == "XL" and bit != "0"):
                 continue
-            sheet.pin("Metal2", name, Box(x + line_x - 0.15, height - 0.4, x + line_x + 0.15, height))
+            sheet.pin(metal, name, box.moved(x, 0))
         x += width
 
     # detector and latch
@@ -32,19 +32,27 @@ def draw(sheet, cell, drawn):
     sheet.instance(lat, latch_x, 0)
     top = det.outline.y1
 
-    # RST of detector and latch joined over the top
+    # RST of detector and latch joined over the top, on Metal4 where other detector lines lie between
     det_rst = _pin_x(det, "RST")
     latch_rst = _pin_x(lat, "RST")
-    sheet.box("Metal3", det_x + det_rst - 0.15, top - 0.45, latch_x + latch_rst + 0.15, top - 0.15)
+    det_pins, latch_pins = _pins(det), _pins(lat)
+    between = [net for net, (metal, box) in det_pins.items() if metal == "Metal3" and box.cx > det_rst]
+    join = "Metal4" if between else "Metal3"
+    sheet.box(join, det_x + det_rst - 0.15, top - 0.45, latch_x + latch_rst + 0.15, top - 0.15)
+    if between:
+        for x in (det_x + det_rst, latch_x + latch_rst):
+            sheet.cut("Via3", x, top - 0.3, along="y")
 
     # port labels in the top cell
     sum_y = bitcell.rail_y(mim)
     sheet.pin("TopMetal1", "SUM", Box(0, sum_y - 0.5, 1.0, sum_y + 0.5))
-    for net in ("RST", "EVAL", "EVALB", "VDD", "VSS"):
-        box = _pin_box(det, net)
-        sheet.pin(_pin_layer(det, net), net, box.moved(det_x, 0))
-    for net in ("LAT", "LATB", "MATCH"):
-        sheet.pin(_pin_layer(lat, net), net, _pin_box(lat, net).moved(latch_x, 0))
+    for net in cell.ports:
+        if net in det_pins:
+            metal, box = det_pins[net]
+            sheet.pin(metal, net, box.moved(det_x, 0))
+        elif net in latch_pins:
+            metal, box = latch_pins[net]
+            sheet.pin(metal, net, box.moved(latch_x, 0))
     return Box(0, 0, latch_x + lat.outline.x1, top)
 
 

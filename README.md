@@ -37,9 +37,21 @@ The cells of one word are listed in the following table. Every device is a kit P
 | carom_det8 | drawn C_R, reset nMOS, clocked neuron inverter, p+ guard ring on VSS | SUM RST EVAL EVALB MID VDD VSS |
 | carom_latch | clocked-CMOS latch, cleared while RST is high, MATCH high on a match | MID LAT LATB RST MATCH VDD VSS |
 | carom_word8 | eight bit cells from tests/cases/word8.rom, carom_det8, carom_latch | BL0..BL7 BLB0..BLB7 XL RST EVAL EVALB LAT LATB MATCH VDD VSS |
+| carom_azbit0, carom_azbit1, carom_azbitx | one unit cap_cmim, PLUS on SUM, MINUS on BL, BLB or VDD | SUM BL BLB VDD |
+| carom_azdet8 | C_Z to REF, transmission gate from SUM to MID on RST and RSTB, the clocked neuron inverter, hold nMOS from MID to VSS on ENB, p+ guard ring on VSS | SUM RST RSTB EVAL EVALB REF ENB MID VDD VSS |
+| carom_azlatch | the latch of carom_latch, drawn from the autozeroed sizing | MID LAT LATB RST MATCH VDD VSS |
+| carom_azword8 | eight carom_azbit cells from tests/cases/word8.rom, carom_azdet8, carom_azlatch | BL0..BL7 BLB0..BLB7 RST RSTB EVAL EVALB REF ENB LAT LATB MATCH VDD VSS |
 
 Bit i's lines are BLi and BLBi, bit 0 being the least significant. SUM is labelled in the top
 cell of the word so that benches can probe it after extraction.
+
+The autozeroed word (carom_az cells) is built from sizing/az8.toml, which the sizer writes with
+`--detector autozero`. Its cells have names of their own, so that the two libraries never clash
+when their sizes differ. Both detectors are drawn round the same inverter block, rails, wells and
+guard ring. The don't-care plates of the autozeroed word sit on VDD through the strap that joins
+XL in the fixed-trip word, and RST is joined to the latch on Metal4 over the RSTB and ENB lines.
+A C_Z under the kit's least cap_cmim (1.145 um a side) is refused, never enlarged. The gate and
+hold devices are one finger each, 0.15 to 2 um wide.
 
 The generators draw every sizing in the sizer's range: unit side 1.145 to 5.8 um, C_R from the
 kit's least MIM up to 150 um long at the unit's height, Wn 1 to 16 um with Wp/Wn 1 to 8 and L 0.13
@@ -54,12 +66,12 @@ The make targets are listed in the following table.
 | Target | Does |
 |--------|------|
 | compile | views and benches |
-| views | spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word |
-| benches | benches/word.sp and benches/mc.sp from the ROM word |
+| views | spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, and the autozeroed cells from sizing/az8.toml when it exists |
+| benches | benches/word.sp, mc.sp and the autozeroed word's azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late decks from the ROM word |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
-| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6) |
+| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 12 minutes with JOBS=4) |
 | wiring | data/wiring.csv from the extracted word of the last signoff run |
-| sizing | sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4); m32 is recorded as infeasible |
+| sizing | sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4); m32 is recorded as infeasible; sizing/az8.toml for the autozeroed word (`--detector autozero`) |
 | pytest | the project's tests, less those marked extracted |
 | rules | rules/guard_ring.py on every detector in build/gds: a closed p+ ring on VSS round its transistors |
 | signoff | signoff run signoff/carom.toml |
@@ -71,8 +83,9 @@ status 1 and writes only its report when no size within C_1 <= 50 fF and W L <= 
 width, and with status 2 on a request it refuses. doc/sizer.rst describes its equations, tables
 and results.
 
-`isearchsizer.cli views --sizing DIR` reads m{bits}.toml from DIR in place of sizing/, for trial
-sizings kept under build/. Corner crossings run outside CI with
+`isearchsizer.cli views --sizing DIR` reads m{bits}.toml and az{bits}.toml from DIR in place of
+sizing/, for trial sizings kept under build/. A file that DIR does not hold is read from sizing/,
+and the netlists' first line names the file used. Corner crossings run outside CI with
 `signoff sim signoff/crossings.toml word --corner NAME`.
 Generated files (spice/, benches/word.sp, benches/mc.sp, sizing/, data/) say in their first line which command
 wrote them. The data tables are committed, so that CI sizes and tests without rerunning
@@ -93,6 +106,6 @@ The layout of the repository is as follows.
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
     study/           first-cut study and the equation (1) check on the extracted word
     data/            characterisation tables, wiring, first-cut tables
-    doc/             design_review.rst, sizer.rst, word8.rst
+    doc/             design_review.rst, sizer.rst, word8.rst, azword8.rst
     tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere, faults/
                      the planted faults that signoff applies to a copy
