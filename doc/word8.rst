@@ -169,8 +169,8 @@ The step agrees within 1.5 mV of 58.7 mV at tt.
 ==================
 
 The skewed corners sf and fs at 1.2 V, 27 C have since moved into signoff/carom.toml, so the word
-rows are judged there in CI as well (0 wrong outputs, 0 hold errors, 0.00 mV in the run of section
-2). ``signoff sim signoff/crossings.toml word --corner NAME`` was run once for each corner below,
+rows are judged there in CI as well (0 wrong outputs, 0 hold errors and 0.00 mV at sf and fs in
+``signoff run signoff/carom.toml`` of the clean-clone CI at commit 316cd63). ``signoff sim signoff/crossings.toml word --corner NAME`` was run once for each corner below,
 outside CI. Every run gave 0 wrong outputs, 0 hold errors and a history spread of 0.00 mV. The
 margins against the trip of data/trip.csv, with the sizer's prediction from the same tables, are
 listed in the following table.

@@ -257,16 +257,22 @@ def activ(width, length, fingers):
     return 0.3 + fingers * (length + 0.38)
 
 
-def word_area(bits, size, side, width):
+def floorplan_area(bits, size, side, cap_width, nmos_extra, pmos_extra=0.0, cap_height=0.0):
+    """Bounding box of a word: bit cells, the detector's capacitor and two transistor rows, and the latch."""
     bit_width, bit_height, _, _ = bitcell.geometry(side)
     nmos_row = activ(CLOCK_RATIO * size.wn, CLOCK_L_UM, CLOCK_RATIO * size.fingers_n) + activ(size.wn, size.l, size.fingers_n) \
-        + activ(*SWITCH_UM, 1) + 1.0
-    pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) + 0.5
+        + nmos_extra + 1.0
+    pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) \
+        + pmos_extra + 0.5
     plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
-                               "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
-    detector_width = 0.8 + width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
-    height = max(bit_height, plan["height"])
+                                        "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
+    detector_width = 0.8 + cap_width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
+    height = max(bit_height, plan["height"], cap_height)
     return (bits * bit_width + detector_width + latch_width()) * height
+
+
+def word_area(bits, size, side, width):
+    return floorplan_area(bits, size, side, width, activ(*SWITCH_UM, 1))
 
 
 def latch_width():
@@ -615,16 +621,8 @@ class AzDesign:
 
 
 def az_word_area(bits, size, gate, side, zero_side):
-    bit_width, bit_height, _, _ = bitcell.geometry(side)
-    nmos_row = activ(CLOCK_RATIO * size.wn, CLOCK_L_UM, CLOCK_RATIO * size.fingers_n) + activ(size.wn, size.l, size.fingers_n) \
-        + activ(gate.wn, gate.l, 1) + activ(*HOLD_UM, 1) + 1.0
-    pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) \
-        + activ(gate.wp, gate.l, 1) + 0.5
-    plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
-                                        "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
-    detector_width = 0.8 + zero_side + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
-    height = max(bit_height, plan["height"], bitcell.geometry(zero_side)[1])
-    return (bits * bit_width + detector_width + latch_width()) * height
+    return floorplan_area(bits, size, side, zero_side, activ(gate.wn, gate.l, 1) + activ(*HOLD_UM, 1),
+                          activ(gate.wp, gate.l, 1), bitcell.geometry(zero_side)[1])
 
 
 def az_sigma(word, side, zero_side, mc_index):

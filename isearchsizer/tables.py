@@ -120,12 +120,16 @@ def read_charges(folder):
     columns, grid = x_columns(path, header)
     if grid[0] != 0:
         raise TableError(f"{path}: the first x column must be x0.00, the reset level")
+    return pair_curves(path, rows, lambda line, row: (condition_of(path, line, row), size_of(path, line, row)),
+                       lambda line, row, key: tuple(grid * key[0].vdd), columns)
+
+
+def pair_curves(path, rows, key_of, volts_of, columns):
+    """Q_g (in C) and MID curves of a charge table, one row each, keyed alike."""
     gates, mids = {}, {}
     for line, row in rows:
-        condition, size = condition_of(path, line, row), size_of(path, line, row)
-        volts = grid * condition.vdd
+        key = key_of(line, row)
         values = [number(path, line, row, name) for name in columns]
-        key = (condition, size)
         if row["quantity"] == "q_fc":
             target, values, label = gates, [value * 1e-15 for value in values], "Q_g"
         elif row["quantity"] == "mid_v":
@@ -133,8 +137,8 @@ def read_charges(folder):
         else:
             raise TableError(f"{path}:{line}: quantity {row['quantity']!r} is not q_fc or mid_v")
         if key in target:
-            raise TableError(f"{path}:{line}: {label} of {size} at {condition} is listed twice")
-        target[key] = Curve(tuple(volts), tuple(values), f"{label} {size} {condition.name}")
+            raise TableError(f"{path}:{line}: {label} of {key[1]} at {key[0]} is listed twice")
+        target[key] = Curve(volts_of(line, row, key), tuple(values), f"{label} {key[1]} {key[0].name}")
     if set(gates) != set(mids):
         raise TableError(f"{path}: Q_g and MID rows do not pair up")
     return gates, mids
@@ -276,21 +280,8 @@ def read_az_charges(folder):
         raise TableError(f"{path}: column names {columns} are not d-0.200 ... offsets from the trip") from None
     if len(offsets) < 2 or np.any(np.diff(offsets) <= 0) or not offsets[0] < 0 < offsets[-1]:
         raise TableError(f"{path}: the d columns do not rise through the trip")
-    gates, mids = {}, {}
-    for line, row in rows:
-        key = (condition_of(path, line, row), size_of(path, line, row))
-        volts = tuple(number(path, line, row, "trip_v") + offsets)
-        values = [number(path, line, row, name) for name in columns]
-        if row["quantity"] == "q_fc":
-            target, values, label = gates, [value * 1e-15 for value in values], "Q_g"
-        elif row["quantity"] == "mid_v":
-            target, label = mids, "MID"
-        else:
-            raise TableError(f"{path}:{line}: quantity {row['quantity']!r} is not q_fc or mid_v")
-        once(target, key, Curve(volts, tuple(values), f"{label} {key[1]} {key[0].name}"), path, line)
-    if set(gates) != set(mids):
-        raise TableError(f"{path}: Q_g and MID rows do not pair up")
-    return gates, mids
+    return pair_curves(path, rows, lambda line, row: (condition_of(path, line, row), size_of(path, line, row)),
+                       lambda line, row, key: tuple(number(path, line, row, "trip_v") + offsets), columns)
 
 
 def read_inject(folder):
