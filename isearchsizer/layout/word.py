@@ -33,9 +33,8 @@ def draw(sheet, cell, drawn):
     top = det.outline.y1
 
     # RST of detector and latch joined over the top, on Metal4 where other detector lines lie between
-    det_rst = _pin_x(det, "RST")
-    latch_rst = _pin_x(lat, "RST")
     det_pins, latch_pins = _pins(det), _pins(lat)
+    det_rst, latch_rst = det_pins["RST"][1].cx, latch_pins["RST"][1].cx
     between = [net for net, (metal, box) in det_pins.items() if metal == "Metal3" and box.cx > det_rst]
     join = "Metal4" if between else "Metal3"
     sheet.box(join, det_x + det_rst - 0.15, top - 0.45, latch_x + latch_rst + 0.15, top - 0.15)
@@ -88,15 +87,3 @@ def _pins(sheet):
                 if box.contains(point):
                     found[shape.text.string] = (metal, Box(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
     return found
-
-
-def _pin_box(sheet, net):
-    return _pins(sheet)[net][1]
-
-
-def _pin_layer(sheet, net):
-    return _pins(sheet)[net][0]
-
-
-def _pin_x(sheet, net):
-    return _pin_box(sheet, net).cx
