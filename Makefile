@@ -5,15 +5,17 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 ROM      ?= tests/cases/word8.rom
 SIGNOFF  ?= signoff
-JOBS     ?= 4
+JOBS     ?= $(shell nproc)
 TARGET   ?= 4
 SUPPLY   ?= 1.08
 SIZED    := 4 8 16
 UNSERVED := 32
+BUILT    := build/views
+BENCHES  := word mc wordenergy wordstandby azword azmc azwake azenergy azstandby azref_early azref_late
 
-.PHONY: compile views benches first-cut characterise sizing wiring test pytest pytest-extracted rules signoff mc500 clean
+.PHONY: compile views benches first-cut characterise sizing wiring update test pytest pytest-extracted rules signoff mc500 clean
 
-compile: views benches
+compile: views benches sizing
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -22,19 +24,39 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Views and benches
+# Views, benches and sizings, written under build/views beside the committed copies
 # ------------------------------------------------------------------------------
 views: $(VENV)/installed
-	$(PYTHON) -m isearchsizer.cli views --rom $(ROM)
+	$(PYTHON) -m isearchsizer.cli views --rom $(ROM) --spice $(BUILT)/spice
 
 benches: $(VENV)/installed
-	$(PYTHON) -m isearchsizer.benches word --rom $(ROM) --out benches/word.sp
-	$(PYTHON) -m isearchsizer.benches mc --rom $(ROM) --out benches/mc.sp
-	$(PYTHON) -m isearchsizer.benches azword --rom $(ROM) --out benches/azword.sp
-	$(PYTHON) -m isearchsizer.benches azmc --rom $(ROM) --out benches/azmc.sp
-	for bench in azwake azenergy azstandby azref_early azref_late; do \
-		$(PYTHON) -m isearchsizer.benches $$bench --rom $(ROM) --out benches/$$bench.sp || exit 1; \
+	for bench in $(BENCHES); do \
+		$(PYTHON) -m isearchsizer.benches $$bench --rom $(ROM) --out $(BUILT)/benches/$$bench.sp || exit 1; \
 	done
+
+# Widths in UNSERVED are expected to be infeasible: the sizer exits 1 and writes only its report.
+SIZINGS := $(SIZED:%=size-m%) $(UNSERVED:%=unserved-m%) size-az8
+
+sizing: $(VENV)/installed
+	rm -rf $(BUILT)/sizing
+	$(MAKE) --no-print-directory -j$(JOBS) $(SIZINGS)
+
+size-m%:
+	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing > /dev/null
+
+unserved-m%:
+	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing 2> /dev/null; \
+		test $$? -eq 1
+
+size-az8:
+	$(PYTHON) -m isearchsizer.cli size --bits 8 --vdd $(SUPPLY) --target $(TARGET) --detector autozero --out $(BUILT)/sizing > /dev/null
+
+# The committed views from the ones just built, after a change to a generator or a table
+update: sizing
+	cp $(BUILT)/sizing/* sizing/
+	$(MAKE) --no-print-directory views benches
+	cp $(BUILT)/spice/*.spice spice/
+	cp $(BUILT)/benches/*.sp benches/
 
 first-cut: $(VENV)/installed
 	$(PYTHON) study/first_cut.py
@@ -49,27 +71,17 @@ characterise: $(VENV)/installed
 wiring: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli wiring --rom $(ROM)
 
-# Widths in UNSERVED are expected to be infeasible: the sizer exits 1 and writes only its report.
-sizing: $(VENV)/installed
-	for bits in $(SIZED); do \
-		$(PYTHON) -m isearchsizer.cli size --bits $$bits --vdd $(SUPPLY) --target $(TARGET) || exit 1; \
-	done
-	for bits in $(UNSERVED); do \
-		$(PYTHON) -m isearchsizer.cli size --bits $$bits --vdd $(SUPPLY) --target $(TARGET); \
-		test $$? -eq 1 || exit 1; \
-	done
-	$(PYTHON) -m isearchsizer.cli size --bits 8 --vdd $(SUPPLY) --target $(TARGET) --detector autozero
-
 # ------------------------------------------------------------------------------
 # Tests and signoff
 # ------------------------------------------------------------------------------
 test: compile pytest rules signoff pytest-extracted
 
+# Each test file runs whole on one worker, so that its module fixtures are computed once.
 pytest: $(VENV)/installed
-	$(PYTHON) -m pytest -q -m "not extracted"
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile -m "not extracted"
 
 pytest-extracted: $(VENV)/installed
-	$(PYTHON) -m pytest -q -m extracted
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile -m extracted
 
 rules: $(VENV)/installed
 	$(PYTHON) rules/guard_ring.py build/gds

@@ -236,3 +236,66 @@ covers it. Figures come from ``signoff run signoff/carom.toml`` unless another c
        same rows as project rows at five MOS corners; doc/azword8.rst says why pmos_quarter runs
        on the fixed-trip word only
      - the run lists both words' rows; the faults check catches 7 of 7 on carom_word8
+
+5 Third round: compiler, array views, energy and the sizer's wiring
+===================================================================
+
+The third round of the plan's review covered the compiler, the array views, the energy figure and
+the sizer's wiring. Each row gives the failing case, its severity, the fix that the plan now
+carries, and the test or run that covers it here, or the issue that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - energy taken as the net V times I of the ideal sources, so that a line source gave back
+       on its falling edge what it gave on its rising one (0.1375 pJ printed for the autozeroed
+       word against 0.2920 pJ drawn)
+     - high
+     - every source, the supply included, is counted as VDD times the charge that it delivers
+       while sourcing over one cycle (benches.energy_lines)
+     - tests/test_energy.py: an RC line whose source both sources and sinks, in both orders of
+       its edges, gives C VDD and not zero; tests/test_energy_point.py (after signoff): the
+       phase lines' charge of the extracted carom_azword8 against a hand calculation from its
+       extracted wiring and gate capacitance; rows az_energy and word_energy of ``signoff run
+       signoff/carom.toml``. The array's energy row comes with the array bench
+   * - S1
+     - the sizer scaled the 8-bit word's wiring per bit, so that a 12-bit word's predicted
+       margins were 31 % to 45 % off the extracted word's
+     - high
+     - the sizer draws and extracts its candidate word and solves again until the sizing settles
+     - not built yet: the agreement issue builds the loop and the agreement rows on words 4, 8
+       and 16 (pending carom:spec:agreement_m4, _m8, _m16)
+   * - F1
+     - KEY latches open from CLK falling, while LAT is high and the lines are coupled to SUM, so
+       that a key launched from that edge moves a line by a whole step before the decision
+     - high
+     - the KEY and MASK latches are transparent only while RST is high
+     - not built yet: carom_bldrv and the array search whose KEY changes 50 ps after CLK falls
+       come with the drivers and array issues (pending detector:cells:bldrv, bench:patterns:array)
+   * - F2
+     - CI outgrew 60 minutes on two cores once every run of the plan was counted
+     - medium
+     - the array faults fail the one-point row pattern_quick, the autozeroed array runs three
+       points in CI, the Liberty stays out of the run, and the count is held by measurement
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed stage by stage at each step that
+       adds runs (doc/ci.rst)
+   * - F3
+     - an infeasible m = 16 would leave agreement_m16 with no word to run
+     - medium
+     - an infeasible width still gets its best sizing, marked infeasible and refused by the
+       compiler
+     - not built yet: the agreement issue (pending carom:spec:agreement_m16)
+   * - F4
+     - SUM of a word coupled to its mirrored neighbours, which the lone word's extraction missed
+       (4.3 mV on a D_H = 1 word between two matching words at C_1 = 25 fF)
+     - high
+     - the shared VSS rail on TopMetal1 between the SUM plates of mirrored rows
+     - not built yet: the tiler and the array bench's neighbour search come with the array issue
+       (pending compiler:tiler, array:8x8)

@@ -19,7 +19,11 @@ EDGE_PS         = 100
 LEAD_RESET_PS   = 10000
 TAIL_PS         = 1000
 LONG_HOLD_PS    = 40000
-MAX_STEP_PS     = 25
+# Steps of 50 ps moved the history spread by 0.003 mV from 25 ps (extracted carom_azword8, ss, 1.08 V, -40 C) and
+# ran 1.6 times faster. The 800 ns ramp sets an mc deck's run time, and a step of one edge there moved phi_F and
+# the x* margins by under 0.01 mV from 25 ps (carom_word8 and carom_azword8, ss, 1.08 V, seed 1), 3.5 times faster.
+MAX_STEP_PS     = 50
+RAMP_STEP_PS    = 100
 
 CLK_RISE_PS     = 0
 RST_FALL_PS     = 200
@@ -60,6 +64,7 @@ RAMP_BACK_PS    = 1000
 RAMP_HOLD_PS    = RAMP_START_PS + RAMP_RISE_PS + RAMP_BACK_PS - LAT_FALL_PS
 
 VDD_SAMPLE_PS   = LEAD_RESET_PS // 2
+ZERO_READ_PS    = 50       # SUM read this long before RST falls, at the end of the autozero
 MATCH_LOAD      = "5f"
 POINTS_PER_LINE = 4
 
@@ -362,7 +367,8 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, po
     # Run and measures
     lines += _rule("Run and measures")
     lines.append(".control")
-    lines.append(f"tran {MAX_STEP_PS}p {ns(stop)} 0 {MAX_STEP_PS}p")
+    step = RAMP_STEP_PS if ramps else MAX_STEP_PS
+    lines.append(f"tran {step}p {ns(stop)} 0 {step}p")
     lines.append(f"meas tran vdd_supply find v(vdd) at={ns(VDD_SAMPLE_PS)}")
     for search, start in zip(searches, starts):
         k = search.index
@@ -374,14 +380,12 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, po
         lines.append(f"meas tran match_max_{k:<3} max  v(match) from={decide} to={release}")
         lines.append(f"meas tran match_cyc_{k:<3} max  v(match) from={cycle[0]} to={cycle[1]}")
         lines.append(f"meas tran sum_lat_{k:<5} find v(xdut.sum) at={decide}")
+        if style.lines_high_in_reset:
+            lines.append(f"meas tran sum_zero_{k:<4} find v(xdut.sum) at={ns(start + RST_FALL_PS - ZERO_READ_PS)}")
     if energy_cycle is not None:
         start = starts[energy_cycle]
         sources = [line.split()[:2] for line in lines if re.match(r"V\w+\s+\w+\s+0\s", line) and not line.startswith("Vclk")]
-        power = " + ".join(f"v({node})*i({name.lower()})" for name, node in sources)
-        lines.append(f"let power = -({power})")
-        lines.append(f"meas tran e_cycle integ power from={ns(start)} to={ns(start + PERIOD_PS)}")
-        lines.append("let e_word_mismatch_pj = e_cycle*1e12")
-        lines.append("print e_word_mismatch_pj")
+        lines += energy_lines([(name.lower(), node) for name, node in sources], start, start + PERIOD_PS)
     for ramp, start in zip(ramps, ramp_starts):
         k, rise = ramp.index, (ns(start + RAMP_START_PS), ns(start + RAMP_START_PS + RAMP_RISE_PS))
         crossing = f"when v(xdut.mid)=v(half) fall=1 from={rise[0]} to={rise[1]}"
@@ -390,6 +394,31 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, po
         lines.append(f"meas tran ramp_sum_{k:<4} find v(xdut.sum) {crossing}")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def energy_lines(sources, start_ps, stop_ps):
+    """VDD times the charge that each source delivers while sourcing over one cycle, the supply included.
+
+    The net V times I of a source is never used: a source on a capacitive line takes back on the falling edge
+    what it gave on the rising one, while a driver powered from VDD does not.
+    """
+    if ("vsupply", "vdd") not in sources:
+        raise ValueError("the energy of a search needs the supply source vsupply on vdd")
+    if not 0 <= start_ps < stop_ps:
+        raise ValueError(f"the energy window from {start_ps} ps to {stop_ps} ps does not open before it closes")
+    window = f"from={ns(start_ps)} to={ns(stop_ps)}"
+    lines = []
+    for name, node in sources:
+        # i(V) flows into the source's + node, so the source delivers charge while i(V) is negative.
+        lines.append(f"let i_out_{node} = (abs(i({name})) - i({name}))/2")
+        lines.append(f"meas tran q_{node} integ i_out_{node} {window}")
+    inputs = [f"q_{node}" for name, node in sources if name != "vsupply"]
+    lines += [f"let q_lines = {' + '.join(inputs) if inputs else '0'}",
+              "let e_word_mismatch_pj = vdd_supply*(q_vdd + q_lines)*1e12",
+              "let e_supply_pj = vdd_supply*q_vdd*1e12", "let q_lines_fc = q_lines*1e15"]
+    lines += [f"let q_{node}_fc = q_{node}*1e15" for _, node in sources]
+    lines.append("print e_word_mismatch_pj e_supply_pj q_lines_fc " + " ".join(f"q_{node}_fc" for _, node in sources))
+    return lines
 
 
 def ramp_points(start):
@@ -481,15 +510,21 @@ def azref_bench(rom_path, out_path, rise_ps, name):
     return _write(deck, out_path)
 
 
-def azstandby_bench(rom_path, out_path):
-    """EN low with CLK parked low: RST high, EVAL low, every line high, REF and LAT low."""
+# Levels with CLK parked low: the fixed-trip word rests in reset with the detector enabled and its lines low, the
+# autozeroed word with EN low, EVAL low and every line high
+STANDBY_HIGH = {FIXED.prefix: ("rst", "eval", "latb"), AUTOZERO.prefix: ("rst", "evalb", "enb", "latb")}
+
+
+def standby_bench(rom_path, out_path, style, bench):
     word = rom_word(rom_path)
     width = len(word)
-    cell = f"carom_azword{width}"
-    high = [f"bl{bit}" for bit in range(width)] + [f"blb{bit}" for bit in range(width)] + ["rst", "evalb", "enb", "latb"]
-    ports = [f"bl{bit}" for bit in range(width)] + [f"blb{bit}" for bit in range(width)] + list(AUTOZERO.controls)
-    lines = [f"* azstandby bench on {cell}: generated by make benches (isearchsizer.benches) from {rom_path}; do not edit", ""]
-    lines += _rule("Word under test, parked with EN low")
+    cell = f"carom_{style.prefix}word{width}"
+    lines_high = [f"bl{bit}" for bit in range(width)] + [f"blb{bit}" for bit in range(width)] if style.lines_high_in_reset else []
+    high = set(lines_high) | set(STANDBY_HIGH[style.prefix])
+    ports = [f"bl{bit}" for bit in range(width)] + [f"blb{bit}" for bit in range(width)] + list(style.controls)
+    parked = "parked with EN low" if "enb" in style.controls else "parked in reset with CLK low"
+    lines = [f"* {bench} bench on {cell}: generated by make benches (isearchsizer.benches) from {rom_path}; do not edit", ""]
+    lines += _rule(f"Word under test, {parked}")
     lines.append(f"Xdut {' '.join(ports + ['match', 'vdd', '0'])} {cell}")
     lines.append(f"Cmatch   match  0  {MATCH_LOAD}")
     lines.append("Vsupply  vdd    0  {vdd}")
@@ -502,8 +537,16 @@ def azstandby_bench(rom_path, out_path):
     return _write("\n".join(lines) + "\n", out_path)
 
 
-BENCHES = {"word": word_bench, "mc": mc_bench, "azword": azword_bench, "azmc": azmc_bench, "azwake": azwake_bench,
-           "azenergy": azenergy_bench, "azstandby": azstandby_bench,
+def wordenergy_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    deck = word_deck(word, energy_searches(word), str(rom_path), bench="wordenergy", post="word_post.py", energy_cycle=1)
+    return _write(deck, out_path)
+
+
+BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench,
+           "wordstandby": lambda rom, out: standby_bench(rom, out, FIXED, "wordstandby"),
+           "azword": azword_bench, "azmc": azmc_bench, "azwake": azwake_bench, "azenergy": azenergy_bench,
+           "azstandby": lambda rom, out: standby_bench(rom, out, AUTOZERO, "azstandby"),
            "azref_early": lambda rom, out: azref_bench(rom, out, REF_EARLY_PS, "azref_early"),
            "azref_late": lambda rom, out: azref_bench(rom, out, REF_LATE_PS, "azref_late")}
 
@@ -515,6 +558,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m isearchsizer.benches", description="Write a testbench deck.")
     benches = parser.add_subparsers(dest="bench", required=True)
     helps = {"word": "search bench of one word", "mc": "Monte Carlo bench of one word: searches and an x* ramp",
+             "wordenergy": "energy of one all-mismatch search", "wordstandby": "supply current with CLK parked low",
              "azword": "search bench of one autozeroed word", "azmc": "Monte Carlo bench of one autozeroed word",
              "azwake": "first searches after EN rises", "azenergy": "energy of one all-mismatch search",
              "azstandby": "supply current with EN low", "azref_early": "REF rising before the lines fall",

@@ -15,7 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
-from isearchsizer import cells, kit
+from isearchsizer import kit
+from isearchsizer.devices import (CLOCK_L_UM, CLOCK_RATIO, DRAWN, HOLD_UM, LATCH, SWITCH_UM, Condition, FitError, Gate,
+                                  Inverter, fit_sigma)
+from isearchsizer.tables import TableError, read_az_trips, read_trips
 
 ROOT      = Path(__file__).resolve().parent.parent
 DATA      = ROOT / "data"
@@ -31,12 +34,6 @@ TEMPERATURES  = (-40, 27, 125)
 WIDTHS_N_UM   = (1, 2, 4, 8, 16, 32)
 LENGTHS_UM    = (0.13, 0.18, 0.25, 0.35, 0.5)
 RATIOS        = (1, 1.25, 1.5, 1.75, 2, 2.5, 3, 3.5, 4, 5, 6, 7, 8)
-CLOCK_RATIO   = 4
-CLOCK_L_UM    = 0.13
-SWITCH_UM     = (0.3, 0.13)
-# Extraction writes every MOS with pre_layout=0, which shortens the kit's overlap and charge lengths;
-# a drawn inverter's gate charge is about a quarter under the schematic's, so the tables take the drawn device.
-DRAWN         = "pre_layout=0"
 CENTRE        = ("tt", 1.2, 27)
 CHARGE_SPREAD = 1.35     # ratios kept for the charge table, either side of the centred one
 
@@ -68,10 +65,7 @@ SIGMA_POINTS  = tuple((wn, l) for l in LENGTHS_UM for wn in (1, 2, 4, 8, 16))
 # Autozeroed detector
 AZ_TRIP_WN_UM   = (1, 2, 4)
 AZ_WN_UM        = 1
-GATES_UM        = ((0.15, 0.3), (0.3, 0.6), (0.6, 1.2))
-GATE_L_UM       = 0.13
-HOLD_UM         = (0.3, 0.13)
-LATCH           = {"forward_wn_um": 0.5, "forward_wp_um": 1.0, "keeper_wn_um": 0.3, "keeper_wp_um": 0.5, "l_um": 0.13}
+GATES_UM        = ((0.15, 0.3), (0.3, 0.6), (0.6, 1.2), (1.0, 2.0), (2.0, 2.0))
 AZ_MID_LOAD_FF  = 5.0      # latch input and MID wiring
 AZ_EDGE_NS      = 0.1
 RELEASE_NS      = 1.0      # RST falls and RSTB rises
@@ -118,8 +112,9 @@ PHI_READ_NS      = 4.45     # on the LAT edge, where the word bench reads v(SUM)
 EVAL_FALL_NS     = 4.6
 PHI_FALL_NS      = 4.8
 RST_RISE_NS      = 5.1
-# The history hangs on MID's load, so the word's own latch is drawn on it with MID wiring and the bench's MATCH load.
-HISTORY_MID_FF   = 1.0
+# The history hangs on MID's load, so the word's own latch is drawn on it with the bench's MATCH load and MID's
+# wiring from the extracted carom_azword8 (6.66 fF, less the 1.10 fF to SUM that Cx stands for).
+HISTORY_MID_FF   = 5.55
 MATCH_LOAD_FF    = 5.0
 
 ERROR_LINE  = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -136,49 +131,8 @@ class CharacteriseError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Sizes
+# Device lines
 # ------------------------------------------------------------------------------
-@dataclass(frozen=True, order=True)
-class Inverter:
-    wn: float
-    ratio: float
-    l: float
-
-    @property
-    def wp(self):
-        return kit.snap(self.wn * self.ratio)
-
-    @property
-    def fingers_n(self):
-        return cells.finger_count(self.wn)
-
-    @property
-    def fingers_p(self):
-        return cells.finger_count(self.wp)
-
-    def lines(self, tag, sum_net, mid_net, supply="vdd"):
-        """The clocked inverter as kit devices, as carom_det draws and extraction gives it."""
-        n, p = self.fingers_n, self.fingers_p
-        return [
-            f"XMPC{tag} p{tag} evalb {supply} vdd sg13_lv_pmos w={CLOCK_RATIO * self.wp:g}u l={CLOCK_L_UM:g}u ng={CLOCK_RATIO * p} {DRAWN}",
-            f"XMPI{tag} {mid_net} {sum_net} p{tag} vdd sg13_lv_pmos w={self.wp:g}u l={self.l:g}u ng={p} {DRAWN}",
-            f"XMNI{tag} {mid_net} {sum_net} n{tag} 0 sg13_lv_nmos w={self.wn:g}u l={self.l:g}u ng={n} {DRAWN}",
-            f"XMNC{tag} n{tag} eval 0 0 sg13_lv_nmos w={CLOCK_RATIO * self.wn:g}u l={CLOCK_L_UM:g}u ng={CLOCK_RATIO * n} {DRAWN}",
-        ]
-
-
-@dataclass(frozen=True, order=True)
-class Gate:
-    """Transmission gate of the autozeroed detector, from SUM to MID on RST and RSTB."""
-    wn: float
-    wp: float
-    l: float = GATE_L_UM
-
-    def lines(self, tag, sum_net, mid_net):
-        return [f"XMGN{tag} {sum_net} rst {mid_net} 0 sg13_lv_nmos w={self.wn:g}u l={self.l:g}u ng=1 {DRAWN}",
-                f"XMGP{tag} {sum_net} rstb {mid_net} vdd sg13_lv_pmos w={self.wp:g}u l={self.l:g}u ng=1 {DRAWN}"]
-
-
 def hold_line(tag, mid_net):
     width, length = HOLD_UM
     return f"XMH{tag} {mid_net} enb 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=1 {DRAWN}"
@@ -202,17 +156,6 @@ def gates():
 
 def trip_sizes():
     return [Inverter(wn, ratio, l) for wn in WIDTHS_N_UM for l in LENGTHS_UM for ratio in RATIOS]
-
-
-@dataclass(frozen=True)
-class Condition:
-    mos: str
-    vdd: float
-    temp: float
-
-    @property
-    def name(self):
-        return f"{self.mos}_v{self.vdd:g}_t{self.temp:g}".replace("-", "m").replace(".", "p")
 
 
 def conditions(corners=kit.MOS_CORNERS, supplies=SUPPLIES, temperatures=TEMPERATURES):
@@ -930,35 +873,6 @@ def history_table(workers, spiceinit, sizes):
 
 
 # ------------------------------------------------------------------------------
-# Sigma fit
-# ------------------------------------------------------------------------------
-@dataclass(frozen=True)
-class SigmaFit:
-    a_mv_um: float
-    b_mv: float
-    rms_mv: float
-    worst_mv: float
-
-    def at(self, area_um2):
-        if area_um2 <= 0:
-            raise ValueError(f"gate area {area_um2} um2 is not positive")
-        return self.a_mv_um / math.sqrt(area_um2) + self.b_mv
-
-
-def fit_sigma(areas_um2, sigmas_mv):
-    """Least squares of sigma = A / sqrt(W L) + B, with its residual."""
-    areas, sigmas = np.asarray(areas_um2, dtype=float), np.asarray(sigmas_mv, dtype=float)
-    if len(areas) != len(sigmas) or len(areas) < 3:
-        raise CharacteriseError(f"a sigma fit needs at least three points, not {len(areas)}")
-    if np.any(areas <= 0) or np.any(sigmas <= 0) or not np.all(np.isfinite(sigmas)):
-        raise CharacteriseError("a sigma fit needs positive areas and sigmas")
-    design = np.column_stack([1 / np.sqrt(areas), np.ones_like(areas)])
-    (a, b), *_ = np.linalg.lstsq(design, sigmas, rcond=None)
-    residual = sigmas - design @ np.array([a, b])
-    return SigmaFit(float(a), float(b), float(np.sqrt(np.mean(residual ** 2))), float(np.max(np.abs(residual))))
-
-
-# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 TABLES    = ("trip", "charge", "delay", "sigma")
@@ -979,7 +893,6 @@ def main(argv=None):
         if "trip" in args.tables:
             trips = trip_table(args.jobs, spiceinit, kit.MOS_CORNERS)
         else:
-            from isearchsizer.tables import TableError, read_trips
             try:
                 trips = read_trips(DATA)
             except TableError as error:
@@ -997,7 +910,6 @@ def main(argv=None):
         if "az_trip" in args.tables:
             az_trip_table(args.jobs, spiceinit, az_trip_sizes(centred))
         if "az_charge" in args.tables:
-            from isearchsizer.tables import TableError, read_az_trips
             try:
                 az_trips = read_az_trips(DATA)[0]
             except TableError as error:
@@ -1011,7 +923,7 @@ def main(argv=None):
             az_sigma_table(args.jobs, spiceinit, az_sizes(centred))
         if "az_history" in args.tables:
             history_table(args.jobs, spiceinit, az_sizes(centred))
-    except CharacteriseError as error:
+    except (CharacteriseError, FitError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: {', '.join(args.tables)} in {time.monotonic() - start:.0f} s")

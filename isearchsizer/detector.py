@@ -29,19 +29,27 @@ class Curve:
             raise BalanceError(f"{self.name}: holds a value that is not a number")
         if np.any(np.diff(volts) <= 0):
             raise BalanceError(f"{self.name}: its voltages do not rise")
+        # The charge balance calls a curve a million times a sizing, so the arrays are made once.
+        object.__setattr__(self, "_volts", volts)
+        object.__setattr__(self, "_values", values)
 
     @property
     def low(self):
-        return float(self.volts[0])
+        return float(self._volts[0])
 
     @property
     def high(self):
-        return float(self.volts[-1])
+        return float(self._volts[-1])
 
     def __call__(self, v):
-        if np.any(np.asarray(v) < self.low - 1e-12) or np.any(np.asarray(v) > self.high + 1e-12):
+        low, high = self._volts[0] - 1e-12, self._volts[-1] + 1e-12
+        if isinstance(v, (float, int, np.floating)):
+            outside = v < low or v > high
+        else:
+            outside = np.any(np.asarray(v) < low) or np.any(np.asarray(v) > high)
+        if outside:
             raise BalanceError(f"{self.name}: {np.min(v):.4f} to {np.max(v):.4f} V lies outside {self.low:.4f} to {self.high:.4f} V")
-        return np.interp(v, self.volts, self.values)
+        return np.interp(v, self._volts, self._values)
 
     def slope(self, v):
         """dy/dv of the segment holding v."""

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from isearchsizer import kit
-from isearchsizer.characterise import CLOCK_L_UM, CLOCK_RATIO, HOLD_UM, LATCH, SWITCH_UM, Condition, Gate, Inverter
+from isearchsizer.devices import CLOCK_L_UM, CLOCK_RATIO, HOLD_UM, LATCH, SWITCH_UM, Condition, Gate, Inverter
 from isearchsizer.detector import BalanceError, SumNode, ZeroedNode, compensated_zero, phi_f, zeroed_phi
 from isearchsizer.layout import bitcell
-from isearchsizer.layout import detector as detector_floorplan
+from isearchsizer.layout import frame
 from isearchsizer.layout import latch as latch_floorplan
 from isearchsizer.tables import DATA, TableError, load, load_autozero
 
@@ -264,7 +264,7 @@ def floorplan_area(bits, size, side, cap_width, nmos_extra, pmos_extra=0.0, cap_
         + nmos_extra + 1.0
     pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) \
         + pmos_extra + 0.5
-    plan = detector_floorplan.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
+    plan = frame.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
                                         "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
     detector_width = 0.8 + cap_width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
     height = max(bit_height, plan["height"], cap_height)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from isearchsizer.characterise import Condition, Gate, Inverter, fit_sigma
+from isearchsizer.devices import Condition, FitError, Gate, Inverter, fit_sigma
 from isearchsizer.detector import Curve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,7 +88,10 @@ class Tables:
         points = self.sigma_points.get((vdd, length))
         if not points:
             raise TableError(f"no trip sigma at {vdd:g} V and L {length:g} um in {self.folder / 'sigma.csv'}")
-        return fit_sigma([size.wn * size.l for size, _ in points], [sigma for _, sigma in points])
+        try:
+            return fit_sigma([size.wn * size.l for size, _ in points], [sigma for _, sigma in points])
+        except FitError as error:
+            raise TableError(f"{self.folder / 'sigma.csv'} at {vdd:g} V and L {length:g} um: {error}") from None
 
     def supplies(self):
         return sorted({condition.vdd for condition, _ in self.gates})

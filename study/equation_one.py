@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from isearchsizer import benches, cells, kit, rom, tables, wiring  # noqa: E402
-from isearchsizer.characterise import Condition, Inverter  # noqa: E402
+from isearchsizer.devices import Condition, Inverter  # noqa: E402
 from isearchsizer.detector import SumNode, phi_f  # noqa: E402
 
 # ------------------------------------------------------------------------------

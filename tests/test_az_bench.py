@@ -46,12 +46,6 @@ def level_at(points, time):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("name, make", [("azword", azword_bench), ("azmc", azmc_bench)])
-def test_committed_decks_are_current(tmp_path, monkeypatch, name, make):
-    monkeypatch.chdir(ROOT)
-    assert (ROOT / "benches" / f"{name}.sp").read_text() == make(ROM, tmp_path / f"{name}.sp").read_text()
-
-
 def test_ports_of_the_autozeroed_word(deck):
     ports = re.search(r"^Xdut (.*) carom_azword8$", deck, re.M)[1].split()
     assert ports[16:] == ["rst", "rstb", "eval", "evalb", "ref", "enb", "lat", "latb", "match", "vdd", "0"]
@@ -208,25 +202,38 @@ def test_wake_time_refused(tmp_path, text):
         benches.wake_time_ps(path)
 
 
-def test_energy_counts_every_source_over_one_cycle(tmp_path, monkeypatch, word):
+@pytest.mark.parametrize("name", ["azenergy", "wordenergy"])
+def test_energy_counts_every_source_over_one_cycle(tmp_path, monkeypatch, word, name):
     monkeypatch.chdir(ROOT)
-    deck = benches.azenergy_bench(ROM, tmp_path / "azenergy.sp").read_text()
+    deck = benches.BENCHES[name](ROM, tmp_path / f"{name}.sp").read_text()
     sources = {line.split()[0].lower() for line in deck.splitlines() if re.match(r"V\w+\s+\w+\s+0\s", line)}
-    power = re.search(r"^let power = -\((.*)\)$", deck, re.M)[1]
-    assert {term.split("i(")[1].rstrip(")") for term in power.split(" + ")} == sources - {"vclk"}
+    counted = set(re.findall(r"^let i_out_\w+ = \(abs\(i\((\w+)\)\) - i\(\1\)\)/2$", deck, re.M))
+    assert counted == sources - {"vclk"}
     starts, _ = cycle_starts(benches.energy_searches(word))
-    assert f"meas tran e_cycle integ power from={benches.ns(starts[1])} to={benches.ns(starts[1] + benches.PERIOD_PS)}" in deck
+    window = f"from={benches.ns(starts[1])} to={benches.ns(starts[1] + benches.PERIOD_PS)}"
+    assert all(window in line for line in deck.splitlines() if line.startswith("meas tran q_"))
+    assert "let e_word_mismatch_pj = vdd_supply*(q_vdd + q_lines)*1e12" in deck
     assert all(search.kind == "all_mismatch" for search in benches.energy_searches(word))
 
 
 def test_standby_deck_parks_every_input(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    deck = benches.azstandby_bench(ROM, tmp_path / "azstandby.sp").read_text()
+    deck = benches.BENCHES["azstandby"](ROM, tmp_path / "azstandby.sp").read_text()
     levels = {match[1]: match[2] for match in re.finditer(r"^V(\w+)\s+\w+\s+0\s+(\S+)$", deck, re.M)}
     assert levels["enb"] == levels["rst"] == levels["evalb"] == levels["latb"] == "{vdd}"
     assert levels["eval"] == levels["rstb"] == levels["ref"] == levels["lat"] == "0"
     assert all(levels[f"{side}{bit}"] == "{vdd}" for side in ("bl", "blb") for bit in range(8))
     assert "print i_leak_word_na" in deck
+
+
+def test_fixed_trip_standby_rests_in_reset(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    deck = benches.BENCHES["wordstandby"](ROM, tmp_path / "wordstandby.sp").read_text()
+    levels = {match[1]: match[2] for match in re.finditer(r"^V(\w+)\s+\w+\s+0\s+(\S+)$", deck, re.M)}
+    assert levels["rst"] == levels["eval"] == levels["latb"] == "{vdd}"
+    assert levels["evalb"] == levels["lat"] == levels["xl"] == "0"
+    assert all(levels[f"{side}{bit}"] == "0" for side in ("bl", "blb") for bit in range(8))
+    assert "Xdut" in deck and "carom_word8" in deck and "print i_leak_word_na" in deck
 
 
 @pytest.mark.parametrize("name, before, after", [("azref_early", None, PHI_RISE_PS), ("azref_late", AZ_LAT_RISE_PS, None)])

@@ -10,11 +10,13 @@ import numpy as np
 import pytest
 
 from isearchsizer import benches, characterise, kit, tables, wiring
-from isearchsizer.characterise import Condition, Gate, Inverter, Job
+from isearchsizer.characterise import Job
+from isearchsizer.devices import Condition, Gate, Inverter
 from isearchsizer.detector import ZeroedNode, zeroed_phi
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "signoff" / "carom" / "netlists" / "carom_azword8.spice"
+LOG = ROOT / "build" / "signoff" / "carom" / "spec" / "azword" / "tt" / "run.log"
 DECK = ROOT / "benches" / "azword.sp"
 SIZING = ROOT / "sizing" / "az8.toml"
 VDD = 1.2
@@ -79,22 +81,21 @@ def predicted_rises():
     return rises
 
 
-def simulated_rises(tmp_path):
-    """phi_F of searches 1 and 2 less v(SUM) just before RST falls in search 1, on the extracted word at tt."""
-    starts, _ = benches.cycle_starts(benches.word_searches(benches.rom_word(ROOT / "tests" / "cases" / "word8.rom")))
-    zeroed_at = benches.ns(starts[MATCH] + benches.RST_FALL_PS - 50)
-    body = DECK.read_text().splitlines()[1:]
-    body.insert(body.index(".endc"), f"meas tran sum_zeroed find v(xdut.sum) at={zeroed_at}")
-    deck = "\n".join(["* azword bench on the extracted carom_azword8 at tt", ".lib cornerMOSlv.lib mos_tt",
-                      ".lib cornerCAP.lib cap_typ", ".temp 27", f".param vdd={VDD:g}", f".include {NETLIST}"] + body) + "\n.end\n"
-    names = (f"sum_lat_{MATCH}", f"sum_lat_{DH1}", "sum_zeroed")
-    values = characterise.run(Job(tmp_path / "azword", deck, names), characterise.kit_environment()).values
-    return [values[f"sum_lat_{MATCH}"] - values["sum_zeroed"], values[f"sum_lat_{DH1}"] - values["sum_zeroed"]]
+def simulated_rises():
+    """phi_F of searches 1 and 2 less v(SUM) just before RST falls in search 1, from signoff's azword run at tt."""
+    if not LOG.is_file():
+        pytest.fail(f"{LOG.relative_to(ROOT)} is missing: this test reads the azword run of the last signoff run")
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", LOG.read_text(), re.M)}
+    names = (f"sum_lat_{MATCH}", f"sum_lat_{DH1}", f"sum_zero_{MATCH}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        pytest.fail(f"{LOG.relative_to(ROOT)} holds no {', '.join(missing)}")
+    return [values[f"sum_lat_{MATCH}"] - values[f"sum_zero_{MATCH}"], values[f"sum_lat_{DH1}"] - values[f"sum_zero_{MATCH}"]]
 
 
-def test_equation_five_against_the_extracted_word(tmp_path):
+def test_equation_five_against_the_extracted_word():
     predicted = predicted_rises()
-    simulated = simulated_rises(tmp_path)
+    simulated = simulated_rises()
     print(f"phi_F - V_T, predicted {[f'{rise * 1000:.2f}' for rise in predicted]} mV, "
           f"simulated {[f'{rise * 1000:.2f}' for rise in simulated]} mV")
     assert simulated[0] > 0 > simulated[1]
@@ -106,8 +107,6 @@ def test_equation_five_against_the_extracted_word(tmp_path):
 # ------------------------------------------------------------------------------
 # History at the slowest reset
 # ------------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="azdetector:crossings:ss_cold_low: the extracted word's history spread is "
-                                       "2.34 mV at ss/wcs, 1.08 V, -40 C against 2 mV (0.18 mV on the schematic)")
 def test_history_at_ss_cold_low(tmp_path):
     extracted()
     body = DECK.read_text().splitlines()[1:]

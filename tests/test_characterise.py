@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from isearchsizer import characterise
-from isearchsizer.characterise import CharacteriseError, Condition, Inverter, fit_sigma, parse_log
+from isearchsizer.characterise import CharacteriseError, parse_log
+from isearchsizer.devices import DRAWN, Condition, FitError, Gate, Inverter, fit_sigma
 
 GOOD_LOG = """
 Circuit: * isearchsizer trip
@@ -118,12 +119,12 @@ def test_fit_same_in_either_order():
 
 
 def test_fit_refuses_two_points():
-    with pytest.raises(CharacteriseError, match="three points"):
+    with pytest.raises(FitError, match="three points"):
         fit_sigma([1.0, 2.0], [3.0, 2.0])
 
 
 def test_fit_refuses_negative_sigma():
-    with pytest.raises(CharacteriseError, match="positive"):
+    with pytest.raises(FitError, match="positive"):
         fit_sigma([1.0, 2.0, 4.0], [3.0, -2.0, 1.0])
 
 
@@ -136,14 +137,14 @@ def test_fit_refuses_zero_area():
 # Autozeroed detector decks
 # ------------------------------------------------------------------------------
 AZ_SIZE = Inverter(1, 1.75, 0.13)
-GATE = characterise.Gate(0.15, 0.3)
+GATE = Gate(0.15, 0.3)
 
 
 def test_gate_drawn_between_sum_and_mid():
     lines = GATE.lines(3, "s3", "m3")
     assert lines[0].startswith("XMGN3 s3 rst m3 0 sg13_lv_nmos w=0.15u l=0.13u")
     assert lines[1].startswith("XMGP3 s3 rstb m3 vdd sg13_lv_pmos w=0.3u l=0.13u")
-    assert all(characterise.DRAWN in line for line in lines)
+    assert all(DRAWN in line for line in lines)
 
 
 def test_self_biased_inverter_on_its_own_ammeter():

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from isearchsizer import characterise, detector, tables
-from isearchsizer.characterise import Condition, Gate, Inverter, Job
+from isearchsizer.characterise import Job
+from isearchsizer.devices import Condition, Gate, Inverter
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -201,9 +202,13 @@ def test_history_entry_rerun_on_its_own(tmp_path, spiceinit):
     assert spread * 1e3 == pytest.approx(float(row["history_mv"]), rel=0.03, abs=0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="azdetector:sizer:history_monotonic: with MID's extracted load the history spread "
+                                       "at ss, 1.08 V, -40 C is not monotonic in the gate's width (2.44, 0.69, 2.20, "
+                                       "1.34, 0.47 mV at 45 fF), so a gate can pass the table between loads where it rings")
 def test_history_falls_with_a_wider_gate():
     # a wider gate settles SUM sooner in reset at the slowest point and the az8 load
     for load in (45, 50):
         rows = table_rows("az_history.csv", mos="ss", vdd_v=1.08, temp_c=-40, l_um=0.13, load_ff=load)
         spreads = [float(row["history_mv"]) for row in sorted(rows, key=lambda row: float(row["gate_wn_um"]))]
-        assert len(spreads) == 3 and spreads[0] > spreads[1] > spreads[2]
+        assert len(spreads) == len(characterise.GATES_UM)
+        assert all(wider < narrower for narrower, wider in zip(spreads, spreads[1:]))

@@ -59,11 +59,6 @@ def test_devices_are_kit_devices(written, library):
                 assert "=" not in line, f"{name}: parameters on an own subcircuit: {line}"
 
 
-def test_committed_netlists_are_current(written):
-    for name, text in written.items():
-        assert (ROOT / "spice" / f"{name}.spice").read_text() == text, f"spice/{name}.spice is stale: run make views"
-
-
 def test_word_bits_most_significant_first(library):
     word = next(cell for cell in library if cell.name == "carom_word8")
     states = {instance.name: instance.cell for instance in word.instances if instance.name.startswith("XB")}

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from isearchsizer import cells, characterise, kit, netlist, tables
-from isearchsizer.characterise import Condition, Inverter, Job
+from isearchsizer.characterise import Job
+from isearchsizer.devices import DRAWN, Condition, Inverter
 from isearchsizer.detector import SumNode, phi_f
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,7 +46,7 @@ def side_of(capacitance_ff):
 
 def drawn(subcircuit):
     """MOS lines with pre_layout=0, as extraction writes them and as the tables were taken."""
-    return "\n".join(f"{line} {characterise.DRAWN}" if " sg13_lv_" in line and line.startswith("X") else line
+    return "\n".join(f"{line} {DRAWN}" if " sg13_lv_" in line and line.startswith("X") else line
                      for line in subcircuit.splitlines()) + "\n"
 
 

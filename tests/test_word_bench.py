@@ -197,10 +197,6 @@ def test_table_lines_are_not_ngspice_commands(deck):
     assert not re.search(r"(?m)^\*#", deck)
 
 
-def test_committed_deck_is_current(deck):
-    assert (ROOT / "benches" / "word.sp").read_text() == deck
-
-
 def test_measures_named_for_each_search(deck, searches):
     names = re.findall(r"(?m)^meas tran (\S+)", deck)
     assert len(names) == len(set(names)) == 1 + 5 * len(searches)

@@ -3,6 +3,7 @@
 # ==============================================================================
 from isearchsizer.layout import bitcell, rows
 from isearchsizer.layout.draw import Box, ceil_grid, floor_grid
+from isearchsizer.layout.frame import NMOS_Y, TAP_HEIGHT, plan_for
 
 # ------------------------------------------------------------------------------
 # Floorplan (um); the transistor block sits inside the guard ring
@@ -12,14 +13,8 @@ VSS_RAIL      = (0.0, 0.6)
 TRACK_N1      = 0.95
 TRACK_MID_N   = 1.45
 TRACK_SUM     = 1.95
-NMOS_Y        = 2.45
-CHANNEL       = 1.2
-ZONE_GAP      = 0.5    # pMOS Activ top to first pMOS track
-TRACK_PITCH   = 0.5
 RING_MARGIN   = 0.6
 DEVICE_GAP    = 0.5
-NWELL_OVER    = 0.31
-TAP_HEIGHT    = 0.36
 CR_TAB_INSET  = 1.0    # plate end to outer VSS tab of C_R
 CR_TAB_PITCH  = 0.81
 EVAL_SPACE    = 0.7    # EVALB line to EVAL line, clears their Metal2 via pads
@@ -32,23 +27,6 @@ SUPPLY_X      = 0.4    # VDD drop from the bit cells' plate strap to the VDD rai
 
 def layout_plan(cell):
     return plan_for(cell.frame)
-
-
-def plan_for(frame):
-    """Heights of the detector rows, shared with the latch so that rails line up."""
-    from isearchsizer.layout import latch   # latch reads this module at import
-
-    nmos_top = NMOS_Y + rows.activ_height(frame["finger_n_um"])
-    pmos_y = nmos_top + CHANNEL
-    pmos_top = pmos_y + rows.activ_height(frame["finger_p_um"])
-    track_p1 = pmos_top + ZONE_GAP
-    track_mid_p = track_p1 + TRACK_PITCH
-    tap_y = max(track_mid_p + 0.45, latch.tap_least(frame["latch_p_um"]))
-    nwell_top = tap_y + TAP_HEIGHT + NWELL_OVER
-    ring_y = nwell_top + 0.3
-    return {"nmos_top": nmos_top, "pmos_y": pmos_y, "pmos_top": pmos_top,
-            "track_p1": track_p1, "track_mid_p": track_mid_p, "tap_y": tap_y, "nwell_top": nwell_top,
-            "height": ring_y + rows.RING_WIDTH, "vdd_y": tap_y + TAP_HEIGHT / 2}
 
 
 # ------------------------------------------------------------------------------

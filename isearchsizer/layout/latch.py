@@ -1,8 +1,9 @@
 # ==============================================================================
 # latch.py: clocked-CMOS match latch
 # ==============================================================================
-from isearchsizer.layout import detector, rows
+from isearchsizer.layout import rows
 from isearchsizer.layout.draw import Box
+from isearchsizer.layout.frame import LATCH_CHANNEL, LATCH_NMOS_TOP, LATCH_P_TRACKS, NWELL_OVER, TAP_HEIGHT, plan_for
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -20,21 +21,12 @@ PORT_LINES    = {"RST": 0.6, "LATB": 1.3, "LAT": 2.0}
 FIRST_COLUMN  = 2.8
 COLUMN_PITCH  = 1.3
 N_TRACKS      = {"LAT": 0.95, "MID": 1.45, "LATB": 1.95, "RST": 2.45, "MB": 0.95, "MATCH": 1.45}
-NMOS_TOP      = 3.45
-CHANNEL       = 1.4
-P_TRACKS      = {"LAT": 0.5, "LATB": 1.0, "RST": 1.5, "MB": 1.0}
 EDGE          = 1.0
-TAP_CLEAR     = 0.35   # top pMOS track to the VDD tap
-
-
-def tap_least(widest_p):
-    """Lowest VDD tap over the latch's pMOS row and its tracks; the detector's rows stretch to it."""
-    return NMOS_TOP + CHANNEL + rows.activ_height(widest_p) + max(P_TRACKS.values()) + TAP_CLEAR
 
 
 def draw(sheet, cell):
-    height = detector.plan_for(cell.frame)
-    pmos_y = NMOS_TOP + CHANNEL
+    height = plan_for(cell.frame)
+    pmos_y = LATCH_NMOS_TOP + LATCH_CHANNEL
     devices = {device.name: device for device in cell.devices}
     nets = {device.name: device.pins for device in cell.devices}
 
@@ -42,15 +34,15 @@ def draw(sheet, cell):
     n, p = {}, {}
     for index, (n_name, _, p_name, _) in enumerate(COLUMNS):
         x = FIRST_COLUMN + index * COLUMN_PITCH
-        n[n_name] = rows.at_x(sheet, devices[n_name], x, NMOS_TOP - rows.activ_height(rows.finger_width(devices[n_name])))
+        n[n_name] = rows.at_x(sheet, devices[n_name], x, LATCH_NMOS_TOP - rows.activ_height(rows.finger_width(devices[n_name])))
         p[p_name] = rows.at_x(sheet, devices[p_name], x, pmos_y)
     right = FIRST_COLUMN + (len(COLUMNS) - 1) * COLUMN_PITCH + 0.81 + EDGE
     p_top = max(one.active.y1 for one in p.values())
-    p_tracks = {net: p_top + offset for net, offset in P_TRACKS.items()}
+    p_tracks = {net: p_top + offset for net, offset in LATCH_P_TRACKS.items()}
     vdd_y, tap_y = height["vdd_y"], height["tap_y"]
 
     # strips: rails, jumpers between neighbours, taps to tracks
-    for row, placed, rail_y, tracks, jumper_y in (("n", n, 0.2, N_TRACKS, NMOS_TOP - 0.15), ("p", p, vdd_y, p_tracks, pmos_y + 0.15)):
+    for row, placed, rail_y, tracks, jumper_y in (("n", n, 0.2, N_TRACKS, LATCH_NMOS_TOP - 0.15), ("p", p, vdd_y, p_tracks, pmos_y + 0.15)):
         names = [column[0 if row == "n" else 2] for column in COLUMNS]
         strip_nets = [column[1 if row == "n" else 3] for column in COLUMNS]
         for index, name in enumerate(names):
@@ -77,7 +69,7 @@ def draw(sheet, cell):
         net_n, net_p = nets[n_name]["g"], nets[p_name]["g"]
         if net_n == net_p:
             sheet.box("GatPoly", gate_n.x0, gate_n.y1 - 0.02, gate_n.x1, gate_p.y0 + 0.02)
-            middle = (NMOS_TOP + pmos_y) / 2
+            middle = (LATCH_NMOS_TOP + pmos_y) / 2
             jog = sheet.box("GatPoly", gate_n.x0 - 0.42, middle - 0.165, gate_n.x1, middle + 0.165)
             cut = sheet.contacts(Box(jog.x0, jog.y0, jog.x0 + 0.3, jog.y1))
             pad = sheet.box("Metal1", cut.x0 - 0.1, cut.y0 - 0.07, cut.x1 + 0.1, cut.y1 + 0.07)
@@ -125,9 +117,9 @@ def draw(sheet, cell):
     # wells, taps, supplies
     pmos_row = Box(min(one.active.x0 for one in p.values()), pmos_y, max(one.active.x1 for one in p.values()), p_top)
     sheet.rect("pSD", pmos_row.grown(0.18, 0.3))
-    nwell_top = tap_y + detector.TAP_HEIGHT + detector.NWELL_OVER
+    nwell_top = tap_y + TAP_HEIGHT + NWELL_OVER
     sheet.box("NWell", 0.3, pmos_y - 0.31, right, nwell_top)
-    tap = Box(0.8, tap_y, right - 0.5, tap_y + detector.TAP_HEIGHT)
+    tap = Box(0.8, tap_y, right - 0.5, tap_y + TAP_HEIGHT)
     rows.ntap(sheet, tap)
     vdd = sheet.box("Metal2", 0, tap.y0, right + 0.2, tap.y1)
     for x in range(1, int(tap.x1), 2):

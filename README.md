@@ -11,20 +11,21 @@ Operating Characteristics" (section 3).
 
 Two commands, run from the repository root, do all set-up on a fresh machine.
 
-    make compile     # venv from pyproject.toml, then every view of the default cells
+    make compile     # venv from pyproject.toml, then every view, bench and sizing under build/views
     make test        # pytest, the guard-ring rule, signoff run signoff/carom.toml, then the
-                     # tests that read the netlists signoff extracted
+                     # tests that read the netlists and runs of that signoff run
 
 `make test` needs the machine's `signoff` command, which judges DRC, LVS, extraction and every
-row of the specification after extraction. The project does not carry its own copy. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. The tools ngspice, Magic, Netgen and KLayout and the kit under
-$PDK_ROOT (ihp-sg13g2) are used where the machine has them. The Python packages named in
-pyproject.toml (numpy, scipy, pandas, klayout, gdstk, spicelib, pytest) are installed from PyPI
-into .venv.
+row of the specification after extraction, and compares the committed views with the ones just
+built. The project does not carry its own copy. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The
+tools ngspice, Magic, Netgen and KLayout and the kit under $PDK_ROOT (ihp-sg13g2) are used where the
+machine has them. The Python packages named in pyproject.toml (numpy, scipy, pandas, klayout,
+gdstk, spicelib, pytest, pytest-xdist) are installed from PyPI into .venv.
 
 `.ci/run` is the CI job. It installs missing Debian packages, runs `make test`, prints
-signoff/pending and the wall time, and fails unless the verdict is PASS or OPEN.
+signoff/pending and the wall time, and fails unless the verdict is PASS or OPEN. doc/ci.rst gives
+the time of each stage on two cores.
 
 ## 2 Cells
 
@@ -65,40 +66,54 @@ The make targets are listed in the following table.
 
 | Target | Does |
 |--------|------|
-| compile | views and benches |
-| views | spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, and the autozeroed cells from sizing/az8.toml when it exists |
-| benches | benches/word.sp, mc.sp and the autozeroed word's azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late decks from the ROM word |
+| compile | views, benches and sizing |
+| views | build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, and the autozeroed cells from sizing/az8.toml when it exists |
+| benches | build/views/benches/*.sp: word, mc, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word |
+| sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), the m32 report that records it as infeasible, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time |
+| update | sizing, then views and benches, each copied over the committed sizing/, spice/ and benches/ |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
-| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 12 minutes with JOBS=4) |
+| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 25 minutes with JOBS=5) |
 | wiring | data/wiring.csv from the extracted word of the last signoff run |
-| sizing | sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4); m32 is recorded as infeasible; sizing/az8.toml for the autozeroed word (`--detector autozero`) |
-| pytest | the project's tests, less those marked extracted |
+| pytest | the project's tests, less those marked extracted, on JOBS workers (pytest-xdist, one test file a worker) |
 | rules | rules/guard_ring.py on every detector in build/gds: a closed p+ ring on VSS round its transistors |
 | signoff | signoff run signoff/carom.toml |
-| pytest-extracted | the tests that read build/signoff/carom/netlists (the x* margins against a DC trip) |
+| pytest-extracted | the tests that read build/signoff/carom (the x* margins against a DC trip, equation (5), the phase lines' charge) |
 | mc500 | outside CI: the mc rows with 500 samples (JOBS cores), then data/mc500_word8.csv |
 
-The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T`. It exits with
-status 1 and writes only its report when no size within C_1 <= 50 fF and W L <= 40 um2 serves the
-width, and with status 2 on a request it refuses. doc/sizer.rst describes its equations, tables
-and results.
+JOBS defaults to the number of cores that the job may use (`nproc`).
+
+The committed views (spice/, sizing/ and the generated decks in benches/) are never written by
+`make compile`. Signoff's LVS and benches read the fresh copies under build/views, and its rebuilt
+check compares each committed file with its fresh copy, so that a generator or table changed
+without `make update` fails CI.
+
+The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T [--out DIR]`. It
+exits with status 1 and writes only its report when no size within C_1 <= 50 fF and W L <= 40 um2
+serves the width, and with status 2 on a request it refuses. doc/sizer.rst describes its
+equations, tables and results.
 
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml and az{bits}.toml from DIR in place of
 sizing/, for trial sizings kept under build/. A file that DIR does not hold is read from sizing/,
 and the netlists' first line names the file used. Corner crossings run outside CI with
 `signoff sim signoff/crossings.toml word --corner NAME`.
-Generated files (spice/, benches/word.sp, benches/mc.sp, sizing/, data/) say in their first line which command
-wrote them. The data tables are committed, so that CI sizes and tests without rerunning
+Generated files (spice/, the decks in benches/, sizing/, data/) say in their first line which
+command wrote them. The data tables are committed, so that CI sizes and tests without rerunning
 `make characterise`.
+
+The energy benches (wordenergy, azenergy) count every source alike: VDD times the charge that it
+delivers while sourcing over one all-mismatch search, the supply included. A line source takes
+back on its falling edge what it gave on its rising one, so its net V times I is never used.
 
 ## 4 Repository
 
 The layout of the repository is as follows.
 
     isearchsizer/    cells.py (one description a cell), netlist.py, rom.py, benches.py, kit.py, cli.py,
-                     detector.py (charge balance), characterise.py, tables.py, sizer.py, wiring.py,
-                     montecarlo.py (per-sample table of mc runs)
-    isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, rows, draw, build
+                     detector.py (charge balance), devices.py (detector sizes, conditions, sigma fit),
+                     tables.py, characterise.py, sizer.py, wiring.py, montecarlo.py (per-sample table
+                     of mc runs)
+    isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, rows, frame (row heights
+                     shared by detector and latch), draw, build
     sizing/          sizes of each word width, written by the sizer, with its reports
     spice/           netlists from the netlister
     benches/         ngspice decks and their post scripts
@@ -106,6 +121,6 @@ The layout of the repository is as follows.
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
     study/           first-cut study and the equation (1) check on the extracted word
     data/            characterisation tables, wiring, first-cut tables
-    doc/             design_review.rst, sizer.rst, word8.rst, azword8.rst
+    doc/             design_review.rst, sizer.rst, word8.rst, azword8.rst, ci.rst
     tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere, faults/
                      the planted faults that signoff applies to a copy
