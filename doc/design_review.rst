@@ -206,12 +206,12 @@ covers it. Figures come from ``signoff run signoff/carom.toml`` unless another c
      - the autozero did not settle in the search, so phi_F of a search depended on the one
        before it
      - the autozero runs through the whole reset phase with EVAL high from RST rising until LAT
-       falls; the sizer keeps a gate whose history spread in data/az_history.csv is within 1 mV
-       (0.6 / 1.2 um, 0.19 mV predicted)
+       falls; the sizer keeps a gate whose history spread in data/az_history.csv, drawn with MID's
+       extracted wiring, is within 1 mV (2 / 2 um, 0.47 mV predicted)
      - az_word_history 0.00 mV at tt, ss, ff, sf and fs; outside CI
-       (signoff/crossings.toml) 0.00 mV at thirteen crossings and 2.34 mV at ss, 1.08 V, -40 C,
-       which stays open (azdetector:crossings:ss_cold_low, strict expected failure in
-       tests/test_az_point.py)
+       (signoff/crossings.toml) 0.00 mV at thirteen crossings and 0.28 mV at ss, 1.08 V, -40 C,
+       which tests/test_az_point.py reruns after every signoff run (three attempts in
+       doc/azword8.rst, section 5.1)
    * - A2
      - a reference line moving against the bitlines with LAT open raised MATCH of a D_H = 1 word
      - lines high in reset, mismatching plates fall, C_Z of C_1 / 2 on REF, REF at 0.8 ns after
@@ -221,14 +221,14 @@ covers it. Figures come from ``signoff run signoff/carom.toml`` unless another c
    * - A3
      - SUM and MID floated in standby, so the first D_H = 1 search after it read as a match
      - hold device MNH on ENB holds MID, and SUM through the closed gate, at VSS; EN rises the
-       sizer's wake time (4.62 ns) before the first CLK edge
-     - az_wake: the first search after EN rises 4.7 ns before CLK is a D_H = 1 word, 0 wrong
+       sizer's wake time (4.27 ns) before the first CLK edge
+     - az_wake: the first search after EN rises 4.3 ns before CLK is a D_H = 1 word, 0 wrong
        outputs at ss, 1.08 V, -40 C; az_standby 0.29 nA with EN low
    * - A4
      - the crowbar current of a large self-biased inverter broke the energy and standby budgets
      - inverter Wn / Wp 1 / 1.75 um, the sizer refuses inverters over 0.2 pJ of autozero energy
-     - az_energy 0.137 pJ for an all-mismatch search at tt, 1.2 V (limit 1 pJ); az_standby
-       0.29 nA (limit 20 nA)
+     - az_energy 0.293 pJ for an all-mismatch search at tt, 1.2 V, counted as VDD times each
+       source's sourced charge (limit 1 pJ, row E1 of section 5); az_standby 0.29 nA (limit 20 nA)
    * - A5
      - the specification's rows and faults named the fixed-trip word, which the array might not
        use

@@ -356,11 +356,12 @@ the extracted carom_word8, and RSTB is taken to couple to SUM as RST does.
 ---------------------------
 
 ``make characterise`` writes the tables in the following table in a second pass
-(``--tables az_trip az_charge az_inject az_wake az_sigma az_history``), which took 225 s with ``--jobs 4``
-for the first five and 495 s for az_history.
+(``--tables az_trip az_charge az_inject az_wake az_sigma az_history``). With the five gates below,
+``--tables az_inject az_wake az_sigma az_history --jobs 5`` took 1991 s.
 The inverters are Wn = 1 um at each length with the Wp/Wn nearest the centring ratio of section 2,
-and the gates are nMOS / pMOS widths of 0.15 / 0.3, 0.3 / 0.6 and 0.6 / 1.2 um at L = 0.13 um.
-MID carries 5 fF for the latch and its wiring.
+and the gates are nMOS / pMOS widths of 0.15 / 0.3, 0.3 / 0.6, 0.6 / 1.2, 1 / 2 and 2 / 2 um at
+L = 0.13 um, the last being the widest single finger that the detector generator draws. MID
+carries 5 fF for the latch and its wiring, except in the history table.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +393,7 @@ MID carries 5 fF for the latch and its wiring.
      - ss, 1.08 V, 27 C
    * - data/az_history.csv
      - history spread of phi_F of an 8-bit word (the az_sigma word with its units scaled to SUM loads
-       of 20 to 100 fF, the carom_azlatch latch on MID with 1 fF of wiring, 5 fF on MATCH)
+       of 20 to 100 fF, the carom_azlatch latch on MID with 5.55 fF of wiring, 5 fF on MATCH)
      - ss x 1.08 V x -40, 27 C, tt x 1.2 V x 27 C
 
 The gate charge of data/charge.csv is not used here. Its 90 ns ramp from 0 V leaves MID lagging,
@@ -407,8 +408,10 @@ data/az_history.csv runs the word through seven searches on the word bench's 10 
 (all-mismatch, D_H = 1, match, D_H = 1, D_H = 1, match, match) and reads phi_F as v(SUM) when LAT
 falls. Its history spread is the largest difference of phi_F between searches of equal D_H, the
 first search left out. The spread depends on the load on MID, so the deck draws the word's own latch
-there. With a 5 fF capacitor in its place, the 0.6 / 1.2 um gate gave 1.3 mV at 45 fF where the
-latch gives 0.2 mV (one-off runs, not kept).
+there with MID's wiring from the extracted carom_azword8 (6.66 fF, less the 1.10 fF to SUM that the
+deck's 0.8 fF Miller capacitor stands for). With 1 fF of wiring in its place the table had predicted
+0.19 mV for the 0.6 / 1.2 um gate at 45 fF, where the extracted word gave 2.34 mV, and with 5.55 fF
+it gives 2.20 mV (doc/azword8.rst, section 5.1).
 
 Each table is checked at one point in tests/test_hand.py, as the following table shows.
 
@@ -438,7 +441,9 @@ Each table is checked at one point in tests/test_hand.py, as the following table
    * - az_history.csv
      - 1 / 1.75 / 0.13 um inverter with the 0.15 / 0.3 um gate at ss, 1.08 V, -40 C, 45 fF rerun on
        its own, and the spread against gate width at 45 and 50 fF
-     - 5.446 mV in both, and 5.45, 2.29 and 0.19 mV at 45 fF for the three gates
+     - 2.437 mV in the table, equal in the rerun within 3 %; the spread is not monotonic in the
+       gate's width (2.44, 0.69, 2.20, 1.34 and 0.47 mV at 45 fF), a strict expected failure listed
+       as azdetector:sizer:history_monotonic
 
 7.3 Search
 ----------
@@ -499,15 +504,15 @@ scratch folder, which was not kept, before the history limit existed, so their g
      - 4.67 ns
      - 334 um2
    * - 8
-     - 1.645 um, 4.32 fF
+     - 1.48 um, 3.52 fF
      - 1.145 um, 2.15 fF
-     - 1 / 1.75 / 0.13, 0.6 / 1.2
-     - 29.26 mV, ss/bcs, 1.08 V, -40 C
-     - 0.703 mV
-     - 41.60
+     - 1 / 1.75 / 0.13, 2 / 2
+     - 24.26 mV, ss/bcs, 1.08 V, -40 C
+     - 0.682 mV
+     - 35.56
      - 19.55 uA, 0.117 pJ
-     - 4.62 ns
-     - 454 um2
+     - 4.27 ns
+     - 442 um2
    * - 16
      - 1.615 um, 4.17 fF
      - 1.145 um, 2.15 fF
@@ -520,9 +525,11 @@ scratch folder, which was not kept, before the history limit existed, so their g
      - 689 um2
 
 C_1 is set by the kit's least cap_cmim for C_Z, not by margin/sigma. For az8 the worst margin at
-each MOS corner lies between 29.3 mV (ss) and 30.9 mV (ff), and the threshold
-((margin_hi - margin_lo) / 2) moves by about a millivolt over all 135 points. The fixed trip of
-sizing/m8.toml keeps 1.7 mV at fs. C_tot of az8 is 78.1 fF at ss/wcs, 27 C. In the first az8
+each MOS corner lies between 24.3 mV (ss) and 25.5 mV (ff), and the threshold
+((margin_hi - margin_lo) / 2) lies between -2.3 and +1.5 mV over all 135 points. The 2 / 2 um
+gate's negative Q_inj raises C_Z to the kit's least at a smaller C_1 than any other gate, which
+gives the least area although the gate is the widest. The fixed trip of sizing/m8.toml keeps
+1.7 mV at fs. C_tot of az8 is 75.4 fF at ss/wcs, 1.08 V, 27 C. In the first az8
 sizing (0.15 / 0.3 um gate, 75.7 fF) 28.5 fF of it was the inverter's gate charge, mostly Miller
 charge as MID swings. That is why the margin is about half
 the 64 mV of equation (7) without C_par. The MOS mismatch part of sigma (0.18 mV) is a thirtieth of the same inverter's trip sigma (6.56 mV), so cap_cmim mismatch

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_energy_point.py: phase-line charge of the extracted word by hand
+# test_energy_point.py: phase-line charge of the extracted word, hand calculation
 # ==============================================================================
 import re
 from pathlib import Path

@@ -1,0 +1,120 @@
+=============================
+isearchsizer: CI on two cores
+=============================
+
+1 Design
+========
+
+``.ci/run`` installs what it needs, runs ``make test`` and fails unless signoff's verdict is PASS
+or OPEN. ``make test`` builds every view, bench and sizing under build/views, runs pytest on JOBS
+workers (one test file a worker), the guard-ring rule, ``signoff run signoff/carom.toml`` and the
+tests that read that signoff run. JOBS is ``nproc``, which follows the cores that ``taskset``
+leaves the job. The budget is 60 minutes on two cores, and the array and agreement words are
+expected to add about 40 thread-minutes (plan, section 3), so this step must finish within 25
+minutes.
+
+2 Measured stages
+=================
+
+Both runs were ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of main, with
+each output line time-stamped as it came. The first is main at bbc96d8, before this change, and the
+second is cc14d5b. The stages are listed in the following table in seconds of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - bbc96d8
+     - cc14d5b
+   * - venv and packages
+     - 38 (with views and benches)
+     - 40
+   * - views and benches
+     - (above)
+     - 3
+   * - sizing into build/views (five sizer runs, two at a time)
+     - not built
+     - 34
+   * - pytest
+     - 357 (one process)
+     - 109 (two workers)
+   * - rules
+     - 1
+     - 1
+   * - signoff: drc, lvs, pex, rebuilt
+     - 25
+     - 29
+   * - signoff: spec
+     - 1677
+     - 482
+   * - signoff: faults
+     - 112 (7 entries)
+     - 62 (8 entries)
+   * - pytest after signoff
+     - 34
+     - 13
+   * - whole job
+     - 2222
+     - 744
+
+The spec rows ran 183 ngspice decks at bbc96d8 and 185 at cc14d5b, the two more being the
+fixed-trip word's energy and standby benches. 160 of them are the mc and azmc decks (40 samples at
+1.08 V and 40 at 1.0 V for each word). The thread time of each kind of deck, from its run folder's
+file times, is listed in the following table in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks
+     - Runs
+     - bbc96d8
+     - cc14d5b
+   * - mc
+     - 80
+     - 1563
+     - 436
+   * - azmc
+     - 80
+     - 1498
+     - 364
+   * - word, azword, azref_early, azref_late
+     - 20
+     - 210
+     - 112
+   * - the rest (wake, energy, standby)
+     - 3 and 5
+     - 4
+     - 4
+
+The 800 ns x* ramp of the mc decks is now stepped at 100 ps (one edge) instead of 25 ps, which
+moved phi_F and the margins by under 0.01 mV. The search decks step at 50 ps, which moved the
+history spread by 0.003 mV. isearchsizer/benches.py names the runs behind both figures.
+
+3 Work that was done twice
+==========================
+
+The following were run twice in the bbc96d8 job, and each now runs once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work
+     - Before
+     - Now
+   * - m4, m8, m16 and az8 sizings
+     - pytest sized them again to compare with sizing/ (about 100 s)
+     - ``make sizing`` writes them to build/views/sizing, and the rebuilt check compares
+   * - committed netlists and decks
+     - ``make compile`` overwrote spice/ and benches/ in place, and pytest compared them with a
+       second generation, so a stale committed view could never fail
+     - written to build/views only; the rebuilt check compares each with its committed copy, and
+       the fault stale_netlist shows that a changed generator fails it
+   * - the azword run at tt
+     - tests/test_az_point.py ran the deck again after signoff for one extra measure
+     - the deck measures v(SUM) before RST falls (sum_zero_k), and the test reads signoff's run
+   * - the sizer's curves
+     - each call of a table curve converted its tuples to arrays (1 million calls a sizing)
+     - the arrays are made once; the m8 sizing took 22.6 s after the change, where pytest's m8
+       fixture had taken 41 s, with the same result byte for byte
+
+No row, corner, sample count or fault was dropped. The faults check gained stale_netlist.
