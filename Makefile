@@ -53,8 +53,10 @@ size-az8:
 
 # The committed views from the ones just built, after a change to a generator or a table
 update: sizing
+	rm -f sizing/*
 	cp $(BUILT)/sizing/* sizing/
 	$(MAKE) --no-print-directory views benches
+	rm -f spice/*.spice benches/*.sp
 	cp $(BUILT)/spice/*.spice spice/
 	cp $(BUILT)/benches/*.sp benches/
 
