@@ -118,3 +118,10 @@ The following were run twice in the bbc96d8 job, and each now runs once.
        fixture had taken 41 s, with the same result byte for byte
 
 No row, corner, sample count or fault was dropped. The faults check gained stale_netlist.
+
+4 Later runs
+============
+
+The same job at 9addbfd, which differs from cc14d5b in documents, a test and ``make update`` only,
+took 657 s on two cores (pytest 99 s, spec 420 s, faults 59 s). Without taskset, on the eight cores
+of this machine, it took 273 s at 8959ac2.
