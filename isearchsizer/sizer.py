@@ -265,7 +265,7 @@ def floorplan_area(bits, size, side, cap_width, nmos_extra, pmos_extra=0.0, cap_
     pmos_row = activ(CLOCK_RATIO * size.wp, CLOCK_L_UM, CLOCK_RATIO * size.fingers_p) + activ(size.wp, size.l, size.fingers_p) \
         + pmos_extra + 0.5
     plan = frame.plan_for({"finger_n_um": size.wn / size.fingers_n, "finger_p_um": size.wp / size.fingers_p,
-                                        "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
+                           "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
     detector_width = 0.8 + cap_width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
     height = max(bit_height, plan["height"], cap_height)
     return (bits * bit_width + detector_width + latch_width()) * height
