@@ -45,7 +45,7 @@ size-m%:
 	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing > /dev/null
 
 unserved-m%:
-	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing 2> /dev/null; \
+	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing; \
 		test $$? -eq 1
 
 size-az8:

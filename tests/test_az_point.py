@@ -81,11 +81,18 @@ def predicted_rises():
     return rises
 
 
+def post_module():
+    post = importlib.util.spec_from_file_location("word_post", ROOT / "benches" / "word_post.py")
+    module = importlib.util.module_from_spec(post)
+    post.loader.exec_module(module)
+    return module
+
+
 def simulated_rises():
     """phi_F of searches 1 and 2 less v(SUM) just before RST falls in search 1, from signoff's azword run at tt."""
     if not LOG.is_file():
         pytest.fail(f"{LOG.relative_to(ROOT)} is missing: this test reads the azword run of the last signoff run")
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", LOG.read_text(), re.M)}
+    values = post_module().read_log(LOG, re.compile(r"sum_(?:lat|zero)_\d+"))
     names = (f"sum_lat_{MATCH}", f"sum_lat_{DH1}", f"sum_zero_{MATCH}")
     missing = [name for name in names if name not in values]
     if missing:
@@ -116,7 +123,4 @@ def test_history_at_ss_cold_low(tmp_path):
     names = tuple(f"sum_lat_{search.index}" for search in searches)
     values = characterise.run(Job(tmp_path / "cold", deck, names), characterise.kit_environment()).values
     table = {search.index: {"key": search.key, "mask": search.mask, "after": search.after} for search in searches}
-    post = importlib.util.spec_from_file_location("word_post", ROOT / "benches" / "word_post.py")
-    module = importlib.util.module_from_spec(post)
-    post.loader.exec_module(module)
-    assert module.history(table, values) <= 2.0
+    assert post_module().history(table, values) <= 2.0

@@ -1,10 +1,12 @@
 # ==============================================================================
 # test_energy_point.py: phase-line charge of the extracted word, hand calculation
 # ==============================================================================
+import importlib.util
 import re
 from pathlib import Path
 
 import pytest
+from test_hand import LOV_N_UM, LOV_P_UM, TOX_N_M, TOX_P_M, cox_ff_per_um2
 
 from isearchsizer import benches
 
@@ -14,10 +16,8 @@ NETLIST = RUN / "netlists" / "carom_azword8.spice"
 LOG     = RUN / "spec" / "azenergy" / "tt" / "run.log"
 VDD     = 1.2
 
-# Kit figures (sg13g2_moslv_parm.lib at pre_layout=0), as tests/test_hand.py takes them
-EPSILON_OX = 3.9 * 8.854e-12
-TOX_M      = {"nmos": 2.2404e-9, "pmos": 1.9704e-9}
-LOV_UM     = {"nmos": (29.423 - 9.0) * 1e-3, "pmos": (25.254 - 8.85) * 1e-3}
+TOX_M   = {"nmos": TOX_N_M, "pmos": TOX_P_M}
+LOV_UM  = {"nmos": LOV_N_UM, "pmos": LOV_P_UM}
 
 # Phase edges of the autozeroed cycle in ps from CLK rising; the complements move the other way at once
 EDGES = {"rst": {benches.RST_FALL_PS: -1, benches.RST_RISE_PS: 1},
@@ -36,16 +36,15 @@ def read(path, what):
 
 
 def simulated_fc():
-    text = read(LOG, "the azenergy run at tt")
-    found = dict(re.findall(r"^q_(\w+)_fc = ([-+\d.eE]+)\s*$", text, re.M))
-    missing = [line for line in PHASES if line not in found]
+    read(LOG, "the azenergy run at tt")
+    spec = importlib.util.spec_from_file_location("word_post", ROOT / "benches" / "word_post.py")
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
+    found = post.read_log(LOG, re.compile(r"q_\w+_fc"))
+    missing = [line for line in PHASES if f"q_{line}_fc" not in found]
     if missing:
         pytest.fail(f"{LOG.relative_to(ROOT)} holds no charge of {', '.join(missing)}")
-    return {line: float(found[line]) for line in PHASES}
-
-
-def cox_ff_per_um2(kind):
-    return EPSILON_OX / TOX_M[kind] * 1e3
+    return {line: found[f"q_{line}_fc"] for line in PHASES}
 
 
 def hand_fc(text):
@@ -69,7 +68,7 @@ def hand_fc(text):
             if gate in charge:
                 width = float(re.search(r"\bw=([\d.]+)u", line)[1])
                 length = float(re.search(r"\bl=([\d.]+)u", line)[1])
-                oxide = cox_ff_per_um2(kind) * width * (length + 2 * LOV_UM[kind])
+                oxide = cox_ff_per_um2(TOX_M[kind]) * width * (length + 2 * LOV_UM[kind])
                 charge[gate] += oxide * VDD
     return charge
 
