@@ -4,6 +4,8 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 ROM      ?= tests/cases/word8.rom
+# Words of the other widths that the agreement and stretch benches run; their views may read an infeasible sizing
+WIDTHS   := 4 16
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 TARGET   ?= 4
@@ -12,8 +14,11 @@ SIZED    := 4 8 16
 UNSERVED := 32
 BUILT    := build/views
 BENCHES  := word mc wordenergy wordstandby azword azmc azwake azenergy azstandby azref_early azref_late
+# Benches of one width each, written from tests/cases/word{width}.rom: bench:width
+WIDTH_BENCHES := agree4:4 agree8:8 agree16:16 mc16:16
+OUT      ?= $(BUILT)/sizing
 
-.PHONY: compile views benches first-cut characterise sizing wiring update test pytest pytest-extracted rules signoff mc500 clean
+.PHONY: compile views benches first-cut characterise sizing update test pytest pytest-extracted rules signoff mc500 clean
 
 compile: views benches sizing
 
@@ -28,28 +33,37 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 views: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli views --rom $(ROM) --spice $(BUILT)/spice
+	for width in $(WIDTHS); do \
+		$(PYTHON) -m isearchsizer.cli views --bench-view --rom tests/cases/word$$width.rom --spice $(BUILT)/spice || exit 1; \
+	done
 
 benches: $(VENV)/installed
 	for bench in $(BENCHES); do \
 		$(PYTHON) -m isearchsizer.benches $$bench --rom $(ROM) --out $(BUILT)/benches/$$bench.sp || exit 1; \
 	done
+	for pair in $(WIDTH_BENCHES); do \
+		bench=$${pair%%:*}; width=$${pair##*:}; \
+		$(PYTHON) -m isearchsizer.benches $$bench --rom tests/cases/word$$width.rom --out $(BUILT)/benches/$$bench.sp || exit 1; \
+	done
 
-# Widths in UNSERVED are expected to be infeasible: the sizer exits 1 and writes only its report.
+# Each sizing settles on its own candidate word's extraction (isearchsizer/settle.py), drawn under build/sizing.
+# Widths in UNSERVED are expected to be infeasible: the sizer exits 1 and writes its best sizing marked infeasible.
+# OUT=sizing writes the committed folder itself, as the sizer fault's build does.
 SIZINGS := $(SIZED:%=size-m%) $(UNSERVED:%=unserved-m%) size-az8
 
 sizing: $(VENV)/installed
 	rm -rf $(BUILT)/sizing
 	$(MAKE) --no-print-directory -j$(JOBS) $(SIZINGS)
 
-size-m%:
-	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing > /dev/null
+size-m%: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(OUT) > /dev/null
 
-unserved-m%:
-	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(BUILT)/sizing; \
+unserved-m%: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(OUT); \
 		test $$? -eq 1
 
-size-az8:
-	$(PYTHON) -m isearchsizer.cli size --bits 8 --vdd $(SUPPLY) --target $(TARGET) --detector autozero --out $(BUILT)/sizing > /dev/null
+size-az8: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli size --bits 8 --vdd $(SUPPLY) --target $(TARGET) --detector autozero --out $(OUT) > /dev/null
 
 # The committed views from the ones just built, after a change to a generator or a table
 update: sizing
@@ -69,9 +83,6 @@ first-cut: $(VENV)/installed
 characterise: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS)
 	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS) --tables az_trip az_charge az_inject az_wake az_sigma az_history
-
-wiring: $(VENV)/installed
-	$(PYTHON) -m isearchsizer.cli wiring --rom $(ROM)
 
 # ------------------------------------------------------------------------------
 # Tests and signoff

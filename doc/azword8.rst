@@ -2,6 +2,23 @@
 carom_azword8: the autozeroed 8-bit word
 =========================================
 
+
+0 Redrawn on its own extraction
+===============================
+
+sizing/az8.toml is now settled by the sizer's loop on the extraction of the autozeroed candidate
+word, drawn with the TopMetal1 VSS rails of the array (doc/sizer.rst, section 2.1): C_1 of 1.495 um
+(3.59 fF), C_Z of 1.145 um (2.15 fF), the 1 / 1.75 / 0.13 um inverter and the 2 / 2 um gate, in 4
+passes. Its wiring now holds RSTB, REF and the other bitlines with their own swings, where the
+earlier sizing took the fixed-trip word's wiring with RSTB coupling as RST. The sizer's worst margin
+is 18.65 mV at ss/bcs, 1.08 V, -40 C (D_H = 1 side), C_tot 87.21 fF, sigma 0.515 mV, margin/sigma
+36.22, wake 4.27 ns and history 0.800 mV predicted (sizing/az8_report.txt). The figures of the
+sections below are those of the earlier drawing, from the runs that each names. ``signoff run
+signoff/carom.toml`` on the word as now drawn gave: DRC, LVS and pex clean; area 613.07 um2;
+az_word_function, az_word_hold, az_word_history, az_ref_early and az_ref_late 0 at tt, ss, ff, sf
+and fs; az_wake 0 wrong outputs; az_mc_errors 0 in 40 samples with sigma/mean of 0.0149 and 0.0224;
+az_energy 0.2953 pJ and az_standby 0.293 nA at tt.
+
 1 Design
 ========
 

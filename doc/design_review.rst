@@ -66,8 +66,12 @@ part that will.
        benches/mc_post.py prints signed margins; a ramp without a crossing, MID low at the
        ramp's start or a step that is not positive fails the run (tests/test_mc_bench.py). The
        sizer's charge balance fails on a phi_F outside its tables rather than clipping
-       (tests/test_detector.py). The agreement benches and the sizer_no_cgate fault are not
-       built yet (signoff/pending)
+       (tests/test_detector.py). benches/agree_post.py fails a ramp without a crossing, a zero
+       simulated margin, a missing netlist and a garbled log (tests/test_agree_post.py). The
+       planted sizer_no_cgate, applied to a copy of the project, gave agreement_m8 figures of
+       116.7 % to 827.7 % at all five corners from crossings inside the ramp (doc/sizer.rst,
+       section 5.1); signoff's fault check does not judge it while agreement_m8 fails without
+       it at fs (signoff/pending carom:faults:sizer_no_cgate)
    * - R6
      - C_R doubled in the netlister alone never reached the simulated (extracted) netlist
      - medium
@@ -135,10 +139,12 @@ shows it where the part exists.
        and ff on the extracted word (signoff run signoff/carom.toml)
    * - 5
      - the agreement figure divides by a signed simulated margin, so a failing word passes
-     - not built yet
-     - The agreement benches are not built. Rule for their post script: divide by the
-       absolute simulated margin, fail the run when it is zero, and test it with a negative
-       simulated margin and a positive prediction (pending carom:spec:agreement_m8)
+     - handled
+     - benches/agree_post.py divides by the absolute simulated margin and fails the run on a
+       zero one. tests/test_agree_post.py feeds it a negative simulated match-side margin
+       (-15 mV) against a positive prediction (15 mV), which gives 200 %, a zero simulated
+       margin, which fails, an error just past 15 % on each side, and unequal sides in both
+       orders
 
 3 Detector study
 ================
@@ -270,8 +276,12 @@ carries, and the test or run that covers it here, or the issue that will build i
        margins were 31 % to 45 % off the extracted word's
      - high
      - the sizer draws and extracts its candidate word and solves again until the sizing settles
-     - not built yet: the agreement issue builds the loop and the agreement rows on words 4, 8
-       and 16 (pending carom:spec:agreement_m4, _m8, _m16)
+     - isearchsizer/settle.py draws, extracts (``signoff extract``) and solves again until two
+       passes draw the same word (tests/test_settle.py: settling in two passes, a sizing that
+       never settles refused, each committed sizing solved again from the extraction it
+       records). Rows agreement_m4, _m8 and _m16 of ``signoff run signoff/carom.toml``: m = 8
+       within 15 % at tt, ss and ff (10.4, 11.9, 7.6 %); m = 4 at 15.6 % at ff and m = 16 at
+       24 to 35 % stay in signoff/pending (doc/sizer.rst, section 5.1)
    * - F1
      - KEY latches open from CLK falling, while LAT is high and the lines are coupled to SUM, so
        that a key launched from that edge moves a line by a whole step before the decision
@@ -291,11 +301,17 @@ carries, and the test or run that covers it here, or the issue that will build i
      - medium
      - an infeasible width still gets its best sizing, marked infeasible and refused by the
        compiler
-     - not built yet: the agreement issue (pending carom:spec:agreement_m16)
+     - sizing/m32.toml is written marked infeasible; tests/test_settle.py holds that an
+       infeasible width writes its best sizing marked, that ``isearchsizer views`` refuses it and
+       that ``--bench-view`` draws it. m = 16 is feasible at 1.08 V, and agreement_m16 and the
+       16-bit stretch rows were measured in ``signoff run signoff/carom.toml``. The compiler's
+       refusal comes with the compiler issue
    * - F4
      - SUM of a word coupled to its mirrored neighbours, which the lone word's extraction missed
        (4.3 mV on a D_H = 1 word between two matching words at C_1 = 25 fF)
      - high
      - the shared VSS rail on TopMetal1 between the SUM plates of mirrored rows
-     - not built yet: the tiler and the array bench's neighbour search come with the array issue
+     - every word is drawn with a TopMetal1 VSS rail centred on each edge (layout/word.py), and
+       the sizer's candidate word is extracted with them (doc/sizer.rst, section 2.1); the tiler
+       and the array bench's neighbour search come with the array issue
        (pending compiler:tiler, array:8x8)

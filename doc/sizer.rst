@@ -93,11 +93,12 @@ the design of least estimated area is kept. Equal areas go to the smaller invert
 smaller C_1. A design must also have a SUM-to-MID delay within 2.0 ns at every ss point, read from
 data/delay.csv at the match-side overdrive with 10 fF on MID. A width that no design within the
 bounds (C_1 <= 50 fF, W L <= 40 um2) serves is reported as infeasible with its binding reason, and
-the sizer exits with status 1 without writing a sizing. It never changes m, VDD or the target.
+the sizer exits with status 1 and writes its best sizing marked infeasible (section 4). It never
+changes m, VDD or the target.
 
 The area estimate follows the generators' floorplan (bit cell pitch of isearchsizer/layout/bitcell.py,
-detector rows, the latch generator's width). For carom_word8 it gives 541 um2
-(sizing/m8_report.txt, ``make sizing``) against the 555.67 um2 that
+detector rows, the latch generator's width, the TopMetal1 rails and their tie column). For carom_word8 it gives 637 um2
+(sizing/m8_report.txt, ``make sizing``) against the 753.55 um2 that
 ``signoff run signoff/carom.toml`` reports for the drawn word.
 
 2 Characterisation tables
@@ -140,16 +141,39 @@ schematic default) to 4.18 fC. With tables taken at pre_layout=1, the balance of
      - trip of 100 mismatch samples (mos_ss_mismatch) at Wn 1, 2, 4, 8, 16 um for each length at
        its centring ratio, their sigma and the fit of section 3
      - ss, 1.08, 1.2, 1.32 V, 27 C
-   * - data/wiring.csv
-     - SUM's wiring on the extracted carom_word8, by how its far net moves (``make wiring``, from
-       the netlists of ``signoff run signoff/carom.toml``)
-     - layout
 
 The ratios that centre the trip at tt, 1.2 V, 27 C (printed by ``make characterise``) are 1.63, 3.23, 4.64, 5.61 and 6.33 for L of
-0.13, 0.18, 0.25, 0.35 and 0.5 um. Wiring for another side is scaled from the extracted word by the
-bit cell pitch, and so are the wiring terms of other word widths. The sizing of m8, its drawing,
-its extraction and ``make wiring`` were repeated until sizing/m8.toml no longer changed (three
-passes).
+0.13, 0.18, 0.25, 0.35 and 0.5 um. SUM's wiring is not a table: each sizing takes it from its own
+candidate word's extraction (section 2.1).
+
+2.1 Wiring from the candidate word's own extraction
+---------------------------------------------------
+
+``isearchsizer size`` runs the settling loop of isearchsizer/settle.py (architecture section 4 step 3,
+design review S1), which sits above the sizer and the layout generators. Pass 1 solves with ideal
+parts (no wiring). Each later pass draws the word that the pass before it chose, as the candidate
+word 1010...1x (1 and 0 in turn, bit 0 a don't-care, so that every bit cell kind is drawn), with
+the TopMetal1 VSS rails that the array puts on both sides (architecture section 5.1, review F4). It
+writes the cells' netlists and GDS under build/sizing/{m|az}{M}/pass{N}/, runs
+``signoff extract`` on a configuration written there, and groups SUM's extracted capacitors by how
+their far net moves from reset to the decision (isearchsizer/wiring.py): the bits' own plate lines
+and XL, MID, RST, LAT, LATB, and for the autozeroed word RSTB, REF and the other bitline of each
+bit, which falls in a match; every other net (VSS with its rails, VDD, EVAL, the inverter's inner
+nodes) is still. The sizer then solves again on those groups. Within one pass the still wiring is
+stretched with the word's length as a trial side changes the bit cells' pitch, since the rails and
+SUM's strip run the whole word. The loop ends when two passes draw the same word, so the final
+sizing rests on the extraction of its own drawing, where the stretch is 1. A pass that draws again
+what the pass two before it drew has met a cycle of two drawings one grid step apart; the passes
+after it try no side under the larger of the two, which meets the target on its own wiring. A
+sizing that does not settle within 8 passes is refused with its passes (exit status 3) and no
+sizing file is written. The [extraction] table of each sizing file names the netlist, the
+candidate word, the passes, every group, the unit side and the word's length beyond its bit
+cells, and the report lists each pass. tests/test_settle.py solves each committed sizing again
+from the extraction that it records and gets the same drawing.
+
+The rails add about 2.1 fF on SUM to VSS at m = 8 (7.61 fF of still wiring against 5.47 fF on the
+word drawn without them, ``signoff extract`` of both), which lowers the step and is why every
+fixed-trip sizing grew its unit side.
 
 3 Trip sigma
 ============
@@ -209,7 +233,8 @@ oxide capacitance over the kit's charge length (tests/test_hand.py).
 =============================
 
 ``make sizing`` and ``isearchsizer size --bits 32 --vdd 1.08 --target 4`` gave the sizes in the
-following table at 1.08 V with target 4 (sizing/m{M}_report.txt lists every point).
+following table at 1.08 V with target 4 (sizing/m{M}_report.txt lists every point and every pass of
+the settling loop).
 
 .. list-table::
    :header-rows: 1
@@ -224,52 +249,58 @@ following table at 1.08 V with target 4 (sizing/m{M}_report.txt lists every poin
      - SUM to MID
      - area estimate
    * - 4
-     - 1.605 um, 4.12 fF
-     - 2.98 fF, the kit's least (12.36 fF)
+     - 1.625 um, 4.22 fF
+     - 3.01 fF, the kit's least (12.66 fF)
      - 1 / 1.5 / 0.13
-     - 26.23 mV, ff/bcs, 1.08 V, -40 C
-     - 6.44 mV
-     - 4.08
-     - 1.95 ns
-     - 321 um2
+     - 26.37 mV, ff/bcs, 1.08 V, -40 C
+     - 6.43 mV
+     - 4.10
+     - 1.93 ns
+     - 383 um2
    * - 8
-     - 1.87 um, 5.54 fF
-     - 26.72 fF (38.81 fF)
+     - 1.94 um, 5.96 fF
+     - 27.51 fF (41.69 fF)
      - 1 / 2.5 / 0.18
-     - 18.56 mV, ff/bcs, 1.08 V, 125 C
-     - 4.63 mV
+     - 18.51 mV, ff/bcs, 1.08 V, 125 C
+     - 4.62 mV
      - 4.01
-     - 1.60 ns
-     - 541 um2
+     - 1.61 ns
+     - 637 um2
    * - 16
-     - 3.14 um, 15.29 fF
-     - 206.13 fF (229.38 fF)
+     - 3.41 um, 17.99 fF
+     - 240.80 fF (269.82 fF)
      - 4 / 10 / 0.18
-     - 9.51 mV, ff/bcs, 1.08 V, 125 C
+     - 9.49 mV, ff/bcs, 1.08 V, 125 C
      - 2.37 mV
      - 4.01
-     - 0.81 ns
-     - 1560 um2
+     - 0.83 ns
+     - 1854 um2
    * - 32
-     - infeasible
-     -
-     - best 16 / 40 / 0.18 at C_1 50 fF
-     - 3.5 mV, ss/bcs, 1.2 V, -40 C
+     - infeasible, best 5.72 um, 49.99 fF
+     - 1474.82 fF (1549.78 fF)
+     - best 16 / 40 / 0.18
+     - 2.90 mV, ss/bcs, 1.2 V, -40 C
      - 1.25 mV
-     - 2.79
+     - 2.33
      -
      -
 
-The widest word served at 1.08 V with target 4 is m = 26 (C_1 47.85 fF, Wn / Wp / L of
-16 / 40 / 0.18 um, margin/sigma 4.00). Every width from 27 to 32 is infeasible: margin/sigma
-reaches 3.88, 3.65, 3.44, 3.21, 3.00 and 2.79, each with C_1 at its 50 fF bound
-(``isearchsizer size --bits M --vdd 1.08 --target 4`` for each M, and tests/test_sizer.py for
-26 and 27). The bound
-that binds from m = 27 up is C_1 <= 50 fF: a larger inverter lowers sigma but adds gate charge,
-which a capped C_1 cannot dilute. The W L <= 40 um2 bound does not bind, and the charge table
-stops at 16 um2 (Wn 32 um at 0.5 um). The m = 4 word wants less C_R than the kit's least cap_cmim
-and carries it at that minimum. The wiring of the 16- and 26-bit words is scaled from the 8-bit
-extraction and has not been extracted at those sizes.
+The passes that each sizing took are 4 (m = 4), 5 (m = 8), 4 (m = 16), 4 (m = 32) and 4 (az8).
+With the loop, ``isearchsizer size --bits M --vdd 1.08 --target 4 --out DIR`` (DIR a scratch
+folder, not kept) settled m = 20 (5 passes), 22 (7 passes, after a cycle of two sides 5 nm apart),
+23 (6 passes) and 24 (6 passes, margin/sigma 4.01), and found m = 25 and 26 infeasible. The widest
+word served at 1.08 V with target 4 is therefore m = 24. The sizer alone with ideal parts serves
+up to m = 27 (tests/test_sizer.py); the extracted wiring narrows it. From m = 25 up the bound
+that binds is C_1 <= 50 fF: a larger inverter lowers sigma but adds gate charge, which a capped C_1
+cannot dilute. The W L <= 40 um2 bound does not bind, and the charge table stops at 16 um2 (Wn 32 um
+at 0.5 um). The m = 4 word wants less C_R than the kit's least cap_cmim and carries it at that
+minimum.
+
+An infeasible width (section 4 step 5 of the plan, review F3) still gets its best sizing, the
+highest margin/sigma found within the bounds, settled on its own extraction and written with
+``status = "infeasible"`` and its reason; the sizer exits with status 1. ``isearchsizer views``
+refuses such a file with the reason unless ``--bench-view`` asks for the views of the agreement
+and stretch benches (tests/test_settle.py). ``make sizing`` writes sizing/m32.toml so.
 
 5 Against ngspice
 =================
@@ -305,8 +336,86 @@ The margins of the extracted word at the crossings of signoff/crossings.toml
 against the sizer's in doc/word8.rst, section 5. At those 16 points the sizer was 1.7 to 3.2 mV
 optimistic on the match side and 0.7 to 1.5 mV pessimistic on the D_H = 1 side.
 
-The agreement rows (agreement_m4, _m8, _m16) and their benches on extracted words, and the
-sizer_no_cgate fault, are not built yet and stay in signoff/pending.
+5.1 Agreement benches
+---------------------
+
+agree4, agree8 and agree16 (``make benches``, from tests/cases/word4.rom, word8.rom and
+word16.rom) run the mc bench's x* ramp without samples on the extracted carom_word4, 8 and 16: a
+lead-in all-mismatch, an all-match, a D_H = 1 search at the first stored bit, and the 800 ns ramp of
+that bit's line from -2 VDD to 3 VDD. benches/agree_post.py reads the corner, supply and temperature
+from the deck that ran, groups SUM's capacitors of the netlist that was simulated, checks that its
+units and C_R are those of sizing/m{M}.toml, evaluates the sizer's balance there, and prints
+margin_error_pct = 100 |predicted - simulated| / |simulated| for each side from signed margins, the
+larger of the two. A zero simulated margin, a ramp without a crossing, a missing netlist, run deck
+or sizing, and an unparsed line fail the run (tests/test_agree_post.py).
+
+``signoff run signoff/carom.toml`` gave the figures in the following table at 1.2 V, 27 C. The
+configuration adds the skewed corners sf and fs for the autozeroed word, and every row runs there
+too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Corner
+     - Predicted hi / lo (mV)
+     - ngspice hi / lo (mV)
+     - margin_error_pct
+   * - carom_word4
+     - tt, ss, ff
+     - 59.5 / 62.2, 85.4 / 43.6, 36.4 / 80.5
+     - 60.8 / 60.4, 80.1 / 48.5, 43.2 / 73.0
+     - 2.9, 10.0, 15.6
+   * - carom_word4
+     - sf, fs
+     - 32.7 / 92.5, 91.2 / 33.8
+     - 40.4 / 83.7, 85.3 / 39.4
+     - 19.1, 14.1
+   * - carom_word8
+     - tt, ss, ff
+     - 34.8 / 26.7, 42.4 / 21.3, 25.1 / 34.7
+     - 31.5 / 28.5, 37.9 / 24.0, 23.3 / 35.2
+     - 10.4, 11.9, 7.6
+   * - carom_word8
+     - sf, fs
+     - 10.5 / 54.6, 63.3 / 4.1
+     - 9.8 / 54.4, 58.8 / 7.1
+     - 7.6, 42.8
+   * - carom_word16
+     - tt, ss, ff
+     - 19.2 / 13.3, 21.6 / 11.4, 15.4 / 16.5
+     - 15.1 / 15.9, 17.4 / 14.1, 11.4 / 19.2
+     - 27.3, 23.9, 35.2
+   * - carom_word16
+     - sf, fs
+     - -5.6 / 40.3, 46.7 / -11.2
+     - -9.6 / 44.0, 42.9 / -8.5
+     - 42.1, 31.1
+
+agreement_m8 holds at tt, ss and ff; agreement_m4 misses at ff by 0.6 points and agreement_m16
+misses at every corner, and all three stay in signoff/pending with these figures (strict xfails in
+tests/test_agreement.py). In a diagnostic run on the same logs (a script that was not kept) the
+trip of data/trip.csv matched the ramp's crossing within 0.4 mV at every width and corner, and the
+kit's cap_cmim in ngspice matched kit.py's value to five digits for the units and C_R of m = 8 and
+16. The error is in phi_F: the model puts phi_F(0) 2.0 to 2.8 mV (m = 8) and 2.9 to 4.7 mV
+(m = 16) over ngspice and phi_F(1) 0.8 to 3.5 mV over, and m = 4's 1.0 to 2.1 mV under. The same
+balance agrees with ngspice within 0.35 mV on the netlister's detector (tests/test_sizer_spice.py),
+so the offset sits in what extraction changes, the inverter drawn as single fingers with its
+junction areas and the wiring groups' swings, and it grows with the inverter (4 / 10 um at m = 16).
+That is the next attempt. At the skewed corners the fixed trip leaves margins of 4 to 10 mV, on
+which a 3 mV offset is 40 %.
+
+sizer_no_cgate (tests/faults/sizer_no_cgate.patch) drops the inverter's gate charge from the
+balance (a flat Q_g(V)); its build ``make size-m8 OUT=sizing views`` resizes m = 8 into sizing/ and
+redraws the word. In a copy of the project with the patch applied,
+``signoff sim signoff/carom.toml agree8 --corner C --samples 0`` gave margin_error_pct of 197.8 %
+(tt), 277.7 % (ss), 152.5 % (ff), 116.7 % (sf) and 827.7 % (fs), each from a crossing inside the
+ramp and a negative match-side margin (-37.5 mV at tt). Signoff's fault check does not judge it,
+because agreement_m8 also fails without the fault at fs; the fault stays in signoff/pending.
+
+The 16-bit stretch rows (mc16, 40 samples at ss, 1.08 V on the extracted carom_word16) gave
+sigma/mean of 0.133 (match side) and 0.154 (D_H = 1 side), margin/sigma of 7.5 and 6.5, in
+``signoff run signoff/carom.toml``.
 
 6 Skewed MOS corners
 ====================
@@ -350,7 +459,7 @@ The margin is derived from phi_F(0) and phi_F(1), and tests/test_detector.py hol
 VDD / (2m + 1) for ideal parts at m = 4, 8 and 16 and at 1.08 V and 1.32 V. A cap corner scales
 C_Z and every C_i together. The sign of phi_F - V_T and the D_H at which it changes therefore stay
 put when every MIM value is scaled by 0.9 or 1.1, and only the margin follows. The wiring is that of
-the extracted carom_word8, and RSTB is taken to couple to SUM as RST does.
+the autozeroed candidate word's own extraction (section 2.1), RSTB and REF each with its own swing.
 
 7.2 Characterisation tables
 ---------------------------

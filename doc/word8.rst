@@ -2,6 +2,22 @@
 carom_word8: first signed-off cells
 =====================================
 
+0 Redrawn on its own extraction
+===============================
+
+carom_word8 is now drawn from the sizing that the sizer's settling loop settled on the extraction of
+its own candidate word (doc/sizer.rst, section 2.1): a unit cap_cmim of 1.94 x 1.94 um (5.96 fF),
+C_R of 9.15 x 1.94 um (27.51 fF), the same 1 / 2.5 / 0.18 um inverter, and TopMetal1 VSS rails
+centred on the word's lower and upper edges, tied to VSS in a 1.64 um column at its left end. The
+sizes and figures of sections 1 to 5 below are those of the earlier drawing (1.87 um unit, no
+rails), from the runs that each section names. ``signoff run signoff/carom.toml`` on the word as now
+drawn gave the following: DRC, LVS and pex clean on every cell; area 753.55 um2; 61.19 fF of wiring;
+word_function, word_hold and word_history 0 at tt, ss, ff, sf and fs; mc_errors 0 in 40 samples at
+ss, 1.08 V, with sigma/mean of 0.124 (match side) and 0.166 (D_H = 1 side), margin/sigma 8.1 and
+6.0; mc_1v0 sigma/mean 0.133 and 0.181 with no discrimination error; word_energy 0.1435 pJ and
+word_standby 0.290 nA at tt; agree8 margin errors of 10.4, 11.9 and 7.6 % at tt, ss and ff
+(doc/sizer.rst, section 5.1).
+
 1 Design
 ========
 

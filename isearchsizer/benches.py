@@ -170,8 +170,9 @@ def word_searches(word):
     return searches
 
 
-def mc_searches(word, ramp_bits=None):
-    """All-match and D_H = 1 at each stored bit, then a ramp cycle for each of ramp_bits (the first stored bit)."""
+def mc_searches(word, ramp_bits=None, paired=None):
+    """All-match and D_H = 1 at each stored bit of paired (default every stored bit), then a ramp cycle for each
+    of ramp_bits (the first stored bit)."""
     width = len(word)
     cared, match_key, mismatch_key = _keys(word)
     open_mask = "0" * width
@@ -185,7 +186,7 @@ def mc_searches(word, ramp_bits=None):
 
     add("all_mismatch", "lead_in", mismatch_key)
     pairs = {}
-    for bit in cared:
+    for bit in cared if paired is None else paired:
         match = add("all_match", "main", match_key)
         pairs[bit] = (match, add("dh1", "main", _flip(match_key, bit), bit=bit))
 
@@ -193,6 +194,8 @@ def mc_searches(word, ramp_bits=None):
     for bit in cared[:1] if ramp_bits is None else ramp_bits:
         if bit not in cared:
             raise ValueError(f"bit {bit} of word {word} can't mismatch, so it can't be ramped")
+        if bit not in pairs:
+            raise ValueError(f"bit {bit} of word {word} has no all-match and D_H = 1 pair to ramp between")
         key = _flip(match_key, bit)
         line = f"{'bl' if word[width - 1 - bit] == '0' else 'blb'}{bit}"
         cycle = Search(len(searches) + len(ramps), "ramp", "ramp", key, open_mask, bit,
@@ -440,10 +443,27 @@ def word_bench(rom_path, out_path):
     return _write(word_deck(word, word_searches(word), str(rom_path)), out_path)
 
 
-def mc_bench(rom_path, out_path):
-    word = rom_word(rom_path)
+def mc_bench(rom_path, out_path, bench="mc", width=None):
+    word = width_word(rom_path, bench, width)
     searches, ramps = mc_searches(word)
-    return _write(word_deck(word, searches, str(rom_path), ramps, bench="mc"), out_path)
+    return _write(word_deck(word, searches, str(rom_path), ramps, bench=bench, post="mc_post.py"), out_path)
+
+
+def agree_bench(rom_path, out_path, width):
+    """The mc bench's x* ramp without its other searches: the ramped bit's all-match and D_H = 1 pair only."""
+    bench = f"agree{width}"
+    word = width_word(rom_path, bench, width)
+    cared = _keys(word)[0]
+    searches, ramps = mc_searches(word, paired=cared[:1])
+    return _write(word_deck(word, searches, str(rom_path), ramps, bench=bench, post="agree_post.py"), out_path)
+
+
+def width_word(rom_path, bench, width):
+    """The ROM's word, refused unless it is as wide as the bench's cell."""
+    word = rom_word(rom_path)
+    if width is not None and len(word) != width:
+        raise ValueError(f"the {bench} bench runs carom_word{width}, and {rom_path} holds a {len(word)}-bit word")
+    return word
 
 
 def azword_bench(rom_path, out_path):
@@ -544,6 +564,9 @@ def wordenergy_bench(rom_path, out_path):
 
 
 BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench,
+           "agree4": lambda rom, out: agree_bench(rom, out, 4), "agree8": lambda rom, out: agree_bench(rom, out, 8),
+           "agree16": lambda rom, out: agree_bench(rom, out, 16),
+           "mc16": lambda rom, out: mc_bench(rom, out, "mc16", 16),
            "wordstandby": lambda rom, out: standby_bench(rom, out, FIXED, "wordstandby"),
            "azword": azword_bench, "azmc": azmc_bench, "azwake": azwake_bench, "azenergy": azenergy_bench,
            "azstandby": lambda rom, out: standby_bench(rom, out, AUTOZERO, "azstandby"),
@@ -562,7 +585,9 @@ def main(argv=None):
              "azword": "search bench of one autozeroed word", "azmc": "Monte Carlo bench of one autozeroed word",
              "azwake": "first searches after EN rises", "azenergy": "energy of one all-mismatch search",
              "azstandby": "supply current with EN low", "azref_early": "REF rising before the lines fall",
-             "azref_late": "REF rising after LAT opens"}
+             "azref_late": "REF rising after LAT opens",
+             "agree4": "x* ramp of carom_word4 for the sizer's agreement", "agree8": "x* ramp of carom_word8 for the sizer's agreement",
+             "agree16": "x* ramp of carom_word16 for the sizer's agreement", "mc16": "Monte Carlo bench of carom_word16"}
     for name, text in helps.items():
         bench = benches.add_parser(name, help=text)
         bench.add_argument("--rom", default="tests/cases/word8.rom")

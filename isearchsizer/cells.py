@@ -15,6 +15,15 @@ AZ_BIT_CELLS = {"0": "carom_azbit0", "1": "carom_azbit1", "x": "carom_azbitx"}
 AZ_BIT_PLATE = {"0": "BL", "1": "BLB", "x": "VDD"}
 WIDEST_FINGER_UM = 2.0
 
+# The specification's word is 8 bits wide, and its leaf cells keep the plan's names; the leaves of words of
+# other widths (other unit caps and detectors) carry the width, so that libraries of several widths never clash.
+SPEC_BITS = 8
+
+
+def leaf(name, bits):
+    return name if bits == SPEC_BITS else f"{name}_w{bits}"
+
+
 # sizing files of each detector
 SIZING_STEM = {"fixed": "m", "autozero": "az"}
 AZ_TABLES   = ("unit_cap", "zero_cap", "inverter", "gate", "hold", "latch")
@@ -65,7 +74,8 @@ def sizing_path(bits, folder=None, detector="fixed"):
     return Path(folder or ROOT / "sizing") / f"{SIZING_STEM[detector]}{bits}.toml"
 
 
-def read_sizing(bits, folder=None, detector="fixed"):
+def read_sizing(bits, folder=None, detector="fixed", infeasible_ok=False):
+    """A sizing file; one marked infeasible only where infeasible_ok (the agreement and stretch benches' views)."""
     path = sizing_path(bits, folder, detector)
     if not path.is_file():
         kind = "" if detector == "fixed" else f"{detector} "
@@ -79,6 +89,12 @@ def read_sizing(bits, folder=None, detector="fixed"):
     missing = [name for name in AZ_TABLES if name not in sizing]
     if detector == "autozero" and missing:
         raise ValueError(f"{path} lacks the table(s) {', '.join(f'[{name}]' for name in missing)}")
+    status = sizing.get("status")
+    if status == "infeasible" and not infeasible_ok:
+        raise ValueError(f"{path}: m = {bits} is infeasible ({sizing.get('reason', 'no reason given')}); its best sizing "
+                         f"is drawn only for the agreement and stretch benches (isearchsizer views --bench-view)")
+    if status not in ("sized", "infeasible", "test case"):
+        raise ValueError(f"{path}: status {status!r} is none of sized, infeasible")
     return sizing
 
 
@@ -121,13 +137,13 @@ def cmim(name, plus, minus, w, l):
 # ------------------------------------------------------------------------------
 def bit_cell(state, sizing):
     side = sizing["unit_cap"]["side_um"]
-    return Cell(BIT_CELLS[state], ("SUM", "BL", "BLB", "XL"), [cmim("C1", "SUM", BIT_PLATE[state], side, side)])
+    return Cell(leaf(BIT_CELLS[state], sizing["bits"]), ("SUM", "BL", "BLB", "XL"), [cmim("C1", "SUM", BIT_PLATE[state], side, side)])
 
 
 def az_bit_cell(state, sizing):
     """A bit cell of the autozeroed word, whose don't-care plate sits on VDD in place of XL."""
     side = sizing["unit_cap"]["side_um"]
-    return Cell(AZ_BIT_CELLS[state], ("SUM", "BL", "BLB", "VDD"), [cmim("C1", "SUM", AZ_BIT_PLATE[state], side, side)])
+    return Cell(leaf(AZ_BIT_CELLS[state], sizing["bits"]), ("SUM", "BL", "BLB", "VDD"), [cmim("C1", "SUM", AZ_BIT_PLATE[state], side, side)])
 
 
 def inverter(sizing):
@@ -181,6 +197,7 @@ def az_detector(sizing):
 
 
 def latch(sizing, name="carom_latch"):
+    name = leaf(name, sizing["bits"])
     size = sizing["latch"]
     l, fn, fp, kn, kp = size["l_um"], size["forward_wn_um"], size["forward_wp_um"], size["keeper_wn_um"], size["keeper_wp_um"]
     devices = [
@@ -238,7 +255,7 @@ def word(stored, sizing):
     instances = []
     for bit in range(bits):
         state = stored[bits - 1 - bit]
-        instances.append(Instance(f"XB{bit}", names[state], {"SUM": "SUM", "BL": f"BL{bit}", "BLB": f"BLB{bit}", third: third}))
+        instances.append(Instance(f"XB{bit}", leaf(names[state], bits), {"SUM": "SUM", "BL": f"BL{bit}", "BLB": f"BLB{bit}", third: third}))
     for instance, part in zip(("XD", "XL0"), parts):
         instances.append(Instance(instance, part.name, {net: net for net in part.ports}))
     return Cell(name, ports, [], instances, labels=("SUM",))

@@ -15,14 +15,15 @@ def views(args):
         raise SystemExit(f"{args.rom}: a word file holds one word, not {code.depth}")
     stored, bits = code.words[0], code.width
     fixed = sizing_file(args.sizing, bits, "fixed")
-    build_views(args, cells.library(stored, cells.read_sizing(bits, fixed.parent)), fixed)
+    build_views(args, cells.library(stored, cells.read_sizing(bits, fixed.parent, infeasible_ok=args.bench_view)), fixed)
 
     autozero = sizing_file(args.sizing, bits, "autozero")
     if not autozero.is_file():
         print(f"isearchsizer: {autozero} is missing, so the autozeroed cells "
               f"(carom_azdet{bits}, carom_azword{bits} and their parts) are not built")
         return 0
-    build_views(args, cells.az_library(stored, cells.read_sizing(bits, autozero.parent, "autozero")), autozero)
+    build_views(args, cells.az_library(stored, cells.read_sizing(bits, autozero.parent, "autozero", args.bench_view)),
+                autozero)
     return 0
 
 
@@ -45,8 +46,7 @@ def build_views(args, library, source):
 # Commands with their own parsers
 DELEGATED = {
     "characterise": ("isearchsizer.characterise", "the sizer's ngspice tables under data/"),
-    "size":         ("isearchsizer.sizer", "size a word's unit capacitor and inverter"),
-    "wiring":       ("isearchsizer.wiring", "SUM's wiring capacitance from the extracted word"),
+    "size":         ("isearchsizer.settle", "size a word's unit capacitor and inverter on its own extraction"),
 }
 
 
@@ -68,6 +68,8 @@ def main(argv=None):
     one.add_argument("--spice", default="spice")
     one.add_argument("--gds", default="build/gds")
     one.add_argument("--cells", nargs="*", default=[])
+    one.add_argument("--bench-view", action="store_true",
+                     help="views for the agreement and stretch benches only, which may read a sizing marked infeasible")
     one.set_defaults(run=views)
 
     args = parser.parse_args(argv)

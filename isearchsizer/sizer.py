@@ -1,9 +1,8 @@
 # ==============================================================================
 # sizer.py: sizing of fixed-trip and autozeroed words
 # ==============================================================================
-import argparse
+import json
 import math
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,6 +15,7 @@ from isearchsizer.layout import bitcell
 from isearchsizer.layout import frame
 from isearchsizer.layout import latch as latch_floorplan
 from isearchsizer.tables import DATA, TableError, load, load_autozero
+from isearchsizer.wiring import Wiring
 
 ROOT      = Path(__file__).resolve().parent.parent
 SIZING    = ROOT / "sizing"
@@ -79,10 +79,19 @@ def check_request(bits, vdd, target, supplies):
         raise SizerError(f"target margin/sigma {target:g} is not positive")
 
 
-def still_wiring(wiring, bits, side):
-    """Wiring from SUM to quiet nets, scaled from the extracted word by the bit cell's pitch, in F."""
-    pitch = bitcell.geometry(side)[0] / bitcell.geometry(wiring["side_um"])[0]
-    return (wiring["still_fixed"] + bits * wiring["still_per_bit"] * pitch) * 1e-15
+def quiet_wiring(wiring, bits, side):
+    """Wiring to quiet nets at a trial unit side, in F.
+
+    It is the extracted word's own, stretched with the word's length as the trial side changes the bit cells'
+    pitch: the VSS rails and SUM's strip run the whole word. The settling loop ends only when the side that it
+    solves for is the side that it extracted, where the stretch is 1.
+    """
+    still = wiring.still * 1e-15
+    if wiring.side <= 0:
+        return still
+    def length(unit):
+        return bits * bitcell.geometry(unit)[0] + wiring.rest
+    return still * length(side) / length(wiring.side)
 
 
 # ------------------------------------------------------------------------------
@@ -90,18 +99,22 @@ def still_wiring(wiring, bits, side):
 # ------------------------------------------------------------------------------
 @dataclass
 class Word:
-    """An inverter size with its tables at each point, and the wiring that scales with the unit side."""
+    """An inverter size with its tables at each point, and SUM's wiring from an extracted word (none: ideal parts)."""
     bits: int
     size: Inverter
     points: list
     tables: object
+    wiring: Wiring = None
     trips: np.ndarray = field(init=False)
 
     def __post_init__(self):
-        wiring = self.tables.wiring
-        self.miller = wiring["mid"] * 1e-15
-        self.plate = wiring["plate_per_bit"] * 1e-15
-        self.moving = [(wiring["rst"] * 1e-15, -1.0), (wiring["lat"] * 1e-15, 1.0), (wiring["latb"] * 1e-15, -1.0)]
+        wiring = self.wiring or Wiring(self.bits)
+        if wiring.bits != self.bits:
+            raise SizerError(f"the wiring of {wiring.source} is of a {wiring.bits}-bit word, not {self.bits} bits")
+        self.wired = wiring
+        self.miller = wiring.mid * 1e-15
+        self.plate = wiring.plate_per_bit * 1e-15
+        self.moving = [(wiring.rst * 1e-15, -1.0), (wiring.lat * 1e-15, 1.0), (wiring.latb * 1e-15, -1.0)]
         self.trips, self.gates, self.mids, self.switches, self.injected = [], [], [], [], []
         for point in self.points:
             key = (point.condition, self.size)
@@ -115,9 +128,8 @@ class Word:
                 raise TableError(f"the tables hold no {self.size} at {point}") from None
         self.trips = np.array(self.trips)
 
-    # wiring that scales with the bit cell's width
     def still(self, side):
-        return still_wiring(self.tables.wiring, self.bits, side)
+        return quiet_wiring(self.wired, self.bits, side)
 
     def unit(self, side, point):
         return kit.mim_ff(side, side, point.cap, point.temp) * 1e-15 + self.plate
@@ -268,7 +280,10 @@ def floorplan_area(bits, size, side, cap_width, nmos_extra, pmos_extra=0.0, cap_
                            "latch_p_um": max(LATCH["forward_wp_um"], LATCH["keeper_wp_um"])})
     detector_width = 0.8 + cap_width + 0.6 + 0.8 + 0.96 + max(nmos_row, pmos_row) + 2.36
     height = max(bit_height, plan["height"], cap_height)
-    return (bits * bit_width + detector_width + latch_width()) * height
+    # TopMetal1 VSS rails centred on both edges, and their tie column at the left end
+    mim = bitcell.geometry(side)[2]
+    bottom, top = frame.rail_edges(frame.SUM_LOWEST, max(mim.y1, bitcell.rail_y(mim) + bitcell.SUM_WIDTH / 2), height)
+    return (frame.TIE_WIDTH + bits * bit_width + detector_width + latch_width()) * (top - bottom)
 
 
 def word_area(bits, size, side, width):
@@ -336,7 +351,7 @@ def least_area(designs):
     return min(designs, key=lambda design: (round(design.area, 6), design.size, design.side))
 
 
-def least_side(word, fit_sigma, mc_index, target, limit, area_cap=math.inf):
+def least_side(word, fit_sigma, mc_index, target, limit, area_cap=math.inf, floor=kit.MIM_MIN_SIDE_UM):
     """Least unit side (5 nm grid) whose design meets the target, or None.
 
     Sides whose word could not be smaller than area_cap, even with the least C_R, are not tried.
@@ -349,7 +364,7 @@ def least_side(word, fit_sigma, mc_index, target, limit, area_cap=math.inf):
     at_bound = quick_ratio(word, limit, fit_sigma, mc_index)
     if at_bound is None or at_bound[0] < target * (1 - QUICK_SLACK):
         return None
-    sides = np.round(np.arange(kit.MIM_MIN_SIDE_UM, limit + 1e-9, SCAN_STEP_UM), 3)
+    sides = np.round(np.arange(floor, limit + 1e-9, SCAN_STEP_UM), 3)
     if sides[-1] < limit - 1e-9:
         sides = np.append(sides, limit)
     previous = None
@@ -358,7 +373,7 @@ def least_side(word, fit_sigma, mc_index, target, limit, area_cap=math.inf):
             return None
         quick = quick_ratio(word, side, fit_sigma, mc_index)
         if quick is not None and quick[0] >= target * (1 - QUICK_SLACK):
-            start = kit.MIM_MIN_SIDE_UM if previous is None else previous
+            start = floor if previous is None else previous
             for fine in np.round(np.arange(start, side + 1e-9, kit.GRID_UM), 3):
                 design = evaluate(word, fine, fit_sigma, mc_index, target)
                 if design is not None and meets(design, target):
@@ -398,7 +413,13 @@ def interpolate_delay(table, overdrive_mv, load_ff):
     return float(np.interp(load_ff, loads, at_load))
 
 
-def size(bits, vdd, target, folder=DATA, max_gate=MAX_GATE_UM2, max_c1=MAX_C1_FF, pairs=PAIRED):
+def size(bits, vdd, target, folder=DATA, max_gate=MAX_GATE_UM2, max_c1=MAX_C1_FF, pairs=PAIRED, wiring=None,
+         floor=0.0):
+    """The least-area design that meets the target with SUM's wiring as given (None: ideal parts), with a unit
+    side of at least floor um (the settling loop raises it to break a cycle between two drawings).
+
+    Raises Infeasible, with the design of highest margin/sigma found within bounds, when none meets it.
+    """
     tables = load(folder)
     supplies = tables.supplies()
     check_request(bits, vdd, target, supplies)
@@ -419,10 +440,10 @@ def size(bits, vdd, target, folder=DATA, max_gate=MAX_GATE_UM2, max_c1=MAX_C1_FF
     for candidate in candidates:
         if candidate.wn * candidate.l > max_gate + 1e-9:
             continue
-        word = Word(bits, candidate, chosen, tables)
+        word = Word(bits, candidate, chosen, tables, wiring)
         sigma_trip = tables.sigma_fit(vdd, candidate.l).at(candidate.wn * candidate.l) * 1e-3
         area_cap = min((design.area for design in designs), default=math.inf)
-        design = least_side(word, sigma_trip, mc_index, target, limit, area_cap)
+        design = least_side(word, sigma_trip, mc_index, target, limit, area_cap, max(kit.MIM_MIN_SIDE_UM, floor))
         if design is None and area_cap < math.inf:
             continue
         if design is None:
@@ -441,9 +462,13 @@ def size(bits, vdd, target, folder=DATA, max_gate=MAX_GATE_UM2, max_c1=MAX_C1_FF
         designs.append(design)
 
     if not designs:
+        if best is not None:
+            best.skewed = skewed_margins(best, tables, wiring)
+            if best.delay is None:
+                best.delay, best.delay_at = delay_check(best, tables)
         raise Infeasible(binding_reason(bits, vdd, target, best, max_c1, max_gate), best)
     chosen_design = least_area(designs)
-    chosen_design.skewed = skewed_margins(chosen_design, tables)
+    chosen_design.skewed = skewed_margins(chosen_design, tables, wiring)
     return chosen_design
 
 
@@ -463,11 +488,11 @@ def binding_reason(bits, vdd, target, best, max_c1, max_gate):
             f"(best {where}: {best.delay_at or 'no delay'})")
 
 
-def skewed_margins(design, tables):
+def skewed_margins(design, tables, wiring=None):
     """Margins of the chosen design at the skewed MOS corners, which the fixed trip is not sized for."""
     found = []
     chosen = points(design.vdd, SKEWED, tables.supplies())
-    word = Word(design.bits, design.size, chosen, tables)
+    word = Word(design.bits, design.size, chosen, tables, wiring)
     match, miss = word.levels(design.side, design.width)
     for index, point in enumerate(chosen):
         found.append((point, float(match[index] - word.trips[index]), float(word.trips[index] - miss[index])))
@@ -492,20 +517,24 @@ BOLTZMANN         = 1.380649e-23
 
 @dataclass
 class AzWord:
-    """An inverter and gate pair with its tables at each point."""
+    """An inverter and gate pair with its tables at each point, and SUM's wiring from an extracted word."""
     bits: int
     size: Inverter
     gate: Gate
     points: list
     tables: object
+    wiring: Wiring = None
 
     def __post_init__(self):
-        wiring = self.tables.base.wiring
-        self.miller = wiring["mid"] * 1e-15
-        self.plate = wiring["plate_per_bit"] * 1e-15
-        # RSTB is taken to couple to SUM as RST does until the autozeroed word is extracted, so their edges cancel.
-        self.moving = [(wiring["rst"] * 1e-15, -1.0), (wiring["rst"] * 1e-15, 1.0),
-                       (wiring["lat"] * 1e-15, 1.0), (wiring["latb"] * 1e-15, -1.0)]
+        wiring = self.wiring or Wiring(self.bits)
+        if wiring.bits != self.bits:
+            raise SizerError(f"the wiring of {wiring.source} is of a {wiring.bits}-bit word, not {self.bits} bits")
+        self.wired = wiring
+        self.miller = wiring.mid * 1e-15
+        self.plate = wiring.plate_per_bit * 1e-15
+        # REF rises with C_Z's plate; the other bitline of each bit falls in a match, as the lines are high in reset
+        self.moving = [(wiring.rst * 1e-15, -1.0), (wiring.rstb * 1e-15, 1.0), (wiring.lat * 1e-15, 1.0),
+                       (wiring.latb * 1e-15, -1.0), (wiring.ref * 1e-15, 1.0), (wiring.counter * 1e-15, -1.0)]
         self.trips, self.gates, self.mids, self.injected = [], [], [], []
         for point in self.points:
             condition = point.condition
@@ -525,7 +554,7 @@ class AzWord:
         return kit.mim_ff(zero_side, zero_side, point.cap, point.temp) * 1e-15
 
     def still(self, side):
-        return still_wiring(self.tables.base.wiring, self.bits, side)
+        return quiet_wiring(self.wired, self.bits, side)
 
     def gate_off(self, point):
         try:
@@ -667,9 +696,9 @@ def evaluate_az(word, side, mc_index, reference, target):
                     az_word_area(word.bits, word.size, word.gate, side, zero_side))
 
 
-def least_az_side(word, mc_index, reference, target, limit, area_cap=math.inf):
+def least_az_side(word, mc_index, reference, target, limit, area_cap=math.inf, floor=kit.MIM_MIN_SIDE_UM):
     """(least unit side whose design meets the target or None, least side that C_Z allows or None)."""
-    grid = np.round(np.arange(kit.MIM_MIN_SIDE_UM, limit + 1e-9, kit.GRID_UM), 3)
+    grid = np.round(np.arange(max(kit.MIM_MIN_SIDE_UM, floor), limit + 1e-9, kit.GRID_UM), 3)
     first = next((side for side in grid if word.zero_side(side, reference)[0] is not None), None)
     if first is None:
         return None, None
@@ -746,7 +775,8 @@ def crowbar(tables, size):
         raise TableError(f"no crowbar current of {size} at {NOMINAL[0]}, {NOMINAL[1]:g} V, {NOMINAL[2]:g} C") from None
 
 
-def size_autozero(bits, vdd, target, folder=DATA, max_c1=MAX_C1_FF):
+def size_autozero(bits, vdd, target, folder=DATA, max_c1=MAX_C1_FF, wiring=None, floor=0.0):
+    """The least-area autozeroed design that meets the target with SUM's wiring as given (None: ideal parts)."""
     tables = load_autozero(folder)
     supplies = tables.base.supplies()
     check_request(bits, vdd, target, supplies)
@@ -766,15 +796,17 @@ def size_autozero(bits, vdd, target, folder=DATA, max_c1=MAX_C1_FF):
         if current * NOMINAL[1] * RESET_NS * 1e-9 * 1e12 > ENERGY_BUDGET_PJ:
             verdicts["energy"].append((size, gate, current))
             continue
-        word = AzWord(bits, size, gate, chosen, tables)
+        word = AzWord(bits, size, gate, chosen, tables, wiring)
         area_cap = min((design.area for design in designs), default=math.inf)
-        design, first = least_az_side(word, mc_index, reference, target, limit, area_cap)
+        design, first = least_az_side(word, mc_index, reference, target, limit, area_cap, floor)
         if first is None:
             verdicts["zero"].append((size, gate, word.zero_side(limit, reference)))
             continue
         if design is None:
             if area_cap == math.inf:
-                verdicts["ratio"].append(evaluate_az(word, limit, mc_index, reference, target))
+                edge = evaluate_az(word, limit, mc_index, reference, target)
+                edge.crowbar = current
+                verdicts["ratio"].append(edge)
             continue
         design.crowbar = current
         design.wake, design.reset, design.reset_at = settling_check(design, word, tables)
@@ -788,7 +820,20 @@ def size_autozero(bits, vdd, target, folder=DATA, max_c1=MAX_C1_FF):
         designs.append(design)
 
     if not designs:
-        raise Infeasible(az_binding_reason(target, verdicts, max_c1))
+        tried = verdicts["ratio"] + verdicts["reset"] + verdicts["history"]
+        best = max(tried, key=lambda design: design.ratio) if tried else None
+        if best is not None:
+            # A best design far outside the served range may load SUM beyond the wake and history tables;
+            # its file then leaves those figures out.
+            word = AzWord(bits, best.size, best.gate, chosen, tables, wiring)
+            try:
+                if best.reset is None:
+                    best.wake, best.reset, best.reset_at = settling_check(best, word, tables)
+                if best.history is None:
+                    best.history, best.history_at = history_check(best, word, tables)
+            except TableError as error:
+                best.reset_at = best.reset_at or f"not evaluated: {error}"
+        raise Infeasible(az_binding_reason(target, verdicts, max_c1), best)
     return least_az_area(designs)
 
 
@@ -828,12 +873,23 @@ def command_line(bits, vdd, target):
     return f"isearchsizer size --bits {bits} --vdd {vdd:g} --target {target:g}"
 
 
-def sizing_text(design):
+def status_lines(status, reason, width):
+    """status, and for an infeasible width its binding reason, aligned to the file's other keys."""
+    if status not in ("sized", "infeasible"):
+        raise SizerError(f"a sizing is sized or infeasible, not {status!r}")
+    lines = [f'{"status":<{width}} = "{status}"']
+    if status == "infeasible":
+        lines.append(f'{"reason":<{width}} = {json.dumps(reason)}')
+    return lines
+
+
+def sizing_text(design, status="sized", reason=None, basis=()):
+    """basis: lines of the [extraction] table that the sizing rests on, from the settling loop."""
     size = design.size
     cr_eff = (design.bits - 1) * design.c1_ff
     lines = [
         f"# generated by {command_line(design.bits, design.vdd, design.target)} (make sizing); do not edit",
-        'status = "sized"',
+        *status_lines(status, reason, 6),
         f"bits   = {design.bits}",
         f"vdd    = {design.vdd:g}",
         f"target = {design.target:g}",
@@ -872,18 +928,23 @@ def sizing_text(design):
         f"sigma_trip_mv     = {design.sigma_trip * 1e3:.3f}",
         f"sigma_cap_mv      = {design.sigma_cap * 1e3:.3f}",
         f"margin_over_sigma = {design.ratio:.2f}",
-        f"sum_to_mid_ns     = {design.delay:.3f}",
+        *([f"sum_to_mid_ns     = {design.delay:.3f}"] if design.delay is not None else []),
         f"area_um2          = {design.area:.1f}",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + list(basis)) + "\n"
 
 
-def report_text(bits, vdd, target, design=None, infeasible=None):
+def report_text(bits, vdd, target, design=None, infeasible=None, basis=()):
+    """basis: lines naming the extraction that the sizing rests on and the passes that led to it."""
     lines = [f"{command_line(bits, vdd, target)}", ""]
     if infeasible is not None:
         lines += [f"m = {bits} at {vdd:g} V is infeasible for margin/sigma {target:g}.", f"Binding reason: {infeasible}", ""]
-        return "\n".join(lines) + "\n"
+        if design is None:
+            return "\n".join(lines + list(basis)) + "\n"
+        lines += ["Best sizing found within the bounds, written marked infeasible for the agreement and stretch benches:", ""]
     size = design.size
+    delay = (f"{design.delay:.3f} ns at {design.delay_at}" if design.delay is not None
+             else f"not met: {design.delay_at}")
     lines += [
         f"unit cap_cmim     {design.side:g} x {design.side:g} um, {design.c1_ff:.2f} fF at typ",
         f"drawn C_R         {design.width:g} x {design.side:g} um, {design.cr_ff:.2f} fF at typ "
@@ -893,7 +954,7 @@ def report_text(bits, vdd, target, design=None, infeasible=None):
         f"sigma             {design.sigma * 1e3:.3f} mV (trip {design.sigma_trip * 1e3:.3f}, cap_cmim {design.sigma_cap * 1e3:.3f}) "
         f"at ss/wcs, {vdd:g} V, 27 C",
         f"margin/sigma      {design.ratio:.2f} (target {target:g})",
-        f"SUM to MID        {design.delay:.3f} ns at {design.delay_at} (budget {DELAY_BUDGET_NS:g} ns, MID load {MID_LOAD_FF:g} fF)",
+        f"SUM to MID        {delay} (budget {DELAY_BUDGET_NS:g} ns, MID load {MID_LOAD_FF:g} fF)",
         f"area estimate     {design.area:.0f} um2",
         "",
         f"{'point':<28}{'trip V':>9}{'phi_F(0) V':>12}{'phi_F(1) V':>12}{'hi mV':>8}{'lo mV':>8}",
@@ -905,6 +966,8 @@ def report_text(bits, vdd, target, design=None, infeasible=None):
         lines += ["", "Skewed MOS corners, which the fixed trip is not sized for:"]
         for point, high, low in design.skewed:
             lines.append(f"{str(point):<28}{'':>33}{high * 1e3:>8.2f}{low * 1e3:>8.2f}")
+    if basis:
+        lines += [""] + list(basis)
     return "\n".join(lines) + "\n"
 
 
@@ -912,11 +975,11 @@ def az_command_line(bits, vdd, target):
     return f"{command_line(bits, vdd, target)} --detector autozero"
 
 
-def az_sizing_text(design):
+def az_sizing_text(design, status="sized", reason=None, basis=()):
     size, gate = design.size, design.gate
     lines = [
         f"# generated by {az_command_line(design.bits, design.vdd, design.target)}; do not edit",
-        'status   = "sized"',
+        *status_lines(status, reason, 8),
         'detector = "autozero"',
         f"bits     = {design.bits}",
         f"vdd      = {design.vdd:g}",
@@ -962,19 +1025,21 @@ def az_sizing_text(design):
         f"margin_over_sigma  = {design.ratio:.2f}",
         f"crowbar_ua         = {design.crowbar * 1e6:.2f}",
         f"autozero_energy_pj = {design.energy * 1e12:.4f}",
-        f"wake_ns            = {design.wake:.2f}",
-        f"history_mv         = {design.history * 1e3:.3f}",
+        *([f"wake_ns            = {design.wake:.2f}"] if design.wake is not None else []),
+        *([f"history_mv         = {design.history * 1e3:.3f}"] if design.history is not None else []),
         f"area_um2           = {design.area:.1f}",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + list(basis)) + "\n"
 
 
-def az_report_text(bits, vdd, target, design=None, infeasible=None):
+def az_report_text(bits, vdd, target, design=None, infeasible=None, basis=()):
     lines = [az_command_line(bits, vdd, target), ""]
     if infeasible is not None:
         lines += [f"m = {bits} at {vdd:g} V is infeasible for margin/sigma {target:g} with the autozeroed detector.",
                   f"Binding reason: {infeasible}", ""]
-        return "\n".join(lines) + "\n"
+        if design is None:
+            return "\n".join(lines + list(basis)) + "\n"
+        lines += ["Best sizing found within the bounds, written marked infeasible for the agreement and stretch benches:", ""]
     size, gate = design.size, design.gate
     ideal = design.c1_ff * 1e-15 * vdd / (2 * design.total)
     wake_point = f"{WAKE_POINT[0]}, {WAKE_POINT[1]:g} V, {WAKE_POINT[2]:g} C"
@@ -991,9 +1056,12 @@ def az_report_text(bits, vdd, target, design=None, infeasible=None):
         f"margin/sigma      {design.ratio:.2f} (target {target:g})",
         f"crowbar           {design.crowbar * 1e6:.2f} uA at tt, {NOMINAL[1]:g} V, 27 C",
         f"autozero energy   {design.energy * 1e12:.4f} pJ a search ({RESET_NS:g} ns reset, budget {ENERGY_BUDGET_PJ:g} pJ)",
-        f"wake time         {design.wake:.2f} ns at {wake_point}",
-        f"reset settling    {design.reset:.2f} ns at {design.reset_at} (budget {RESET_BUDGET_NS:g} ns)",
-        f"history spread    {design.history * 1e3:.3f} mV at {design.history_at} (budget {HISTORY_BUDGET_MV:g} mV)",
+        f"wake time         {design.wake:.2f} ns at {wake_point}" if design.wake is not None
+        else f"wake time         {design.reset_at}",
+        f"reset settling    {design.reset:.2f} ns at {design.reset_at} (budget {RESET_BUDGET_NS:g} ns)" if design.reset is not None
+        else f"reset settling    {design.reset_at}",
+        f"history spread    {design.history * 1e3:.3f} mV at {design.history_at} (budget {HISTORY_BUDGET_MV:g} mV)"
+        if design.history is not None else f"history spread    {design.reset_at}",
         f"area estimate     {design.area:.0f} um2",
         "",
         f"{'point':<28}{'V_T V':>9}{'phi_F(0) V':>12}{'phi_F(1) V':>12}{'hi mV':>8}{'lo mV':>8}",
@@ -1001,44 +1069,6 @@ def az_report_text(bits, vdd, target, design=None, infeasible=None):
     for index, point in enumerate(design.points):
         lines.append(f"{str(point):<28}{design.trips[index]:>9.4f}{design.match[index]:>12.4f}{design.miss[index]:>12.4f}"
                      f"{(design.match[index] - design.trips[index]) * 1e3:>8.2f}{(design.trips[index] - design.miss[index]) * 1e3:>8.2f}")
+    if basis:
+        lines += [""] + list(basis)
     return "\n".join(lines) + "\n"
-
-
-def write_sizing(args, prefix, search, sizing_text_of, report_text_of):
-    """Size, then write the sizing and its report, or the report alone for an infeasible width."""
-    out = Path(args.out)
-    report = out / f"{prefix}{args.bits}_report.txt"
-    try:
-        design = search(args.bits, args.vdd, args.target, args.data)
-    except Infeasible as verdict:
-        out.mkdir(parents=True, exist_ok=True)
-        report.write_text(report_text_of(args.bits, args.vdd, args.target, infeasible=verdict.reason))
-        print(f"size: m = {args.bits} infeasible: {verdict.reason}", file=sys.stderr)
-        return 1
-    except (SizerError, TableError, BalanceError) as error:
-        print(f"size: {error}", file=sys.stderr)
-        return 2
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{prefix}{args.bits}.toml").write_text(sizing_text_of(design))
-    report.write_text(report_text_of(args.bits, args.vdd, args.target, design))
-    print(report.read_text(), end="")
-    return 0
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="isearchsizer size", description="Size a word's unit capacitor and inverter.")
-    parser.add_argument("--bits", type=int, required=True)
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--target", type=float, required=True, help="margin/sigma to meet")
-    parser.add_argument("--detector", choices=["fixed", "autozero"], default="fixed")
-    parser.add_argument("--data", default=str(DATA))
-    parser.add_argument("--out", default=str(SIZING))
-    args = parser.parse_args(argv)
-
-    if args.detector == "autozero":
-        return write_sizing(args, "az", size_autozero, az_sizing_text, az_report_text)
-    return write_sizing(args, "m", size, sizing_text, report_text)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -80,7 +80,6 @@ class Tables:
     injected: dict       # Condition -> charge the reset switch takes from SUM, in C
     delays: dict         # (Condition, Inverter) -> {(overdrive_mv, load_ff): delay_ns}
     sigma_points: dict   # (vdd, L) -> [(Inverter, sigma_mv)]
-    wiring: dict         # group -> value
     folder: Path
 
     def sigma_fit(self, vdd, length):
@@ -189,29 +188,11 @@ def read_sigma(folder):
     return points
 
 
-WIRING_GROUPS = ("plate_per_bit", "still_per_bit", "still_fixed", "mid", "rst", "lat", "latb", "side_um", "bits")
-
-
-def read_wiring(folder):
-    path = Path(folder) / "wiring.csv"
-    _, rows = read_rows(path, ("group", "value"))
-    found = {}
-    for line, row in rows:
-        if row["group"] in found:
-            raise TableError(f"{path}:{line}: {row['group']} listed twice")
-        found[row["group"]] = number(path, line, row, "value")
-    missing = [name for name in WIRING_GROUPS if name not in found]
-    if missing:
-        raise TableError(f"{path}: no {', '.join(missing)}")
-    return found
-
-
 def load(folder=DATA):
     folder = Path(folder)
     gates, mids = read_charges(folder)
     switches, injected = read_switch(folder)
-    return Tables(read_trips(folder), gates, mids, switches, injected, read_delays(folder), read_sigma(folder),
-                  read_wiring(folder), folder)
+    return Tables(read_trips(folder), gates, mids, switches, injected, read_delays(folder), read_sigma(folder), folder)
 
 
 # ------------------------------------------------------------------------------

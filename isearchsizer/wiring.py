@@ -1,35 +1,89 @@
 # ==============================================================================
-# wiring.py: SUM's wiring capacitance from an extracted word
+# wiring.py: SUM's wiring capacitance by group, from a word's extracted netlist
 # ==============================================================================
-import argparse
-import csv
 import re
-import sys
+from dataclasses import dataclass, fields
 from pathlib import Path
 
-from isearchsizer import rom
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SIZE   = re.compile(r"\b([wl])=([-+\d.eE]+)u\b")
 
-ROOT      = Path(__file__).resolve().parent.parent
-GENERATOR = "make wiring (isearchsizer wiring)"
-NETLISTS  = ROOT / "build" / "signoff" / "carom" / "netlists"
-NUMBER    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SIDE      = re.compile(r"\bw=([\d.]+)u\b.*\bl=([\d.]+)u\b|\bl=([\d.]+)u\b.*\bw=([\d.]+)u\b")
-MOVING    = {"mid": "mid", "rst": "rst", "lat": "lat", "latb": "latb"}
+# Far nets of SUM's wiring that move from reset to the decision, by detector; every other net is still.
+MOVING = {"fixed": ("mid", "rst", "lat", "latb"),
+          "autozero": ("mid", "rst", "rstb", "lat", "latb", "ref")}
 
 
 class WiringError(ValueError):
     pass
 
 
-def sum_capacitors(path):
-    """{far net: farads} of every extracted wiring capacitor on SUM."""
+@dataclass(frozen=True)
+class Wiring:
+    """SUM's extracted wiring capacitance in fF by how its far net moves from reset to the decision.
+
+    plate:   to the nets that carry the bit capacitors' plates (a bit's own line, XL for a don't-care bit)
+    counter: to the other bitline of each bit, which falls in a match of the autozeroed word (lines high in
+             reset) and stays low in a match of the fixed-trip word, where it is counted as still
+    still:   to every net that does not move (VSS and its rails, VDD, EVAL, the inverter's inner nodes)
+    mid, rst, rstb, lat, latb, ref: to those nets
+    """
+    bits: int
+    plate: float = 0.0
+    counter: float = 0.0
+    still: float = 0.0
+    mid: float = 0.0
+    rst: float = 0.0
+    rstb: float = 0.0
+    lat: float = 0.0
+    latb: float = 0.0
+    ref: float = 0.0
+    source: str = "none (ideal parts: no wiring)"
+    side: float = 0.0           # unit side of the extracted word (um); 0 for ideal parts
+    rest: float = 0.0           # length of the extracted word beyond its bit cells (um)
+
+    NOT_GROUPS = ("bits", "source", "side", "rest")
+
+    @property
+    def plate_per_bit(self):
+        return self.plate / self.bits
+
+    @property
+    def total(self):
+        return sum(getattr(self, one.name) for one in fields(self) if one.name not in self.NOT_GROUPS)
+
+    def rows(self):
+        """(group, fF) of every group, for reports."""
+        return [(one.name, getattr(self, one.name)) for one in fields(self) if one.name not in self.NOT_GROUPS]
+
+
+def cell_lines(path, cell=None):
+    """(line number, line) of a netlist, only those inside .subckt CELL when a cell is named."""
     path = Path(path)
     if not path.is_file():
-        raise WiringError(f"{path} is missing: run signoff first")
+        raise WiringError(f"{path} is missing")
+    lines = list(enumerate(path.read_text().splitlines(), start=1))
+    if cell is None:
+        return lines
+    inside, kept = False, []
+    for number, line in lines:
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            inside = len(words) > 1 and words[1] == cell.lower()
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside:
+            kept.append((number, line))
+    if not kept:
+        raise WiringError(f"{path}: no subcircuit {cell}")
+    return kept
+
+
+def sum_capacitors(path, cell=None):
+    """{far net: farads} of every extracted wiring capacitor on SUM (net names in lower case)."""
     found = {}
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+    for line_number, line in cell_lines(path, cell):
         words = line.split()
-        if not words or not words[0][0] in "Cc":
+        if not words or words[0][0] not in "Cc":
             continue
         if len(words) < 4 or not NUMBER.fullmatch(words[3]):
             raise WiringError(f"{path}:{line_number}: unparsed capacitor {line.strip()!r}")
@@ -45,80 +99,56 @@ def sum_capacitors(path):
     return found
 
 
-def unit_side(path):
-    for line in Path(path).read_text().splitlines():
-        if "cap_cmim" in line:
-            size = SIDE.search(line)
-            if size:
-                values = [float(value) for value in size.groups() if value]
-                if values[0] != values[1]:
-                    raise WiringError(f"{path}: the unit cap_cmim is {values[0]} x {values[1]} um, not square")
-                return values[0]
-    raise WiringError(f"{path}: no cap_cmim")
-
-
-def groups(word, word_netlist, bit_netlist):
-    """Wiring on SUM by how its far net moves from reset to the decision (fF)."""
+def plates(word, detector):
+    """(plate nets, other bitlines) of a stored word, most significant bit first, in lower case."""
     bits = len(word)
-    plates = {("bl" if state == "0" else "blb") + str(bit) for bit, state in enumerate(reversed(word)) if state != "x"} | {"xl"}
-    on_sum = sum_capacitors(word_netlist)
-    total = {"plate": 0.0, "still": 0.0, "mid": 0.0, "rst": 0.0, "lat": 0.0, "latb": 0.0}
-    for net, farads in on_sum.items():
-        if net in plates:
-            total["plate"] += farads
-        elif net in MOVING:
-            total[MOVING[net]] += farads
+    own, other = set(), set()
+    for bit, state in enumerate(reversed(word)):
+        lines = {f"bl{bit}", f"blb{bit}"}
+        if state == "x":
+            own |= {"xl"} if detector == "fixed" else set()
+            other |= lines
+            continue
+        line = f"bl{bit}" if state == "0" else f"blb{bit}"
+        own.add(line)
+        other |= lines - {line}
+    if detector == "fixed":
+        own.add("xl")
+    if bits == 0:
+        raise WiringError("a word needs at least one bit")
+    return own, other
+
+
+def groups(path, word, detector="fixed", cell=None):
+    """Wiring of SUM in the extracted netlist of a word by group (fF)."""
+    if detector not in MOVING:
+        raise WiringError(f"no detector {detector!r}: fixed or autozero")
+    own, other = plates(word, detector)
+    values = {name: 0.0 for name in ("plate", "counter", "still") + MOVING[detector]}
+    for net, farads in sum_capacitors(path, cell).items():
+        if net in own:
+            group = "plate"
+        elif net in other:
+            group = "counter" if detector == "autozero" else "still"
+        elif net in MOVING[detector]:
+            group = net
         else:
-            total["still"] += farads
-
-    # SUM's strip over one bit cell couples to the substrate and its own lines
-    bit_caps = sum_capacitors(bit_netlist)
-    per_bit = sum(farads for net, farads in bit_caps.items() if net not in ("bl", "blb", "xl"))
-    values = {
-        "plate_per_bit": total["plate"] / bits * 1e15,
-        "still_per_bit": per_bit * 1e15,
-        "still_fixed": (total["still"] - bits * per_bit) * 1e15,
-        "mid": total["mid"] * 1e15,
-        "rst": total["rst"] * 1e15,
-        "lat": total["lat"] * 1e15,
-        "latb": total["latb"] * 1e15,
-        "side_um": unit_side(bit_netlist),
-        "bits": bits,
-    }
-    if values["still_fixed"] < 0:
-        raise WiringError(f"{word_netlist}: the bit cells' own wiring exceeds the word's quiet wiring")
-    return values
+            group = "still"
+        values[group] += farads * 1e15
+    return Wiring(len(word), source=str(path), **values)
 
 
-def write(values, path, sources):
-    with Path(path).open("w", newline="") as stream:
-        stream.write(f"# generated by {GENERATOR} from {', '.join(sources)}; do not edit\n")
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(["group", "value", "unit"])
-        for name, value in values.items():
-            unit = "um" if name == "side_um" else "" if name == "bits" else "fF"
-            writer.writerow([name, f"{value:.5g}", unit])
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="isearchsizer wiring", description="SUM's wiring from the extracted word.")
-    parser.add_argument("--rom", default="tests/cases/word8.rom")
-    parser.add_argument("--netlists", default=str(NETLISTS))
-    parser.add_argument("--out", default=str(ROOT / "data" / "wiring.csv"))
-    args = parser.parse_args(argv)
-    try:
-        word = rom.read_rom(args.rom).words[0]
-        word_netlist = Path(args.netlists) / f"carom_word{len(word)}.spice"
-        bit_netlist = Path(args.netlists) / "carom_bit0.spice"
-        values = groups(word, word_netlist, bit_netlist)
-    except (WiringError, rom.RomError) as error:
-        print(f"wiring: {error}", file=sys.stderr)
-        return 1
-    write(values, args.out, [str(Path(p).relative_to(ROOT)) if Path(p).is_relative_to(ROOT) else str(p)
-                             for p in (word_netlist, bit_netlist)])
-    print(f"wiring: wrote {args.out}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def capacitors(path, cell=None):
+    """[(plus net, minus net, w um, l um)] of every cap_cmim in a netlist, net names in lower case."""
+    found = []
+    for line_number, line in cell_lines(path, cell):
+        words = line.split()
+        if len(words) < 4 or not words[0][0] in "Xx" or "cap_cmim" not in words:
+            continue
+        sizes = dict(SIZE.findall(line))
+        if set(sizes) != {"w", "l"} or words.index("cap_cmim") != 3:
+            raise WiringError(f"{path}:{line_number}: unparsed cap_cmim {line.strip()!r}")
+        found.append((words[1].lower(), words[2].lower(), float(sizes["w"]), float(sizes["l"])))
+    if not found:
+        raise WiringError(f"{path}: no cap_cmim")
+    return found

@@ -202,11 +202,12 @@ def pin_boxes(layout, top):
 def test_swept_latch_rails_meet_detector(swept):
     paths, known = swept
     detector = next(name for name in known if name.startswith("carom_det"))
+    latch = next(name for name in known if name.startswith("carom_latch"))
     rails = {}
-    for name in (detector, "carom_latch"):
+    for name in (detector, latch):
         pins = pin_boxes(*read(paths[name]))
         rails[name] = [(pins[net].bottom, pins[net].top) for net in ("VDD", "MID", "RST")]
-    assert rails[detector] == rails["carom_latch"]
+    assert rails[detector] == rails[latch]
 
 
 def test_sizes_given_as_whole_numbers_stay_in_um():

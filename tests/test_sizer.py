@@ -14,7 +14,7 @@ from isearchsizer.sizer import Infeasible, Point, SizerError
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.08
 TARGET = 4.0
-WIDEST = 26       # widest word served at 1.08 V and margin/sigma 4 by the committed tables (doc/sizer.rst)
+WIDEST = 27       # widest word that the sizer alone serves with ideal parts at 1.08 V and margin/sigma 4 (doc/sizer.rst)
 
 
 @pytest.fixture(scope="module")
@@ -153,13 +153,3 @@ def test_refuses_non_positive_target():
 def test_missing_table_fails(tmp_path):
     with pytest.raises(tables.TableError, match="missing"):
         sizer.size(8, SUPPLY, TARGET, tmp_path)
-
-
-def test_command_line_infeasible_writes_report_only(tmp_path, monkeypatch):
-    # make sizing sizes m = 32 itself, and signoff's rebuilt check holds its report to the committed one
-    def refused(bits, *args):
-        raise Infeasible(f"m = {bits} refused by the test")
-    monkeypatch.setattr(sizer, "size", refused)
-    assert sizer.main(["--bits", "32", "--vdd", "1.08", "--target", "4", "--out", str(tmp_path)]) == 1
-    assert (tmp_path / "m32_report.txt").read_text().count("Binding reason: m = 32 refused by the test") == 1
-    assert not (tmp_path / "m32.toml").exists()

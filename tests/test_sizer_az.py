@@ -3,12 +3,14 @@
 # ==============================================================================
 import dataclasses
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from isearchsizer import kit, sizer, tables
+from isearchsizer import kit, settle, sizer, tables
+from isearchsizer.wiring import Wiring
 from isearchsizer.sizer import Infeasible, Point, SizerError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,8 @@ TARGET = 4.0
 # Autozeroed word
 # ------------------------------------------------------------------------------
 AZ_ARGS = ["--bits", "8", "--vdd", "1.08", "--target", "4", "--detector", "autozero"]
+# The wiring that the committed az8.toml rests on, so that the sizer alone gives that sizing again
+AZ_WIRING = settle.recorded_wiring(ROOT / "sizing" / "az8.toml")
 
 
 @pytest.fixture(scope="module")
@@ -29,14 +33,15 @@ def az_loaded():
 
 @pytest.fixture(scope="module")
 def az8():
-    return sizer.size_autozero(8, SUPPLY, TARGET)
+    """The committed autozeroed sizing, solved again on the extraction that its file records."""
+    return sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING)
 
 
 def az_word_for(design, az_loaded, bits=8):
     chosen = sizer.points(SUPPLY, sizer.AZ_PAIRS, az_loaded.base.supplies())
     mc_index = chosen.index(Point(*sizer.MC_POINT[:2], SUPPLY, sizer.MC_POINT[2]))
     reference = chosen.index(Point(*sizer.AZ_REFERENCE[:2], SUPPLY, sizer.AZ_REFERENCE[2]))
-    return sizer.AzWord(bits, design.size, design.gate, chosen, az_loaded), mc_index, reference
+    return sizer.AzWord(bits, design.size, design.gate, chosen, az_loaded, AZ_WIRING if bits == 8 else None), mc_index, reference
 
 
 def test_az_design_meets_target(az8):
@@ -67,7 +72,7 @@ def test_az_zero_cap_compensates_the_injection(az8, az_loaded):
 
 @pytest.mark.xfail(strict=True, reason="azdetector:sizer:mim_threshold: the 2 / 2 um gate's -0.28 fC of injection is "
                                        "compensated in C_Z, which the MIM corner scales, so the threshold moves up to "
-                                       "1.67 mV between bcs and wcs (fs, 1.32 V, 125 C) against 0.5 mV")
+                                       "1.18 mV between bcs and wcs (fs, 1.32 V, -40 C) against 0.5 mV")
 def test_az_mim_corner_moves_margin_not_threshold(az8):
     # each MOS corner, supply and temperature at bcs against wcs
     index = {str(point): k for k, point in enumerate(az8.points)}
@@ -101,27 +106,27 @@ def test_az_zero_cap_at_the_kit_least_and_just_under(az8, az_loaded):
     grid = np.round(np.arange(kit.MIM_MIN_SIDE_UM, az8.side + 1e-9, kit.GRID_UM), 3)
     firsts = {}
     for size, gate in az_loaded.candidates():
-        word = sizer.AzWord(8, size, gate, chosen, az_loaded)
+        word = sizer.AzWord(8, size, gate, chosen, az_loaded, AZ_WIRING)
         firsts[size, gate] = next((side for side in grid if word.zero_side(side, reference)[0] is not None), math.inf)
     least = firsts[az8.size, az8.gate]
     assert least == pytest.approx(az8.side)
-    assert sizer.size_autozero(8, SUPPLY, TARGET, max_c1=kit.mim_ff(least, least)).side == pytest.approx(least)
+    assert sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING, max_c1=kit.mim_ff(least, least)).side == pytest.approx(least)
 
     # just under it a pair whose C_Z reaches the kit's least at a smaller C_1 takes over, at a larger area, or none is left
     under = kit.mim_ff(least, least) - 0.01
     takers = {pair for pair, first in firsts.items() if first < least}
     if takers:
-        other = sizer.size_autozero(8, SUPPLY, TARGET, max_c1=under)
+        other = sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING, max_c1=under)
         assert (other.size, other.gate) in takers and other.area > az8.area
         assert other.history * 1e3 <= sizer.HISTORY_BUDGET_MV
     lowest = min(firsts.values())
     with pytest.raises(Infeasible, match="under the kit's least cap_cmim"):
-        sizer.size_autozero(8, SUPPLY, TARGET, max_c1=kit.mim_ff(lowest, lowest) - 0.01)
+        sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING, max_c1=kit.mim_ff(lowest, lowest) - 0.01)
 
 
 def test_az_bounds_may_only_tighten():
     with pytest.raises(SizerError, match="only tighten"):
-        sizer.size_autozero(8, SUPPLY, TARGET, max_c1=sizer.MAX_C1_FF + 0.01)
+        sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING, max_c1=sizer.MAX_C1_FF + 0.01)
 
 
 def test_az_least_area_either_order(az8):
@@ -150,31 +155,40 @@ def test_wake_takes_the_slower_neighbour_either_order():
 
 
 def test_az_missing_table_fails(tmp_path):
-    for name in ("trip.csv", "charge.csv", "switch.csv", "delay.csv", "sigma.csv", "wiring.csv"):
+    for name in ("trip.csv", "charge.csv", "switch.csv", "delay.csv", "sigma.csv"):
         (tmp_path / name).write_text((ROOT / "data" / name).read_text())
     with pytest.raises(tables.TableError, match="az_trip.csv is missing"):
         sizer.size_autozero(8, SUPPLY, TARGET, tmp_path)
 
 
+def fake_extract(design, detector, folder):
+    return Wiring(design.bits, still=5.0, source=f"{folder}/fake.spice")
+
+
 def test_az_command_line_writes_sizing(tmp_path, monkeypatch, az8):
-    monkeypatch.setattr(sizer, "size_autozero", lambda *args: az8)
-    assert sizer.main(AZ_ARGS + ["--out", str(tmp_path)]) == 0
-    assert (tmp_path / "az8.toml").read_text() == sizer.az_sizing_text(az8)
-    assert (tmp_path / "az8_report.txt").read_text() == sizer.az_report_text(8, SUPPLY, TARGET, az8)
+    monkeypatch.setattr(settle, "size_autozero", lambda *args, **kwargs: az8)
+    monkeypatch.setattr(settle, "draw_and_extract", fake_extract)
+    assert settle.main(AZ_ARGS + ["--out", str(tmp_path), "--work", str(tmp_path / "work")]) == 0
+    written = tomllib.loads((tmp_path / "az8.toml").read_text())
+    assert written["status"] == "sized" and written["detector"] == "autozero" and written["extraction"]["passes"] == 2
+    assert (tmp_path / "az8.toml").read_text().startswith(sizer.az_sizing_text(az8))
+    assert "Settled in 2 passes" in (tmp_path / "az8_report.txt").read_text()
     assert not (tmp_path / "m8.toml").exists()
 
 
-def test_az_command_line_infeasible_writes_report_only(tmp_path):
+def test_az_command_line_infeasible_writes_best_marked(tmp_path, monkeypatch):
+    monkeypatch.setattr(settle, "draw_and_extract", fake_extract)
     args = AZ_ARGS[:5] + ["1000"] + AZ_ARGS[6:]
-    assert sizer.main(args + ["--out", str(tmp_path)]) == 1
+    assert settle.main(args + ["--out", str(tmp_path), "--work", str(tmp_path / "work")]) == 1
     assert (tmp_path / "az8_report.txt").read_text().count("Binding reason: margin/sigma reaches only") == 1
-    assert not (tmp_path / "az8.toml").exists()
+    written = tomllib.loads((tmp_path / "az8.toml").read_text())
+    assert written["status"] == "infeasible" and written["reason"].startswith("margin/sigma reaches only")
 
 
 def test_az_command_line_refuses_a_supply_without_sigma(tmp_path):
     args = AZ_ARGS[:2] + ["--vdd", "1.2"] + AZ_ARGS[4:]
-    assert sizer.main(args + ["--out", str(tmp_path)]) == 2
-    assert not any(tmp_path.iterdir())
+    assert settle.main(args + ["--out", str(tmp_path), "--work", str(tmp_path / "work")]) == 2
+    assert not (tmp_path / "az8.toml").exists() and not (tmp_path / "az8_report.txt").exists()
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +202,7 @@ def runner_up(az8):
     patch = pytest.MonkeyPatch()
     patch.setattr(sizer, "load_autozero", lambda folder: dataclasses.replace(loaded, history=history))
     try:
-        return sizer.size_autozero(8, SUPPLY, TARGET)
+        return sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING)
     finally:
         patch.undo()
 
@@ -206,7 +220,7 @@ def with_history(monkeypatch, inside, spread_v):
 def test_az_history_picks_the_pair_at_the_budget_either_way(az8, runner_up, monkeypatch, which):
     chosen = {"az8": az8, "runner_up": runner_up}[which]
     with_history(monkeypatch, (chosen.size, chosen.gate), sizer.HISTORY_BUDGET_MV * 1e-3)
-    found = sizer.size_autozero(8, SUPPLY, TARGET)
+    found = sizer.size_autozero(8, SUPPLY, TARGET, wiring=AZ_WIRING)
     assert (found.size, found.gate, found.side) == (chosen.size, chosen.gate, chosen.side)
     assert found.history * 1e3 == sizer.HISTORY_BUDGET_MV
 

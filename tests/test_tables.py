@@ -10,7 +10,7 @@ from isearchsizer import tables
 from isearchsizer.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
-NAMES = ("trip.csv", "charge.csv", "switch.csv", "delay.csv", "sigma.csv", "wiring.csv")
+NAMES = ("trip.csv", "charge.csv", "switch.csv", "delay.csv", "sigma.csv")
 
 
 @pytest.fixture()
@@ -43,7 +43,7 @@ def test_missing_table_fails(copied, name):
 
 
 @pytest.mark.parametrize("name, column", [("trip.csv", "trip_v"), ("charge.csv", "x0.500"), ("delay.csv", "delay_ns"),
-                                          ("sigma.csv", "sigma_mv"), ("switch.csv", "q_inj_fc"), ("wiring.csv", "value")])
+                                          ("sigma.csv", "sigma_mv"), ("switch.csv", "q_inj_fc")])
 def test_garbled_number_fails(copied, name, column):
     path = copied / name
     header = [line for line in path.read_text().splitlines() if not line.startswith("#")][0].split(",")
@@ -79,13 +79,6 @@ def test_header_only_fails(copied):
 def test_unknown_quantity_fails(copied):
     edit(copied / "charge.csv", ",q_fc,", ",q_pc,")
     with pytest.raises(TableError, match="quantity"):
-        tables.load(copied)
-
-
-def test_missing_wiring_group_fails(copied):
-    path = copied / "wiring.csv"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("mid,")) + "\n")
-    with pytest.raises(TableError, match="no mid"):
         tables.load(copied)
 
 

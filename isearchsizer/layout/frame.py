@@ -2,6 +2,7 @@
 # frame.py: shared row heights of the detector and the latch
 # ==============================================================================
 from isearchsizer.layout import rows
+from isearchsizer.layout.draw import ceil_grid, floor_grid
 
 # ------------------------------------------------------------------------------
 # Detector rows (um)
@@ -40,3 +41,23 @@ def plan_for(frame):
     return {"nmos_top": nmos_top, "pmos_y": pmos_y, "pmos_top": pmos_top,
             "track_p1": track_p1, "track_mid_p": track_mid_p, "tap_y": tap_y, "nwell_top": nwell_top,
             "height": ring_y + rows.RING_WIDTH, "vdd_y": tap_y + TAP_HEIGHT / 2}
+
+
+# ------------------------------------------------------------------------------
+# TopMetal1 VSS rails above and below a word (um)
+# ------------------------------------------------------------------------------
+# The array mirrors adjacent rows and shares the rail on their common edge, so that no SUM faces another
+# word's SUM (architecture section 5.1). A word carries a whole rail centred on each of its edges; mirrored
+# neighbours draw the same rail on the same edge. The rails are tied to VSS in a column at the word's left end.
+RAIL_WIDTH  = 1.64    # TopMetal1 least width
+RAIL_SPACE  = 1.64    # TopMetal1 least space, SUM to the rail
+TIE_WIDTH   = 1.64    # column left of the bit cells holding the Metal1 strap and the rails' via stacks
+TIE_X       = -0.9    # centre of the strap and the stacks
+SUM_LOWEST  = 1.22    # lowest TopMetal1 of SUM: the detector's drop from its SUM track
+
+
+def rail_edges(sum_low, sum_high, top):
+    """(bottom edge, top edge) of a word: the centres of its two rails, each a least space from SUM."""
+    bottom = floor_grid(sum_low - RAIL_SPACE - RAIL_WIDTH / 2)
+    upper = max(top, ceil_grid(sum_high + RAIL_SPACE + RAIL_WIDTH / 2))
+    return bottom, upper

@@ -1,7 +1,8 @@
 # ==============================================================================
 # word.py: bit cells, detector and latch of one word
 # ==============================================================================
-from isearchsizer.layout import bitcell
+from isearchsizer.layout import bitcell, frame
+from isearchsizer.layout.detector import VSS_RAIL
 from isearchsizer.layout.draw import Box
 
 
@@ -42,6 +43,9 @@ def draw(sheet, cell, drawn):
         for x in (det_x + det_rst, latch_x + latch_rst):
             sheet.cut("Via3", x, top - 0.3, along="y")
 
+    right = latch_x + lat.outline.x1
+    bottom, upper = vss_rails(sheet, det_x, right, top)
+
     # port labels in the top cell
     sum_y = bitcell.rail_y(mim)
     sheet.pin("TopMetal1", "SUM", Box(0, sum_y - 0.5, 1.0, sum_y + 0.5))
@@ -52,7 +56,24 @@ def draw(sheet, cell, drawn):
         elif net in latch_pins:
             metal, box = latch_pins[net]
             sheet.pin(metal, net, box.moved(latch_x, 0))
-    return Box(0, 0, latch_x + lat.outline.x1, top)
+    return Box(-frame.TIE_WIDTH, bottom, right, upper)
+
+
+def vss_rails(sheet, det_x, right, top):
+    """TopMetal1 VSS rails centred on the word's lower and upper edges, tied to VSS at its left end.
+
+    The VSS rail of the detector runs on Metal1 under the bit cells (which draw no Metal1) to a strap in the
+    tie column, and the strap climbs to each rail on a via stack. Returns the edges (bottom, top).
+    """
+    shapes = _boxes(sheet, "TopMetal1", 0)
+    bottom, upper = frame.rail_edges(min(box.y0 for box in shapes), max(box.y1 for box in shapes), top)
+    half = frame.RAIL_WIDTH / 2
+    for edge in (bottom, upper):
+        sheet.box("TopMetal1", -frame.TIE_WIDTH, edge - half, right, edge + half)
+        sheet.stack("Metal1", "TopMetal1", frame.TIE_X, edge)
+    sheet.box("Metal1", frame.TIE_X - 0.3, bottom - 0.3, frame.TIE_X + 0.3, upper + 0.3)
+    sheet.box("Metal1", frame.TIE_X - 0.3, VSS_RAIL[0], det_x + 0.5, VSS_RAIL[1])
+    return bottom, upper
 
 
 def _unit_side(sheet):

@@ -1,0 +1,156 @@
+# ==============================================================================
+# test_settle.py: the settling loop, its passes, and infeasible widths
+# ==============================================================================
+import dataclasses
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from isearchsizer import cells, cli, settle, sizer
+from isearchsizer.sizer import Infeasible
+from isearchsizer.wiring import Wiring
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLY, TARGET = 1.08, 4.0
+
+
+@pytest.fixture(scope="module")
+def design4():
+    return sizer.size(4, SUPPLY, TARGET)
+
+
+def fake_extract(calls):
+    def extract(design, detector, folder):
+        calls.append((design.side, Path(folder).name))
+        return Wiring(design.bits, still=1.0 + len(calls), source=f"{folder}/fake.spice")
+    return extract
+
+
+def searcher(designs):
+    """A sizer that returns the given designs one pass after the other."""
+    queue = list(designs)
+
+    def search(bits, vdd, target, data, wiring=None, floor=0.0):
+        return queue.pop(0)
+    return search
+
+
+# ------------------------------------------------------------------------------
+# The loop
+# ------------------------------------------------------------------------------
+def test_settles_in_two_passes(design4, monkeypatch, tmp_path):
+    monkeypatch.setattr(settle, "size", searcher([design4, design4]))
+    calls = []
+    result = settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract(calls))
+    assert len(result.passes) == 2 and result.design is design4 and result.infeasible is None
+    # one extraction, of pass 1's drawing, and the final sizing rests on it
+    assert calls == [(design4.side, "pass1")]
+    assert result.wiring.still == 2.0 and result.passes[0].wiring is None and result.passes[1].wiring is result.wiring
+
+
+def test_a_sizing_that_moves_every_pass_is_refused(design4, monkeypatch, tmp_path):
+    moved = [dataclasses.replace(design4, side=design4.side + 0.005 * (index % 2)) for index in range(4)]
+    monkeypatch.setattr(settle, "size", searcher(moved))
+    calls = []
+    with pytest.raises(settle.Unsettled) as refused:
+        settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract(calls), max_passes=4)
+    assert [step.number for step in refused.value.passes] == [1, 2, 3, 4] and len(calls) == 4
+
+
+def test_unsettled_command_writes_no_sizing(design4, monkeypatch, tmp_path):
+    def never(*args, **kwargs):
+        raise settle.Unsettled([settle.Pass(1, design4, None, None), settle.Pass(2, design4, None, None)])
+    monkeypatch.setattr(settle, "settle", never)
+    (tmp_path / "m4.toml").write_text("stale\n")
+    status = settle.main(["--bits", "4", "--vdd", "1.08", "--target", "4", "--out", str(tmp_path)])
+    assert status == settle.UNSETTLED and not (tmp_path / "m4.toml").exists()
+    report = (tmp_path / "m4_report.txt").read_text()
+    assert "did not settle within 2 passes" in report and report.count("pass ") >= 2
+
+
+def test_too_few_passes_is_refused(tmp_path):
+    with pytest.raises(sizer.SizerError, match="at least 2 passes"):
+        settle.settle(4, SUPPLY, TARGET, work=tmp_path, max_passes=1)
+
+
+def test_candidate_word_holds_every_cell_kind():
+    for bits in (2, 4, 8, 13, 26):
+        word = settle.candidate_word(bits)
+        assert len(word) == bits and word[-1] == "x" and "1" in word
+        assert bits == 2 or "0" in word
+    with pytest.raises(sizer.SizerError):
+        settle.candidate_word(1)
+
+
+# ------------------------------------------------------------------------------
+# Infeasible widths keep their best sizing
+# ------------------------------------------------------------------------------
+@pytest.fixture()
+def infeasible_file(design4, monkeypatch, tmp_path):
+    def refused(bits, vdd, target, data, wiring=None, floor=0.0):
+        raise Infeasible(f"m = {bits} refused by the test", design4)
+    monkeypatch.setattr(settle, "size", refused)
+    monkeypatch.setattr(settle, "draw_and_extract", fake_extract([]))
+    out = tmp_path / "sizing"
+    status = settle.main(["--bits", "4", "--vdd", "1.08", "--target", "4", "--out", str(out), "--work", str(tmp_path)])
+    assert status == settle.INFEASIBLE
+    return out
+
+
+def test_infeasible_width_writes_its_best_sizing_marked(infeasible_file, design4):
+    sizing = tomllib.loads((infeasible_file / "m4.toml").read_text())
+    assert sizing["status"] == "infeasible" and sizing["reason"] == "m = 4 refused by the test"
+    assert sizing["unit_cap"]["side_um"] == design4.side and sizing["extraction"]["passes"] == 2
+    report = (infeasible_file / "m4_report.txt").read_text()
+    assert "Binding reason: m = 4 refused by the test" in report and "Best sizing" in report
+
+
+def test_product_view_of_an_infeasible_sizing_is_refused(infeasible_file, tmp_path, capsys):
+    with pytest.raises(ValueError, match="infeasible"):
+        cells.read_sizing(4, infeasible_file)
+    args = ["views", "--rom", str(ROOT / "tests" / "cases" / "word4.rom"), "--sizing", str(infeasible_file),
+            "--views", "spice", "--spice", str(tmp_path / "spice")]
+    assert cli.main(args) == 1
+    assert "infeasible" in capsys.readouterr().err and not (tmp_path / "spice" / "carom_word4.spice").exists()
+
+
+def test_bench_view_of_an_infeasible_sizing_is_drawn(infeasible_file, tmp_path):
+    args = ["views", "--bench-view", "--rom", str(ROOT / "tests" / "cases" / "word4.rom"), "--sizing", str(infeasible_file),
+            "--views", "spice", "--spice", str(tmp_path / "spice")]
+    assert cli.main(args) == 0
+    assert (tmp_path / "spice" / "carom_word4.spice").is_file()
+
+
+def test_garbled_status_is_refused(tmp_path):
+    text = (ROOT / "sizing" / "m4.toml").read_text().replace('status = "sized"', 'status = "nearly"')
+    (tmp_path / "m4.toml").write_text(text)
+    with pytest.raises(ValueError, match="none of sized"):
+        cells.read_sizing(4, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# The committed sizings rest on the extraction that they record
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("stem, detector", [("m4", "fixed"), ("m8", "fixed"), ("m16", "fixed"), ("az8", "autozero")])
+def test_committed_sizing_is_solved_again_from_its_recorded_extraction(stem, detector):
+    path = ROOT / "sizing" / f"{stem}.toml"
+    recorded = settle.recorded_wiring(path)
+    search = sizer.size_autozero if detector == "autozero" else sizer.size
+    again = search(recorded.bits, SUPPLY, TARGET, wiring=recorded)
+    written = tomllib.loads(path.read_text())
+    inverter = written["inverter"]
+    assert (again.size.wn, again.size.wp, again.size.l) == (inverter["wn_um"], inverter["wp_um"], inverter["l_um"])
+    assert again.side == written["unit_cap"]["side_um"]
+    if detector == "autozero":
+        assert (again.zero_side, again.gate.wn, again.gate.wp) == (written["zero_cap"]["w_um"], written["gate"]["wn_um"],
+                                                                   written["gate"]["wp_um"])
+    else:
+        assert again.width == written["reference_cap"]["w_um"]
+
+
+def test_sizing_without_an_extraction_table_is_refused(tmp_path):
+    text = (ROOT / "sizing" / "m4.toml").read_text().split("[extraction]")[0]
+    (tmp_path / "m4.toml").write_text(text)
+    with pytest.raises(ValueError, match="records no extraction"):
+        settle.recorded_wiring(tmp_path / "m4.toml")

@@ -56,9 +56,18 @@ hold devices are one finger each, 0.15 to 2 um wide.
 
 The generators draw every sizing in the sizer's range: unit side 1.145 to 5.8 um, C_R from the
 kit's least MIM up to 150 um long at the unit's height, Wn 1 to 16 um with Wp/Wn 1 to 8 and L 0.13
-to 0.5 um in fingers of 0.15 to 2 um, and words of 4, 8 and 16 bits. C_R stays one plate. The
+to 0.5 um in fingers of 0.15 to 2 um, and words of 4 to 24 bits (the widths that the sizer serves
+at 1.08 V with margin/sigma 4). The sizer's settling loop drew and extracted m = 20 to 24 and the
+infeasible m = 32 (C_R 170 um) without DRC; carom_word4, carom_word8 and carom_word16
+(tests/cases/word4.rom, word8.rom, word16.rom) go through DRC, LVS and pex in `signoff run`. C_R stays one plate. The
 inverter stays one row of each type, so that a high Wp/Wn gives a long detector (about 170 um for
 Wn 16 um at Wp/Wn 8). Units under 1.41 um pull BL and XL in towards BLB.
+
+Every word carries a TopMetal1 VSS rail centred on its lower and upper edges, 1.64 um from SUM,
+tied to VSS through a Metal1 strap in a 1.64 um column at its left end; mirrored rows of the array
+share them (architecture section 5.1). The leaf cells of the 8-bit word keep the names above; those
+of words of other widths carry the width (carom_bit0_w4, carom_latch_w16), as their unit caps and
+detectors differ.
 
 ## 3 Commands
 
@@ -67,13 +76,12 @@ The make targets are listed in the following table.
 | Target | Does |
 |--------|------|
 | compile | views, benches and sizing |
-| views | build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, and the autozeroed cells from sizing/az8.toml when it exists |
-| benches | build/views/benches/*.sp: word, mc, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word |
-| sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), the m32 report that records it as infeasible, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time |
+| views | build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, the autozeroed cells from sizing/az8.toml when it exists, and the bench views of carom_word4 and carom_word16 |
+| benches | build/views/benches/*.sp: word, mc, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word; agree4, agree8, agree16 and mc16 from tests/cases/word{4,8,16}.rom |
+| sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), m32.toml marked infeasible with its report, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time; each settles on its own candidate word's extraction under build/sizing; `make size-m8 OUT=sizing` writes one into sizing/ |
 | update | sizing, then views and benches, each copied over the committed sizing/, spice/ and benches/ |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
 | characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 25 minutes with JOBS=5) |
-| wiring | data/wiring.csv from the extracted word of the last signoff run |
 | pytest | the project's tests, less those marked extracted, on JOBS workers (pytest-xdist, one test file a worker) |
 | rules | rules/guard_ring.py on every detector in build/gds: a closed p+ ring on VSS round its transistors |
 | signoff | signoff run signoff/carom.toml |
@@ -87,10 +95,15 @@ The committed views (spice/, sizing/ and the generated decks in benches/) are ne
 check compares each committed file with its fresh copy, so that a generator or table changed
 without `make update` fails CI.
 
-The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T [--out DIR]`. It
-exits with status 1 and writes only its report when no size within C_1 <= 50 fF and W L <= 40 um2
-serves the width, and with status 2 on a request it refuses. doc/sizer.rst describes its
-equations, tables and results.
+The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T [--detector
+autozero] [--out DIR] [--work DIR]`. It solves, draws its candidate word, extracts it with
+`signoff extract`, and solves again until two passes draw the same word (at most 8 passes); the
+sizing file's [extraction] table names the netlist it rests on. It exits with status 1 when no size
+within C_1 <= 50 fF and W L <= 40 um2 serves the width, and then writes its best sizing marked
+`status = "infeasible"`, which `isearchsizer views` refuses unless `--bench-view` asks for the
+agreement and stretch benches' views. It exits with status 2 on a request it refuses and with 3,
+writing no sizing, when the loop does not settle. doc/sizer.rst describes its equations, tables,
+loop and results, and the agreement benches agree4, agree8 and agree16 (benches/agree_post.py).
 
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml and az{bits}.toml from DIR in place of
 sizing/, for trial sizings kept under build/. A file that DIR does not hold is read from sizing/,
@@ -110,8 +123,9 @@ The layout of the repository is as follows.
 
     isearchsizer/    cells.py (one description a cell), netlist.py, rom.py, benches.py, kit.py, cli.py,
                      detector.py (charge balance), devices.py (detector sizes, conditions, sigma fit),
-                     tables.py, characterise.py, sizer.py, wiring.py, montecarlo.py (per-sample table
-                     of mc runs)
+                     tables.py, characterise.py, sizer.py, wiring.py (SUM's extracted wiring by group),
+                     settle.py (the settling loop over sizer, layout and signoff extract), agreement.py
+                     (the sizer's model of one extracted word), montecarlo.py (per-sample table of mc runs)
     isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, rows, frame (row heights
                      shared by detector and latch), draw, build
     sizing/          sizes of each word width, written by the sizer, with its reports
@@ -120,7 +134,7 @@ The layout of the repository is as follows.
     rules/           the project's own layout rule scripts (guard ring)
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
     study/           first-cut study and the equation (1) check on the extracted word
-    data/            characterisation tables, wiring, first-cut tables
+    data/            characterisation tables, first-cut tables
     doc/             design_review.rst, sizer.rst, word8.rst, azword8.rst, ci.rst
     tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere, faults/
                      the planted faults that signoff applies to a copy
