@@ -392,6 +392,15 @@ too.
      - -9.6 / 44.0, 42.9 / -8.5
      - 42.1, 31.1
 
+The 12-bit word of the review's failing case (design review S1) was sized with
+``isearchsizer size --bits 12 --vdd 1.2 --target 4 --out DIR`` (4 passes, margin/sigma 4.01),
+drawn with ``isearchsizer views`` from the one-word ROM 10x1001x01x1, and run through
+``signoff run --only drc,lvs,pex`` (clean, as was a 24-bit word sized the same way, 5 passes) on a
+scratch configuration, then through its mc deck with benches/agree_post.py as post
+(``signoff sim CONFIG mc12 --corner C --samples 0``). It gave margin_error_pct of 13.3 % (tt),
+13.8 % (ss) and 13.0 % (ff), predicted 25.8 / 17.4 mV against 22.8 / 19.1 mV at tt, where the
+per-bit scaling had given 36 %, 31 % and 45 %. The scratch folder was not kept.
+
 agreement_m8 holds at tt, ss and ff; agreement_m4 misses at ff by 0.6 points and agreement_m16
 misses at every corner, and all three stay in signoff/pending with these figures (strict xfails in
 tests/test_agreement.py). In a diagnostic run on the same logs (a script that was not kept) the

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_agreement.py: the sizer's model of a word against equation (3) and a hand sum
+# test_agreement.py: the sizer's model of a word against equation (3) and a sum written out here
 # ==============================================================================
 import re
 from pathlib import Path
@@ -52,10 +52,10 @@ def test_quiet_wiring_stretches_with_the_word_and_is_exact_at_its_side():
 
 
 # ------------------------------------------------------------------------------
-# SUM's groups against a hand sum of the extracted word's capacitors
+# SUM's groups against a sum, written out here, of the extracted word's capacitors
 # ------------------------------------------------------------------------------
 @pytest.mark.extracted
-def test_sum_groups_against_a_hand_sum_of_the_extracted_word4():
+def test_sum_groups_against_a_written_out_sum_of_the_extracted_word4():
     path = ROOT / "build" / "signoff" / "carom" / "netlists" / "carom_word4.spice"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing: this test reads the word that signoff extracted (make signoff)")
