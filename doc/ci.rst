@@ -125,3 +125,17 @@ No row, corner, sample count or fault was dropped. The faults check gained stale
 The same job at 9addbfd, which differs from cc14d5b in documents, a test and ``make update`` only,
 took 657 s on two cores (pytest 99 s, spec 420 s, faults 59 s). Without taskset, on the eight cores
 of this machine, it took 273 s at 8959ac2.
+
+5 With the settling loop and the agreement benches
+==================================================
+
+The sizings now settle on their own extraction (four to five sizer passes each, with a drawing and a
+``signoff extract`` between passes), the library holds carom_word4 and carom_word16 with their
+leaves (24 cells), the spec rows add agree4, agree8 and agree16 at five corners and mc16 with 40
+samples, and the faults check adds sizer_no_cgate, whose build resizes m = 8. ``HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`` on a clean clone of e2134e6 took 1022 s (pytest 61 s, drc, lvs and
+pex 11 to 12 s each, spec 462 s, faults 110 s, the tests after signoff 291 s, most of it the
+extracted word's ramp deck of tests/test_mc_point.py and the autozeroed history deck at ss, 1.08 V,
+-40 C, each about three minutes on one core). The same job with ``taskset -c 2-7`` (six cores) took
+347 s, and at 08a4881, which differs in a test's name and a document, it took 305 s without
+taskset on the eight cores of this machine.
