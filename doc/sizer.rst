@@ -409,9 +409,13 @@ kit's cap_cmim in ngspice matched kit.py's value to five digits for the units an
 16. The error is in phi_F: the model puts phi_F(0) 2.0 to 2.8 mV (m = 8) and 2.9 to 4.7 mV
 (m = 16) over ngspice and phi_F(1) 0.8 to 3.5 mV over, and m = 4's 1.0 to 2.1 mV under. The same
 balance agrees with ngspice within 0.35 mV on the netlister's detector (tests/test_sizer_spice.py),
-so the offset sits in what extraction changes, the inverter drawn as single fingers with its
-junction areas and the wiring groups' swings, and it grows with the inverter (4 / 10 um at m = 16).
-That is the next attempt. At the skewed corners the fixed trip leaves margins of 4 to 10 mV, on
+so the offset sits in what extraction changes, and it grows with the inverter (4 / 10 um at
+m = 16). study/finger_charge.sp finds the largest part of it: m = 16's inverter takes 15.85 fC from
+SUM at 0.6 V written as one device a type with ng, as data/charge.csv was characterised, and
+18.39 fC written as one device a finger, as extraction writes the drawn word (16 % more; junction
+areas moved it by 0.01 fC). 2.5 fC on about 560 fF of C_tot is 4.5 mV, the sign and size of the
+m = 16 offset. The next attempt characterises the charge, trip and delay tables with one device a
+finger, as drawn, which ``make characterise`` takes about 40 minutes to run. At the skewed corners the fixed trip leaves margins of 4 to 10 mV, on
 which a 3 mV offset is 40 %.
 
 sizer_no_cgate (tests/faults/sizer_no_cgate.patch) drops the inverter's gate charge from the
