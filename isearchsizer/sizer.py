@@ -94,6 +94,17 @@ def quiet_wiring(wiring, bits, side):
     return still * length(side) / length(wiring.side)
 
 
+def take_wiring(word):
+    """The wiring terms that both detectors' words share, from word.wiring (None: ideal parts)."""
+    wiring = word.wiring or Wiring(word.bits)
+    if wiring.bits != word.bits:
+        raise SizerError(f"the wiring of {wiring.source} is of a {wiring.bits}-bit word, not {word.bits} bits")
+    word.wired = wiring
+    word.miller = wiring.mid * 1e-15
+    word.plate = wiring.plate_per_bit * 1e-15
+    return wiring
+
+
 # ------------------------------------------------------------------------------
 # One word on the tables
 # ------------------------------------------------------------------------------
@@ -108,12 +119,7 @@ class Word:
     trips: np.ndarray = field(init=False)
 
     def __post_init__(self):
-        wiring = self.wiring or Wiring(self.bits)
-        if wiring.bits != self.bits:
-            raise SizerError(f"the wiring of {wiring.source} is of a {wiring.bits}-bit word, not {self.bits} bits")
-        self.wired = wiring
-        self.miller = wiring.mid * 1e-15
-        self.plate = wiring.plate_per_bit * 1e-15
+        wiring = take_wiring(self)
         self.moving = [(wiring.rst * 1e-15, -1.0), (wiring.lat * 1e-15, 1.0), (wiring.latb * 1e-15, -1.0)]
         self.trips, self.gates, self.mids, self.switches, self.injected = [], [], [], [], []
         for point in self.points:
@@ -526,12 +532,7 @@ class AzWord:
     wiring: Wiring = None
 
     def __post_init__(self):
-        wiring = self.wiring or Wiring(self.bits)
-        if wiring.bits != self.bits:
-            raise SizerError(f"the wiring of {wiring.source} is of a {wiring.bits}-bit word, not {self.bits} bits")
-        self.wired = wiring
-        self.miller = wiring.mid * 1e-15
-        self.plate = wiring.plate_per_bit * 1e-15
+        wiring = take_wiring(self)
         # REF rises with C_Z's plate; the other bitline of each bit falls in a match, as the lines are high in reset
         self.moving = [(wiring.rst * 1e-15, -1.0), (wiring.rstb * 1e-15, 1.0), (wiring.lat * 1e-15, 1.0),
                        (wiring.latb * 1e-15, -1.0), (wiring.ref * 1e-15, 1.0), (wiring.counter * 1e-15, -1.0)]

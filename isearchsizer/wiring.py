@@ -101,7 +101,6 @@ def sum_capacitors(path, cell=None):
 
 def plates(word, detector):
     """(plate nets, other bitlines) of a stored word, most significant bit first, in lower case."""
-    bits = len(word)
     own, other = set(), set()
     for bit, state in enumerate(reversed(word)):
         lines = {f"bl{bit}", f"blb{bit}"}
@@ -114,8 +113,6 @@ def plates(word, detector):
         other |= lines - {line}
     if detector == "fixed":
         own.add("xl")
-    if bits == 0:
-        raise WiringError("a word needs at least one bit")
     return own, other
 
 
