@@ -127,17 +127,17 @@ def draw_and_extract(design, detector, folder, signoff=SIGNOFF):
     config.write_text(extract_config(folder, library))
     command = [signoff, "extract", str(config.resolve()), top, "-j", "1",
                "--out", str((folder / "signoff").resolve()), "--to", str((folder / "extracted").resolve())]
+    # signoff bounds its own tools' time; the loop bounds itself by its passes
     try:
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
         raise ExtractError(f"{signoff} is not on PATH, so the candidate word can't be extracted") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"signoff extract of {top} took over 600 s") from None
-    (folder / "extract.log").write_text(run.stdout + run.stderr)
+    output = run.stdout + run.stderr
+    (folder / "extract.log").write_text(output)
     extracted = folder / "extracted" / f"{top}.spice"
     if run.returncode != 0 or not extracted.is_file():
-        raise ExtractError(f"signoff extract of {top} failed (status {run.returncode}): "
-                           f"{(run.stdout + run.stderr).strip().splitlines()[-1:] or 'no output'}")
+        last = output.strip().splitlines()[-1] if output.strip() else "no output"
+        raise ExtractError(f"signoff extract of {top} failed (status {run.returncode}): {last}")
     wiring = groups(extracted, word, detector, top)
     return dataclasses.replace(wiring, side=design.side, rest=word_length(folder / "gds" / f"{top}.gds") -
                                design.bits * bitcell.geometry(design.side)[0])
