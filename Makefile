@@ -4,6 +4,7 @@
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 ROM      ?= tests/cases/word8.rom
+ARRAY    ?= tests/cases/rom8x8.rom
 # Words of the other widths that the agreement and stretch benches run; their views may read an infeasible sizing
 WIDTHS   := 4 16
 SIGNOFF  ?= signoff
@@ -16,9 +17,11 @@ BUILT    := build/views
 BENCHES  := word mc wordenergy wordstandby azword azmc azwake azenergy azstandby azref_early azref_late
 # Benches of one width each, written from tests/cases/word{width}.rom: bench:width
 WIDTH_BENCHES := agree4:4 agree8:8 agree16:16 mc16:16
+# Benches of the array's drivers and ctrl, written from the compile of ARRAY
+ARRAY_BENCHES := drivers ctrl
 OUT      ?= $(BUILT)/sizing
 
-.PHONY: compile views benches first-cut characterise sizing update test pytest pytest-extracted rules signoff mc500 clean
+.PHONY: compile views benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
 
 compile: views benches sizing
 
@@ -36,6 +39,7 @@ views: $(VENV)/installed
 	for width in $(WIDTHS); do \
 		$(PYTHON) -m isearchsizer.cli views --bench-view --rom tests/cases/word$$width.rom --spice $(BUILT)/spice || exit 1; \
 	done
+	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --spice $(BUILT)/spice --gds build/gds
 
 benches: $(VENV)/installed
 	for bench in $(BENCHES); do \
@@ -44,6 +48,9 @@ benches: $(VENV)/installed
 	for pair in $(WIDTH_BENCHES); do \
 		bench=$${pair%%:*}; width=$${pair##*:}; \
 		$(PYTHON) -m isearchsizer.benches $$bench --rom tests/cases/word$$width.rom --out $(BUILT)/benches/$$bench.sp || exit 1; \
+	done
+	for bench in $(ARRAY_BENCHES); do \
+		$(PYTHON) -m isearchsizer.benches $$bench --rom $(ARRAY) --out $(BUILT)/benches/$$bench.sp || exit 1; \
 	done
 
 # Each sizing settles on its own candidate word's extraction (isearchsizer/settle.py), drawn under build/sizing.
@@ -83,6 +90,10 @@ first-cut: $(VENV)/installed
 characterise: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS)
 	$(PYTHON) -m isearchsizer.cli characterise --jobs $(JOBS) --tables az_trip az_charge az_inject az_wake az_sigma az_history
+
+# Settling of the line and phase drivers at ss, 1.08 V, -40 C, which the compiler sizes them from
+drive-table: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli characterise-drive --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Tests and signoff

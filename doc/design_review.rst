@@ -109,10 +109,14 @@ shows it where the part exists.
    * - 1
      - line drivers and phase timing fixed whatever the ROM loads them with, so a large ROM
        misses matches at LAT
-     - not built yet
-     - Drivers and ctrl are not built. Rule for the tiler: size the bitline and XL drivers and
-       the phase buffers from the ROM's word and don't-care counts, and refuse a ROM whose
-       ss settling exceeds what carom_ctrl allows (pending compiler:tiler:drive)
+     - handled
+     - ``isearchsizer compile`` sizes each line's output stage from its own load (n_0 C_1, n_1 C_1
+       or n_x C_1 at wcs, plus the line's wire) and each phase buffer from the array's gates, on
+       data/drive.csv (ss, 1.08 V, the slower of -40 C and 125 C), and refuses a ROM whose line or
+       phase cannot settle in its window with drive 16, naming the heaviest line, its load and its
+       settling (tests/test_compiler.py; a 16 x 16 ROM with 64 don't-cares is refused on XL,
+       1558 fF, 1.169 ns). Rows drv_settle_ns and drv_settle_corners of ``signoff run
+       signoff/carom.toml``: 0.79 ns at ss, 1.08 V, -40 C on rom8x8's heaviest lines (doc/drivers.rst)
    * - 2
      - mos_sf and mos_fs move the inverter trip with no counterpart in SUM
      - still open
@@ -126,10 +130,13 @@ shows it where the part exists.
    * - 3
      - KEY and MASK are not stored, so the circuit answers the key after the CLK edge while
        the Verilog registers the one before
-     - not built yet
-     - carom_bldrv and the Verilog view are not built. Rule: carom_bldrv latches KEY and MASK
-       while CLK is low and closes before PHI rises; the array bench changes KEY just after
-       CLK rises (pending detector:cells:bldrv)
+     - handled
+     - carom_bldrv holds KEY and MASK in latches open while KEN = !CLK & RST is high, so they
+       close on CLK rising (hold 0.34 ns at ss, 1.08 V, from CLK at 50 % to KEN at 50 %) and open
+       after RST has risen. The drivers bench changes KEY 200 ps after the latches close and gives
+       0 latch_errors at every corner (row drv_latch_errors of ``signoff run
+       signoff/carom.toml``); the array search whose KEY changes just after CLK rises comes with
+       the array bench (pending bench:patterns:array)
    * - 4
      - a match lost after LAT closes still counted as a correct output
      - already handled
@@ -287,8 +294,11 @@ carries, and the test or run that covers it here, or the issue that will build i
        that a key launched from that edge moves a line by a whole step before the decision
      - high
      - the KEY and MASK latches are transparent only while RST is high
-     - not built yet: carom_bldrv and the array search whose KEY changes 50 ps after CLK falls
-       come with the drivers and array issues (pending detector:cells:bldrv, bench:patterns:array)
+     - carom_bldrv's latches open on KEN = !CLK & RST, which rises only after RST (ctrl bench
+       margin key_closed, at least 0.28 ns at every point of rows ctrl_order_violations and
+       ctrl_order_extremes). The drivers bench changes KEY 50 ps after CLK falls and gives 0
+       latch_errors at every corner (row drv_latch_errors of ``signoff run signoff/carom.toml``).
+       The array search comes with the array issue (pending bench:patterns:array)
    * - F2
      - CI outgrew 60 minutes on two cores once every run of the plan was counted
      - medium
@@ -315,3 +325,87 @@ carries, and the test or run that covers it here, or the issue that will build i
        the sizer's candidate word is extracted with them (doc/sizer.rst, section 2.1); the tiler
        and the array bench's neighbour search come with the array issue
        (pending compiler:tiler, array:8x8)
+
+6 Fourth round: line drivers and ctrl
+=====================================
+
+The drivers and ctrl depart from the plan's cell table: the OAI21 gate and output stage put PHI
+into each line in place of transmission gates on PHI and PHIB, and carom_ctrl holds each
+non-overlap by waiting for the phase it follows in place of fixed inverter chains. The proposal
+(the circuits of doc/drivers.rst, section 1, before the fixes below) was reviewed once against
+the requirements and the plan, by hand and with schematic ngspice decks at loads estimated for
+C_1 = 25 fF. Each row gives the failing case, its severity, the fix now drawn or the reason for
+none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - RST rose once PHI had fallen at carom_ctrl, while a bitline was still at 0.6 V, so SUM of
+       a word that had matched started the next search 4.15 mV low (ss, 1.08 V, 125 C)
+     - high
+     - RST waits for PHI through a chain of long-channel inverters whose length the compiler sets
+       from the slowest line's settling (one pair, 0.98 ns at -40 C and 1.50 ns at 125 C, for
+       rom8x8's XL at 0.81 ns)
+     - ctrl bench with the slowest line on its own driver: margin lines_before_rst, slowest line at
+       1 % of VDD before RST reaches 10 %, at least 0.39 ns at every point of rows
+       ctrl_order_violations and ctrl_order_extremes (``signoff run signoff/carom.toml``)
+   * - D2
+     - the latches closed on RST falling, so a KEY change up to 0.24 ns after CLK rose was still
+       searched, where the Verilog takes KEY at CLK rising
+     - medium
+     - the latches open on KEN = !CLK & RST, a phase of carom_ctrl, and close on CLK rising
+     - ctrl bench t_hold_ns (CLK to KEN at 50 %), 0.34 ns at ss, 1.08 V, 125 C and 0.14 ns at ff,
+       1.32 V, -40 C; drivers bench KEY change 200 ps after KEN falls, 0 latch_errors
+   * - D3
+     - with RST and PHI in series the chain from CLK to PHI exceeds the plan's 0.5 ns ctrl line
+     - medium
+     - none in this issue: the windows stay per phase, and the chain is printed so that the array's
+       search time can be judged against it
+     - ctrl bench t_phi_ns (CLK to PHI at 50 %) 1.21 ns at ss, 1.08 V, -40 C and t_line_ns (CLK
+       to the slowest line within 1 %) 2.15 ns at ss, 1.08 V, 125 C; the search_time row comes with
+       the array bench
+   * - D4
+     - the table was built at -40 C only, with an ideal PHI edge and no cap corner
+     - medium
+     - the table holds -40 C and 125 C and the slower is used; the line path starts from a 200 ps
+       PHI edge; plates are taken at wcs (they already were)
+     - data/drive.csv; ctrl bench with carom_ctrl's own PHI on the slowest line (t_line_ns)
+   * - D5
+     - PHI's load was counted as m + 1 gates where each column driver has two on PHI
+     - medium
+     - none needed: the compiler counts the gates of the drawn descriptions, 2m + 1 OAI21 inputs
+     - tests/test_compiler.py: PHI carries 17 OAI21 inputs for eight columns and XL
+   * - D6
+     - no least CLK low time was stated, and at ss a 1.0 ns low never raises RST
+     - low
+     - EVAL now rises a few gate delays after PHI falls, not after RST, and the ctrl bench prints
+       the least CLK low that keeps EVAL 1 ns ahead of RST falling
+     - ctrl bench t_low_min_ns, 3.07 ns at ss, 1.08 V, -40 C (doc/drivers.rst)
+   * - D7
+     - no greatest CLK high time is stated; the reset switch leaks SUM down at ff, 125 C
+     - low
+     - none in this issue: it bounds the array's long-CLK-high search and the datasheet
+     - the array bench's long CLK high search (pending bench:patterns:array)
+   * - D8
+     - no drivers or ctrl for the autozeroed array (lines high in reset, REF, RSTB, ENB)
+     - medium
+     - none in this issue: the autozeroed array is built after the fixed-trip one
+     - the autozeroed array's benches, when carom_az8x8 is built
+   * - D9
+     - the bench checked LAT against EVAL but not LATB against EVALB
+     - low
+     - the ctrl bench measures LATB at 90 % before EVALB leaves 10 %
+     - margin latb_before_evalb, at least 0.28 ns at every point
+   * - D10
+     - a column driver of drive 16 is far wider than a column
+     - low
+     - none in this issue: every driver is one 6.775 um row, 22.9 um wide at drive 1; the tiler
+       places the driver row and carries each bitline to its driver
+     - the tiler's DRC and LVS of carom_8x8 (pending compiler:tiler)

@@ -62,6 +62,7 @@ class Cell:
     instances: list = field(default_factory=list)
     labels: tuple = ()
     frame: dict = field(default_factory=dict)
+    groups: tuple = ()
 
     def device(self, name):
         return next(one for one in self.devices if one.name == name)
@@ -273,3 +274,188 @@ def az_library(stored, sizing):
     cells = [az_bit_cell(state, sizing) for state in "01x"]
     cells += [az_detector(sizing), latch(sizing, "carom_azlatch"), word(stored, sizing)]
     return cells
+
+
+# ------------------------------------------------------------------------------
+# Logic gates of the drivers and carom_ctrl
+# ------------------------------------------------------------------------------
+# Each gate is a group of devices that the logic generator places as one column block, left to right.
+LOGIC_L_UM    = 0.13
+LOGIC_WN_UM   = 0.5
+LOGIC_WP_UM   = 1.0
+STAGE_WN_UM   = 1.0      # one finger of an output stage
+STAGE_WP_UM   = 2.0
+DRIVES        = (1, 2, 3, 4, 6, 8, 12, 16)
+PRE_FANOUT    = 4        # output-stage drive per unit of the stage before it
+DELAY_L_UM    = 1.0      # channel length of the delay chain's inverters
+EVAL_HOLD_STAGES = 5     # inverters that hold EVAL low past PHI falling, for a full swing of EVAL and EVALB
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    devices: tuple
+
+
+def pre_scale(drive):
+    """Scale of the gate that feeds an output stage of the given drive."""
+    return max(1, math.ceil(drive / PRE_FANOUT))
+
+
+def logic_n(name, d, g, s, scale=1):
+    return nmos(name, d, g, s, scale * LOGIC_WN_UM, LOGIC_L_UM, scale)
+
+
+def logic_p(name, d, g, s, scale=1):
+    return pmos(name, d, g, s, scale * LOGIC_WP_UM, LOGIC_L_UM, scale)
+
+
+def inv(name, a, y, scale=1):
+    return Group(name, (logic_n(f"{name}_N", y, a, "VSS", scale), logic_p(f"{name}_P", y, a, "VDD", scale)))
+
+
+def stage(name, a, y, drive):
+    """Output inverter of k fingers."""
+    if drive not in DRIVES:
+        raise ValueError(f"{name}: drive {drive} is not one of the drawn drives {DRIVES}")
+    return Group(name, (nmos(f"{name}_N", y, a, "VSS", drive * STAGE_WN_UM, LOGIC_L_UM, drive),
+                        pmos(f"{name}_P", y, a, "VDD", drive * STAGE_WP_UM, LOGIC_L_UM, drive)))
+
+
+def nor(name, inputs, y, scale=1):
+    """NOR of two or three inputs: parallel nMOS, series pMOS from VDD down to y."""
+    devices = [logic_n(f"{name}_N{index}", y, net, "VSS", scale) for index, net in enumerate(inputs)]
+    upper = "VDD"
+    for index, net in enumerate(inputs):
+        lower = y if index == len(inputs) - 1 else f"{name}_p{index}"
+        devices.append(logic_p(f"{name}_P{index}", lower, net, upper, scale))
+        upper = lower
+    return Group(name, tuple(devices))
+
+
+def oai21(name, a, b, c, y, scale=1):
+    """y = !((a | b) & c)."""
+    node_n, node_p = f"{name}_n", f"{name}_p"
+    return Group(name, (logic_n(f"{name}_NA", node_n, a, "VSS", scale), logic_n(f"{name}_NB", node_n, b, "VSS", scale),
+                        logic_n(f"{name}_NC", y, c, node_n, scale),
+                        logic_p(f"{name}_PA", node_p, a, "VDD", scale), logic_p(f"{name}_PB", y, b, node_p, scale),
+                        logic_p(f"{name}_PC", y, c, "VDD", scale)))
+
+
+def clocked_inv(name, a, y, on, off):
+    """Inverter from a to y, driving while `on` is high and `off` is low."""
+    node_n, node_p = f"{name}_n", f"{name}_p"
+    return Group(name, (logic_n(f"{name}_NA", node_n, a, "VSS"), logic_n(f"{name}_NE", y, on, node_n),
+                        logic_p(f"{name}_PA", node_p, a, "VDD"), logic_p(f"{name}_PE", y, off, node_p)))
+
+
+def latch_on(name, d, q, qb, enable, enable_b):
+    """D latch transparent while `enable` is high; qb = !d, q = d."""
+    return [clocked_inv(f"{name}I", d, qb, enable, enable_b), inv(f"{name}Q", qb, q),
+            clocked_inv(f"{name}F", q, qb, enable_b, enable)]
+
+
+def delay_inv(name, a, y):
+    """Long-channel inverter of the RST handshake's delay chain."""
+    return Group(name, (nmos(f"{name}_N", y, a, "VSS", LOGIC_WN_UM, DELAY_L_UM, 1),
+                        pmos(f"{name}_P", y, a, "VDD", LOGIC_WP_UM, DELAY_L_UM, 1)))
+
+
+def logic_cell(name, ports, groups, frame=None):
+    devices = [device for group in groups for device in group.devices]
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{name}: device names repeat")
+    return Cell(name, tuple(ports), devices, frame=dict(frame or {}),
+                groups=tuple(Group(group.name, tuple(device.name for device in group.devices)) for group in groups))
+
+
+# ------------------------------------------------------------------------------
+# Column drivers, XL driver and phase generator
+# ------------------------------------------------------------------------------
+BLDRV_PORTS = ("KEN", "KEY", "MASK", "PHI", "BL", "BLB", "VDD", "VSS")
+XLDRV_PORTS = ("PHI", "XL", "VDD", "VSS")
+CTRL_PORTS  = ("CLK", "RST", "PHI", "EVAL", "EVALB", "LAT", "LATB", "KEN", "VDD", "VSS")
+PHASES      = ("RST", "PHI", "EVAL", "EVALB", "LAT", "LATB", "KEN")
+
+# Port sides for the logic generator: "across" nets run the cell's width at one height shared by every
+# driver, so that drivers abut; "top" and "bottom" leave on that edge.
+BLDRV_SIDES = {"KEN": "across", "PHI": "across", "BL": "top", "BLB": "top", "KEY": "bottom", "MASK": "bottom"}
+XLDRV_SIDES = {"PHI": "across", "XL": "top"}
+CTRL_SIDES  = {"CLK": "bottom", **{phase: "top" for phase in PHASES}}
+
+
+def bldrv_name(drive_bl, drive_blb):
+    return f"carom_bldrv_{drive_bl}_{drive_blb}"
+
+
+def bldrv(drive_bl, drive_blb):
+    """Column driver: KEY and MASK latches open on KEN, BL = PHI & (MASK | !KEY), BLB = PHI & (MASK | KEY)."""
+    groups = [inv("KI", "KEN", "kenb"),
+              *latch_on("K", "KEY", "kq", "kb", "KEN", "kenb"),
+              *latch_on("M", "MASK", "mq", "mb", "KEN", "kenb"),
+              oai21("GBL", "mq", "kb", "PHI", "blx", pre_scale(drive_bl)), stage("SBL", "blx", "BL", drive_bl),
+              oai21("GBLB", "mq", "kq", "PHI", "blbx", pre_scale(drive_blb)), stage("SBLB", "blbx", "BLB", drive_blb)]
+    return logic_cell(bldrv_name(drive_bl, drive_blb), BLDRV_PORTS, groups, {"drive_bl": drive_bl, "drive_blb": drive_blb, "sides": BLDRV_SIDES})
+
+
+def xldrv(drive):
+    """XL driver: the column driver's gate with MASK tied high, so that XL follows PHI on the bitlines' own path."""
+    groups = [oai21("GXL", "VDD", "VDD", "PHI", "xlx", pre_scale(drive)), stage("SXL", "xlx", "XL", drive)]
+    return logic_cell("carom_xldrv", XLDRV_PORTS, groups, {"drive": drive, "sides": XLDRV_SIDES})
+
+
+def buffer(name, a, y, drive):
+    return [inv(f"{name}A", a, f"{name.lower()}a", pre_scale(drive)), stage(f"{name}B", f"{name.lower()}a", y, drive)]
+
+
+def sensed(name, line):
+    """A phase line through two inverters, for the handshakes."""
+    return [inv(f"{name}1", line, f"{name.lower()}1"), inv(f"{name}2", f"{name.lower()}1", f"{name.lower()}d")]
+
+
+def delayed(name, line, pairs):
+    """A phase line through pairs of long-channel inverters."""
+    if int(pairs) != pairs or pairs < 1:
+        raise ValueError(f"{name}: a delay chain needs a whole number of pairs, not {pairs}")
+    groups, net = [], line
+    for index in range(2 * pairs):
+        out = f"{name.lower()}d" if index == 2 * pairs - 1 else f"{name.lower()}{index + 1}"
+        groups.append(delay_inv(f"{name}{index + 1}", net, out))
+        net = out
+    return groups
+
+
+def falls_of(name, line, stages):
+    """The complement of a line through an odd number of inverters, sq1, sq2, ... in turn."""
+    groups, net = [], line
+    for index in range(1, stages + 1):
+        groups.append(inv(f"{name}{index}", net, f"{name.lower()}{index}"))
+        net = f"{name.lower()}{index}"
+    return groups
+
+
+def ctrl(drives, delay_pairs=1):
+    """Phase generator. CLK's edges set the long phases; each non-overlap waits for the line it follows.
+
+    RST rises only after PHI has fallen and the delay chain has covered the slowest line's settling, so that
+    no bitline is still falling when the reset switch closes. KEN opens the drivers' KEY latches while CLK is
+    low and RST is high, so that they close on CLK rising itself. PHI = !RST & (CLK | LAT) comes from the
+    drivers' own gate and stage. EVAL = CLK | LAT | !PHI is low from LAT falling until a few gate delays
+    after PHI has fallen, so that it swings fully and still rises well ahead of the next RST fall."""
+    missing = [phase for phase in PHASES if phase not in drives]
+    if missing:
+        raise ValueError(f"carom_ctrl needs a drive for {', '.join(missing)}")
+    groups = [inv("CI", "CLK", "clkb"),
+              *delayed("SP", "PHI", delay_pairs), nor("NR", ("CLK", "spd"), "rstl"),
+              *buffer("BUFR", "rstl", "RST", drives["RST"]),
+              *sensed("SR", "RST"), nor("NL", ("clkb", "srd"), "latl"), *buffer("BUFL", "latl", "LAT", drives["LAT"]),
+              inv("LI", "latl", "latbl"), *buffer("BUFLB", "latbl", "LATB", drives["LATB"]),
+              nor("NK", ("CLK", "sr1"), "kenl"), *buffer("BUFK", "kenl", "KEN", drives["KEN"]),
+              *sensed("SL", "LAT"), inv("SR3", "srd", "srn"),
+              oai21("GP", "CLK", "sld", "srn", "phib", pre_scale(drives["PHI"])), stage("SPHI", "phib", "PHI", drives["PHI"]),
+              *falls_of("SQ", "PHI", EVAL_HOLD_STAGES), nor("NE", ("CLK", "sld", f"sq{EVAL_HOLD_STAGES}"), "evbl"),
+              inv("EI", "evbl", "evl"),
+              *buffer("BUFE", "evl", "EVAL", drives["EVAL"]), *buffer("BUFEB", "evbl", "EVALB", drives["EVALB"])]
+    return logic_cell("carom_ctrl", CTRL_PORTS, groups, {"drives": dict(drives), "delay_pairs": delay_pairs,
+                                                         "sides": CTRL_SIDES})

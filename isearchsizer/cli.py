@@ -47,6 +47,8 @@ def build_views(args, library, source):
 DELEGATED = {
     "characterise": ("isearchsizer.characterise", "the sizer's ngspice tables under data/"),
     "size":         ("isearchsizer.settle", "size a word's unit capacitor and inverter on its own extraction"),
+    "characterise-drive": ("isearchsizer.drive", "the drivers' settling table under data/"),
+    "compile":      ("isearchsizer.compiler", "read a ROM, size its drivers and phases, write their views"),
 }
 
 

@@ -158,6 +158,8 @@ def described(cell, known, pick):
 
 def mim_area(layout, top):
     index = layout.find_layer(*draw.LAYERS["MIM"])
+    if index is None:
+        return 0.0
     return draw.db().Region(top.begin_shapes_rec(index)).area() / 1e6
 
 

@@ -15,6 +15,9 @@ DRAWERS = {
     "carom_azlatch": ("latch", "draw"),
     "carom_word":    ("word", "draw"),
     "carom_azword":  ("word", "draw"),
+    "carom_bldrv":   ("logic", "draw"),
+    "carom_xldrv":   ("logic", "draw"),
+    "carom_ctrl":    ("logic", "draw"),
 }
 
 

@@ -1,0 +1,253 @@
+=================================================================
+carom_bldrv, carom_xldrv and carom_ctrl: line drivers and phases
+=================================================================
+
+
+1 Design
+========
+
+An array takes CLK, KEY[m], MASK[m] and the supply. carom_ctrl makes every phase of the search
+cycle from CLK, one carom_bldrv per column drives BL and BLB, and carom_xldrv drives XL. All three
+are drawn with the kit's sg13_lv_nmos and sg13_lv_pmos PCells at L = 0.13 um, except the delay
+chain of carom_ctrl (L = 1.0 um). They are described once in isearchsizer/cells.py and drawn by
+isearchsizer/layout/logic.py, two device rows under a Metal1 VDD rail and over a Metal1 VSS rail,
+6.775 um tall for every driver, with nets on Metal3 tracks and Metal4 joins.
+
+The column driver holds KEY and MASK in two latches that are open while KEN is high. Each latch
+is a clocked inverter, an inverter and a clocked feedback inverter. An OAI21 gate and an output
+inverter of drive k give BL = PHI & (MASK | !KEY) and BLB = PHI & (MASK | KEY), so both lines
+are low while PHI is low (the reset encoding of the architecture's section 1.2). The gating with
+PHI sits in the OAI21, where the plan's first cell table had transmission gates on PHI and PHIB
+and a pull-down on PHIB, so PHIB is not made. carom_xldrv is the same OAI21 and output stage with
+the MASK and KEY inputs tied to VDD, so that XL follows PHI on the bitlines' own path.
+
+carom_ctrl sets each long phase from a CLK edge and holds each non-overlap by waiting for the line
+that must move first, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Logic
+     - Rises
+     - Falls
+   * - RST
+     - !CLK & !PHI, PHI taken through the delay chain
+     - after PHI has fallen and the chain has run
+     - on CLK rising
+   * - LAT, LATB
+     - CLK & !RST
+     - after RST has fallen
+     - on CLK falling (the decision)
+   * - PHI
+     - !RST & (CLK | LAT), from the drivers' OAI21 and stage
+     - after RST has fallen
+     - after LAT has fallen and CLK is low
+   * - EVAL, EVALB
+     - CLK | LAT | !PHI, PHI taken through five inverters
+     - a few gate delays after PHI has fallen
+     - after LAT has fallen
+   * - KEN
+     - !CLK & RST
+     - after RST has risen
+     - on CLK rising
+
+RST, LAT and PHI are sensed at carom_ctrl's outputs through two inverters. The delay chain holds
+RST until the slowest line has settled low (review D1), and the compiler sets its length from
+the slowest line's settling. KEN closes the KEY and MASK latches on CLK rising itself (review D2),
+so KEY and MASK are taken at CLK rising with the hold below, and a KEY launched from CLK falling
+waits until RST has risen (review F1). With CLK low the only consistent state is RST, EVAL and
+KEN high, PHI and LAT low.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Side
+   * - carom_bldrv_{k_BL}_{k_BLB}
+     - KEN KEY MASK PHI BL BLB VDD VSS
+     - KEN and PHI on Metal3 across the cell at y = 0.35 and 3.40 um, BL and BLB at the top, KEY and MASK at the bottom, on Metal4
+   * - carom_xldrv
+     - PHI XL VDD VSS
+     - PHI across as above, XL at the top
+   * - carom_ctrl
+     - CLK RST PHI EVAL EVALB LAT LATB KEN VDD VSS
+     - CLK at the bottom, the phases at the top
+
+2 Sizing by the compiler
+========================
+
+``isearchsizer compile ROM`` (``make views`` runs it on tests/cases/rom8x8.rom) reads a ROM of 1
+to 16 words whose width has a sizing, sizes every line's and phase's output stage, and writes the
+netlists, the layouts and a report of the drives (build/views/compile/{rom}.toml). The drives
+drawn are 1, 2, 3, 4, 6, 8, 12 and 16 fingers of 1.0 um nMOS and 2.0 um pMOS. The stage before
+the output has ceil(k / 4) fingers. A column driver is named by its two drives, and an array holds
+one cell per pair used.
+
+The load of a line is n_0 C_1 on BL_i, n_1 C_1 on BLB_i and n_x C_1 on XL, at the wcs cap corner,
+with each plate's Metal5 to substrate, plus a Metal2 line over the rows. The load of a phase is
+every word's gates on it, the drivers' gates on it (2m + 1 OAI21 inputs on PHI), and its Metal3
+line up the detector column, or along the driver row for KEN and PHI. Layer capacitances come from
+the kit's Magic extraction deck.
+
+Each line takes the least drive whose settling, from PHI at 50 % until the line stays within 1 %
+of VDD, is at most 1.0 ns, and each phase the least within 0.5 ns. data/drive.csv holds that
+settling for every drive and load from 5 fF to 5 pF, at ss, 1.08 V, at -40 C and 125 C, of which
+the slower is used; the line path starts from a 200 ps PHI edge. It is written with
+data/drive_devices.csv (the output stage's resistance near its settled level), data/drive_gates.csv
+(gate capacitance per um) and data/drive_chain.csv (the delay chain's pair delay) by ``make
+drive-table`` (about 1 minute on 5 cores). A ROM that a line or phase cannot settle in its
+window with drive 16 is refused with the heaviest such line, its load and its settling, and
+nothing is written. ``isearchsizer compile`` refuses in the same way, each with its line number,
+another character, ragged widths, no word, more than 16 words, and a width with no sizing or an
+infeasible one.
+
+3 Figures of rom8x8
+===================
+
+tests/cases/rom8x8.rom holds eight words of eight bits. Even rows hold 10110010 and odd rows its
+complement, each word with one don't-care on the diagonal, so every column holds 0, 1 and x. The
+compile gives the drives in the following table (build/views/compile/rom8x8.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line or phase
+     - Load
+     - Drive
+     - Settling in the table
+   * - BL, BLB (3 or 4 plates)
+     - 33.7 or 40.6 fF
+     - 1
+     - 0.44 or 0.50 ns
+   * - XL (8 plates)
+     - 68.4 fF
+     - 1
+     - 0.81 ns
+   * - RST, LAT, LATB, EVAL
+     - 17.8 to 38.9 fF
+     - 1
+     - 0.27 to 0.46 ns
+   * - PHI, EVALB, KEN
+     - 56.6 to 66.7 fF
+     - 2
+     - 0.42 to 0.48 ns
+
+Every column driver is carom_bldrv_1_1, and the delay chain has one pair. carom_bldrv_1_1 is
+22.93 x 6.775 um (155.35 um2), carom_xldrv 5.08 x 6.775 um (34.42 um2) and carom_ctrl 298.44 um2.
+All three are clean in DRC, LVS and extraction.
+
+The drivers bench runs carom_bldrv_1_1 of column 0 (BL0 33.7 fF, BLB0 40.6 fF) and carom_xldrv on
+XL's 68.4 fF, with ideal KEN and PHI. It drives seven searches: KEY 0, KEY 1, mask, a KEY change 50
+ps after CLK falls, a KEY change 200 ps after the latches close, and two more. It prints the
+settling of every edge from PHI at 50 % to within 1 % of VDD, and the line levels that a KEY change
+reached. Its figures on the extracted cells are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - BL
+     - BLB
+     - XL (slowest)
+     - Latch errors
+   * - ss, 1.08 V, -40 C
+     - 0.593 ns
+     - 0.637 ns
+     - 0.792 ns
+     - 0
+   * - tt
+     - 0.403 ns
+     - 0.437 ns
+     - 0.559 ns
+     - 0
+   * - ss
+     - 0.484 ns
+     - 0.524 ns
+     - 0.671 ns
+     - 0
+   * - ff
+     - 0.331 ns
+     - 0.357 ns
+     - 0.451 ns
+     - 0
+   * - sf
+     - 0.390 ns
+     - 0.418 ns
+     - 0.519 ns
+     - 0
+   * - fs
+     - 0.416 ns
+     - 0.454 ns
+     - 0.595 ns
+     - 0
+
+The worst, 0.792 ns on XL at ss, 1.08 V, -40 C, meets the 1.0 ns of row drv_settle_ns. As a hand
+check, XL's stage (drive 1) has a pMOS resistance of 1.243 kohm near VDD and reaches 50 % 0.331 ns
+after PHI in the table, so t = 0.331 + 1.243 kohm x 68.4 fF x ln 50 = 0.663 ns, 16 % under the
+extracted figure (tests/test_drive_point.py holds them within 30 %).
+
+The ctrl bench runs the extracted carom_ctrl on rom8x8's phase loads, with CLK at 10 ns and half
+duty, and XL on its own driver from carom_ctrl's PHI. It prints each ordering as a margin in ns
+(negative when violated) and counts the violations. Rows ctrl_order_violations and
+ctrl_order_extremes (tt, ss, ff, sf and fs, each at its nominal point and at 1.08 V and 1.32 V,
+-40 C and 125 C, 25 runs) gave no violation. The least margins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ordering
+     - Least margin
+     - At
+   * - EVAL at 90 % at least 1 ns before RST leaves 90 %
+     - 1.930 ns
+     - ss, 1.08 V, -40 C
+   * - RST at 10 % before PHI at 10 %
+     - 0.282 ns
+     - ff, 1.32 V, -40 C
+   * - LAT at 10 % before EVAL leaves 90 %
+     - 0.305 ns
+     - ff, 1.32 V, -40 C
+   * - LATB at 90 % before EVALB leaves 10 %
+     - 0.279 ns
+     - ff, 1.32 V, -40 C
+   * - LAT at 10 % before PHI leaves 90 %
+     - 0.181 ns
+     - ff, 1.32 V, -40 C
+   * - PHI at 10 % before RST reaches 10 %
+     - 0.661 ns
+     - ff, 1.32 V, -40 C
+   * - slowest line at 1 % before RST reaches 10 %
+     - 0.392 ns
+     - ff, 1.32 V, -40 C
+   * - KEY latches closed (KEN at 50 %) from before PHI reaches 10 % until the lines are at 1 %
+     - 0.281 ns
+     - ff, 1.32 V, -40 C
+
+The bench also prints the timing that the array and its datasheet need, listed in the following
+table (largest over the 25 runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest
+     - At
+   * - KEY and MASK hold after CLK rising (CLK to KEN at 50 %)
+     - 0.340 ns
+     - ss, 1.08 V, 125 C
+   * - CLK to PHI at 50 %
+     - 1.212 ns
+     - ss, 1.08 V, -40 C
+   * - CLK to the slowest line within 1 %
+     - 2.154 ns
+     - ss, 1.08 V, 125 C
+   * - least CLK low time
+     - 3.070 ns
+     - ss, 1.08 V, -40 C
+
+CLK to PHI is longer than the plan's 0.5 ns ctrl line because RST, its sensing and PHI are in
+series. The search time row of the array will judge the whole chain.

@@ -1,0 +1,176 @@
+# ==============================================================================
+# test_compiler.py: ROM refusals and drives sized from each line's load
+# ==============================================================================
+from pathlib import Path
+
+import pytest
+
+from isearchsizer import cells, compiler, drive, rom
+
+ROOT = Path(__file__).resolve().parent.parent
+ROM8 = ROOT / "tests" / "cases" / "rom8x8.rom"
+ROW_UM = 10.27
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def refused(path, tmp_path, capsys):
+    """Runs the compile command into an empty folder; returns its message, which must name nothing written."""
+    out = tmp_path / "out"
+    status = compiler.main([str(path), "--spice", str(out / "spice"), "--gds", str(out / "gds"),
+                            "--report", str(out / "drives.toml")])
+    message = capsys.readouterr().err
+    assert status == 1
+    assert "nothing written" in message
+    assert not out.exists()
+    return message
+
+
+# ------------------------------------------------------------------------------
+# ROM reader
+# ------------------------------------------------------------------------------
+def test_seventeen_words_refused_at_the_seventeenth(tmp_path, capsys):
+    text = "# too deep\n" + "10110010\n" * 17
+    message = refused(write(tmp_path, "deep.rom", text), tmp_path, capsys)
+    assert "deep.rom:18:" in message and "at most 16 words" in message
+
+
+def test_sixteen_words_read():
+    code, sizing = compiler.read(ROM8)
+    assert (code.depth, code.width, sizing["bits"]) == (8, 8, 8)
+
+
+def test_width_without_sizing_refused(tmp_path, capsys):
+    message = refused(write(tmp_path, "five.rom", "\n10x01\n01100\n"), tmp_path, capsys)
+    assert "five.rom:2:" in message and "5-bit words have no sizing" in message
+
+
+def test_infeasible_sizing_refused(tmp_path, capsys):
+    assert cells.read_sizing(32, infeasible_ok=True)["status"] == "infeasible"
+    message = refused(write(tmp_path, "wide.rom", "# 32 bits\n" + "1" * 31 + "x\n"), tmp_path, capsys)
+    assert "wide.rom:2:" in message and "infeasible" in message
+
+
+@pytest.mark.parametrize("text, line, words", [
+    ("10110010\n1011z010\n", 2, "'z' is not one of 0, 1, x"),
+    ("10110010\n1011001\n", 2, "word of 7 bits"),
+    ("# nothing\n\n", 0, "holds no word"),
+])
+def test_garbled_rom_refused(tmp_path, capsys, text, line, words):
+    message = refused(write(tmp_path, "bad.rom", text), tmp_path, capsys)
+    assert words in message
+    assert f"bad.rom:{line}:" in message if line else "bad.rom: holds no word" in message
+
+
+def test_rom8x8_holds_every_state_in_every_column():
+    code = rom.read_rom(ROM8)
+    for bit in range(code.width):
+        assert {word[bit] for word in code.words} == set("01x")
+
+
+# ------------------------------------------------------------------------------
+# Drive sizing
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def table():
+    return drive.read_table()
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return cells.read_sizing(8)
+
+
+def unequal(heavy_first):
+    """16 words whose heavy column (all zeros) is bit 7 or bit 6, the other holding one zero."""
+    heavy, light = ["0"] * 16, ["0"] + ["1"] * 15
+    first, second = (heavy, light) if heavy_first else (light, heavy)
+    return tuple(f"{first[row]}{second[row]}{'010101' if row % 2 else '101010'}" for row in range(16))
+
+
+@pytest.mark.parametrize("heavy_first", [True, False])
+def test_each_column_sized_for_its_own_line(table, sizing, heavy_first):
+    words = unequal(heavy_first)
+    chosen = drive.plan(words, sizing, table, ROW_UM)
+    heavy, light = (7, 6) if heavy_first else (6, 7)
+    assert chosen.lines[f"BL{heavy}"].plates == 16 and chosen.lines[f"BL{light}"].plates == 1
+    assert chosen.lines[f"BL{heavy}"].drive > chosen.lines[f"BL{light}"].drive
+    assert chosen.lines[f"BL{heavy}"].load_ff > chosen.lines[f"BL{light}"].load_ff
+    settles = sorted((choice.settle_ns, name) for name, choice in chosen.lines.items())
+    assert settles[-1][0] > settles[-2][0] or settles[-1][1] == chosen.slowest_line().name
+    assert chosen.slowest_line().settle_ns == settles[-1][0]
+    for choice in chosen.lines.values():
+        assert choice.settle_ns <= drive.LINE_WINDOW_NS
+        smaller = [one for one in cells.DRIVES if one < choice.drive]
+        if smaller:
+            assert table.settling("line", smaller[-1], choice.load_ff) > drive.LINE_WINDOW_NS
+    names = {cell.name for cell in chosen.driver_cells(8)}
+    assert cells.bldrv_name(*chosen.column(heavy)) in names and cells.bldrv_name(*chosen.column(light)) in names
+
+
+def largest_load(table):
+    """Load at which the largest drive settles in exactly the line window, by bisection on the table."""
+    low, high = 1.0, drive.LOADS_FF[-1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if table.settling("line", cells.DRIVES[-1], middle) <= drive.LINE_WINDOW_NS else (low, middle)
+    return low
+
+
+def test_load_just_past_the_largest_drive_refused(table):
+    limit = largest_load(table)
+    assert drive.least_drive(table, "line", "BL0", 0.99 * limit, drive.LINE_WINDOW_NS).drive == cells.DRIVES[-1]
+    with pytest.raises(drive.DriveError) as caught:
+        drive.least_drive(table, "line", "BL0", 1.01 * limit, drive.LINE_WINDOW_NS)
+    message = str(caught.value)
+    assert "BL0" in message and f"{1.01 * limit:.1f} fF" in message and "largest drive (16)" in message
+
+
+def test_rom_past_the_window_refused_with_its_line(tmp_path, capsys, monkeypatch):
+    """Sixteen plates on BL7 over rows stretched to 1 mm need more than the largest drive; the heaviest line is named."""
+    monkeypatch.setattr(compiler, "row_pitch_um", lambda word, sizing: 1000.0)
+    path = write(tmp_path, "tall.rom", "".join("0" + ("1010101" if row % 2 else "0101010") + "\n" for row in range(16)))
+    message = refused(path, tmp_path, capsys)
+    assert "refused: BL7: load" in message and "with the largest drive (16)" in message
+    assert "over its 1 ns window at ss, 1.08 V, -40 and 125 C" in message
+
+
+def test_load_past_the_table_refused(table):
+    with pytest.raises(drive.DriveError, match="beyond the delay table's largest load"):
+        drive.least_drive(table, "line", "XL", 2 * drive.LOADS_FF[-1], drive.LINE_WINDOW_NS)
+
+
+# ------------------------------------------------------------------------------
+# Delay table against a hand calculation
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("temp", drive.TEMPS)
+def test_settling_against_on_resistance(table, edge, temp):
+    """Past its 50 % point the output stage settles as R_on C: t = t_50 + R_on C ln(0.5 / 0.01)."""
+    load = 1000.0
+    delay = drive.interpolate(table.delay["line", 1, edge, temp], load)
+    settle = drive.interpolate(table.settle["line", 1, edge, temp], load)
+    hand = delay + table.r_on[1, edge, temp] * load * 1e-3 * 3.912
+    assert hand == pytest.approx(settle, rel=0.25)
+
+
+def test_phi_carries_two_gates_a_column_and_the_xl_driver(table):
+    """PHI's gate load is 2 m + 1 OAI21 C inputs (nMOS 0.5 um, pMOS 1.0 um at s = 1), not m + 1."""
+    drivers = [cells.bldrv(1, 1)] * 8 + [cells.xldrv(1)]
+    per_input = 0.5 * table.gate_ff_per_um["n"] + 1.0 * table.gate_ff_per_um["p"]
+    assert drive.net_gate_ff(drivers, "PHI", table) == pytest.approx(17 * per_input)
+    assert drive.net_gate_ff(drivers, "KEN", table) == pytest.approx(8 * 3 * (0.5 * table.gate_ff_per_um["n"] + table.gate_ff_per_um["p"]))
+
+
+def test_signoff_lists_every_cell_of_the_rom8x8_compile():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "carom.toml").read_text())
+    listed = set(config["library"]["cells"])
+    compiled = compiler.compile_rom(ROM8)
+    assert {cell.name for cell in compiled.cells} <= listed
+    assert {name for name in listed if name.startswith(("carom_bldrv", "carom_xldrv", "carom_ctrl"))} == \
+        {cell.name for cell in compiled.cells}
