@@ -114,7 +114,7 @@ shows it where the part exists.
        or n_x C_1 at wcs, plus the line's wire) and each phase buffer from the array's gates, on
        data/drive.csv (ss, 1.08 V, the slower of -40 C and 125 C), and refuses a ROM whose line or
        phase cannot settle in its window with drive 16, naming the heaviest line, its load and its
-       settling (tests/test_compiler.py; a 16 x 16 ROM with 64 don't-cares is refused on XL,
+       settling (tests/test_compiler.py; tests/cases/rom16x16_dontcare.rom, 75 don't-cares, is refused on XL,
        1558 fF, 1.169 ns). Rows drv_settle_ns and drv_settle_corners of ``signoff run
        signoff/carom.toml``: 0.79 ns at ss, 1.08 V, -40 C on rom8x8's heaviest lines (doc/drivers.rst)
    * - 2
@@ -314,8 +314,9 @@ carries, and the test or run that covers it here, or the issue that will build i
      - sizing/m32.toml is written marked infeasible; tests/test_settle.py holds that an
        infeasible width writes its best sizing marked, that ``isearchsizer views`` refuses it and
        that ``--bench-view`` draws it. m = 16 is feasible at 1.08 V, and agreement_m16 and the
-       16-bit stretch rows were measured in ``signoff run signoff/carom.toml``. The compiler's
-       refusal comes with the compiler issue
+       16-bit stretch rows were measured in ``signoff run signoff/carom.toml``.
+       ``isearchsizer compile`` refuses a 32-bit ROM on the marked sizing with the line number of
+       its first word (tests/test_compiler.py)
    * - F4
      - SUM of a word coupled to its mirrored neighbours, which the lone word's extraction missed
        (4.3 mV on a D_H = 1 word between two matching words at C_1 = 25 fF)
@@ -332,9 +333,9 @@ carries, and the test or run that covers it here, or the issue that will build i
 The drivers and ctrl depart from the plan's cell table: the OAI21 gate and output stage put PHI
 into each line in place of transmission gates on PHI and PHIB, and carom_ctrl holds each
 non-overlap by waiting for the phase it follows in place of fixed inverter chains. The proposal
-(the circuits of doc/drivers.rst, section 1, before the fixes below) was reviewed once against
-the requirements and the plan, by hand and with schematic ngspice decks at loads estimated for
-C_1 = 25 fF. Each row gives the failing case, its severity, the fix now drawn or the reason for
+(the circuits of doc/drivers.rst, section 1, before the fixes below) went through one design
+review against the requirements and the plan, with hand calculations and schematic ngspice decks
+at loads estimated for C_1 = 25 fF. Each row gives the failing case, its severity, the fix now drawn or the reason for
 none, and the test or run that covers it.
 
 .. list-table::

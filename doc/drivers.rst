@@ -251,3 +251,15 @@ table (largest over the 25 runs).
 
 CLK to PHI is longer than the plan's 0.5 ns ctrl line because RST, its sensing and PHI are in
 series. The search time row of the array will judge the whole chain.
+
+4 Planted faults
+================
+
+Two faults guard the fixes of the design review (doc/design_review.rst, section 6), each a patch
+under tests/faults/ that signoff's faults check applies to a copy and builds with ``make views
+benches``. ctrl_no_wait raises RST from PHI without the delay chain and must fail
+ctrl_order_violations. key_latch_open holds the KEY latch open and must fail drv_latch_errors.
+Run once on patched copies with ``signoff sim signoff/carom.toml ctrl --corner tt`` and ``signoff
+sim signoff/carom.toml drivers --corner tt``, the first gave lines_before_rst violated by 281.6 ps
+in both measured cycles, and the second gave 3 wrong line levels (BL at 0.494 V where low was
+expected in the search whose KEY changed 50 ps after CLK fell, and both lines wrong in the next).

@@ -174,3 +174,8 @@ def test_signoff_lists_every_cell_of_the_rom8x8_compile():
     assert {cell.name for cell in compiled.cells} <= listed
     assert {name for name in listed if name.startswith(("carom_bldrv", "carom_xldrv", "carom_ctrl"))} == \
         {cell.name for cell in compiled.cells}
+
+
+def test_many_dont_cares_refused_on_xl(tmp_path, capsys):
+    message = refused(ROOT / "tests" / "cases" / "rom16x16_dontcare.rom", tmp_path, capsys)
+    assert "refused: XL: load" in message and "with the largest drive (16)" in message
