@@ -18,6 +18,7 @@ KEN_RISE_PS  = 7100
 LATE_KEY_PS  = CLK_FALL_PS + 50     # a key launched from CLK falling (review F1)
 EARLY_KEY_PS = KEN_FALL_PS + 200    # a key changed just after the latches close on CLK rising (review case 3)
 SAMPLE_PS    = PHI_FALL_PS - 50
+STEP_PS      = 10       # largest time step; crossings are interpolated within it
 TABLE_TAG    = "*> cycle "
 
 # key, mask, key after a change in the cycle (or None), when it changes
@@ -106,7 +107,7 @@ def drivers_deck(rom_path):
     lines.append(f"*> loads bit={bit} bl_ff={bl.load_ff:.2f} blb_ff={blb.load_ff:.2f} xl_ff={xl.load_ff:.2f}")
     lines.append("")
     lines += rule("Run and measures")
-    lines += [".control", "set num_threads=1", f"tran 2p {ns(stop)}",
+    lines += [".control", "set num_threads=1", f"tran {ns(STEP_PS)} {ns(stop)}",
               "let vsup = v(vdd)[0]", "let top = 0.99*vsup", "let bottom = 0.01*vsup",
               f"meas tran vdd_supply find v(vdd) at={ns(CYCLE_PS // 2)}"]
     for cycle, (key, mask, _, _) in enumerate(DRIVER_CYCLES):
@@ -166,7 +167,7 @@ def ctrl_deck(rom_path):
     lines += rule("Run and measures: crossings of every phase and the line in each cycle after the first")
     # The handshakes leave the operating point to the loop; the reset state is given as a hint.
     lines += [".nodeset v(rst)={vdd} v(eval)={vdd} v(latb)={vdd} v(ken)={vdd} v(phi)=0 v(evalb)=0 v(lat)=0", ""]
-    lines += [".control", "set num_threads=1", f"tran 1p {ns(stop)}", "let vsup = v(vdd)[0]",
+    lines += [".control", "set num_threads=1", f"tran {ns(STEP_PS)} {ns(stop)}", "let vsup = v(vdd)[0]",
               "let p01 = 0.01*vsup", "let p10 = 0.1*vsup", "let p50 = 0.5*vsup", "let p90 = 0.9*vsup", "let p99 = 0.99*vsup",
               f"meas tran vdd_supply find v(vdd) at={ns(CLK_PERIOD_PS // 2)}"]
     for cycle in range(1, CTRL_CYCLES):
