@@ -144,7 +144,8 @@ The drivers bench runs carom_bldrv_1_1 of column 0 (BL0 33.7 fF, BLB0 40.6 fF) a
 XL's 68.4 fF, with ideal KEN and PHI. It drives seven searches: KEY 0, KEY 1, mask, a KEY change 50
 ps after CLK falls, a KEY change 200 ps after the latches close, and two more. It prints the
 settling of every edge from PHI at 50 % to within 1 % of VDD, and the line levels that a KEY change
-reached. Its figures on the extracted cells are given in the following table.
+reached. Its figures on the extracted cells, from ``signoff run signoff/carom.toml`` in the
+clean-clone CI of commit b8bee44, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +195,9 @@ The ctrl bench runs the extracted carom_ctrl on rom8x8's phase loads, with CLK a
 duty, and XL on its own driver from carom_ctrl's PHI. It prints each ordering as a margin in ns
 (negative when violated) and counts the violations. Rows ctrl_order_violations and
 ctrl_order_extremes (tt, ss, ff, sf and fs, each at its nominal point and at 1.08 V and 1.32 V,
--40 C and 125 C, 25 runs) gave no violation. The least margins are listed in the following table.
+-40 C and 125 C, 25 runs) gave no violation in the same run. The least margins are listed in the
+following table. Commit 07a4623 steps both decks at 10 ps in place of 1 and 2 ps, which moved no
+crossing by more than 2 ps at ff and ss.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +266,84 @@ Run once on patched copies with ``signoff sim signoff/carom.toml ctrl --corner t
 sim signoff/carom.toml drivers --corner tt``, the first gave lines_before_rst violated by 281.6 ps
 in both measured cycles, and the second gave 3 wrong line levels (BL at 0.494 V where low was
 expected in the search whose KEY changed 50 ps after CLK fell, and both lines wrong in the next).
+
+5 Corner crossings
+==================
+
+``signoff sim signoff/crossings.toml drivers --corner NAME`` and ``signoff sim
+signoff/crossings.toml ctrl --corner NAME`` were run once for each crossing of
+signoff/crossings.toml on the extracted cells of commit b8bee44. The decks were regenerated with
+the 10 ps step of commit 07a4623 while the runs were under way, so the drivers run of sf_hot_high
+and the fs runs after it stepped at 10 ps and the earlier runs at 1 ps and 2 ps. Each ctrl run also covers the four points of row ctrl_order_extremes at that corner's
+process and cap. The drivers bench's loads are capacitors at the compile's wcs values, so its
+cap corner changes nothing. The figures at each crossing's own point are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slowest settling
+     - Latch errors
+     - Ordering violations (all five points)
+     - Least ctrl margin (LAT before PHI)
+   * - ss_cold_low (ss, wcs, 1.08 V, -40 C)
+     - 0.792 ns
+     - 0
+     - 0
+     - 0.502 ns
+   * - ff_hot_low (ff, bcs, 1.08 V, 125 C)
+     - 0.549 ns
+     - 0
+     - 0
+     - 0.267 ns
+   * - ss_bcs (1.2 V, 27 C)
+     - 0.671 ns
+     - 0
+     - 0
+     - 0.374 ns
+   * - ff_wcs (1.2 V, 27 C)
+     - 0.451 ns
+     - 0
+     - 0
+     - 0.222 ns
+   * - sf_hot_low
+     - 0.647 ns
+     - 0
+     - 0
+     - 0.346 ns
+   * - fs_hot_low
+     - 0.742 ns
+     - 0
+     - 0
+     - 0.368 ns
+   * - sf_cold_low
+     - 0.601 ns
+     - 0
+     - 0
+     - 0.372 ns
+   * - sf_cold_high
+     - 0.425 ns
+     - 0
+     - 0
+     - 0.227 ns
+   * - sf_hot_high
+     - 0.487 ns
+     - 0
+     - 0
+     - 0.235 ns
+   * - fs_cold_low
+     - 0.685 ns
+     - 0
+     - 0
+     - 0.390 ns
+   * - fs_cold_high
+     - 0.479 ns
+     - 0
+     - 0
+     - 0.235 ns
+   * - fs_hot_high
+     - 0.559 ns
+     - 0
+     - 0
+     - 0.246 ns
