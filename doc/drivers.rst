@@ -274,7 +274,8 @@ expected in the search whose KEY changed 50 ps after CLK fell, and both lines wr
 signoff/crossings.toml ctrl --corner NAME`` were run once for each crossing of
 signoff/crossings.toml on the extracted cells of commit b8bee44. The decks were regenerated with
 the 10 ps step of commit 07a4623 while the runs were under way, so the drivers run of sf_hot_high
-and the fs runs after it stepped at 10 ps and the earlier runs at 1 ps and 2 ps. Each ctrl run also covers the four points of row ctrl_order_extremes at that corner's
+and every run of fs_cold_low, fs_cold_high and fs_hot_high stepped at 10 ps, and the earlier runs
+at 1 ps and 2 ps. Each ctrl run also covers the four points of row ctrl_order_extremes at that corner's
 process and cap. The drivers bench's loads are capacitors at the compile's wcs values, so its
 cap corner changes nothing. The figures at each crossing's own point are given in the following
 table.
