@@ -139,3 +139,13 @@ extracted word's ramp deck of tests/test_mc_point.py and the autozeroed history 
 -40 C, each about three minutes on one core). The same job with ``taskset -c 2-7`` (six cores) took
 347 s, and at 08a4881, which differs in a test's name and a document, it took 305 s without
 taskset on the eight cores of this machine.
+
+6 With the drivers and ctrl
+===========================
+
+The library adds carom_bldrv_1_1, carom_xldrv and carom_ctrl (27 cells), the spec rows add the
+drivers bench at six points and the ctrl bench at 25, and the faults check adds ctrl_no_wait and
+key_latch_open (11 entries). ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
+07a4623 took 1307 s: pytest 83 s, drc 16 s, lvs and pex 12 s each, spec 684 s, faults 137 s and
+the tests after signoff 278 s. At b8bee44, whose drivers and ctrl decks stepped at 1 ps and 2 ps,
+the spec stage alone took 1134 s and the job 1756 s, with other runs on two further cores.
