@@ -148,4 +148,6 @@ drivers bench at six points and the ctrl bench at 25, and the faults check adds 
 key_latch_open (11 entries). ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
 07a4623 took 1307 s: pytest 83 s, drc 16 s, lvs and pex 12 s each, spec 684 s, faults 137 s and
 the tests after signoff 278 s. At b8bee44, whose drivers and ctrl decks stepped at 1 ps and 2 ps,
-the spec stage alone took 1134 s and the job 1756 s, with other runs on two further cores.
+the spec stage alone took 1134 s and the job 1756 s, with other runs on two further cores. On the
+eight cores of this machine, without taskset, a clean clone of 7d33f77 (which differs from 07a4623
+in documents and a pending reason) took 487 s.
