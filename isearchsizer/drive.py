@@ -270,7 +270,7 @@ class Plan:
 
 
 def plan(words, sizing, table, row_um, driver_um=None):
-    """Least drive of every line and phase; DriveError names the first that can't settle in its window."""
+    """Least drive of every line and phase; DriveError names the heaviest line, or the first phase, that can't settle in its window."""
     lines, refused = {}, []
     for name, (load, plates) in line_loads(words, sizing, row_um).items():
         try:
