@@ -46,17 +46,11 @@ DELAYS = {
 
 
 def read_clock(deck_path):
-    try:
-        text = Path(deck_path).read_text()
-    except OSError as error:
-        raise PostError(f"can't read the deck {deck_path} ({error.strerror or error})") from None
-    for line in text.splitlines():
-        if line.startswith(CLOCK):
-            fields = dict(part.split("=", 1) for part in line[len(CLOCK):].split() if "=" in part)
-            if not fields.get("cycles", "").isdigit() or int(fields["cycles"]) < 2 or not fields.get("period_ps", "").isdigit():
-                raise PostError(f"{deck_path}: clock line {line!r} gives no period and no count of two or more cycles")
-            return int(fields["cycles"]), int(fields["period_ps"]) / 1000
-    raise PostError(f"{deck_path}: no clock line")
+    """(cycles, period in ns) of the deck's clock line."""
+    fields = word_post.deck_fields(deck_path, CLOCK, ("cycles", "period_ps"))
+    if fields["cycles"] < 2:
+        raise PostError(f"{deck_path}: the clock line gives {fields['cycles']} cycles, and the first is not measured")
+    return fields["cycles"], fields["period_ps"] / 1000
 
 
 def cycle_times(values, cycle, period):
@@ -87,7 +81,8 @@ def figures(values, cycles, period):
                 violations.append(f"cycle {cycle}: {name} by {-value * 1000:.1f} ps")
             margins[name] = min(margins.get(name, value), value)
         for name, delay in DELAYS.items():
-            delays[name] = max(delays.get(name, delay(times)), delay(times))
+            value = delay(times)
+            delays[name] = max(delays.get(name, value), value)
     if not margins:
         raise PostError("the bench measures no cycle after the first")
     return margins, delays, violations

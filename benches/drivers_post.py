@@ -35,18 +35,9 @@ def read_cycles(deck_path):
 
 
 def read_phases(deck_path):
-    try:
-        text = Path(deck_path).read_text()
-    except OSError as error:
-        raise PostError(f"can't read the deck {deck_path} ({error.strerror or error})") from None
-    for line in text.splitlines():
-        if line.startswith(PHASES):
-            fields = dict(part.split("=", 1) for part in line[len(PHASES):].split() if "=" in part)
-            names = ("phi_rise_ps", "phi_fall_ps", "cycle_ps", "first_ps")
-            if not all(fields.get(name, "").isdigit() for name in names):
-                raise PostError(f"{deck_path}: phases line {line!r} needs {', '.join(names)} in ps")
-            return {name: int(fields[name]) / 1000 for name in names}
-    raise PostError(f"{deck_path}: no phases line")
+    """PHI's edges, the cycle and the first cycle's start, in ns."""
+    fields = word_post.deck_fields(deck_path, PHASES, ("phi_rise_ps", "phi_fall_ps", "cycle_ps", "first_ps"))
+    return {name: value / 1000 for name, value in fields.items()}
 
 
 # ------------------------------------------------------------------------------

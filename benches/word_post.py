@@ -50,6 +50,21 @@ def table_lines(deck_path, tag, needed, what):
         yield where, int(parts[0]), fields
 
 
+def deck_fields(deck_path, tag, needed):
+    """{name: value} of the deck's line that starts with tag; each needed name must be a whole number."""
+    try:
+        text = Path(deck_path).read_text()
+    except OSError as error:
+        raise PostError(f"can't read the deck {deck_path} ({error.strerror or error})") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith(tag):
+            fields = dict(part.split("=", 1) for part in line[len(tag):].split() if "=" in part)
+            if not all(fields.get(name, "").isdigit() for name in needed):
+                raise PostError(f"{deck_path}:{number}: {tag.strip()} line needs {', '.join(needed)} as whole numbers")
+            return {name: int(fields[name]) for name in needed}
+    raise PostError(f"{deck_path}: no {tag.strip()} line")
+
+
 def read_table(deck_path):
     searches = {}
     for where, index, fields in table_lines(deck_path, TABLE_TAG, TABLE_FIELDS, "search"):

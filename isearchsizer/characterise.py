@@ -345,11 +345,11 @@ def delay_deck(condition, sizes, trips):
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
-def write_table(name, columns, rows):
-    path = DATA / name
-    DATA.mkdir(exist_ok=True)
+def write_table(name, columns, rows, folder=DATA, header=HEADER):
+    path = Path(folder) / name
+    path.parent.mkdir(exist_ok=True)
     with path.open("w", newline="") as stream:
-        stream.write(HEADER + "\n")
+        stream.write(header + "\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(columns)
         writer.writerows(rows)

@@ -2,7 +2,6 @@
 # drive.py: line and phase drives sized from the ROM's loads
 # ==============================================================================
 import argparse
-import csv
 import math
 import sys
 import time
@@ -10,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from isearchsizer import cells, kit
+from isearchsizer.tables import TableError, number, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "data"
@@ -48,10 +48,6 @@ METAL5_EDGE_FF    = 27.527 / 1000
 
 class DriveError(ValueError):
     """A ROM whose line or phase can't settle in its window, with the line, its load and its settling."""
-
-
-class TableError(ValueError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -97,53 +93,47 @@ CHAIN_COLUMNS  = ("temp_c", "edge", "pair_ns")
 
 
 def _rows(path, columns):
-    if not path.is_file():
-        raise TableError(f"{path} is missing; `make drive-table` writes it")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if tuple(reader.fieldnames or ()) != columns:
-        raise TableError(f"{path}: columns {reader.fieldnames} are not {list(columns)}")
-    rows = list(reader)
-    if not rows:
-        raise TableError(f"{path} holds no rows")
+    header, rows = read_rows(path, columns, "make drive-table")
+    if tuple(header) != columns:
+        raise TableError(f"{path}: columns {header} are not {list(columns)}")
     return rows
 
 
-def _number(row, name, path):
-    try:
-        value = float(row[name])
-    except (TypeError, ValueError):
-        raise TableError(f"{path}: {name} {row[name]!r} is not a number") from None
-    if not math.isfinite(value) or value < 0:
-        raise TableError(f"{path}: {name} {row[name]!r} is not a finite non-negative number")
+def _number(path, line, row, name):
+    value = number(path, line, row, name)
+    if value < 0:
+        raise TableError(f"{path}:{line}: {name} {row[name]!r} is negative")
     return value
 
 
-def _temp(row, path):
+def _whole(path, line, row, name, allowed):
     try:
-        temp = int(row["temp_c"])
+        value = int(row[name])
     except ValueError:
-        raise TableError(f"{path}: temp_c {row['temp_c']!r} is not a whole number") from None
-    if temp not in TEMPS:
-        raise TableError(f"{path}: temp_c {temp} is none of {TEMPS}")
-    return temp
+        raise TableError(f"{path}:{line}: {name} {row[name]!r} is not a whole number") from None
+    if value not in allowed:
+        raise TableError(f"{path}:{line}: {name} {value} is none of {allowed}")
+    return value
+
+
+def _word(path, line, row, name, allowed):
+    if row[name] not in allowed:
+        raise TableError(f"{path}:{line}: {name} {row[name]!r} is none of {allowed}")
+    return row[name]
 
 
 def read_table(folder=DATA):
     folder = Path(folder)
+    edges = ("rise", "fall")
     settle, delay = {}, {}
     path = folder / "drive.csv"
-    for row in _rows(path, SETTLE_COLUMNS):
-        try:
-            key = (row["path"], int(row["drive"]), row["edge"], _temp(row, path))
-        except ValueError as error:
-            raise TableError(f"{path}: row {row}: {error}") from None
-        if key[0] not in PATHS or key[1] not in cells.DRIVES or key[2] not in ("rise", "fall"):
-            raise TableError(f"{path}: row {row} names no path, drive and edge of the table")
-        load = _number(row, "load_ff", path)
-        settle.setdefault(key, []).append((load, _number(row, "settle_ns", path)))
-        delay.setdefault(key, []).append((load, _number(row, "delay_ns", path)))
-    for key in [(p, d, e, t) for p in PATHS for d in cells.DRIVES for e in ("rise", "fall") for t in TEMPS]:
+    for line, row in _rows(path, SETTLE_COLUMNS):
+        key = (_word(path, line, row, "path", PATHS), _whole(path, line, row, "drive", cells.DRIVES),
+               _word(path, line, row, "edge", edges), _whole(path, line, row, "temp_c", TEMPS))
+        load = _number(path, line, row, "load_ff")
+        settle.setdefault(key, []).append((load, _number(path, line, row, "settle_ns")))
+        delay.setdefault(key, []).append((load, _number(path, line, row, "delay_ns")))
+    for key in [(p, d, e, t) for p in PATHS for d in cells.DRIVES for e in edges for t in TEMPS]:
         if sorted(load for load, _ in settle.get(key, [])) != list(LOADS_FF):
             raise TableError(f"{path}: {key} does not hold the loads {LOADS_FF} once each")
         settle[key].sort()
@@ -151,23 +141,27 @@ def read_table(folder=DATA):
 
     r_on = {}
     path = folder / "drive_devices.csv"
-    for row in _rows(path, DEVICE_COLUMNS):
-        r_on[int(row["drive"]), row["edge"], _temp(row, path)] = _number(row, "r_on_kohm", path)
-    if set(r_on) != {(d, e, t) for d in cells.DRIVES for e in ("rise", "fall") for t in TEMPS}:
+    for line, row in _rows(path, DEVICE_COLUMNS):
+        key = (_whole(path, line, row, "drive", cells.DRIVES), _word(path, line, row, "edge", edges),
+               _whole(path, line, row, "temp_c", TEMPS))
+        r_on[key] = _number(path, line, row, "r_on_kohm")
+    if set(r_on) != {(d, e, t) for d in cells.DRIVES for e in edges for t in TEMPS}:
         raise TableError(f"{path}: needs r_on_kohm for every drive, edge and temperature")
 
     gate = {}
     path = folder / "drive_gates.csv"
-    for row in _rows(path, GATE_COLUMNS):
-        gate.setdefault(row["type"], []).append(_number(row, "gate_ff_per_um", path))
+    for line, row in _rows(path, GATE_COLUMNS):
+        _whole(path, line, row, "temp_c", TEMPS)
+        gate.setdefault(_word(path, line, row, "type", ("n", "p")), []).append(_number(path, line, row, "gate_ff_per_um"))
     if set(gate) != {"n", "p"} or any(len(values) != len(TEMPS) for values in gate.values()):
         raise TableError(f"{path}: needs gate_ff_per_um of n and p at each of {TEMPS}")
 
     pairs = []
     path = folder / "drive_chain.csv"
-    for row in _rows(path, CHAIN_COLUMNS):
-        _temp(row, path)
-        pairs.append(_number(row, "pair_ns", path))
+    for line, row in _rows(path, CHAIN_COLUMNS):
+        _whole(path, line, row, "temp_c", TEMPS)
+        _word(path, line, row, "edge", edges)
+        pairs.append(_number(path, line, row, "pair_ns"))
     if len(pairs) != 2 * len(TEMPS) or min(pairs) <= 0:
         raise TableError(f"{path}: needs a positive pair_ns for each edge at each of {TEMPS}")
     return Table(settle, delay, r_on, {kind: max(values) for kind, values in gate.items()}, min(pairs))
@@ -380,16 +374,6 @@ def gate_deck(temp):
     return "\n".join(lines) + "\n", ("qn", "qp", "chain_rise", "chain_fall")
 
 
-def write_csv(folder, name, columns, rows):
-    path = Path(folder) / name
-    with path.open("w", newline="") as handle:
-        handle.write(HEADER + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(columns)
-        writer.writerows(rows)
-    return path
-
-
 def characterise(jobs, folder=DATA):
     from isearchsizer import characterise as runner
     spiceinit = runner.kit_environment()
@@ -423,11 +407,9 @@ def characterise(jobs, folder=DATA):
         if path == "line":
             device_rows += [[drive, temp, "fall", f"{BAND * VDD / abs(values['ifall']) / 1e3:.4f}"],
                             [drive, temp, "rise", f"{BAND * VDD / abs(values['irise']) / 1e3:.4f}"]]
-    folder = Path(folder)
-    write_csv(folder, "drive.csv", SETTLE_COLUMNS, settle_rows)
-    write_csv(folder, "drive_devices.csv", DEVICE_COLUMNS, device_rows)
-    write_csv(folder, "drive_gates.csv", GATE_COLUMNS, gate_rows)
-    write_csv(folder, "drive_chain.csv", CHAIN_COLUMNS, chain_rows)
+    for name, columns, rows in (("drive.csv", SETTLE_COLUMNS, settle_rows), ("drive_devices.csv", DEVICE_COLUMNS, device_rows),
+                                ("drive_gates.csv", GATE_COLUMNS, gate_rows), ("drive_chain.csv", CHAIN_COLUMNS, chain_rows)):
+        runner.write_table(name, columns, rows, folder, HEADER)
 
 
 def main(argv=None):

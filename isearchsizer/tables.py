@@ -22,10 +22,10 @@ class TableError(ValueError):
 # ------------------------------------------------------------------------------
 # CSV with a generated-by line
 # ------------------------------------------------------------------------------
-def read_rows(path, needed):
+def read_rows(path, needed, maker="make characterise"):
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path} is missing: run make characterise")
+        raise TableError(f"{path} is missing: run {maker}")
     with path.open(newline="") as stream:
         lines = [(number, line) for number, line in enumerate(stream, start=1) if not line.startswith("#") and line.strip()]
     if not lines:

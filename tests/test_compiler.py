@@ -179,3 +179,26 @@ def test_signoff_lists_every_cell_of_the_rom8x8_compile():
 def test_many_dont_cares_refused_on_xl(tmp_path, capsys):
     message = refused(ROOT / "tests" / "cases" / "rom16x16_dontcare.rom", tmp_path, capsys)
     assert "refused: XL: load" in message and "with the largest drive (16)" in message
+
+
+@pytest.fixture()
+def table_copy(tmp_path):
+    for path in (ROOT / "data").glob("drive*.csv"):
+        (tmp_path / path.name).write_text(path.read_text())
+    return tmp_path
+
+
+def test_drive_table_missing_garbled_or_short_fails(table_copy):
+    assert drive.read_table(table_copy).pair_ns > 0
+    settle = table_copy / "drive.csv"
+    lines = settle.read_text().splitlines()
+    settle.write_text("\n".join(lines[:5] + [lines[5].replace(lines[5].split(",")[-1], "fast")] + lines[6:]) + "\n")
+    with pytest.raises(drive.TableError, match="drive.csv:6: settle_ns 'fast' is not a number"):
+        drive.read_table(table_copy)
+    settle.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(drive.TableError, match="does not hold the loads"):
+        drive.read_table(table_copy)
+    (table_copy / "drive_chain.csv").unlink()
+    settle.write_text("\n".join(lines) + "\n")
+    with pytest.raises(drive.TableError, match="drive_chain.csv is missing: run make drive-table"):
+        drive.read_table(table_copy)
