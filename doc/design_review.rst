@@ -116,7 +116,8 @@ shows it where the part exists.
        phase cannot settle in its window with drive 16, naming the heaviest line, its load and its
        settling (tests/test_compiler.py; tests/cases/rom16x16_dontcare.rom, 75 don't-cares, is refused on XL,
        1558 fF, 1.169 ns). Rows drv_settle_ns and drv_settle_corners of ``signoff run
-       signoff/carom.toml``: 0.79 ns at ss, 1.08 V, -40 C on rom8x8's heaviest lines (doc/drivers.rst)
+       signoff/carom.toml`` in the clean-clone CI of b8bee44: 0.79 ns at ss, 1.08 V, -40 C on rom8x8's
+       heaviest lines (doc/drivers.rst)
    * - 2
      - mos_sf and mos_fs move the inverter trip with no counterpart in SUM
      - still open
@@ -132,7 +133,8 @@ shows it where the part exists.
        the Verilog registers the one before
      - handled
      - carom_bldrv holds KEY and MASK in latches open while KEN = !CLK & RST is high, so they
-       close on CLK rising (hold 0.34 ns at ss, 1.08 V, from CLK at 50 % to KEN at 50 %) and open
+       close on CLK rising (hold 0.34 ns at ss, 1.08 V, from CLK at 50 % to KEN at 50 %, ctrl bench in
+       the clean-clone CI of b8bee44) and open
        after RST has risen. The drivers bench changes KEY 200 ps after the latches close and gives
        0 latch_errors at every corner (row drv_latch_errors of ``signoff run
        signoff/carom.toml``); the array search whose KEY changes just after CLK rises comes with
@@ -295,7 +297,7 @@ carries, and the test or run that covers it here, or the issue that will build i
      - high
      - the KEY and MASK latches are transparent only while RST is high
      - carom_bldrv's latches open on KEN = !CLK & RST, which rises only after RST (ctrl bench
-       margin key_closed, at least 0.28 ns at every point of rows ctrl_order_violations and
+       margin key_closed, at least 0.28 ns in the clean-clone CI of b8bee44 at every point of rows ctrl_order_violations and
        ctrl_order_extremes). The drivers bench changes KEY 50 ps after CLK falls and gives 0
        latch_errors at every corner (row drv_latch_errors of ``signoff run signoff/carom.toml``).
        The array search comes with the array issue (pending bench:patterns:array)
@@ -352,25 +354,28 @@ none, and the test or run that covers it.
        a word that had matched started the next search 4.15 mV low (ss, 1.08 V, 125 C)
      - high
      - RST waits for PHI through a chain of long-channel inverters whose length the compiler sets
-       from the slowest line's settling (one pair, 0.98 ns at -40 C and 1.50 ns at 125 C, for
-       rom8x8's XL at 0.81 ns)
+       from the slowest line's settling (one pair, 0.98 ns at -40 C and 1.50 ns at 125 C in
+       data/drive_chain.csv, for rom8x8's XL at 0.81 ns in data/drive.csv)
      - ctrl bench with the slowest line on its own driver: margin lines_before_rst, slowest line at
        1 % of VDD before RST reaches 10 %, at least 0.39 ns at every point of rows
-       ctrl_order_violations and ctrl_order_extremes (``signoff run signoff/carom.toml``)
+       ctrl_order_violations and ctrl_order_extremes (``signoff run signoff/carom.toml`` of the
+       clean-clone CI of b8bee44)
    * - D2
      - the latches closed on RST falling, so a KEY change up to 0.24 ns after CLK rose was still
        searched, where the Verilog takes KEY at CLK rising
      - medium
      - the latches open on KEN = !CLK & RST, a phase of carom_ctrl, and close on CLK rising
      - ctrl bench t_hold_ns (CLK to KEN at 50 %), 0.34 ns at ss, 1.08 V, 125 C and 0.14 ns at ff,
-       1.32 V, -40 C; drivers bench KEY change 200 ps after KEN falls, 0 latch_errors
+       1.32 V, -40 C; drivers bench KEY change 200 ps after KEN falls, 0 latch_errors (both in
+       ``signoff run signoff/carom.toml`` of the clean-clone CI of b8bee44)
    * - D3
      - with RST and PHI in series the chain from CLK to PHI exceeds the plan's 0.5 ns ctrl line
      - medium
      - none in this issue: the windows stay per phase, and the chain is printed so that the array's
        search time can be judged against it
      - ctrl bench t_phi_ns (CLK to PHI at 50 %) 1.21 ns at ss, 1.08 V, -40 C and t_line_ns (CLK
-       to the slowest line within 1 %) 2.15 ns at ss, 1.08 V, 125 C; the search_time row comes with
+       to the slowest line within 1 %) 2.15 ns at ss, 1.08 V, 125 C, in the clean-clone CI of b8bee44;
+       the search_time row comes with
        the array bench
    * - D4
      - the table was built at -40 C only, with an ideal PHI edge and no cap corner
@@ -388,7 +393,8 @@ none, and the test or run that covers it.
      - low
      - EVAL now rises a few gate delays after PHI falls, not after RST, and the ctrl bench prints
        the least CLK low that keeps EVAL 1 ns ahead of RST falling
-     - ctrl bench t_low_min_ns, 3.07 ns at ss, 1.08 V, -40 C (doc/drivers.rst)
+     - ctrl bench t_low_min_ns, 3.07 ns at ss, 1.08 V, -40 C in the clean-clone CI of b8bee44
+       (doc/drivers.rst)
    * - D7
      - no greatest CLK high time is stated; the reset switch leaks SUM down at ff, 125 C
      - low
@@ -403,7 +409,8 @@ none, and the test or run that covers it.
      - the bench checked LAT against EVAL but not LATB against EVALB
      - low
      - the ctrl bench measures LATB at 90 % before EVALB leaves 10 %
-     - margin latb_before_evalb, at least 0.28 ns at every point
+     - margin latb_before_evalb, at least 0.28 ns at every point (ctrl bench in the clean-clone CI
+       of b8bee44)
    * - D10
      - a column driver of drive 16 is far wider than a column
      - low

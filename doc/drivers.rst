@@ -99,7 +99,7 @@ settling for every drive and load from 5 fF to 5 pF, at ss, 1.08 V, at -40 C and
 the slower is used; the line path starts from a 200 ps PHI edge. It is written with
 data/drive_devices.csv (the output stage's resistance near its settled level), data/drive_gates.csv
 (gate capacitance per um) and data/drive_chain.csv (the delay chain's pair delay) by ``make
-drive-table`` (about 1 minute on 5 cores). A ROM that a line or phase cannot settle in its
+drive-table`` (65 s with five runs at a time, the run that wrote the committed tables). A ROM that a line or phase cannot settle in its
 window with drive 16 is refused with the heaviest such line, its load and its settling, and
 nothing is written. ``isearchsizer compile`` refuses in the same way, each with its line number,
 another character, ragged widths, no word, more than 16 words, and a width with no sizing or an
@@ -136,9 +136,10 @@ compile gives the drives in the following table (build/views/compile/rom8x8.toml
      - 2
      - 0.42 to 0.48 ns
 
-Every column driver is carom_bldrv_1_1, and the delay chain has one pair. carom_bldrv_1_1 is
-22.93 x 6.775 um (155.35 um2), carom_xldrv 5.08 x 6.775 um (34.42 um2) and carom_ctrl 298.44 um2.
-All three are clean in DRC, LVS and extraction.
+Every column driver is carom_bldrv_1_1, and the delay chain has one pair. In ``signoff run
+signoff/carom.toml`` of the clean-clone CI of b8bee44, carom_bldrv_1_1 is 22.93 x 6.775 um
+(155.35 um2), carom_xldrv 5.08 x 6.775 um (34.42 um2) and carom_ctrl 298.44 um2, and all three
+are clean in DRC, LVS and extraction.
 
 The drivers bench runs carom_bldrv_1_1 of column 0 (BL0 33.7 fF, BLB0 40.6 fF) and carom_xldrv on
 XL's 68.4 fF, with ideal KEN and PHI. It drives seven searches: KEY 0, KEY 1, mask, a KEY change 50
