@@ -18,10 +18,10 @@ BENCHES  := word mc wordenergy wordstandby azword azmc azwake azenergy azstandby
 # Benches of one width each, written from tests/cases/word{width}.rom: bench:width
 WIDTH_BENCHES := agree4:4 agree8:8 agree16:16 mc16:16
 # Benches of the array's drivers and ctrl, written from the compile of ARRAY
-ARRAY_BENCHES := drivers ctrl
+ARRAY_BENCHES := drivers ctrl array
 OUT      ?= $(BUILT)/sizing
 
-.PHONY: compile views benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
+.PHONY: compile views array benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
 
 compile: views benches sizing
 
@@ -34,12 +34,18 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 # Views, benches and sizings, written under build/views beside the committed copies
 # ------------------------------------------------------------------------------
+# The compile goes first: the word views write the leaf cells that it shares with them again, under their own banner.
 views: $(VENV)/installed
+	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --spice $(BUILT)/spice --gds build/gds
 	$(PYTHON) -m isearchsizer.cli views --rom $(ROM) --spice $(BUILT)/spice
 	for width in $(WIDTHS); do \
 		$(PYTHON) -m isearchsizer.cli views --bench-view --rom tests/cases/word$$width.rom --spice $(BUILT)/spice || exit 1; \
 	done
+
+# The array of ARRAY and its bench alone, as the array faults build them
+array: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --spice $(BUILT)/spice --gds build/gds
+	$(PYTHON) -m isearchsizer.benches array --rom $(ARRAY) --out $(BUILT)/benches/array.sp
 
 benches: $(VENV)/installed
 	for bench in $(BENCHES); do \

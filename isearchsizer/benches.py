@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from isearchsizer import driver_benches
+from isearchsizer import array_bench, driver_benches
 from isearchsizer.rom import RomError, bitlines, mismatches, read_rom
 
 # ------------------------------------------------------------------------------
@@ -574,7 +574,8 @@ BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench,
            "azref_early": lambda rom, out: azref_bench(rom, out, REF_EARLY_PS, "azref_early"),
            "azref_late": lambda rom, out: azref_bench(rom, out, REF_LATE_PS, "azref_late"),
            "drivers": lambda rom, out: _write(driver_benches.drivers_deck(rom), out),
-           "ctrl": lambda rom, out: _write(driver_benches.ctrl_deck(rom), out)}
+           "ctrl": lambda rom, out: _write(driver_benches.ctrl_deck(rom), out),
+           "array": lambda rom, out: _write(array_bench.deck(rom), out)}
 
 
 # ------------------------------------------------------------------------------
@@ -592,7 +593,8 @@ def main(argv=None):
              "agree4": "x* ramp of carom_word4 for the sizer's agreement", "agree8": "x* ramp of carom_word8 for the sizer's agreement",
              "agree16": "x* ramp of carom_word16 for the sizer's agreement", "mc16": "Monte Carlo bench of carom_word16",
              "drivers": "line settling of a ROM's heaviest column driver and its XL driver",
-             "ctrl": "phase orderings of carom_ctrl on a ROM's phase loads"}
+             "ctrl": "phase orderings of carom_ctrl on a ROM's phase loads",
+             "array": "search list of a compiled array, every word in each search"}
     for name, text in helps.items():
         bench = benches.add_parser(name, help=text)
         bench.add_argument("--rom", default="tests/cases/word8.rom")

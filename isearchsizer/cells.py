@@ -459,3 +459,49 @@ def ctrl(drives, delay_pairs=1):
               *buffer("BUFE", "evl", "EVAL", drives["EVAL"]), *buffer("BUFEB", "evbl", "EVALB", drives["EVALB"])]
     return logic_cell("carom_ctrl", CTRL_PORTS, groups, {"drives": dict(drives), "delay_pairs": delay_pairs,
                                                          "sides": CTRL_SIDES})
+
+
+# ------------------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------------------
+ARRAY_PHASES = ("RST", "EVAL", "EVALB", "LAT", "LATB")
+
+
+def array_name(depth, width):
+    return f"carom_{depth}x{width}"
+
+
+def array_ports(depth, width):
+    return tuple(["CLK"] + [f"KEY{bit}" for bit in range(width)] + [f"MASK{bit}" for bit in range(width)]
+                 + [f"MATCH{row}" for row in range(depth)] + ["VDD", "VSS"])
+
+
+def array_row(words, row, sizing):
+    """The word of one row, named for the array; drawn as a row of the array, never netlisted on its own."""
+    one = word(words[row], sizing)
+    return Cell(f"{array_name(len(words), len(words[0]))}_row{row}", one.ports, [], one.instances, labels=one.labels)
+
+
+def array(words, sizing, columns, xl_drive, ctrl_cell):
+    """Words, column drivers, XL driver and carom_ctrl of one ROM, at leaf level so that every SUM and MID is
+    a net of the array itself. columns[bit] is the (BL, BLB) drive pair of each bit."""
+    depth, width = len(words), len(words[0])
+    if any(len(stored) != width for stored in words):
+        raise ValueError("the words of an array must be of one width")
+    if len(columns) != width:
+        raise ValueError(f"{len(columns)} column drives for {width} bits")
+    instances = []
+    for row, stored in enumerate(words):
+        for inner in word(stored, sizing).instances:
+            pins = {net: {"SUM": f"SUM{row}", "MID": f"MID{row}", "MATCH": f"MATCH{row}"}.get(value, value)
+                    for net, value in inner.pins.items()}
+            instances.append(Instance(f"XR{row}{inner.name}", inner.cell, pins))
+    for bit, pair in enumerate(columns):
+        pins = {"KEN": "KEN", "KEY": f"KEY{bit}", "MASK": f"MASK{bit}", "PHI": "PHI",
+                "BL": f"BL{bit}", "BLB": f"BLB{bit}", "VDD": "VDD", "VSS": "VSS"}
+        instances.append(Instance(f"XC{bit}", bldrv_name(*pair), pins))
+    instances.append(Instance("XXL", xldrv(xl_drive).name, {"PHI": "PHI", "XL": "XL", "VDD": "VDD", "VSS": "VSS"}))
+    instances.append(Instance("XCTRL", ctrl_cell.name, {net: net for net in CTRL_PORTS}))
+    labels = tuple(f"SUM{row}" for row in range(depth)) + ARRAY_PHASES + ("PHI", "KEN")
+    return Cell(array_name(depth, width), array_ports(depth, width), [], instances, labels=labels,
+                frame={"words": tuple(words), "sizing": sizing, "columns": tuple(columns), "xl_drive": xl_drive})

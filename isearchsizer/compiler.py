@@ -19,7 +19,13 @@ class Compiled:
 
     @property
     def cells(self):
-        return self.plan.driver_cells(self.rom.width) + [self.plan.ctrl_cell()]
+        """Every cell of the array, leaves first."""
+        width = self.rom.width
+        leaves = [cells.bit_cell(state, self.sizing) for state in "01x"] + [cells.detector(self.sizing), cells.latch(self.sizing)]
+        ctrl = self.plan.ctrl_cell()
+        top = cells.array(self.rom.words, self.sizing, [self.plan.column(bit) for bit in range(width)],
+                          self.plan.lines["XL"].drive, ctrl)
+        return leaves + self.plan.driver_cells(width) + [ctrl, top]
 
 
 # ------------------------------------------------------------------------------

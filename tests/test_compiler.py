@@ -173,7 +173,8 @@ def test_signoff_lists_every_cell_of_the_rom8x8_compile():
     compiled = compiler.compile_rom(ROM8)
     assert {cell.name for cell in compiled.cells} <= listed
     assert {name for name in listed if name.startswith(("carom_bldrv", "carom_xldrv", "carom_ctrl"))} == \
-        {cell.name for cell in compiled.cells}
+        {cell.name for cell in compiled.cells if cell.name.startswith(("carom_bldrv", "carom_xldrv", "carom_ctrl"))}
+    assert "carom_8x8" in listed
 
 
 def test_many_dont_cares_refused_on_xl(tmp_path, capsys):

@@ -23,6 +23,9 @@ DRAWERS = {
 
 def drawer(cell):
     import importlib
+    import re
+    if re.fullmatch(r"carom_\d+x\d+", cell.name):
+        return importlib.import_module("isearchsizer.layout.array").draw
     for prefix, (module, function) in DRAWERS.items():
         if cell.name.startswith(prefix):
             return getattr(importlib.import_module(f"isearchsizer.layout.{module}"), function)

@@ -1,0 +1,153 @@
+# ==============================================================================
+# array_bench.py: search list and deck of the array bench
+# ==============================================================================
+from dataclasses import dataclass
+
+from isearchsizer import cells, compiler, rom
+from isearchsizer.driver_benches import GENERATOR, ns, pwl, rule
+
+# ------------------------------------------------------------------------------
+# Cycle (ps from each search's CLK rise)
+# ------------------------------------------------------------------------------
+PERIOD_PS     = 10000
+HIGH_PS       = 5000
+EDGE_PS       = 50
+FIRST_PS      = 10000    # reset before the first search
+LONG_HOLD_PS  = 40000    # extra CLK high time of the long search
+KEY_LAUNCH_PS = 50       # next key after CLK falls (review F1)
+HOLD_PS       = 1000    # stated KEY and MASK hold after CLK rises; the key is complemented from here (review case 3)
+TAIL_PS       = 2000
+STEP_PS       = 100    # 100 ps moved the search time by 0.014 ns from 10 ps (tt, 1.08 V, 27 C) and ran 5.4 times faster
+MATCH_LOAD    = "5f"
+TABLE_TAG     = "*> search "
+WAVES         = "array.dat"
+
+
+@dataclass(frozen=True)
+class Search:
+    index: int
+    case: str
+    key: str
+    mask: str
+    distances: tuple     # D_H of each word, word 0 first
+    hold_ps: int = 0
+
+    @property
+    def expect(self):
+        return "".join("1" if distance == 0 else "0" for distance in self.distances)
+
+
+def _one_bit(width, bit, value):
+    """Key and mask that search one bit for value and mask the rest."""
+    place = width - 1 - bit
+    key = "0" * place + value + "0" * bit
+    mask = "1" * place + "0" + "1" * bit
+    return key, mask
+
+
+def searches(words):
+    """Search list of an array: a lead-in, both values of every bit alone, a long search and two more.
+
+    The value whose D_H = 1 words matched the search before goes first, so that for rom8x8 each D_H = 1 of a
+    word follows a match of that word, and the other group's words match on both sides of it."""
+    width = len(words[0])
+    found = []
+
+    def add(case, key, mask, hold_ps=0):
+        distances = tuple(rom.mismatches(stored, key, mask) for stored in words)
+        found.append(Search(len(found), case, key, mask, distances, hold_ps))
+
+    add("lead_in", words[-1].replace("x", "0"), "0" * width)
+    for bit in range(width):
+        def after_match(value):
+            previous = found[-1].distances
+            return sum(1 for row, stored in enumerate(words)
+                       if stored[width - 1 - bit] not in (value, "x") and previous[row] == 0)
+        first = max("01", key=lambda value: (after_match(value), value == "0"))
+        for value in (first, "10"[int(first)]):
+            add(f"bit{bit}_{value}", *_one_bit(width, bit, value))
+
+    # Long CLK high on word 0's full match, then a D_H = 1 of word 0 to show MATCH clears, then every word matching
+    match_key = words[0].replace("x", "0")
+    add("long_hold", match_key, "0" * width, LONG_HOLD_PS)
+    cared = [bit for bit in range(width) if words[0][width - 1 - bit] != "x"]
+    if cared:
+        add("after_long_hold", *_one_bit(width, cared[0], "10"[int(match_key[width - 1 - cared[0]])]))
+    add("all_masked", "0" * width, "1" * width)
+    return found
+
+
+def starts(found):
+    """CLK rise of each search, in ps."""
+    times, time = [], FIRST_PS
+    for search in found:
+        times.append(time)
+        time += PERIOD_PS + search.hold_ps
+    return times, time
+
+
+def input_points(found, bit, column):
+    """KEY or MASK of one bit: each search's value from 50 ps after the CLK fall before it, complemented from the hold."""
+    level = lambda value: "{vdd}" if value == "1" else "0"
+    value_of = lambda search: (search.key if column == "key" else search.mask)[len(search.key) - 1 - bit]
+    times, _ = starts(found)
+    current = level(value_of(found[0]))
+    points = [(0, current)]
+    for search, start in zip(found, times):
+        value = value_of(search)
+        if search.index > 0:
+            fall = times[search.index - 1] + HIGH_PS + found[search.index - 1].hold_ps
+            launch = fall + EDGE_PS // 2 + KEY_LAUNCH_PS
+            points += [(launch, current), (launch + EDGE_PS, level(value))]
+        points += [(start + HOLD_PS, level(value)), (start + HOLD_PS + EDGE_PS, level("01"[value == "0"]))]
+        current = points[-1][1]
+    return points
+
+
+def clock_points(found):
+    times, _ = starts(found)
+    points = [(0, "0")]
+    for search, start in zip(found, times):
+        fall = start + HIGH_PS + search.hold_ps
+        points += [(start, "0"), (start + EDGE_PS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_PS, "0")]
+    return points
+
+
+def deck(rom_path):
+    compiled = compiler.compile_rom(rom_path)
+    words, width, depth = compiled.rom.words, compiled.rom.width, compiled.rom.depth
+    name = cells.array_name(depth, width)
+    found = searches(words)
+    times, end = starts(found)
+    stop = end + TAIL_PS
+
+    lines = [f"* array bench on {name}: generated by {GENERATOR} from {rom_path}; do not edit", ""]
+    lines += rule(f"{name} of {rom_path}: only CLK, KEY, MASK and the supply are ideal")
+    ports = " ".join(port.lower() if port not in ("VDD", "VSS") else {"VDD": "vdd", "VSS": "0"}[port]
+                     for port in cells.array_ports(depth, width))
+    lines += [f"Xdut {ports} {name}", "Vsupply vdd 0 {vdd}", pwl("clk", "clk", clock_points(found))]
+    for row in range(depth):
+        lines.append(f"Cmatch{row} match{row} 0 {MATCH_LOAD}")
+    for bit in range(width):
+        lines += [pwl(f"key{bit}", f"key{bit}", input_points(found, bit, "key")),
+                  pwl(f"mask{bit}", f"mask{bit}", input_points(found, bit, "mask"))]
+    lines.append("")
+
+    lines += rule("Searches: key and mask from rom.py, expected MATCH of each word (word 0 first) and its D_H")
+    for search, start in zip(found, times):
+        lines.append(f"{TABLE_TAG}{search.index} key={search.key} mask={search.mask} expect={search.expect} "
+                     f"dh={','.join(str(distance) for distance in search.distances)} clk_ps={start} "
+                     f"high_ps={HIGH_PS + search.hold_ps} case={search.case}")
+    lines.append(f"*> cycle period_ps={PERIOD_PS} edge_ps={EDGE_PS} hold_ps={HOLD_PS} words={depth} stop_ps={stop} cell={name}")
+    lines.append("")
+
+    lines += rule("Run: every MATCH, SUM and the phases that bound the decision, written for the post script")
+    # The handshakes of carom_ctrl leave the operating point to the loop; the reset state is given as a hint.
+    lines += [".nodeset v(xdut.rst)={vdd} v(xdut.eval)={vdd} v(xdut.latb)={vdd} v(xdut.ken)={vdd} "
+              "v(xdut.phi)=0 v(xdut.evalb)=0 v(xdut.lat)=0", ""]
+    probes = ["v(vdd)", "v(clk)", "v(xdut.lat)", "v(xdut.rst)"] + [f"v(match{row})" for row in range(depth)] \
+        + [f"v(xdut.sum{row})" for row in range(depth)]
+    lines += [".control", "set num_threads=1", f"tran {ns(STEP_PS)} {ns(stop)}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVES} {' '.join(probes)}",
+              f"meas tran vdd_supply find v(vdd) at={ns(FIRST_PS // 2)}", ".endc", ""]
+    return "\n".join(lines) + "\n"
