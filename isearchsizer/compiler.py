@@ -2,13 +2,23 @@
 # compiler.py: ROM reading, drive sizing and the compiled views
 # ==============================================================================
 import argparse
+import hashlib
+import json
+import os
+import shutil
+import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from isearchsizer import cells, drive, netlist, rom
 
 GENERATOR = "make compile (isearchsizer compile)"
+ROOT = Path(__file__).resolve().parent.parent
+WIRING = ROOT / "build" / "views" / "compile" / "wiring"
+WIRE_PASSES = 4
+SIGNOFF = "signoff"
 
 
 @dataclass(frozen=True)
@@ -16,6 +26,7 @@ class Compiled:
     rom: rom.Rom
     sizing: dict
     plan: drive.Plan
+    passes: int = 0          # drawings extracted before the drives settled; 0 for the estimate alone
 
     @property
     def cells(self):
@@ -57,8 +68,12 @@ def row_pitch_um(word, sizing):
     return round(sheet.outline.height, 4)
 
 
-def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver_um=None):
-    """Every check and choice of a compile; nothing is written here."""
+def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver_um=None, extract=True):
+    """Every check and choice of a compile; no view is written here.
+
+    The drives are first chosen on estimated wire. With extract, the array is then drawn and extracted, and the
+    drives are chosen again on each line's and phase's extracted wire, until a pass draws the array that it
+    extracted."""
     code, sizing = read(path, sizing_folder)
     table = drive.read_table(table_folder or drive.DATA)
     row_um = row_um or row_pitch_um(code.words[0], sizing)
@@ -66,7 +81,93 @@ def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver
         chosen = drive.plan(code.words, sizing, table, row_um, driver_um)
     except drive.DriveError as error:
         raise rom.RomError(path, 0, f"refused: {error}") from None
-    return Compiled(code, sizing, chosen)
+    if not extract:
+        return Compiled(code, sizing, chosen)
+
+    for number in range(1, WIRE_PASSES + 1):
+        wiring = drawn_wiring(Compiled(code, sizing, chosen))
+        try:
+            again = drive.plan(code.words, sizing, table, row_um, driver_um, wiring)
+        except drive.DriveError as error:
+            raise rom.RomError(path, 0, f"refused: {error}, on the wire of the drawn array") from None
+        settled = again.drives() == chosen.drives()
+        chosen = again
+        if settled:
+            return Compiled(code, sizing, chosen, number)
+    raise rom.RomError(path, 0, f"refused: the drives still changed after {WIRE_PASSES} passes of drawing and extraction")
+
+
+# ------------------------------------------------------------------------------
+# Wire of the drawn array
+# ------------------------------------------------------------------------------
+def wiring_key(compiled):
+    """The drawing depends only on the words, the sizing and the drives."""
+    text = json.dumps([compiled.rom.words, compiled.sizing, compiled.plan.drives()], sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:20]
+
+
+def drawn_wiring(compiled, work=None, signoff=SIGNOFF):
+    """{net: fF} of every line and phase in the extraction of the array that compiled draws, kept by its key."""
+    work = Path(work or WIRING)
+    kept = work / f"{wiring_key(compiled)}.json"
+    if kept.is_file():
+        return json.loads(kept.read_text())
+
+    from isearchsizer.layout import build
+    work.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="pass-", dir=work))
+    library = compiled.cells
+    top = library[-1].name
+    try:
+        netlist.write(library, folder / "spice", f"{GENERATOR} from {compiled.rom.path}, for its wire")
+        build.write(library, folder / "gds")
+        config = folder / "extract.toml"
+        names = ", ".join(f'"{cell.name}"' for cell in library)
+        config.write_text("\n".join([f"# extraction of the compiled array: written by {GENERATOR}", 'kind = "analog"',
+                                     'kit  = "ihp-sg13g2"', "", "[library]", f"cells     = [{names}]",
+                                     f'layout    = "{folder.resolve() / "gds" / "{cell}.gds"}"',
+                                     f'schematic = "{folder.resolve() / "spice" / "{cell}.spice"}"', ""]))
+        command = [signoff, "extract", str(config.resolve()), top, "-j", "1",
+                   "--out", str((folder / "signoff").resolve()), "--to", str((folder / "extracted").resolve())]
+        try:
+            run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise rom.RomError(compiled.rom.path, 0, f"{signoff} is not on PATH, so the drawn array can't be extracted") from None
+        extracted = folder / "extracted" / f"{top}.spice"
+        if run.returncode != 0 or not extracted.is_file():
+            output = (run.stdout + run.stderr).strip()
+            last = output.splitlines()[-1] if output else "no output"
+            raise rom.RomError(compiled.rom.path, 0, f"signoff extract of {top} failed (status {run.returncode}): {last}")
+        nets = list(compiled.plan.lines) + list(cells.PHASES)
+        wiring = net_wiring(extracted, nets)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    partial = kept.with_suffix(f".{os.getpid()}")
+    partial.write_text(json.dumps(wiring, sort_keys=True, indent=1))
+    os.replace(partial, kept)
+    return wiring
+
+
+def net_wiring(path, nets):
+    """{net: fF}: every extracted capacitor on each net, its far side counted as still."""
+    wanted = {net.lower(): net for net in nets}
+    totals = dict.fromkeys(nets, 0.0)
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        for node in parts[1:]:
+            if node.lower() in wanted:
+                seen.add(wanted[node.lower()])
+        if len(parts) >= 4 and parts[0][0] in "cC" and not parts[0].lower().startswith("c.") :
+            ends = {node.lower() for node in parts[1:3]}
+            for end in ends & set(wanted):
+                totals[wanted[end]] += float(parts[3]) * 1e15
+    missing = [net for net in nets if net not in seen]
+    if missing:
+        raise ValueError(f"{path} has no net {', '.join(missing)}")
+    return totals
 
 
 # ------------------------------------------------------------------------------
@@ -81,6 +182,7 @@ def report(compiled):
              f"row_um     = {chosen.row_um:.3f}",
              f"point      = \"{drive.MOS}, {drive.VDD:g} V, the slower of {' and '.join(f'{t:g}' for t in drive.TEMPS)} C, cap {drive.CAP}\"",
              f"delay_pairs = {chosen.delay_pairs}",
+             f"wire       = \"{'extraction of the drawn array, ' + str(compiled.passes) + ' pass(es)' if compiled.passes else 'estimated'}\"",
              f"line_ns    = {drive.LINE_WINDOW_NS:g}",
              f"phase_ns   = {drive.PHASE_WINDOW_NS:g}",
              f"slowest    = \"{chosen.slowest_line().name}\"",

@@ -176,17 +176,24 @@ def unit_ff(sizing):
     return kit.mim_ff(side, side, CAP, TEMP) + plate * plate * METAL5_AREA_FF + 4 * plate * METAL5_EDGE_FF
 
 
-def line_loads(words, sizing, row_um):
-    """{line: (load_ff, plates)} of every bitline and XL over the ROM's words."""
+def line_loads(words, sizing, row_um, wiring=None):
+    """{line: (load_ff, plates)} of every bitline and XL over the ROM's words.
+
+    Without wiring, each line is one column of Metal2 and its plates; with wiring (fF of each net in the drawn
+    array's extraction, plates' Metal5 included), the plates' MIM and that wire."""
     width, rows = len(words[0]), len(words)
-    wire, unit = LINE_FF_PER_UM * row_um * rows, unit_ff(sizing)
-    loads = {}
+    counts = {}
     for bit in range(width):
         states = [word[width - 1 - bit] for word in words]
-        loads[f"BL{bit}"] = states.count("0")
-        loads[f"BLB{bit}"] = states.count("1")
-    loads["XL"] = sum(word.count("x") for word in words)
-    return {line: (plates * unit + wire, plates) for line, plates in loads.items()}
+        counts[f"BL{bit}"] = states.count("0")
+        counts[f"BLB{bit}"] = states.count("1")
+    counts["XL"] = sum(word.count("x") for word in words)
+    if wiring is None:
+        wire, unit = LINE_FF_PER_UM * row_um * rows, unit_ff(sizing)
+        return {line: (plates * unit + wire, plates) for line, plates in counts.items()}
+    side = sizing["unit_cap"]["side_um"]
+    mim = kit.mim_ff(side, side, CAP, TEMP)
+    return {line: (plates * mim + wiring[line], plates) for line, plates in counts.items()}
 
 
 def gate_ff(device, table):
@@ -199,16 +206,19 @@ def net_gate_ff(cell_list, net, table):
     return sum(gate_ff(device, table) for cell in cell_list for device in cell.devices if device.pins.get("g") == net)
 
 
-def phase_loads(words, sizing, drivers, table, row_um, driver_row_um):
-    """{phase: load_ff}: every word's gates on the phase, the drivers' inputs and the phase's wire."""
+def phase_loads(words, sizing, drivers, table, row_um, driver_row_um, wiring=None):
+    """{phase: load_ff}: every word's gates on the phase, the drivers' inputs and the phase's wire, estimated or
+    taken from the drawn array's extraction (wiring)."""
     word_parts = [cells.detector(sizing), cells.latch(sizing)]
     column = PHASE_FF_PER_UM * row_um * len(words)
     loads = {}
     for phase in cells.PHASES:
-        loads[phase] = len(words) * net_gate_ff(word_parts, phase, table) + net_gate_ff(drivers, phase, table) + column
+        gates = len(words) * net_gate_ff(word_parts, phase, table) + net_gate_ff(drivers, phase, table)
+        loads[phase] = gates + (column if wiring is None else wiring[phase])
     # KEN and PHI also run the length of the driver row
-    for phase in ("KEN", "PHI"):
-        loads[phase] += PHASE_FF_PER_UM * driver_row_um
+    if wiring is None:
+        for phase in ("KEN", "PHI"):
+            loads[phase] += PHASE_FF_PER_UM * driver_row_um
     return loads
 
 
@@ -262,11 +272,17 @@ class Plan:
     def ctrl_cell(self):
         return cells.ctrl({phase: choice.drive for phase, choice in self.phases.items()}, self.delay_pairs)
 
+    def drives(self):
+        """What the drawing depends on: every line's and phase's drive and the delay chain."""
+        return (tuple(sorted((name, choice.drive) for name, choice in {**self.lines, **self.phases}.items())),
+                self.delay_pairs)
 
-def plan(words, sizing, table, row_um, driver_um=None):
-    """Least drive of every line and phase; DriveError names the heaviest line, or the first phase, that can't settle in its window."""
+
+def plan(words, sizing, table, row_um, driver_um=None, wiring=None):
+    """Least drive of every line and phase; DriveError names the heaviest line, or the first phase, that can't settle in its window.
+    wiring, where given, holds each line's and phase's wire in fF from the drawn array's extraction."""
     lines, refused = {}, []
-    for name, (load, plates) in line_loads(words, sizing, row_um).items():
+    for name, (load, plates) in line_loads(words, sizing, row_um, wiring).items():
         try:
             choice = least_drive(table, "line", name, load, LINE_WINDOW_NS)
         except DriveError as error:
@@ -283,7 +299,7 @@ def plan(words, sizing, table, row_um, driver_um=None):
     driver_row = sum((driver_um or DRIVER_UM) + DRIVER_STEP_UM * (sum(draft.column(bit)) - 2) for bit in range(len(words[0])))
     # PHI is made by the drivers' own gate and stage, the other phases by an inverter and a stage
     phases = {phase: least_drive(table, "line" if phase == "PHI" else "phase", phase, load, PHASE_WINDOW_NS)
-              for phase, load in phase_loads(words, sizing, drivers_per_column, table, row_um, driver_row).items()}
+              for phase, load in phase_loads(words, sizing, drivers_per_column, table, row_um, driver_row, wiring).items()}
     # RST waits for PHI through the chain, which must outlast the slowest line's settling
     pairs = max(1, math.ceil(max(choice.settle_ns for choice in lines.values()) / table.pair_ns))
     return Plan(lines, phases, row_um, pairs)

@@ -203,3 +203,36 @@ def test_drive_table_missing_garbled_or_short_fails(table_copy):
     settle.write_text("\n".join(lines) + "\n")
     with pytest.raises(drive.TableError, match="drive_chain.csv is missing: run make drive-table"):
         drive.read_table(table_copy)
+
+
+# ------------------------------------------------------------------------------
+# Drives on the drawn array's wire
+# ------------------------------------------------------------------------------
+def test_rom8x8_drives_rest_on_its_extracted_array():
+    compiled = compiler.compile_rom(ROM8)
+    estimated = compiler.compile_rom(ROM8, extract=False)
+    assert compiled.passes >= 1
+    # XL runs in every column and through the channel, which the estimate's one column misses
+    assert compiled.plan.lines["XL"].load_ff > 2 * estimated.plan.lines["XL"].load_ff
+    assert compiled.plan.lines["XL"].settle_ns <= drive.LINE_WINDOW_NS
+
+
+def test_drives_that_never_settle_are_refused(monkeypatch):
+    flips = iter(range(100))
+
+    def alternating(compiled, work=None, signoff=None):
+        load = 10.0 if next(flips) % 2 else 200.0
+        return dict.fromkeys(list(compiled.plan.lines) + list(cells.PHASES), load)
+
+    monkeypatch.setattr(compiler, "drawn_wiring", alternating)
+    with pytest.raises(rom.RomError, match=f"after {compiler.WIRE_PASSES} passes"):
+        compiler.compile_rom(ROM8)
+
+
+def test_wire_sums_every_capacitor_of_a_net(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt top XL KEN VSS\nCw0 XL VSS 1e-15\nCw1 blb7 xl 2.5e-15\nCw2 KEN VSS 4e-15\n"
+                    "X0 sum0 XL cap_cmim l=1u w=1u\n.ends top\n")
+    assert compiler.net_wiring(path, ["XL", "KEN"]) == pytest.approx({"XL": 3.5, "KEN": 4.0})
+    with pytest.raises(ValueError, match="no net PHI"):
+        compiler.net_wiring(path, ["XL", "PHI"])

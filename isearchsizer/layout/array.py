@@ -90,28 +90,30 @@ def driver_row(sheet, cell, drawn):
     ctrl_x = drivers_right + GAP
     sheet.instance(ctrl, ctrl_x, 0)
     placed["XCTRL"] = (ctrl_x, ctrl)
-    height = ctrl.outline.y1
+    height = max(part.outline.y1 for _, part in placed.values())
 
-    # rails across the gap
+    # rails across the gap; carom_ctrl's rows may stand lower than the drivers'
     rails = {net: boxes[0][1] for net, boxes in pins(ctrl, ("Metal1",)).items()}
+    last = {net: boxes[0][1] for net, boxes in pins(placed[order[-1]][1], ("Metal1",)).items()}
     for net in ("VDD", "VSS"):
-        sheet.box("Metal1", drivers_right, rails[net].y0, ctrl_x, rails[net].y1)
+        sheet.box("Metal1", drivers_right, min(rails[net].y0, last[net].y0), ctrl_x, max(rails[net].y1, last[net].y1))
     return placed, drivers_right, ctrl_x + ctrl.outline.x1, height, rails
 
 
 def bottom_terminals(cell, placed, drivers_right):
-    """{net: [x of each Metal4 line up from the driver row, with the height it starts at]}."""
+    """{net: [(x, start, across)]}: each Metal4 line up from the driver row, the height it starts at, and whether it
+    starts on an across line of the drivers, which a Metal3 stub from the last driver reaches."""
     terminals = {}
     for name, (x, part) in placed.items():
         instance = next(one for one in cell.instances if one.name == name)
         for port, shapes in pins(part, ("Metal4",)).items():
             for metal, box in shapes:
                 if box.y1 >= part.outline.y1 - 1e-6:
-                    terminals.setdefault(instance.pins[port], []).append((x + box.cx, part.outline.y1))
+                    terminals.setdefault(instance.pins[port], []).append((x + box.cx, part.outline.y1, False))
 
     # PHI and KEN reach the drivers' across lines through the gap
     for step, net in enumerate(("PHI", "KEN"), start=1):
-        terminals.setdefault(net, []).append((drivers_right + step * DROP_STEP - 0.2, ACROSS_Y[net]))
+        terminals.setdefault(net, []).append((drivers_right + step * DROP_STEP - 0.2, ACROSS_Y[net], True))
     return terminals
 
 
@@ -186,21 +188,21 @@ def draw(sheet, cell, drawn):
         else:
             sheet.box("Metal2", x - line_width / 2, track, x + line_width / 2, first_bottom)
         sheet.cut("Via2", x, track)
-        terminals.setdefault(net, []).append((x, None))
+        terminals.setdefault(net, []).append((x, None, False))
 
     # up from the drivers, and the tracks between
     for net in nets:
         if net not in terminals:
             raise ValueError(f"{cell.name}: no driver or word reaches {net}")
         track = tracks[net]
-        xs = [x for x, _ in terminals[net]]
+        xs = [x for x, _, _ in terminals[net]]
         sheet.box("Metal3", min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
-        for x, start in terminals[net]:
+        for x, start, across in terminals[net]:
             if start is None:
                 continue
             sheet.box("Metal4", x - PIN_WIDTH / 2, start, x + PIN_WIDTH / 2, track + 0.1)
             sheet.cut("Via3", x, track)
-            if start < driver_height:
+            if across:
                 sheet.cut("Via3", x, start)
                 sheet.box("Metal3", drivers_right, start - 0.1, x + 0.15, start + 0.1)
 

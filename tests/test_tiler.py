@@ -1,0 +1,30 @@
+# ==============================================================================
+# test_tiler.py: arrays of other shapes compiled and judged by drc and lvs
+# ==============================================================================
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from isearchsizer import compiler
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("name", ["rom16x8_mixed", "rom3x4"])
+def test_array_of_another_shape_is_clean(tmp_path, name):
+    views = tmp_path / "views"
+    status = compiler.main([str(CASES / f"{name}.rom"), "--spice", str(views / "spice"), "--gds", str(views / "gds"),
+                            "--report", str(views / "report.toml")])
+    assert status == 0
+    names = sorted(path.stem for path in (views / "spice").glob("*.spice"))
+    config = tmp_path / "check.toml"
+    config.write_text("\n".join(['include = "signoff/carom.limits.toml"', "[library]",
+                                 "cells = [" + ", ".join(f'"{cell}"' for cell in names) + "]",
+                                 f'layout = "{views}/gds/{{cell}}.gds"', f'schematic = "{views}/spice/{{cell}}.spice"', ""]))
+    run = subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs", "-j", "1", "--out", str(tmp_path / "signoff")],
+                         cwd=ROOT, capture_output=True, text=True)
+    verdict = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else run.stderr
+    assert "PASS  drc" in run.stdout and "PASS  lvs" in run.stdout, run.stdout[-2000:]
+    assert "SIGNOFF PARTIAL" in verdict
