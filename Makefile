@@ -36,13 +36,14 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 # The compile goes first: the word views write the leaf cells that it shares with them again, under their own banner.
 views: $(VENV)/installed
-	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --spice $(BUILT)/spice --gds build/gds
+	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --fresh --wiring-out $(BUILT)/wiring/$(notdir $(ARRAY:.rom=.json)) \
+		--spice $(BUILT)/spice --gds build/gds
 	$(PYTHON) -m isearchsizer.cli views --rom $(ROM) --spice $(BUILT)/spice
 	for width in $(WIDTHS); do \
 		$(PYTHON) -m isearchsizer.cli views --bench-view --rom tests/cases/word$$width.rom --spice $(BUILT)/spice || exit 1; \
 	done
 
-# The array of ARRAY and its bench alone, as the array faults build them
+# The array of ARRAY and its bench alone, on the wire kept in data/wiring, as the array faults build them
 array: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --spice $(BUILT)/spice --gds build/gds
 	$(PYTHON) -m isearchsizer.benches array --rom $(ARRAY) --out $(BUILT)/benches/array.sp
@@ -83,9 +84,10 @@ update: sizing
 	rm -f sizing/*
 	cp $(BUILT)/sizing/* sizing/
 	$(MAKE) --no-print-directory views benches
-	rm -f spice/*.spice benches/*.sp
+	rm -f spice/*.spice benches/*.sp data/wiring/*.json
 	cp $(BUILT)/spice/*.spice spice/
 	cp $(BUILT)/benches/*.sp benches/
+	mkdir -p data/wiring && cp $(BUILT)/wiring/*.json data/wiring/
 
 first-cut: $(VENV)/installed
 	$(PYTHON) study/first_cut.py

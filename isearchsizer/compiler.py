@@ -17,6 +17,7 @@ from isearchsizer import cells, drive, netlist, rom
 GENERATOR = "make compile (isearchsizer compile)"
 ROOT = Path(__file__).resolve().parent.parent
 WIRING = ROOT / "build" / "views" / "compile" / "wiring"
+KEPT_WIRING = ROOT / "data" / "wiring"      # committed wire of the settled drawing of each tests/cases ROM
 WIRE_PASSES = 4
 SIGNOFF = "signoff"
 
@@ -27,6 +28,8 @@ class Compiled:
     sizing: dict
     plan: drive.Plan
     passes: int = 0          # drawings extracted before the drives settled; 0 for the estimate alone
+    wiring: dict = None      # {net: fF} of the settled drawing, None for the estimate alone
+    source: str = "estimated"
 
     @property
     def cells(self):
@@ -68,33 +71,50 @@ def row_pitch_um(word, sizing):
     return round(sheet.outline.height, 4)
 
 
-def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver_um=None, extract=True):
+def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver_um=None, extract=True, fresh=False,
+                kept=None):
     """Every check and choice of a compile; no view is written here.
 
     The drives are first chosen on estimated wire. With extract, the array is then drawn and extracted, and the
     drives are chosen again on each line's and phase's extracted wire, until a pass draws the array that it
-    extracted."""
+    extracted. A ROM whose settled wire is kept under data/wiring takes it from there unless fresh is set, so
+    that a build can draw the array without extracting it (the array faults' builds)."""
     code, sizing = read(path, sizing_folder)
     table = drive.read_table(table_folder or drive.DATA)
     row_um = row_um or row_pitch_um(code.words[0], sizing)
-    try:
-        chosen = drive.plan(code.words, sizing, table, row_um, driver_um)
-    except drive.DriveError as error:
-        raise rom.RomError(path, 0, f"refused: {error}") from None
+
+    def planned(wiring, note=""):
+        try:
+            return drive.plan(code.words, sizing, table, row_um, driver_um, wiring)
+        except drive.DriveError as error:
+            raise rom.RomError(path, 0, f"refused: {error}{note}") from None
+
+    chosen = planned(None)
     if not extract:
         return Compiled(code, sizing, chosen)
 
+    keeping = Path(kept or KEPT_WIRING) / f"{Path(path).stem}.json"
+    if not fresh and keeping.is_file():
+        record = json.loads(keeping.read_text())
+        settled = planned(record["nets"], f", on the wire kept in {keeping}")
+        if record.get("key") == wiring_key(Compiled(code, sizing, settled)):
+            return Compiled(code, sizing, settled, 0, record["nets"], str(keeping))
+
     for number in range(1, WIRE_PASSES + 1):
         wiring = drawn_wiring(Compiled(code, sizing, chosen))
-        try:
-            again = drive.plan(code.words, sizing, table, row_um, driver_um, wiring)
-        except drive.DriveError as error:
-            raise rom.RomError(path, 0, f"refused: {error}, on the wire of the drawn array") from None
+        again = planned(wiring, ", on the wire of the drawn array")
         settled = again.drives() == chosen.drives()
         chosen = again
         if settled:
-            return Compiled(code, sizing, chosen, number)
+            return Compiled(code, sizing, chosen, number, wiring, "extraction of the drawn array")
     raise rom.RomError(path, 0, f"refused: the drives still changed after {WIRE_PASSES} passes of drawing and extraction")
+
+
+def wiring_record(compiled):
+    """The settled wire of a compile, as data/wiring keeps it."""
+    return json.dumps({"generator": f"{GENERATOR} --fresh --wiring-out; do not edit", "rom": compiled.rom.path,
+                       "key": wiring_key(compiled),
+                       "nets": {net: round(value, 4) for net, value in sorted(compiled.wiring.items())}}, indent=1) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +202,8 @@ def report(compiled):
              f"row_um     = {chosen.row_um:.3f}",
              f"point      = \"{drive.MOS}, {drive.VDD:g} V, the slower of {' and '.join(f'{t:g}' for t in drive.TEMPS)} C, cap {drive.CAP}\"",
              f"delay_pairs = {chosen.delay_pairs}",
-             f"wire       = \"{'extraction of the drawn array, ' + str(compiled.passes) + ' pass(es)' if compiled.passes else 'estimated'}\"",
+             f"wire       = \"{compiled.source}\"",
+             f"passes     = {compiled.passes}",
              f"line_ns    = {drive.LINE_WINDOW_NS:g}",
              f"phase_ns   = {drive.PHASE_WINDOW_NS:g}",
              f"slowest    = \"{chosen.slowest_line().name}\"",
@@ -219,10 +240,12 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--report", default=None, help="drive report (default build/views/compile/{rom}.toml)")
     parser.add_argument("--views", nargs="+", default=["spice", "gds"], choices=["spice", "gds"])
+    parser.add_argument("--fresh", action="store_true", help="extract the drawn array even where data/wiring keeps its wire")
+    parser.add_argument("--wiring-out", default=None, help="write the settled wire here, as data/wiring keeps it")
     args = parser.parse_args(argv)
 
     try:
-        compiled = compile_rom(args.rom, args.sizing)
+        compiled = compile_rom(args.rom, args.sizing, fresh=args.fresh)
     except (rom.RomError, drive.TableError) as error:
         print(f"isearchsizer compile: {error}; nothing written", file=sys.stderr)
         return 1
@@ -236,6 +259,9 @@ def main(argv=None):
     out = Path(args.report or f"build/views/compile/{Path(args.rom).stem}.toml")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(compiled))
+    if args.wiring_out:
+        Path(args.wiring_out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.wiring_out).write_text(wiring_record(compiled))
     print(summary(compiled))
     return 0
 
