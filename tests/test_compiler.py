@@ -211,7 +211,7 @@ def test_drive_table_missing_garbled_or_short_fails(table_copy):
 def test_rom8x8_drives_rest_on_its_extracted_array():
     compiled = compiler.compile_rom(ROM8)
     estimated = compiler.compile_rom(ROM8, extract=False)
-    assert compiled.passes >= 1
+    assert compiled.wiring is not None and compiled.source.endswith("rom8x8.json")
     # XL runs in every column and through the channel, which the estimate's one column misses
     assert compiled.plan.lines["XL"].load_ff > 2 * estimated.plan.lines["XL"].load_ff
     assert compiled.plan.lines["XL"].settle_ns <= drive.LINE_WINDOW_NS
@@ -236,3 +236,21 @@ def test_wire_sums_every_capacitor_of_a_net(tmp_path):
     assert compiler.net_wiring(path, ["XL", "KEN"]) == pytest.approx({"XL": 3.5, "KEN": 4.0})
     with pytest.raises(ValueError, match="no net PHI"):
         compiler.net_wiring(path, ["XL", "PHI"])
+
+
+def test_kept_wire_of_another_drawing_is_not_used(tmp_path, monkeypatch):
+    import json
+    record = json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())
+    nets = dict(record["nets"])
+    record["key"] = "another drawing"
+    (tmp_path / "rom8x8.json").write_text(json.dumps(record))
+    calls = []
+
+    def drawn(compiled, work=None, signoff=None):
+        calls.append(compiled.plan.drives())
+        return nets
+
+    monkeypatch.setattr(compiler, "drawn_wiring", drawn)
+    compiled = compiler.compile_rom(ROM8, kept=tmp_path)
+    assert calls and compiled.source == "extraction of the drawn array"
+    assert compiled.plan.drives() == compiler.compile_rom(ROM8).plan.drives()
