@@ -117,7 +117,9 @@ shows it where the part exists.
        settling (tests/test_compiler.py; tests/cases/rom16x16_dontcare.rom, 75 don't-cares, is refused on XL,
        1558 fF, 1.169 ns). Rows drv_settle_ns and drv_settle_corners of ``signoff run
        signoff/carom.toml`` in the clean-clone CI of b8bee44: 0.79 ns at ss, 1.08 V, -40 C on rom8x8's
-       heaviest lines (doc/drivers.rst)
+       heaviest lines (doc/drivers.rst). The compiler now chooses every drive again on the drawn
+       array's extracted wire (section 7, T2), and carom_8x8 of rom8x8 gives no wrong output at any
+       point of row pattern (``signoff run signoff/carom.toml`` of 1ca1b3d, doc/array8x8.rst)
    * - 2
      - mos_sf and mos_fs move the inverter trip with no counterpart in SUM
      - still open
@@ -137,15 +139,19 @@ shows it where the part exists.
        the clean-clone CI of b8bee44) and open
        after RST has risen. The drivers bench changes KEY 200 ps after the latches close and gives
        0 latch_errors at every corner (row drv_latch_errors of ``signoff run
-       signoff/carom.toml``); the array search whose KEY changes just after CLK rises comes with
-       the array bench (pending bench:patterns:array)
+       signoff/carom.toml``). In the extracted array KEN reaches 10 % of VDD 0.87 ns after CLK at
+       ss, 1.08 V, -40 C, so the hold is stated as 1.0 ns (section 7, H1), and every search of the
+       array bench complements KEY and MASK 1.0 ns after CLK rises: 0 wrong outputs at every point
+       of row pattern (``signoff run signoff/carom.toml`` of 1ca1b3d)
    * - 4
      - a match lost after LAT closes still counted as a correct output
      - already handled
      - carom_latch keeps a clocked feedback inverter that holds MATCH while LAT is low. The
        word bench checks MATCH from LAT falling until RST rises for every search and runs one
        match with CLK high 40 ns longer; hold_errors is its own row (word_hold), 0 at tt, ss
-       and ff on the extracted word (signoff run signoff/carom.toml)
+       and ff on the extracted word (signoff run signoff/carom.toml). The array bench's search 17
+       holds four matches through CLK high 40 ns longer, judged from LAT falling until RST rises:
+       0 wrong outputs at every point of row pattern (``signoff run signoff/carom.toml`` of 1ca1b3d)
    * - 5
      - the agreement figure divides by a signed simulated margin, so a failing word passes
      - handled
@@ -300,7 +306,9 @@ carries, and the test or run that covers it here, or the issue that will build i
        margin key_closed, at least 0.28 ns in the clean-clone CI of b8bee44 at every point of rows ctrl_order_violations and
        ctrl_order_extremes). The drivers bench changes KEY 50 ps after CLK falls and gives 0
        latch_errors at every corner (row drv_latch_errors of ``signoff run signoff/carom.toml``).
-       The array search comes with the array issue (pending bench:patterns:array)
+       Every search of the array bench takes its key 50 ps after the CLK fall before it: 0 wrong
+       outputs at every point of rows pattern and pattern_quick (``signoff run signoff/carom.toml``
+       of 1ca1b3d)
    * - F2
      - CI outgrew 60 minutes on two cores once every run of the plan was counted
      - medium
@@ -325,9 +333,11 @@ carries, and the test or run that covers it here, or the issue that will build i
      - high
      - the shared VSS rail on TopMetal1 between the SUM plates of mirrored rows
      - every word is drawn with a TopMetal1 VSS rail centred on each edge (layout/word.py), and
-       the sizer's candidate word is extracted with them (doc/sizer.rst, section 2.1); the tiler
-       and the array bench's neighbour search come with the array issue
-       (pending compiler:tiler, array:8x8)
+       the sizer's candidate word is extracted with them (doc/sizer.rst, section 2.1). The tiler
+       mirrors neighbours so that they share the rail; the extracted carom_8x8 has 0.0128 fF
+       between SUMs at most (0.16 mV), and words 1 to 6 are each searched at D_H = 1 between two
+       matching words (tests/test_array_bench.py): 0 wrong outputs at every point of row pattern
+       (``signoff run signoff/carom.toml`` of 1ca1b3d)
 
 6 Fourth round: line drivers and ctrl
 =====================================
@@ -375,8 +385,8 @@ none, and the test or run that covers it.
        search time can be judged against it
      - ctrl bench t_phi_ns (CLK to PHI at 50 %) 1.21 ns at ss, 1.08 V, -40 C and t_line_ns (CLK
        to the slowest line within 1 %) 2.15 ns at ss, 1.08 V, 125 C, in the clean-clone CI of b8bee44;
-       the search_time row comes with
-       the array bench
+       the search time of the extracted array is 3.32 ns at worst at tt, ss and ff and 3.80 ns at
+       sf (row search_time, ``signoff run signoff/carom.toml`` of 1ca1b3d)
    * - D4
      - the table was built at -40 C only, with an ideal PHI edge and no cap corner
      - medium
@@ -399,7 +409,8 @@ none, and the test or run that covers it.
      - no greatest CLK high time is stated; the reset switch leaks SUM down at ff, 125 C
      - low
      - none in this issue: it bounds the array's long-CLK-high search and the datasheet
-     - the array bench's long CLK high search (pending bench:patterns:array)
+     - the array bench's long search holds its matches through CLK high 45 ns (row pattern); the
+       datasheet states 45 ns as the longest CLK high run (doc/array8x8.rst, section 3)
    * - D8
      - no drivers or ctrl for the autozeroed array (lines high in reset, REF, RSTB, ENB)
      - medium
@@ -416,4 +427,98 @@ none, and the test or run that covers it.
      - low
      - none in this issue: every driver is one 6.775 um row, 22.9 um wide at drive 1; the tiler
        places the driver row and carries each bitline to its driver
-     - the tiler's DRC and LVS of carom_8x8 (pending compiler:tiler)
+     - the drivers stand in one row below the words with a routing channel (section 7); drc and
+       lvs of carom_8x8 in ``signoff run signoff/carom.toml``, and of two other shapes in
+       tests/test_tiler.py
+
+
+7 Fifth round: tiler and array bench
+====================================
+
+The tiler departs from the plan's floorplan: the column drivers stand in one row below the words,
+wider than the words, with a routing channel, in place of under their own columns (doc/array8x8.rst,
+section 1). The proposal (that floorplan, and the array bench's search list and measurement as
+doc/array8x8.rst section 5 gives them, with a stated hold of 0.5 ns) went through one design review
+against the requirements and the plan. The reviewer's failing cases came from hand calculation
+and schematic ngspice decks with stand-in inverter sizes (1 / 3 / 0.18 um) and wire estimated from
+the kit's Magic coefficients. Rows H1 and W2 were found by the array bench on the extracted array.
+Each row gives the failing case, its severity, the fix now drawn or the reason for none, and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - with carom_ctrl's measured CLK to PHI (1.21 ns) and CLK to lines settled (2.15 ns), the
+       budget's SUM to MID (2.0 ns) and latch (0.9 ns) leave -0.05 ns at ss, 1.08 V, and the
+       reviewer's search-path deck gave 4.13 to 5.37 ns for 18.5 to 10 mV of match-side overdrive
+       at -40 C
+     - high
+     - none needed on the extracted array: the sized word's SUM to MID is 1.61 ns and the latch
+       about 0.1 ns, not the budget's 2.0 and 0.9 ns
+     - row search_time of ``signoff run signoff/carom.toml``: 3.32 ns worst at tt, ss and ff (ss,
+       1.08 V, -40 C) and 3.80 ns at sf, 1.08 V, -40 C; tests/test_array_point.py holds the ss
+       figure to a sum of stage delays
+   * - T2
+     - XL was sized for 68 fF, its plates and one column of wire to ground; its eight Metal2 lines,
+       its channel track and its BLB neighbours make it about 120 fF by the reviewer's count, so that
+       drive 1 settles in about 1.4 ns against a 1.0 ns window
+     - medium
+     - the compiler draws the array, extracts it and chooses every drive again on the extracted
+       wire until a pass draws what it extracted (doc/array8x8.rst, section 4); XL is 201.3 fF at
+       drive 3 (0.88 ns), PHI and KEN went to drive 6
+     - tests/test_compiler.py (XL over twice its estimate and within its window, a loop that
+       never settles refused, a kept wire of another drawing not used); rows drv_settle_ns and
+       drv_settle_corners on the new loads (0.88 ns worst)
+   * - W2
+     - the same underestimate on every phase: the extracted KEN, PHI and RST carry 135, 122 and 71
+       fF of wire against the estimate's 64, 57 and 79 fF of total load
+     - medium
+     - the same fix as T2
+     - as T2; rows ctrl_order_violations and ctrl_order_extremes on the new drives
+   * - H1
+     - a stated hold of 0.5 ns: in the extracted array KEN crosses 10 % of VDD 0.87 ns after CLK
+       at ss, 1.08 V, -40 C, so the latches took the complemented key (84 wrong outputs at -40 C,
+       48 at 27 C), where the reviewer's deck with KEN on a lumped load held at 0.4 ns
+     - high
+     - the hold is stated as 1.0 ns, and the bench complements KEY and MASK 1.0 ns after CLK rises
+     - row pattern at every point (0 wrong outputs); the hold in doc/array8x8.rst, section 3
+   * - T3
+     - rom8x8 admits no all-mismatch search (every word holds an x and the groups are complements),
+       so the energy row has no search of its own, and the long search would add about 0.6 pJ a word
+       of inverter current
+     - medium
+     - none in this issue: the energy figure comes with the energy issue, which must name its
+       search (every word at D_H = 4 with key 00011000, by the reviewer's count)
+     - pending carom:spec:energy
+   * - T4
+     - the cycle of the rule for a D_H >= 1 word's MATCH was not defined; opened at the key, it
+       would count 63 of 144 word-searches wrong on a correct array
+     - medium
+     - a search runs from its CLK rise to the next, and a held MATCH is judged from LAT falling
+       until RST reaches 10 %
+     - tests/test_array_post.py (a glitch above VDD/2 before the decision counts, one under it
+       does not, a sag just past the band counts)
+   * - T5
+     - the SUM-to-SUM capacitance is printed but gates nothing; each fF moves a word 6.9 mV
+     - low
+     - none: the extracted array has 0.0128 fF (0.16 mV), and the pattern row judges its effect
+     - the post script's sum_sum_ff in every array run
+   * - T6
+     - the first and the last searches had no defined reset around them
+     - low
+     - none needed: CLK is low for 10 ns before the lead-in, and the run ends 2 ns after the last
+       search's period
+     - the lead-in's outputs are counted (0 wrong at every point)
+
+Checked and not failing, by the reviewer: crosstalk from the channel into a quiet line (SUM
+overshoot 0.9 to 2.2 mV), IR drop on the one VDD strap (about 1.5 mV at ff, 1.32 V, 125 C; the
+one-sided straps depart from the plan's section 5.1 and are recorded here), VSS rise at the
+detectors (1/30 of it reaches the margin), RST at 10 % as the window's end, SUM's leakage over the
+long search (0.6 mV), and the neighbour case (words 1 to 6, each between two matching words).

@@ -91,7 +91,9 @@ The load of a line is n_0 C_1 on BL_i, n_1 C_1 on BLB_i and n_x C_1 on XL, at th
 with each plate's Metal5 to substrate, plus a Metal2 line over the rows. The load of a phase is
 every word's gates on it, the drivers' gates on it (2m + 1 OAI21 inputs on PHI), and its Metal3
 line up the detector column, or along the driver row for KEN and PHI. Layer capacitances come from
-the kit's Magic extraction deck.
+the kit's Magic extraction deck. That estimate is only the first pass: the compiler then draws the
+whole array, extracts it and chooses every drive again on the extracted wire until the drives
+settle (doc/array8x8.rst, section 4).
 
 Each line takes the least drive whose settling, from PHI at 50 % until the line stays within 1 %
 of VDD, is at most 1.0 ns, and each phase the least within 0.5 ns. data/drive.csv holds that
@@ -110,7 +112,10 @@ infeasible one.
 
 tests/cases/rom8x8.rom holds eight words of eight bits. Even rows hold 10110010 and odd rows its
 complement, each word with one don't-care on the diagonal, so every column holds 0, 1 and x. The
-compile gives the drives in the following table (build/views/compile/rom8x8.toml).
+figures of this section were taken on the estimated loads, before the compiler sized on the
+extracted array, and name their runs. The drives of the extracted array (XL at drive 3, PHI and KEN
+at drive 6) and the drivers and ctrl figures on them are in doc/array8x8.rst, section 4. On the
+estimated loads the compile gave the drives in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -217,7 +217,7 @@ def test_rom8x8_drives_rest_on_its_extracted_array():
     assert compiled.plan.lines["XL"].settle_ns <= drive.LINE_WINDOW_NS
 
 
-def test_drives_that_never_settle_are_refused(monkeypatch):
+def test_drives_that_never_settle_are_refused(monkeypatch, tmp_path):
     flips = iter(range(100))
 
     def alternating(compiled, work=None, signoff=None):
@@ -226,7 +226,7 @@ def test_drives_that_never_settle_are_refused(monkeypatch):
 
     monkeypatch.setattr(compiler, "drawn_wiring", alternating)
     with pytest.raises(rom.RomError, match=f"after {compiler.WIRE_PASSES} passes"):
-        compiler.compile_rom(ROM8)
+        compiler.compile_rom(ROM8, kept=tmp_path)
 
 
 def test_wire_sums_every_capacitor_of_a_net(tmp_path):

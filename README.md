@@ -45,6 +45,7 @@ The cells of one word are listed in the following table. Every device is a kit P
 | carom_bldrv_{k}_{k} | column driver: KEY and MASK latches open on KEN, BL = PHI & (MASK \| !KEY) and BLB = PHI & (MASK \| KEY) through an OAI21 and an output stage of drive k each | KEN KEY MASK PHI BL BLB VDD VSS |
 | carom_xldrv | the column driver's gate and stage with MASK tied high, onto XL | PHI XL VDD VSS |
 | carom_ctrl | every phase from CLK, each non-overlap waiting for the phase before it, RST for PHI through a delay chain | CLK RST PHI EVAL EVALB LAT LATB KEN VDD VSS |
+| carom_8x8 | the words of tests/cases/rom8x8.rom, mirrored in pairs, one column driver a bit, the XL driver and carom_ctrl (doc/array8x8.rst) | CLK KEY0..KEY7 MASK0..MASK7 MATCH0..MATCH7 VDD VSS |
 
 Bit i's lines are BLi and BLBi, bit 0 being the least significant. SUM is labelled in the top
 cell of the word so that benches can probe it after extraction.
@@ -79,10 +80,11 @@ The make targets are listed in the following table.
 | Target | Does |
 |--------|------|
 | compile | views, benches and sizing |
-| views | build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, the autozeroed cells from sizing/az8.toml when it exists, and the bench views of carom_word4 and carom_word16 |
-| benches | build/views/benches/*.sp: word, mc, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word; agree4, agree8, agree16 and mc16 from tests/cases/word{4,8,16}.rom; drivers and ctrl from the compile of ARRAY (tests/cases/rom8x8.rom) |
+| views | the compile of ARRAY (tests/cases/rom8x8.rom) with a fresh extraction of its drawn array, then build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, the autozeroed cells from sizing/az8.toml when it exists, and the bench views of carom_word4 and carom_word16 |
+| array | the compile of ARRAY on the wire kept in data/wiring, and its array bench, as the array faults build them |
+| benches | build/views/benches/*.sp: word, mc, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word; agree4, agree8, agree16 and mc16 from tests/cases/word{4,8,16}.rom; drivers, ctrl and array from the compile of ARRAY (tests/cases/rom8x8.rom) |
 | sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), m32.toml marked infeasible with its report, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time; each settles on its own candidate word's extraction under build/sizing; `make size-m8 OUT=sizing` writes one into sizing/ |
-| update | sizing, then views and benches, each copied over the committed sizing/, spice/ and benches/ |
+| update | sizing, then views and benches, each copied over the committed sizing/, spice/, benches/ and data/wiring/ |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
 | characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 25 minutes with JOBS=5) |
 | drive-table | data/drive.csv and its companions: settling of the line and phase drivers at every drive and load, ss, 1.08 V, -40 C and 125 C (about 1 minute with JOBS=5) |
@@ -115,14 +117,19 @@ with the line number and without writing anything, another character, ragged wid
 than 16 words, a width with no sizing and an infeasible one. It sizes every line's and phase's
 output stage from the ROM's loads and the drive table, refuses a ROM whose heaviest line or phase
 cannot settle in its window (1.0 ns for lines, 0.5 ns for phases) with drive 16, and writes the
-netlists and layouts of carom_bldrv_*, carom_xldrv and carom_ctrl with a report of every drive
-(build/views/compile/{rom}.toml). doc/drivers.rst gives the circuits and their bench figures. The
-tiler of the whole array is not built yet.
+netlists and layouts of the whole array carom_{words}x{bits} and all its cells with a report of
+every drive (build/views/compile/{rom}.toml). The drives are chosen first on estimated wire, then
+again on the extracted wire of the drawn array (`signoff extract`) until a pass draws the array
+that it extracted, at most four passes; extractions are kept under build/views/compile/wiring by
+the drawing they belong to. `--fresh --wiring-out FILE` writes the settled wire, which
+data/wiring/rom8x8.json keeps for rom8x8, so that `make array` and the array faults build without
+extracting their planted layouts. doc/drivers.rst gives the drivers and ctrl, doc/array8x8.rst the
+floorplan, the array bench and its figures.
 
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml and az{bits}.toml from DIR in place of
 sizing/, for trial sizings kept under build/. A file that DIR does not hold is read from sizing/,
 and the netlists' first line names the file used. Corner crossings run outside CI with
-`signoff sim signoff/crossings.toml word --corner NAME`.
+`signoff sim signoff/crossings.toml BENCH --corner NAME` (word, drivers, ctrl, array).
 Generated files (spice/, the decks in benches/, sizing/, data/) say in their first line which
 command wrote them. The data tables are committed, so that CI sizes and tests without rerunning
 `make characterise`.
@@ -141,16 +148,18 @@ The layout of the repository is as follows.
                      settle.py (the settling loop over sizer, layout and signoff extract), agreement.py
                      (the sizer's model of one extracted word), montecarlo.py (per-sample table of mc runs)
                      compiler.py (ROM reading and drive sizing of `isearchsizer compile`), drive.py (loads,
-                     the drive table and its runs), driver_benches.py (drivers and ctrl decks)
+                     the drive table and its runs), driver_benches.py (drivers and ctrl decks),
+                     array_bench.py (the array bench's search list and deck)
     isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, logic (the drivers and ctrl
-                     from their gate groups), rows, frame (row heights shared by detector and latch), draw, build
+                     from their gate groups), array (the tiler), rows, frame (row heights shared by detector
+                     and latch), draw, build
     sizing/          sizes of each word width, written by the sizer, with its reports
     spice/           netlists from the netlister
     benches/         ngspice decks and their post scripts
     rules/           the project's own layout rule scripts (guard ring)
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
     study/           first-cut study and the equation (1) check on the extracted word
-    data/            characterisation tables, first-cut tables
-    doc/             design_review.rst, sizer.rst, word8.rst, azword8.rst, drivers.rst, ci.rst
+    data/            characterisation tables, first-cut tables, wiring/ (settled wire of the compiled rom8x8)
+    doc/             design_review.rst, sizer.rst, word8.rst, azword8.rst, drivers.rst, array8x8.rst, ci.rst
     tests/           pytest; cases/ holds own inputs, fixtures/ inputs from elsewhere, faults/
                      the planted faults that signoff applies to a copy
