@@ -351,5 +351,75 @@ The array's planted faults are patches of the tiler, applied by signoff to a cop
 8 Corner crossings
 ==================
 
-The crossings of signoff/crossings.toml are run outside CI with ``signoff sim
-signoff/crossings.toml array --corner NAME``; section 8 of the closing runs holds their table.
+``signoff sim signoff/crossings.toml array --corner NAME`` was run once for each of the 14
+crossings of signoff/crossings.toml on the extracted array of commit 1ca1b3d (one command with
+every name, eight runs at a time, 16.6 minutes). Each crossing's process and cap corner were also
+run at the six points of row pattern and at the point of pattern_quick, 112 runs in all, and none
+gave a wrong output. The figures are given in the following table, the search times in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wrong outputs (all its points)
+     - Search time at its own point
+     - Slowest search time of its six points
+   * - ss_cold_low (ss, wcs, 1.08 V, -40 C)
+     - 0
+     - 3.320
+     - 3.320
+   * - ff_hot_low (ff, bcs, 1.08 V, 125 C)
+     - 0
+     - 1.970
+     - 1.982
+   * - ss_bcs (ss, bcs, 1.2 V, 27 C)
+     - 0
+     - 2.494
+     - 3.889
+   * - ff_wcs (ff, wcs, 1.2 V, 27 C)
+     - 0
+     - 1.423
+     - 1.790
+   * - sf_hot_low (1.08 V, 125 C)
+     - 0
+     - 3.391
+     - 3.800
+   * - fs_hot_low (1.08 V, 125 C)
+     - 0
+     - 2.151
+     - 2.224
+   * - sf_cold_low (1.08 V, -40 C)
+     - 0
+     - 3.800
+     - 3.800
+   * - sf_cold_high (1.32 V, -40 C)
+     - 0
+     - 1.840
+     - 3.800
+   * - sf_hot_high (1.32 V, 125 C)
+     - 0
+     - 2.063
+     - 3.800
+   * - fs_cold_low (1.08 V, -40 C)
+     - 0
+     - 2.224
+     - 2.224
+   * - fs_cold_high (1.32 V, -40 C)
+     - 0
+     - 1.390
+     - 2.224
+   * - fs_hot_high (1.32 V, 125 C)
+     - 0
+     - 1.535
+     - 2.224
+   * - sf_low (1.08 V, 27 C)
+     - 0
+     - 3.208
+     - 3.800
+   * - fs_low (1.08 V, 27 C)
+     - 0
+     - 2.157
+     - 2.224
+
+The slowest search, 3.889 ns, is at ss with the bcs cap corner, 1.08 V, -40 C, 0.57 ns slower
+than ss with its own wcs corner at the same point. Its cause was not studied.

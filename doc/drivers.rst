@@ -286,6 +286,12 @@ process and cap. The drivers bench's loads are capacitors at the compile's wcs v
 cap corner changes nothing. The figures at each crossing's own point are given in the following
 table.
 
+On the drives that the compiler now chooses from the extracted array (doc/array8x8.rst, section
+4), ``signoff sim signoff/crossings.toml drivers ctrl --corner NAME`` was run again at all 14
+crossings in one command on commit 1ca1b3d. The slowest settling was 0.882 ns (XL at drive 3,
+ss_cold_low), with no latch error at any crossing and no ordering violation at any of the 70 ctrl
+points. The table below holds the earlier runs on the estimated loads.
+
 .. list-table::
    :header-rows: 1
 
