@@ -95,10 +95,13 @@ def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver
 
     keeping = Path(kept or KEPT_WIRING) / f"{Path(path).stem}.json"
     if not fresh and keeping.is_file():
+        # A record of another ROM of the same name lacks some nets or draws another array; either way it is passed by.
         record = json.loads(keeping.read_text())
-        settled = planned(record["nets"], f", on the wire kept in {keeping}")
-        if record.get("key") == wiring_key(Compiled(code, sizing, settled)):
-            return Compiled(code, sizing, settled, 0, record["nets"], str(keeping))
+        nets = record.get("nets", {})
+        if set(chosen.lines) | set(cells.PHASES) <= set(nets):
+            settled = planned(nets, f", on the wire kept in {keeping}")
+            if record.get("key") == wiring_key(Compiled(code, sizing, settled)):
+                return Compiled(code, sizing, settled, 0, nets, str(keeping))
 
     for number in range(1, WIRE_PASSES + 1):
         wiring = drawn_wiring(Compiled(code, sizing, chosen))

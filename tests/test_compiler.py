@@ -254,3 +254,24 @@ def test_kept_wire_of_another_drawing_is_not_used(tmp_path, monkeypatch):
     compiled = compiler.compile_rom(ROM8, kept=tmp_path)
     assert calls and compiled.source == "extraction of the drawn array"
     assert compiled.plan.drives() == compiler.compile_rom(ROM8).plan.drives()
+
+
+def test_kept_wire_of_a_narrower_rom_of_the_same_name_is_passed_by(tmp_path, monkeypatch):
+    (tmp_path / "rom8x8.rom").write_text("10101010x1010101\n")
+    calls = []
+
+    def drawn(compiled, work=None, signoff=None):
+        calls.append(1)
+        return dict.fromkeys(list(compiled.plan.lines) + list(cells.PHASES), 20.0)
+
+    monkeypatch.setattr(compiler, "drawn_wiring", drawn)
+    compiled = compiler.compile_rom(tmp_path / "rom8x8.rom")
+    assert calls and compiled.source == "extraction of the drawn array" and "BL15" in compiled.plan.lines
+
+
+def test_wire_past_the_largest_drive_is_refused_naming_the_drawn_array(tmp_path, monkeypatch):
+    monkeypatch.setattr(compiler, "drawn_wiring",
+                        lambda compiled, work=None, signoff=None: {**dict.fromkeys(cells.PHASES, 20.0),
+                                                                  **dict.fromkeys(compiled.plan.lines, 20.0), "XL": 4000.0})
+    with pytest.raises(rom.RomError, match="refused: XL: load .* with the largest drive .*on the wire of the drawn array"):
+        compiler.compile_rom(ROM8, kept=tmp_path)
