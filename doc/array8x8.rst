@@ -1,6 +1,6 @@
-=====================================================
+============================================================
 carom_8x8: the 8-word, 8-bit array of tests/cases/rom8x8.rom
-=====================================================
+============================================================
 
 
 1 Design
