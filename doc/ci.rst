@@ -151,3 +151,20 @@ the tests after signoff 278 s. At b8bee44, whose drivers and ctrl decks stepped 
 the spec stage alone took 1134 s and the job 1756 s, with other runs on two further cores. On the
 eight cores of this machine, without taskset, a clean clone of 7d33f77 (which differs from 07a4623
 in documents and a pending reason) took 487 s.
+
+7 With the array
+================
+
+The library adds carom_8x8 and carom_bldrv_1_2 (29 cells). The array bench runs at 32 points:
+rows pattern and search_time share 30 runs (tt, ss, ff, sf and fs at two supplies and three
+temperatures, as the project's configuration holds five corners), pattern_quick adds one and the
+pending energy row one. The faults check adds cmim_open_array, cmim_open_array_pattern and
+sum_short_array (14 entries), each built with ``make array``. One run of the array deck takes about
+60 s on a core of its own and 80 to 100 s with eight runs side by side, against the plan's 45 s.
+Its step is set by the circuit's edges, not by the 100 ps largest step (200 ps ran 3 to 11 %
+faster) nor by the solver (KLU ran 8 % faster). ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+on a clean clone of 37add0f took 3076 s: pytest 156 s, drc 23 s, lvs and pex 21 s each, spec
+2111 s, faults 356 s and the tests after signoff 279 s. That leaves 9 minutes of the hour, which
+the energy, standby and vmin benches of the next step must fit in. On the eight cores of this
+machine, without taskset, a clean clone of f3d24d7 (which differs from 37add0f in a refusal path of
+the compiler, its tests and documents) took 802 s: pytest 80 s, spec 452 s and faults 118 s.
