@@ -100,7 +100,7 @@ table, from the array bench on the extracted array (commit 1ca1b3d).
      - every bench search
    * - KEY and MASK hold after CLK rising
      - 1.0 ns
-     - KEN at 10 % of VDD 0.87 ns after CLK at ss, 1.08 V, -40 C
+     - complemented KEY and MASK at every point of row pattern
    * - CLK high
      - at least the search time; 45 ns held a match
      - long search of the bench
@@ -108,10 +108,14 @@ table, from the array bench on the extracted array (commit 1ca1b3d).
      - at least 3.1 ns
      - least CLK low of the ctrl bench (doc/drivers.rst)
 
-A hold of 0.5 ns was first stated. At ss, 1.08 V, -40 C and 27 C the array bench then gave 84 and
-48 wrong outputs, every one a match missed because the latches took the complemented key: the KEN
-line crosses the 8 column drivers and the channel, and in the extracted array it falls to 50 % 0.45
-ns and to 10 % 0.87 ns after CLK, against 0.34 ns on the ctrl bench's lumped load.
+A hold of 0.5 ns was first stated. On the drives of the estimated wire (commit 079bd19, KEN at
+drive 2) the array bench then gave 84 and 48 wrong outputs at ss, 1.08 V, -40 C and 27 C. At -40 C
+every one was a match missed because the latches took the complemented key. The KEN line crosses
+the eight column drivers and the channel, and in that extracted array it fell to 50 % 0.45 ns and
+to 10 % 0.87 ns after CLK, against 0.34 ns to 50 % on the ctrl bench's lumped load. The hold of
+1.0 ns was kept when KEN went to drive 6. In the present array KEN reaches 50 % 0.36 ns and 10 %
+0.47 ns after CLK at ss, 1.08 V, -40 C and 27 C (the array deck with KEN probed, run once outside
+CI on 569fd22), which leaves 0.53 ns of the stated hold.
 
 
 4 Drives
@@ -133,7 +137,7 @@ and 125 C are given in the following table (build/views/compile/rom8x8.toml).
      - Load (fF)
      - Drive
      - Settling (ns)
-   * - BL0 to BLB6 (15 lines)
+   * - BL0 to BL7 and BLB0 to BLB6 (15 lines)
      - 43.8 to 85.8
      - 1
      - 0.58 to 0.96

@@ -484,11 +484,13 @@ test or run that covers it.
      - the same fix as T2
      - as T2; rows ctrl_order_violations and ctrl_order_extremes on the new drives
    * - H1
-     - a stated hold of 0.5 ns: in the extracted array KEN crosses 10 % of VDD 0.87 ns after CLK
-       at ss, 1.08 V, -40 C, so the latches took the complemented key (84 wrong outputs at -40 C,
-       48 at 27 C), where the reviewer's deck with KEN on a lumped load held at 0.4 ns
+     - a stated hold of 0.5 ns: in the extracted array of 079bd19 (KEN at drive 2) KEN crossed 10 %
+       of VDD 0.87 ns after CLK at ss, 1.08 V, -40 C, so the latches took the complemented key (84
+       wrong outputs at -40 C, 48 at 27 C), where the reviewer's deck with KEN on a lumped load held
+       at 0.4 ns
      - high
-     - the hold is stated as 1.0 ns, and the bench complements KEY and MASK 1.0 ns after CLK rises
+     - the hold is stated as 1.0 ns, and the bench complements KEY and MASK 1.0 ns after CLK rises;
+       with KEN at drive 6 (T2) it now reaches 10 % 0.47 ns after CLK at that point
      - row pattern at every point (0 wrong outputs); the hold in doc/array8x8.rst, section 3
    * - T3
      - rom8x8 admits no all-mismatch search (every word holds an x and the groups are complements),
