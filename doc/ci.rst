@@ -164,7 +164,10 @@ sum_short_array (14 entries), each built with ``make array``. One run of the arr
 Its step is set by the circuit's edges, not by the 100 ps largest step (200 ps ran 3 to 11 %
 faster) nor by the solver (KLU ran 8 % faster). ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
 on a clean clone of 37add0f took 3076 s: pytest 156 s, drc 23 s, lvs and pex 21 s each, spec
-2111 s, faults 356 s and the tests after signoff 279 s. That leaves 9 minutes of the hour, which
-the energy, standby and vmin benches of the next step must fit in. On the eight cores of this
+2111 s, faults 356 s and the tests after signoff 279 s. The same job on a clean clone of 569fd22,
+whose design is the same, took 2390 s: pytest 127 s, drc 87 s, lvs and pex 80 s each, spec 1555 s,
+faults 289 s and the tests after signoff 280 s. Why the first run's spec stage took 556 s longer
+was not found. The slower run leaves 9 minutes of the hour, which the energy, standby and vmin
+benches of the next step must fit in. On the eight cores of this
 machine, without taskset, a clean clone of f3d24d7 (which differs from 37add0f in a refusal path of
 the compiler, its tests and documents) took 802 s: pytest 80 s, spec 452 s and faults 118 s.

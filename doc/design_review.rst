@@ -316,7 +316,7 @@ carries, and the test or run that covers it here, or the issue that will build i
        points in CI, the Liberty stays out of the run, and the count is held by measurement
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed stage by stage at each step that
        adds runs (doc/ci.rst). With the array's 32 runs and three faults it took 3076 s at 37add0f
-       (doc/ci.rst, section 7)
+       and 2390 s at 569fd22 (doc/ci.rst, section 7)
    * - F3
      - an infeasible m = 16 would leave agreement_m16 with no word to run
      - medium
