@@ -6,7 +6,6 @@ import hashlib
 import json
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -136,33 +135,15 @@ def drawn_wiring(compiled, work=None, signoff=SIGNOFF):
     if kept.is_file():
         return json.loads(kept.read_text())
 
-    from isearchsizer.layout import build
+    from isearchsizer import settle
     work.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="pass-", dir=work))
-    library = compiled.cells
-    top = library[-1].name
     try:
-        netlist.write(library, folder / "spice", f"{GENERATOR} from {compiled.rom.path}, for its wire")
-        build.write(library, folder / "gds")
-        config = folder / "extract.toml"
-        names = ", ".join(f'"{cell.name}"' for cell in library)
-        config.write_text("\n".join([f"# extraction of the compiled array: written by {GENERATOR}", 'kind = "analog"',
-                                     'kit  = "ihp-sg13g2"', "", "[library]", f"cells     = [{names}]",
-                                     f'layout    = "{folder.resolve() / "gds" / "{cell}.gds"}"',
-                                     f'schematic = "{folder.resolve() / "spice" / "{cell}.spice"}"', ""]))
-        command = [signoff, "extract", str(config.resolve()), top, "-j", "1",
-                   "--out", str((folder / "signoff").resolve()), "--to", str((folder / "extracted").resolve())]
-        try:
-            run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise rom.RomError(compiled.rom.path, 0, f"{signoff} is not on PATH, so the drawn array can't be extracted") from None
-        extracted = folder / "extracted" / f"{top}.spice"
-        if run.returncode != 0 or not extracted.is_file():
-            output = (run.stdout + run.stderr).strip()
-            last = output.splitlines()[-1] if output else "no output"
-            raise rom.RomError(compiled.rom.path, 0, f"signoff extract of {top} failed (status {run.returncode}): {last}")
-        nets = list(compiled.plan.lines) + list(cells.PHASES)
-        wiring = net_wiring(extracted, nets)
+        extracted = settle.draw_and_extract_library(compiled.cells, folder, "the compiled array",
+                                                    f"{compiled.rom.path}, for its wire", signoff, GENERATOR)
+        wiring = net_wiring(extracted, list(compiled.plan.lines) + list(cells.PHASES))
+    except settle.ExtractError as error:
+        raise rom.RomError(compiled.rom.path, 0, str(error)) from None
     finally:
         shutil.rmtree(folder, ignore_errors=True)
     partial = kept.with_suffix(f".{os.getpid()}")
@@ -183,7 +164,7 @@ def net_wiring(path, nets):
         for node in parts[1:]:
             if node.lower() in wanted:
                 seen.add(wanted[node.lower()])
-        if len(parts) >= 4 and parts[0][0] in "cC" and not parts[0].lower().startswith("c.") :
+        if len(parts) >= 4 and parts[0][0] in "cC":
             ends = {node.lower() for node in parts[1:3]}
             for end in ends & set(wanted):
                 totals[wanted[end]] += float(parts[3]) * 1e15

@@ -97,10 +97,10 @@ def library_of(design, detector, word):
     return cells.az_library(word, sizing) if detector == "autozero" else cells.library(word, sizing)
 
 
-def extract_config(folder, library):
+def extract_config(folder, library, what, writer=GENERATOR):
     names = ", ".join(f'"{cell.name}"' for cell in library)
     return "\n".join([
-        f"# extraction of the sizer's candidate word: written by {GENERATOR}",
+        f"# extraction of {what}: written by {writer}",
         'kind = "analog"',
         'kit  = "ihp-sg13g2"',
         "",
@@ -112,32 +112,42 @@ def extract_config(folder, library):
     ])
 
 
-def draw_and_extract(design, detector, folder, signoff=SIGNOFF):
-    """Draw the design's candidate word under folder, extract it with signoff, and group SUM's wiring."""
+def draw_and_extract_library(library, folder, what, source, signoff=SIGNOFF, writer=GENERATOR):
+    """Netlists and GDS of a library under folder, then `signoff extract` of its last cell. Returns the
+    extracted netlist; ExtractError names what could not be extracted. writer names the command in the
+    files' first lines."""
     from isearchsizer.layout import build
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    word = candidate_word(design.bits)
-    library = library_of(design, detector, word)
     top = library[-1].name
-    netlist.write(library, folder / "spice", f"{GENERATOR} from the candidate word {word}")
+    netlist.write(library, folder / "spice", f"{writer} from {source}")
     build.write(library, folder / "gds")
     config = folder / "extract.toml"
-    config.write_text(extract_config(folder, library))
+    config.write_text(extract_config(folder, library, what, writer))
     command = [signoff, "extract", str(config.resolve()), top, "-j", "1",
                "--out", str((folder / "signoff").resolve()), "--to", str((folder / "extracted").resolve())]
-    # signoff bounds its own tools' time; the loop bounds itself by its passes
+    # signoff bounds its own tools' time; the callers bound themselves by their passes
     try:
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
-        raise ExtractError(f"{signoff} is not on PATH, so the candidate word can't be extracted") from None
+        raise ExtractError(f"{signoff} is not on PATH, so {what} can't be extracted") from None
     output = run.stdout + run.stderr
     (folder / "extract.log").write_text(output)
     extracted = folder / "extracted" / f"{top}.spice"
     if run.returncode != 0 or not extracted.is_file():
         last = output.strip().splitlines()[-1] if output.strip() else "no output"
         raise ExtractError(f"signoff extract of {top} failed (status {run.returncode}): {last}")
+    return extracted
+
+
+def draw_and_extract(design, detector, folder, signoff=SIGNOFF):
+    """Draw the design's candidate word under folder, extract it with signoff, and group SUM's wiring."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    word = candidate_word(design.bits)
+    library = library_of(design, detector, word)
+    top = library[-1].name
+    extracted = draw_and_extract_library(library, folder, "the sizer's candidate word", f"the candidate word {word}", signoff)
     wiring = groups(extracted, word, detector, top)
     return dataclasses.replace(wiring, side=design.side, rest=word_length(folder / "gds" / f"{top}.gds") -
                                design.bits * bitcell.geometry(design.side)[0])

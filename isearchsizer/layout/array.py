@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from isearchsizer import cells
 from isearchsizer.layout import bitcell, frame, word
-from isearchsizer.layout.draw import LABEL_DATATYPE, LAYERS, PIN_DATATYPE, Box, Sheet, ceil_grid, db, um
+from isearchsizer.layout.draw import Box, Sheet, ceil_grid, db, pin_shapes, um
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -47,25 +47,6 @@ class Row:
         return Box(local.x0 + self.x, y0, local.x1 + self.x, y1)
 
 
-def pins(sheet, metals=("Metal1", "Metal2", "Metal3", "Metal4", "TopMetal1")):
-    """{net: [(metal, box), ...]} from the pin shapes and labels in a cell's own top."""
-    found = {}
-    for metal in metals:
-        number = LAYERS[metal][0]
-        labels = sheet.layout.find_layer(number, LABEL_DATATYPE)
-        shapes = sheet.layout.find_layer(number, PIN_DATATYPE)
-        if labels is None or shapes is None:
-            continue
-        boxes = [shape.bbox() for shape in sheet.cell.shapes(shapes).each()]
-        for shape in sheet.cell.shapes(labels).each():
-            point = shape.text.trans.disp
-            for box in boxes:
-                if box.contains(point):
-                    found.setdefault(shape.text.string, []).append(
-                        (metal, Box(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)))
-    return found
-
-
 def place(sheet, other, x, y, mirrored=False):
     klayout = db()
     sheet.cell.insert(klayout.CellInstArray(other.cell.cell_index(), klayout.Trans(0, mirrored, um(x), um(y))))
@@ -93,8 +74,8 @@ def driver_row(sheet, cell, drawn):
     height = max(part.outline.y1 for _, part in placed.values())
 
     # rails across the gap; carom_ctrl's rows may stand lower than the drivers'
-    rails = {net: boxes[0][1] for net, boxes in pins(ctrl, ("Metal1",)).items()}
-    last = {net: boxes[0][1] for net, boxes in pins(placed[order[-1]][1], ("Metal1",)).items()}
+    rails = {net: boxes[0][1] for net, boxes in pin_shapes(ctrl, ("Metal1",)).items()}
+    last = {net: boxes[0][1] for net, boxes in pin_shapes(placed[order[-1]][1], ("Metal1",)).items()}
     for net in ("VDD", "VSS"):
         sheet.box("Metal1", drivers_right, min(rails[net].y0, last[net].y0), ctrl_x, max(rails[net].y1, last[net].y1))
     return placed, drivers_right, ctrl_x + ctrl.outline.x1, height, rails
@@ -106,7 +87,7 @@ def bottom_terminals(cell, placed, drivers_right):
     terminals = {}
     for name, (x, part) in placed.items():
         instance = next(one for one in cell.instances if one.name == name)
-        for port, shapes in pins(part, ("Metal4",)).items():
+        for port, shapes in pin_shapes(part, ("Metal4",)).items():
             for metal, box in shapes:
                 if box.y1 >= part.outline.y1 - 1e-6:
                     terminals.setdefault(instance.pins[port], []).append((x + box.cx, part.outline.y1, False))
@@ -164,7 +145,7 @@ def draw(sheet, cell, drawn):
         for net, x in lines.items():
             name = "XL" if net == "XL" else f"{net}{bit}"
             verticals.setdefault(name, []).append(("Metal2", x0 + x, 0.0, bit_height, LINE_WIDTH))
-    row_pins = pins(row_sheets[0])
+    row_pins = pin_shapes(row_sheets[0])
     for net in phases:
         metal, box = row_pins[net][0]
         verticals[net] = [(metal, box.cx, 0.0, box.y1, box.width)]
@@ -235,7 +216,7 @@ def draw(sheet, cell, drawn):
     # ports of the driver row
     for name, (x, part) in placed.items():
         instance = next(one for one in cell.instances if one.name == name)
-        for port, shapes in pins(part, ("Metal4",)).items():
+        for port, shapes in pin_shapes(part, ("Metal4",)).items():
             for metal, box in shapes:
                 if box.y0 <= 1e-6 and instance.pins[port] in cell.ports:
                     sheet.pin(metal, instance.pins[port], box.moved(x, 0))
@@ -248,7 +229,7 @@ def draw(sheet, cell, drawn):
         metal, box = row_pins[net][0]
         sheet.pin(metal, net, placements[0].box(box))
     ctrl_x, ctrl = placed["XCTRL"]
-    for net, shapes in pins(ctrl, ("Metal4",)).items():
+    for net, shapes in pin_shapes(ctrl, ("Metal4",)).items():
         if net in ("PHI", "KEN"):
             sheet.pin("Metal4", net, shapes[0][1].moved(ctrl_x, 0))
 

@@ -298,6 +298,25 @@ class Sheet:
         self.cell.shapes(self.layer(metal, LABEL_DATATYPE)).insert(klayout.Text(net, klayout.Trans(um(x), um(y))))
 
 
+def pin_shapes(sheet, metals=("Metal1", "Metal2", "Metal3", "Metal4", "TopMetal1")):
+    """{net: [(metal, box), ...]} from the pin shapes and labels drawn in a cell's own top."""
+    found = {}
+    for metal in metals:
+        number = LAYERS[metal][0]
+        labels = sheet.layout.find_layer(number, LABEL_DATATYPE)
+        shapes = sheet.layout.find_layer(number, PIN_DATATYPE)
+        if labels is None or shapes is None:
+            continue
+        boxes = [shape.bbox() for shape in sheet.cell.shapes(shapes).each()]
+        for shape in sheet.cell.shapes(labels).each():
+            point = shape.text.trans.disp
+            for box in boxes:
+                if box.contains(point):
+                    found.setdefault(shape.text.string, []).append(
+                        (metal, Box(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)))
+    return found
+
+
 def param_text(key, value):
     """PCell parameter text: a count as it is, a size in um even when the sizing gives a whole number."""
     if key == "ng":

@@ -3,7 +3,7 @@
 # ==============================================================================
 from isearchsizer.layout import bitcell, frame
 from isearchsizer.layout.detector import VSS_RAIL
-from isearchsizer.layout.draw import Box
+from isearchsizer.layout.draw import Box, pin_shapes
 
 
 def draw(sheet, cell, drawn):
@@ -92,19 +92,5 @@ def _boxes(sheet, layer, datatype):
 
 
 def _pins(sheet):
-    """{net: (metal, box)} from the pin shapes and labels drawn in a cell's own top."""
-    from isearchsizer.layout.draw import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
-    found = {}
-    for metal in ("Metal1", "Metal2", "Metal3", "TopMetal1"):
-        number = LAYERS[metal][0]
-        labels = sheet.layout.find_layer(number, LABEL_DATATYPE)
-        pins = sheet.layout.find_layer(number, PIN_DATATYPE)
-        if labels is None or pins is None:
-            continue
-        boxes = [shape.bbox() for shape in sheet.cell.shapes(pins).each()]
-        for shape in sheet.cell.shapes(labels).each():
-            point = shape.text.trans.disp
-            for box in boxes:
-                if box.contains(point):
-                    found[shape.text.string] = (metal, Box(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
-    return found
+    """{net: (metal, box)} from the pin shapes and labels drawn in a cell's own top, the last where a net has several."""
+    return {net: shapes[-1] for net, shapes in pin_shapes(sheet, ("Metal1", "Metal2", "Metal3", "TopMetal1")).items()}
