@@ -179,7 +179,8 @@ and 125 C are given in the following table (build/views/compile/rom8x8.toml).
      - 0.39
 
 On the estimate alone XL was 68.4 fF at drive 1. Its eight Metal2 lines and its channel track
-carry 146 fF of wire in the extraction, most of it to the BLB line beside it in every column, so
+carry 146 fF of wire in the extraction of that drawing (the array bench's netlist at ss, 1.08 V,
+-40 C on 079bd19), most of it to the BLB line beside it in every column, so
 it settled past its 1.0 ns window (review T2).
 
 
@@ -227,7 +228,8 @@ MATCH of a D_H >= 1 word passes VDD/2 anywhere in the search. The search time is
 MATCH at 90 % for the slowest matching word of any search. A match that never reaches 90 % is
 timed to the end of its search, which the row refuses. The post script also prints the largest
 SUM-to-SUM capacitance of the extracted netlist. The deck steps at most 100 ps, which moved the
-search time by 0.014 ns from a 10 ps step at tt, 1.08 V, 27 C and ran 5.4 times faster.
+search time by 0.014 ns from a 10 ps step at tt, 1.08 V, 27 C and ran 5.4 times faster (two runs of
+the array deck on the extracted array of 079bd19, outside CI).
 
 
 6 Figures

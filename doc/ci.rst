@@ -162,7 +162,8 @@ pending energy row one. The faults check adds cmim_open_array, cmim_open_array_p
 sum_short_array (14 entries), each built with ``make array``. One run of the array deck takes about
 60 s on a core of its own and 80 to 100 s with eight runs side by side, against the plan's 45 s.
 Its step is set by the circuit's edges, not by the 100 ps largest step (200 ps ran 3 to 11 %
-faster) nor by the solver (KLU ran 8 % faster). ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+faster) nor by the solver (KLU ran 8 % faster), by ngspice runs of the decks of 1ca1b3d's signoff
+run at four points, outside CI. ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
 on a clean clone of 37add0f took 3076 s: pytest 156 s, drc 23 s, lvs and pex 21 s each, spec
 2111 s, faults 356 s and the tests after signoff 279 s. The same job on a clean clone of 569fd22,
 whose design is the same, took 2390 s: pytest 127 s, drc 87 s, lvs and pex 80 s each, spec 1555 s,

@@ -469,7 +469,8 @@ test or run that covers it.
    * - T2
      - XL was sized for 68 fF, its plates and one column of wire to ground; its eight Metal2 lines,
        its channel track and its BLB neighbours make it about 120 fF by the reviewer's count, so that
-       drive 1 settles in about 1.4 ns against a 1.0 ns window
+       drive 1 settles in about 1.4 ns against a 1.0 ns window (the extraction of 079bd19 gave
+       146 fF of wire on XL)
      - medium
      - the compiler draws the array, extracts it and chooses every drive again on the extracted
        wire until a pass draws what it extracted (doc/array8x8.rst, section 4); XL is 201.3 fF at
@@ -478,8 +479,8 @@ test or run that covers it.
        never settles refused, a kept wire of another drawing not used); rows drv_settle_ns and
        drv_settle_corners on the new loads (0.88 ns worst)
    * - W2
-     - the same underestimate on every phase: the extracted KEN, PHI and RST carry 135, 122 and 71
-       fF of wire against the estimate's 64, 57 and 79 fF of total load
+     - the same underestimate on every phase: in the extracted array of 079bd19 KEN, PHI and RST
+       carry 135, 122 and 71 fF of wire against the estimate's 64, 57 and 79 fF of total load
      - medium
      - the same fix as T2
      - as T2; rows ctrl_order_violations and ctrl_order_extremes on the new drives

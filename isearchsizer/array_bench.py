@@ -17,7 +17,8 @@ LONG_HOLD_PS  = 40000    # extra CLK high time of the long search
 KEY_LAUNCH_PS = 50       # next key after CLK falls (review F1)
 HOLD_PS       = 1000    # stated KEY and MASK hold after CLK rises; the key is complemented from here (review case 3)
 TAIL_PS       = 2000
-STEP_PS       = 100    # 100 ps moved the search time by 0.014 ns from 10 ps (tt, 1.08 V, 27 C) and ran 5.4 times faster
+# 100 ps moved the search time by 0.014 ns from 10 ps (tt, 1.08 V, 27 C, array of 079bd19) and ran 5.4 times faster.
+STEP_PS       = 100
 MATCH_LOAD    = "5f"
 TABLE_TAG     = "*> search "
 WAVES         = "array.dat"
