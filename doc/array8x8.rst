@@ -339,7 +339,7 @@ The array's planted faults are patches of the tiler, applied by signoff to a cop
    * - Fault
      - Patch
      - Must fail
-     - Result (trial of commit 1ca1b3d)
+     - Result (faults check of the signoff run of 1ca1b3d)
    * - cmim_open_array
      - row 3's most significant bit cell drawn without its plate's Metal5 tab and Via4
      - lvs:carom_8x8

@@ -474,7 +474,7 @@ test or run that covers it.
      - medium
      - the compiler draws the array, extracts it and chooses every drive again on the extracted
        wire until a pass draws what it extracted (doc/array8x8.rst, section 4); XL is 201.3 fF at
-       drive 3 (0.88 ns), PHI and KEN went to drive 6
+       drive 3 (0.88 ns), PHI and KEN went to drive 6 (compile report of rom8x8 at 1ca1b3d)
      - tests/test_compiler.py (XL over twice its estimate and within its window, a loop that
        never settles refused, a kept wire of another drawing not used); rows drv_settle_ns and
        drv_settle_corners on the new loads (0.88 ns worst)
@@ -512,14 +512,16 @@ test or run that covers it.
    * - T5
      - the SUM-to-SUM capacitance is printed but gates nothing; each fF moves a word 6.9 mV
      - low
-     - none: the extracted array has 0.0128 fF (0.16 mV), and the pattern row judges its effect
+     - none: the extracted array has 0.0128 fF (0.16 mV; signoff run of 1ca1b3d), and the pattern
+       row judges its effect
      - the post script's sum_sum_ff in every array run
    * - T6
      - the first and the last searches had no defined reset around them
      - low
      - none needed: CLK is low for 10 ns before the lead-in, and the run ends 2 ns after the last
        search's period
-     - the lead-in's outputs are counted (0 wrong at every point)
+     - the lead-in's outputs are counted (0 wrong at every point of row pattern, signoff run of
+       1ca1b3d)
 
 Checked and not failing, by the reviewer: crosstalk from the channel into a quiet line (SUM
 overshoot 0.9 to 2.2 mV), IR drop on the one VDD strap (about 1.5 mV at ff, 1.32 V, 125 C; the
