@@ -14,11 +14,11 @@ SUPPLY   ?= 1.08
 SIZED    := 4 8 16
 UNSERVED := 32
 BUILT    := build/views
-BENCHES  := word mc wordenergy wordstandby azword azmc azwake azenergy azstandby azref_early azref_late
+BENCHES  := word mc vmin wordenergy wordstandby azword azmc azwake azenergy azstandby azref_early azref_late
 # Benches of one width each, written from tests/cases/word{width}.rom: bench:width
 WIDTH_BENCHES := agree4:4 agree8:8 agree16:16 mc16:16
 # Benches of the array's drivers and ctrl, written from the compile of ARRAY
-ARRAY_BENCHES := drivers ctrl array
+ARRAY_BENCHES := drivers ctrl array standby
 OUT      ?= $(BUILT)/sizing
 
 .PHONY: compile views array benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
@@ -37,7 +37,7 @@ $(VENV)/installed: pyproject.toml
 # The compile goes first: the word views write the leaf cells that it shares with them again, under their own banner.
 views: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --fresh --wiring-out $(BUILT)/wiring/$(notdir $(ARRAY:.rom=.json)) \
-		--spice $(BUILT)/spice --gds build/gds
+		--spice $(BUILT)/spice --gds build/gds --lef $(BUILT)/lef --verilog $(BUILT)/verilog
 	$(PYTHON) -m isearchsizer.cli views --rom $(ROM) --spice $(BUILT)/spice
 	for width in $(WIDTHS); do \
 		$(PYTHON) -m isearchsizer.cli views --bench-view --rom tests/cases/word$$width.rom --spice $(BUILT)/spice || exit 1; \
@@ -84,10 +84,13 @@ update: sizing
 	rm -f sizing/*
 	cp $(BUILT)/sizing/* sizing/
 	$(MAKE) --no-print-directory views benches
-	rm -f spice/*.spice benches/*.sp data/wiring/*.json
+	rm -f spice/*.spice benches/*.sp data/wiring/*.json lef/*.lef verilog/*.v
 	cp $(BUILT)/spice/*.spice spice/
 	cp $(BUILT)/benches/*.sp benches/
-	mkdir -p data/wiring && cp $(BUILT)/wiring/*.json data/wiring/
+	mkdir -p data/wiring lef verilog
+	cp $(BUILT)/wiring/*.json data/wiring/
+	cp $(BUILT)/lef/*.lef lef/
+	cp $(BUILT)/verilog/*.v verilog/
 
 first-cut: $(VENV)/installed
 	$(PYTHON) study/first_cut.py

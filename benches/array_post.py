@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# array_post.py: wrong outputs, search time and SUM coupling of the array bench
+# array_post.py: wrong outputs, search time, energy and SUM coupling of the array bench
 # ==============================================================================
 import argparse
 import math
@@ -23,6 +23,7 @@ WAVES         = "array.dat"
 SUFFIX        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 NUMBER        = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SUM_NET       = re.compile(r"sum(\d+)", re.I)
+ENERGY_CASE   = "energy"
 
 
 class PostError(Exception):
@@ -148,6 +149,23 @@ def window(time, values, start, stop):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+def match_hold(searches, waves):
+    """(least time from CLK falling to a matching word's MATCH leaving 90 % of VDD, in s, or None; where)."""
+    time, vdd = waves["time"], float(np.median(waves["vdd"]))
+    least, where = None, None
+    for index in sorted(searches):
+        search = searches[index]
+        end = searches[index + 1]["clk"] if index + 1 in searches else time[-1]
+        fall = crossing(time, waves["clk"], 0.5 * vdd, False, search["clk"], end)
+        if fall is None:
+            continue
+        for row, expected in enumerate(search["expect"]):
+            left = crossing(time, waves[f"match{row}"], RISE * vdd, False, fall, end) if expected else None
+            if left is not None and (least is None or left - fall < least):
+                least, where = left - fall, f"search {index} ({search['case']}), word {row}"
+    return least, where
+
+
 def figures(searches, cycle, waves):
     """(wrong outputs, one line each; search time in s or None; the slowest word's description)."""
     words = cycle["words"]
@@ -201,6 +219,46 @@ def figures(searches, cycle, waves):
                     slowest = taken
                     slowest_at = f"search {index} ({search['case']}), word {row}" + ("" if risen is not None else ", never reached 90 %")
     return wrong, slowest, slowest_at
+
+
+# ------------------------------------------------------------------------------
+# Energy of one search
+# ------------------------------------------------------------------------------
+def sourced_charge(time, current, start, stop):
+    """Charge that a source delivers while sourcing from start to stop, in C.
+
+    ngspice's i(V) flows into the source's + node, so the source delivers charge while it is negative. A step
+    that changes sign is split where it crosses zero, so that only its sourcing part counts."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise PostError(f"the energy window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the waveforms")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    out = -np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    t0, t1, y0, y1 = t[:-1], t[1:], out[:-1], out[1:]
+    span = t1 - t0
+    both = np.where((y0 >= 0) & (y1 >= 0), (y0 + y1) / 2 * span, 0.0)
+    mixed = ((y0 > 0) & (y1 < 0)) | ((y0 < 0) & (y1 > 0))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(mixed, np.maximum(y0, y1) ** 2 / (np.abs(y0) + np.abs(y1)) / 2 * span, 0.0)
+    return float(both.sum() + part.sum())
+
+
+def energy(searches, cycle, waves, vdd):
+    """(pJ a word, {source: fC}) over the whole cycle of the energy search: VDD times the charge that the
+    supply and every input deliver while sourcing, over the number of words."""
+    chosen = [index for index, search in searches.items() if search["case"] == ENERGY_CASE]
+    if len(chosen) != 1:
+        raise PostError(f"the deck names {len(chosen)} energy searches, where one is needed")
+    index = chosen[0]
+    width = len(searches[index]["key"])
+    names = ["vsupply", "vclk"] + [f"vkey{bit}" for bit in range(width)] + [f"vmask{bit}" for bit in range(width)]
+    missing = [name for name in names if f"i({name})" not in waves]
+    if missing:
+        raise PostError(f"the waveforms lack the current of {', '.join(missing)}")
+    start = searches[index]["clk"]
+    stop = searches[index + 1]["clk"] if index + 1 in searches else start + cycle["period_ps"] * 1e-12
+    charges = {name: sourced_charge(waves["time"], waves[f"i({name})"], start, stop) * 1e15 for name in names}
+    return vdd * sum(charges.values()) * 1e-3 / cycle["words"], charges
 
 
 # ------------------------------------------------------------------------------
@@ -279,6 +337,8 @@ def main(argv=None):
         searches, cycle = read_table(args.deck)
         waves = read_waves(run_file(args.waves, WAVES))
         wrong, slowest, slowest_at = figures(searches, cycle, waves)
+        energy_pj, charges = energy(searches, cycle, waves, float(np.median(waves["vdd"])))
+        hold, hold_at = match_hold(searches, waves)
         coupling, pair = sum_coupling(run_file(args.netlist, "cells.spice"), cycle["cell"], cycle["words"])
     except PostError as error:
         print(f"array_post: {error}", file=sys.stderr)
@@ -292,9 +352,18 @@ def main(argv=None):
         print(f"t_search_ns = {slowest * 1e9:.4f}")
     else:
         print("array_post: no search expects a match, so there is no search time", file=sys.stderr)
+    if hold is not None:
+        print(f"array_post: shortest MATCH hold after CLK falls: {hold_at}", file=sys.stderr)
+        print(f"t_match_hold_ns = {hold * 1e9:.4f}")
     if pair is not None:
         print(f"array_post: largest SUM-to-SUM capacitance between SUM{pair[0]} and SUM{pair[1]}", file=sys.stderr)
     print(f"sum_sum_ff = {coupling:.4f}")
+    inputs = sum(value for name, value in charges.items() if name != "vsupply")
+    print(f"array_post: energy search's sourced charge: supply {charges['vsupply']:.1f} fC, CLK {charges['vclk']:.1f} fC, "
+          f"KEY and MASK {inputs - charges['vclk']:.1f} fC", file=sys.stderr)
+    print(f"e_word_mismatch_pj = {energy_pj:.4f}")
+    print(f"q_supply_fc = {charges['vsupply']:.2f}")
+    print(f"q_inputs_fc = {inputs:.2f}")
     return 0
 
 

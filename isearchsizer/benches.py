@@ -65,6 +65,10 @@ RAMP_BACK_PS    = 1000
 RAMP_HOLD_PS    = RAMP_START_PS + RAMP_RISE_PS + RAMP_BACK_PS - LAT_FALL_PS
 
 VDD_SAMPLE_PS   = LEAD_RESET_PS // 2
+BAND            = 0.10     # MATCH within 10 % of VDD of its expected level (word_post.py)
+FALSE_MATCH     = 0.50     # a D_H >= 1 word's MATCH above VDD/2 at any time in its cycle
+VMIN_FLOOR_V    = 0.3      # lowest supply of the bisection
+VMIN_PASSES     = 6        # bisection passes after the one at the corner's supply
 ZERO_READ_PS    = 50       # SUM read this long before RST falls, at the end of the autozero
 MATCH_LOAD      = "5f"
 POINTS_PER_LINE = 4
@@ -277,9 +281,10 @@ def _rule(title):
 
 
 def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, post=None, ref_rise_ps=REF_RISE_PS,
-              wake_ps=None, energy_cycle=None):
+              wake_ps=None, energy_cycle=None, vmin=False):
     """wake_ps: standby (ENB high, EVAL low) until that long before the first search; energy_cycle: the
-    search whose whole cycle the energy of every source is integrated over."""
+    search whose whole cycle the energy of every source is integrated over; vmin: the searches run again at
+    supplies found by bisection, in place of the measures."""
     width = len(word)
     cell = f"carom_{style.prefix}word{width}"
     cycles = list(searches) + [ramp.cycle for ramp in ramps]
@@ -368,6 +373,11 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, po
             lines.append(_pwl(f"V{node}", node, initial, events, extra=extra))
     lines.append("")
 
+    if vmin:
+        lines += _rule("Bisection of VDD: the searches at the corner's supply, then at each midpoint")
+        lines += vmin_lines(searches, starts, stop)
+        return "\n".join(lines) + "\n"
+
     # Run and measures
     lines += _rule("Run and measures")
     lines.append(".control")
@@ -422,6 +432,56 @@ def energy_lines(sources, start_ps, stop_ps):
               "let e_supply_pj = vdd_supply*q_vdd*1e12", "let q_lines_fc = q_lines*1e15"]
     lines += [f"let q_{node}_fc = q_{node}*1e15" for _, node in sources]
     lines.append("print e_word_mismatch_pj e_supply_pj q_lines_fc " + " ".join(f"q_{node}_fc" for _, node in sources))
+    return lines
+
+
+def vmin_lines(searches, starts, stop):
+    """A control block that runs the deck at the corner's VDD, then bisects VDD between VMIN_FLOOR_V and the
+    lowest supply that has passed, with alterparam and reset between passes. Each pass echoes its VDD and
+    its wrong outputs by word_post.py's rules, a lost hold included."""
+    # v(match) is read on the uniform grid that linearize gives, because a measure would print a value under
+    # the same name in every pass.
+    index = lambda ps: f"{ps}e-12/vmin_step"
+    lines = [".control", f"let vmin_lo = {VMIN_FLOOR_V}", "let vmin_hi = 0", "let vmin_try = 0", "let vmin_pass = 0",
+             f"while vmin_pass lt {VMIN_PASSES + 1}",
+             "  if vmin_pass gt 0",
+             "    let vmin_try = (vmin_lo + vmin_hi)/2",
+             "    alterparam vdd = $&vmin_try",
+             "    reset",
+             "  end",
+             f"  tran {MAX_STEP_PS}p {ns(stop)} 0 {MAX_STEP_PS}p",
+             "  linearize v(match) v(vdd)",
+             "  let vmin_step = time[1] - time[0]",
+             f"  let vmin_vdd = v(vdd)[{index(VDD_SAMPLE_PS)}]",
+             f"  let vmin_band = {BAND}*vmin_vdd",
+             "  let vmin_wrong = 0"]
+    for search, start in zip(searches, starts):
+        decide, release = start + LAT_FALL_PS + EDGE_PS // 2, start + RST_RISE_PS + search.hold_ps
+        checks = ["(abs(vmin_decided - vmin_level) gt vmin_band)", "(vecmin(vmin_held) lt (vmin_level - vmin_band))",
+                  "(vecmax(vmin_held) gt (vmin_level + vmin_band))"]
+        lines += [f"  let vmin_level = {'vmin_vdd' if search.expect else '0'}",
+                  f"  let vmin_decided = v(match)[{index(decide)}]",
+                  f"  let vmin_held = v(match)[{index(decide)},{index(release)}]"]
+        if search.dh >= 1:
+            lines.append(f"  let vmin_cycle = v(match)[{index(start)},{index(start + PERIOD_PS + search.hold_ps)}]")
+            checks.append(f"(vecmax(vmin_cycle) gt {FALSE_MATCH}*vmin_vdd)")
+        lines.append(f"  let vmin_wrong = vmin_wrong + (({' + '.join(checks)}) gt 0)")
+    lines += ['  echo "vmin_pass $&vmin_pass vdd=$&vmin_vdd wrong=$&vmin_wrong"',
+              "  if vmin_pass eq 0",
+              "    let vmin_hi = vmin_vdd",
+              "    if vmin_wrong gt 0",
+              "      break",
+              "    end",
+              "  else",
+              "    if vmin_wrong eq 0",
+              "      let vmin_hi = vmin_try",
+              "    else",
+              "      let vmin_lo = vmin_try",
+              "    end",
+              "  end",
+              "  let vmin_pass = vmin_pass + 1",
+              "end",
+              ".endc"]
     return lines
 
 
@@ -558,13 +618,19 @@ def standby_bench(rom_path, out_path, style, bench):
     return _write("\n".join(lines) + "\n", out_path)
 
 
+def vmin_bench(rom_path, out_path):
+    word = rom_word(rom_path)
+    deck = word_deck(word, word_searches(word), str(rom_path), bench="vmin", post="vmin_post.py", vmin=True)
+    return _write(deck, out_path)
+
+
 def wordenergy_bench(rom_path, out_path):
     word = rom_word(rom_path)
     deck = word_deck(word, energy_searches(word), str(rom_path), bench="wordenergy", post="word_post.py", energy_cycle=1)
     return _write(deck, out_path)
 
 
-BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench,
+BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench, "vmin": vmin_bench,
            "agree4": lambda rom, out: agree_bench(rom, out, 4), "agree8": lambda rom, out: agree_bench(rom, out, 8),
            "agree16": lambda rom, out: agree_bench(rom, out, 16),
            "mc16": lambda rom, out: mc_bench(rom, out, "mc16", 16),
@@ -575,7 +641,8 @@ BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench,
            "azref_late": lambda rom, out: azref_bench(rom, out, REF_LATE_PS, "azref_late"),
            "drivers": lambda rom, out: _write(driver_benches.drivers_deck(rom), out),
            "ctrl": lambda rom, out: _write(driver_benches.ctrl_deck(rom), out),
-           "array": lambda rom, out: _write(array_bench.deck(rom), out)}
+           "array": lambda rom, out: _write(array_bench.deck(rom), out),
+           "standby": lambda rom, out: _write(array_bench.standby_deck(rom), out)}
 
 
 # ------------------------------------------------------------------------------
@@ -594,7 +661,9 @@ def main(argv=None):
              "agree16": "x* ramp of carom_word16 for the sizer's agreement", "mc16": "Monte Carlo bench of carom_word16",
              "drivers": "line settling of a ROM's heaviest column driver and its XL driver",
              "ctrl": "phase orderings of carom_ctrl on a ROM's phase loads",
-             "array": "search list of a compiled array, every word in each search"}
+             "array": "search list of a compiled array, every word in each search",
+             "standby": "supply current of a compiled array with CLK parked low after one search",
+             "vmin": "lowest supply at which the word bench passes, by bisection in one run"}
     for name, text in helps.items():
         bench = benches.add_parser(name, help=text)
         bench.add_argument("--rom", default="tests/cases/word8.rom")

@@ -215,6 +215,16 @@ def summary(compiled):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+VIEWS = ("spice", "gds", "lef", "verilog")
+
+
+def port_kinds(ports):
+    """(port, LEF direction, LEF use) of each port of an array."""
+    kinds = {"CLK": ("INPUT", "CLOCK"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+    return [(port, *kinds.get(port, ("OUTPUT", "SIGNAL") if port.startswith("MATCH") else ("INPUT", "SIGNAL")))
+            for port in ports]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isearchsizer compile",
                                      description="Read a ROM code file, size its line and phase drivers, write their views.")
@@ -222,11 +232,16 @@ def main(argv=None):
     parser.add_argument("--sizing", default=None, help="folder holding m{bits}.toml (default sizing/)")
     parser.add_argument("--spice", default="build/views/spice")
     parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="build/views/lef")
+    parser.add_argument("--verilog", default="build/views/verilog")
     parser.add_argument("--report", default=None, help="drive report (default build/views/compile/{rom}.toml)")
-    parser.add_argument("--views", nargs="+", default=["spice", "gds"], choices=["spice", "gds"])
+    parser.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS,
+                        help="the array's LEF is read from its GDS, so lef needs gds")
     parser.add_argument("--fresh", action="store_true", help="extract the drawn array even where data/wiring keeps its wire")
     parser.add_argument("--wiring-out", default=None, help="write the settled wire here, as data/wiring keeps it")
     args = parser.parse_args(argv)
+    if "lef" in args.views and "gds" not in args.views:
+        parser.error("--views lef needs gds: the LEF is read from the array's GDS")
 
     try:
         compiled = compile_rom(args.rom, args.sizing, fresh=args.fresh)
@@ -240,6 +255,13 @@ def main(argv=None):
     if "gds" in args.views:
         from isearchsizer.layout import build
         build.write(library, args.gds)
+    top = library[-1]
+    if "lef" in args.views:
+        from isearchsizer.views import lef
+        lef.write(Path(args.gds) / f"{top.name}.gds", top.name, port_kinds(top.ports), args.lef, f"{GENERATOR} from {args.rom}")
+    if "verilog" in args.views:
+        from isearchsizer.views import verilog
+        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}")
     out = Path(args.report or f"build/views/compile/{Path(args.rom).stem}.toml")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(compiled))

@@ -104,3 +104,41 @@ def test_a_rom_of_another_shape_gets_a_list(tmp_path):
     found = array_bench.searches(rom.read_rom(path).words)
     assert {search.case for search in found} >= {"lead_in", "long_hold", "all_masked"}
     assert all(len(search.distances) == 2 for search in found)
+
+
+# ------------------------------------------------------------------------------
+# Energy search
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("words, key", [(("01x1", "0xx1"), "1000"), (("10x0", "1xx0"), "0101")], ids=["ones", "zeros"])
+def test_a_rom_that_allows_it_gets_an_all_mismatch_search(words, key):
+    found, why = array_bench.energy_search(words)
+    assert found[:2] + found[3] == key[:2] + key[3] and why == "all-mismatch for every word"
+    assert [rom.mismatches(stored, found) for stored in words] == [3, 2]
+
+
+def test_rom8x8_gets_the_key_that_leaves_every_word_four_mismatches(words):
+    key, why = array_bench.energy_search(words)
+    assert [rom.mismatches(stored, key) for stored in words] == [4] * 8
+    assert "opposite values" in why and "D_H 4" in why
+
+
+@pytest.mark.parametrize("words", [("0000", "0000", "1111"), ("1111", "0000", "0000")], ids=["odd_last", "odd_first"])
+def test_the_least_distance_is_raised_before_the_sum(words):
+    # the column majority's complement (1111) would match the odd word; the chosen key mismatches all three
+    key, _ = array_bench.energy_search(words)
+    distances = [rom.mismatches(stored, key) for stored in words]
+    assert min(distances) == 2 and key == "0011"
+
+
+def test_a_word_of_only_dont_cares_is_named(tmp_path):
+    key, why = array_bench.energy_search(("xxxx", "0101"))
+    assert key == "1010" and "word 0 stores x in every bit" in why
+
+
+def test_the_energy_search_ends_the_list(found):
+    assert found[-1].case == "energy" and found[-1].mask == "00000000" and min(found[-1].distances) == 4
+
+
+def test_a_rom_whose_words_cover_every_key_is_named():
+    key, why = array_bench.energy_search(("0x", "1x"))
+    assert key == "00" and "every key matches" in why

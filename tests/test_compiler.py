@@ -21,8 +21,8 @@ def write(folder, name, text):
 def refused(path, tmp_path, capsys):
     """Runs the compile command into an empty folder; returns its message, which must name nothing written."""
     out = tmp_path / "out"
-    status = compiler.main([str(path), "--spice", str(out / "spice"), "--gds", str(out / "gds"),
-                            "--report", str(out / "drives.toml")])
+    status = compiler.main([str(path), "--spice", str(out / "spice"), "--gds", str(out / "gds"), "--lef", str(out / "lef"),
+                            "--verilog", str(out / "verilog"), "--report", str(out / "drives.toml")])
     message = capsys.readouterr().err
     assert status == 1
     assert "nothing written" in message

@@ -16,15 +16,19 @@ CASES = ROOT / "tests" / "cases"
 def test_array_of_another_shape_is_clean(tmp_path, name):
     views = tmp_path / "views"
     status = compiler.main([str(CASES / f"{name}.rom"), "--spice", str(views / "spice"), "--gds", str(views / "gds"),
+                            "--lef", str(views / "lef"), "--verilog", str(views / "verilog"),
                             "--report", str(views / "report.toml")])
     assert status == 0
     names = sorted(path.stem for path in (views / "spice").glob("*.spice"))
+    top = next((views / "lef").glob("*.lef")).stem
+    assert (views / "verilog" / f"{top}.v").is_file()
     config = tmp_path / "check.toml"
     config.write_text("\n".join(['include = "signoff/carom.limits.toml"', "[library]",
                                  "cells = [" + ", ".join(f'"{cell}"' for cell in names) + "]",
-                                 f'layout = "{views}/gds/{{cell}}.gds"', f'schematic = "{views}/spice/{{cell}}.spice"', ""]))
-    run = subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs", "-j", "1", "--out", str(tmp_path / "signoff")],
+                                 f'layout = "{views}/gds/{{cell}}.gds"', f'schematic = "{views}/spice/{{cell}}.spice"',
+                                 "[[cell]]", f'name = "{top}"', f'lef = "{views}/lef/{top}.lef"', ""]))
+    run = subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs,lef", "-j", "1", "--out", str(tmp_path / "signoff")],
                          cwd=ROOT, capture_output=True, text=True)
     verdict = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else run.stderr
-    assert "PASS  drc" in run.stdout and "PASS  lvs" in run.stdout, run.stdout[-2000:]
+    assert "PASS  drc" in run.stdout and "PASS  lvs" in run.stdout and "PASS  lef" in run.stdout, run.stdout[-2000:]
     assert "SIGNOFF PARTIAL" in verdict

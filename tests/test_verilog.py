@@ -1,0 +1,150 @@
+# ==============================================================================
+# test_verilog.py: behavioural Verilog of the array against rom.py
+# ==============================================================================
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from isearchsizer import array_bench, cells, rom
+from isearchsizer.views import verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+ROM8 = ROOT / "tests" / "cases" / "rom8x8.rom"
+SETTLE_PS = 100     # a sample this long before an edge that the model moves on
+
+
+def events(points):
+    """(time in ps, level) at the middle of each edge of a pwl point list."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            found.append(((t0 + t1) // 2, 1 if v1 != "0" else 0))
+    return [(0, 1 if points[0][1] != "0" else 0)] + found
+
+
+def bench_text(name, found, width, depth):
+    """A bench that drives the array bench's CLK, KEY and MASK and prints every MATCH at three points of each
+    search: before the search time, after CLK falls, and before the next CLK rise."""
+    drives = [(time, f"CLK = {level};") for time, level in events(array_bench.clock_points(found))]
+    for bit in range(width):
+        for column, port in (("key", "KEY"), ("mask", "MASK")):
+            drives += [(time, f"{port}{bit} = {level};") for time, level in events(array_bench.input_points(found, bit, column))]
+    starts, end = array_bench.starts(found)
+    edge = array_bench.EDGE_PS // 2
+    samples = []
+    for search, start in zip(found, starts):
+        rise = start + edge
+        fall = rise + array_bench.HIGH_PS + search.hold_ps
+        after = starts[search.index + 1] + edge if search.index + 1 < len(found) else end
+        samples += [(rise + round(verilog.SEARCH_NS * 1000) - SETTLE_PS, search.index, "early"),
+                    (fall + round(verilog.CLEAR_NS * 1000) // 2, search.index, "held"),
+                    (after - SETTLE_PS, search.index, "cleared")]
+    matches = ", ".join(f"MATCH{row}" for row in range(depth))
+    steps = sorted([(time, 0, text) for time, text in drives] +
+                   [(time, 1, f'$display("sample {index} {kind} %b", {{{matches}}});') for time, index, kind in samples])
+    lines = ["`timescale 1ns / 1ps", "module bench;", "    reg CLK;"]
+    lines += [f"    reg KEY{bit}, MASK{bit};" for bit in range(width)]
+    lines += [f"    wire MATCH{row};" for row in range(depth)]
+    ports = ["CLK"] + [f"KEY{bit}" for bit in range(width)] + [f"MASK{bit}" for bit in range(width)] + \
+            [f"MATCH{row}" for row in range(depth)]
+    lines.append(f"    {name} dut ({', '.join(f'.{port}({port})' for port in ports)});")
+    lines.append("    initial begin")
+    now = 0
+    for time, _, text in steps:
+        if time > now:
+            lines.append(f"        #{(time - now) / 1000:.3f};")
+            now = time
+        lines.append(f"        {text}")
+    lines += ["        $finish;", "    end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, words):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    depth, width = len(words), len(words[0])
+    name = cells.array_name(depth, width)
+    found = array_bench.searches(words)
+    (folder / "model.v").write_text(verilog.model(name, words, "test_verilog.py"))
+    (folder / "bench.v").write_text(bench_text(name, found, width, depth))
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(folder / "bench.v"), str(folder / "model.v")],
+                           capture_output=True, text=True, timeout=120)
+    assert built.returncode == 0, built.stdout + built.stderr
+    ran = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    seen = {}
+    for line in ran.stdout.splitlines():
+        parts = line.split()
+        if parts and parts[0] == "sample":
+            seen[int(parts[1]), parts[2]] = parts[3]
+    return found, seen
+
+
+@pytest.mark.parametrize("rom_name", ["rom8x8", "rom3x4", "rom16x8_mixed"])
+def test_model_matches_rom_py_on_every_search(tmp_path, rom_name):
+    words = rom.read_rom(ROOT / "tests" / "cases" / f"{rom_name}.rom").words
+    found, seen = simulate(tmp_path, words)
+    zeros = "0" * len(words)
+    expected = {}
+    for search in found:
+        by_rom = "".join("1" if rom.matches(stored, search.key, search.mask) else "0" for stored in words)
+        expected[search.index, "early"], expected[search.index, "held"], expected[search.index, "cleared"] = zeros, by_rom, zeros
+    assert seen == expected
+
+
+def test_a_key_moved_inside_the_hold_spoils_the_search(tmp_path):
+    words = ("10", "01")
+    text = verilog.model("carom_2x2", words, "test_verilog.py")
+    bench = """`timescale 1ns / 1ps
+module bench;
+    reg CLK = 0, KEY0 = 0, KEY1 = 1, MASK0 = 0, MASK1 = 0;
+    wire MATCH0, MATCH1;
+    carom_2x2 dut (.CLK(CLK), .KEY0(KEY0), .KEY1(KEY1), .MASK0(MASK0), .MASK1(MASK1), .MATCH0(MATCH0), .MATCH1(MATCH1));
+    initial begin
+        #5 CLK = 1;
+        #0.9 KEY0 = 1;
+        #4.6 $display("moved %b%b", MATCH1, MATCH0);
+        #0.1 CLK = 0;
+        #4.9 KEY0 = 0;
+        #0.1 CLK = 1;
+        #1.0 KEY0 = 1;
+        #4.5 $display("kept %b%b", MATCH1, MATCH0);
+        $finish;
+    end
+endmodule
+"""
+    if not shutil.which("iverilog"):
+        pytest.fail("Icarus Verilog (iverilog) is not on PATH")
+    (tmp_path / "model.v").write_text(text)
+    (tmp_path / "bench.v").write_text(bench)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "b.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "model.v")],
+                   check=True, timeout=60)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=60).stdout
+    assert "moved xx" in out and "kept 01" in out
+
+
+def test_a_clk_that_falls_before_the_search_time_gives_x(tmp_path):
+    text = verilog.model("carom_2x2", ("10", "01"), "test_verilog.py")
+    bench = """`timescale 1ns / 1ps
+module bench;
+    reg CLK = 0, KEY0 = 0, KEY1 = 1, MASK0 = 0, MASK1 = 0;
+    wire MATCH0, MATCH1;
+    carom_2x2 dut (.CLK(CLK), .KEY0(KEY0), .KEY1(KEY1), .MASK0(MASK0), .MASK1(MASK1), .MATCH0(MATCH0), .MATCH1(MATCH1));
+    initial begin
+        #5 CLK = 1;
+        #4.9 CLK = 0;
+        #0.2 $display("short %b%b", MATCH1, MATCH0);
+        $finish;
+    end
+endmodule
+"""
+    if not shutil.which("iverilog"):
+        pytest.fail("Icarus Verilog (iverilog) is not on PATH")
+    (tmp_path / "model.v").write_text(text)
+    (tmp_path / "bench.v").write_text(bench)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "b.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "model.v")],
+                   check=True, timeout=60)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=60).stdout
+    assert "short xx" in out
