@@ -31,8 +31,11 @@ word's rails through the words' left tie column and taken down the left side to 
 VDD is one Metal3 strap on the right from the driver row's rail to every word's VDD rail, and the
 MATCH lines leave on Metal2 past it.
 
-The drawing is 254.6 um by 108.8 um, 27 698 um2 or 433 um2 a bit (signoff run of commit 1ca1b3d,
-figure carom_8x8.area_um2). The stretch row area_per_bit (2560 um2) is missed by more than ten
+The compile also writes the array's LEF abstract (lef/carom_8x8.lef) and a behavioural Verilog
+model (verilog/carom_8x8.v), both committed with their generator (section 9).
+
+The drawing is 254.6 um by 108.8 um, 27 698 um2 or 433 um2 a bit (signoff runs of commits 1ca1b3d
+and 4b1eba9, figure carom_8x8.area_um2). The stretch row area_per_bit (2560 um2) is missed by more than ten
 times, mostly because the drivers' row is four times as wide as the words. The words alone take
 63.3 um by 82.2 um.
 
@@ -107,6 +110,9 @@ table, from the array bench on the extracted array (commit 1ca1b3d).
    * - CLK low
      - at least 3.1 ns
      - least CLK low of the ctrl bench (doc/drivers.rst)
+   * - MATCH hold after CLK falling, to 90 % of VDD
+     - 1.36 ns least
+     - ff, 1.32 V, -40 C (t_match_hold_ns, signoff run of 4b1eba9)
 
 A hold of 0.5 ns was first stated. On the drives of the estimated wire (commit 079bd19, KEN at
 drive 2) the array bench then gave 84 and 48 wrong outputs at ss, 1.08 V, -40 C and 27 C. At -40 C
@@ -214,6 +220,9 @@ are given in the following table.
    * - 19
      - everything masked
      - every word matches at once
+   * - 20, energy search
+     - 00011000, nothing masked
+     - every word D_H = 4, no match
 
 Every D_H = 1 of a word in searches 1 to 16 follows a match of that word, every stored bit is the
 one mismatch of some search, every x is searched both ways, and words 1 to 6 each sit at D_H = 1
@@ -221,13 +230,26 @@ between two matching neighbours (tests/test_array_bench.py). Each key arrives 50
 fall before its search (review F1) and is complemented, mask included, 1.0 ns after CLK rises
 (review case 3), so that a latch that took its key late makes every match a mismatch.
 
+rom8x8 admits no all-mismatch search: odd words are the complements of even words, so a key that
+mismatches every cared bit of one group matches the other. The energy search is therefore the key
+that leaves every word the most mismatching bits at once (the least D_H over the words, then their
+sum, at its greatest, over every key), which for rom8x8 is D_H = 4 in every word. A ROM whose
+columns each store one value gets its true all-mismatch search, and the deck names the choice and
+its reason in a comment.
+
 The post script reads the waveforms that ngspice writes (array.dat). A search runs from its CLK
 rise to the next. A wrong output is counted, once for each word and search, where MATCH leaves
 10 % of VDD of the model's value between LAT falling and RST reaching 10 % of VDD, or where the
 MATCH of a D_H >= 1 word passes VDD/2 anywhere in the search. The search time is CLK at 50 % to
 MATCH at 90 % for the slowest matching word of any search. A match that never reaches 90 % is
 timed to the end of its search, which the row refuses. The post script also prints the largest
-SUM-to-SUM capacitance of the extracted netlist. The deck steps at most 100 ps, which moved the
+SUM-to-SUM capacitance of the extracted netlist, the least MATCH hold after CLK falls, and the
+energy of the energy search. That energy is VDD times the charge that the supply and each ideal
+input (CLK, every KEY and MASK) deliver while sourcing, from the search's CLK rise to the next,
+over the number of words. A source's current is integrated only where it delivers charge, a step
+that changes sign being split at its zero, so that a KEY line's falling edge never gives back what
+its rising edge drew (review E1). The supply powers the drivers and carom_ctrl, so the lines'
+and phases' charge is in its share. The deck steps at most 100 ps, which moved the
 search time by 0.014 ns from a 10 ps step at tt, 1.08 V, 27 C and ran 5.4 times faster (two runs of
 the array deck on the extracted array of 079bd19, outside CI).
 
@@ -238,7 +260,8 @@ the array deck on the extracted array of 079bd19, outside CI).
 ``signoff sim signoff/carom.toml array drivers ctrl -j 7`` on the extracted array of commit
 1ca1b3d gave no wrong output at any of its 30 points (tt, ss, ff, sf and fs at 1.08 V and 1.32 V
 and -40, 27 and 125 C), and pattern_quick (tt, 1.08 V, 27 C) gave none. ``signoff run
-signoff/carom.toml`` on the same commit gave the same figures. The search times in ns are given
+signoff/carom.toml`` on the same commit gave the same figures, and so did the signoff run of
+4b1eba9, whose list adds the energy search (search 20). The search times in ns are given
 in the following table.
 
 .. list-table::
@@ -429,3 +452,117 @@ gave a wrong output. The figures are given in the following table, the search ti
 
 The slowest search, 3.889 ns, is at ss with the bcs cap corner, 1.08 V, -40 C, 0.57 ns slower
 than ss with its own wcs corner at the same point. Its cause was not studied.
+
+
+9 Energy, standby current and minimum supply
+============================================
+
+The energy, standby and minimum-supply figures are given in the following table, each from the
+signoff run of commit 4b1eba9 (``signoff run signoff/carom.toml``, eight cores), beside the hand
+count that a test holds it to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Value
+     - Limit
+     - Point
+     - Hand count
+   * - energy a word, energy search (energy)
+     - 0.4689 pJ
+     - 1 pJ
+     - tt, 1.2 V, 27 C
+     - 0.4714 pJ
+   * - standby current a word (leakage)
+     - 1.521 nA
+     - 20 nA
+     - tt, 1.2 V, 27 C
+     - 0.83 nA (6.67 nA for the array)
+   * - lowest supply with no wrong output, carom_word8 (vmin, stretch)
+     - 0.778 V, 0.877 V, 0.680 V
+     - none
+     - tt, ss, ff at 27 C
+     - none
+   * - the same at the project's skewed corners
+     - 0.933 V (sf), 0.708 V (fs)
+     - none
+     - 27 C
+     - none
+
+Of the energy search's 3126 fC, the supply delivered 2950 fC, CLK 70 fC and the sixteen KEY and
+MASK inputs 106 fC. tests/test_array_hand.py counts the charge of one cycle by part: the nine
+lines that rise (each plate at the unit capacitor of sizing/m8.toml and each line's extracted wire
+from data/wiring/rom8x8.json) 812 fC, the seven phase lines (the oxide capacitance of every gate
+on them and their extracted wire) 1339 fC, and every inner net of the drivers and carom_ctrl once
+at its gates' oxide capacitance 992 fC. Oxide capacitance over the full swing bounds the gate
+charge from above, while junctions, crowbar current and the inputs are left out, and the two
+nearly cancel: the test holds the simulated energy between 0.7 and 1.4 times the count, so that a
+factor of 2 either way fails it.
+
+The standby bench (benches/standby.sp, post script benches/standby_post.py) runs the array bench's
+lead-in search, then holds CLK low and every input at that search's level for 2 us. The supply
+current is averaged from 1.6 to 1.8 us and from 1.8 to 2.0 us, and the post script refuses a
+current that moves by more than 2 % between the two, then prints the later one over the number
+of words. The deck uses Gear integration, because the trapezoidal rule made the supply current
+ring by about 30 uA from step to step once the steps grew to 10 ns, and it writes every node at
+the end. tests/test_array_hand.py takes those nodes, counts the devices that are off (gate within
+0.15 V of the lower of source and drain) with more than VDD/2 across them, 186 of the 662, and
+multiplies each by the drain current of one device of its size, off at 1.2 V, tt, 27 C, from an
+ngspice run of the kit's model. That gives 6.67 nA against 12.17 nA simulated. The test holds the
+two within a factor of 3; the gate and junction leakage of the on devices make up most of the
+rest. Outside the row's point, ``signoff sim signoff/carom.toml standby --at temp=-40,125`` on
+the views of 4b1eba9 gave 0.556 nA a word at -40 C and 44.6 nA at 125 C (tt, 1.2 V), so a block
+that idles hot leaks more than twice the row's limit. The same bench on a compile of
+tests/cases/rom16x8_mixed.rom gave 0.455, 1.183 and 32.6 nA a word at -40, 27 and 125 C, and
+every run settled within 0.4 % between its two windows.
+
+The vmin bench (benches/vmin.sp, post script benches/vmin_post.py) runs the word bench's searches on
+the extracted carom_word8, first at the corner's supply, then six more times by ``alterparam`` and
+``reset`` in the same ngspice run, bisecting VDD between 0.3 V and the lowest supply that has
+passed. Each pass counts wrong outputs by the rules of word_post.py, a lost hold included, on
+v(MATCH) taken after ``linearize``, and echoes its supply and count. The post script prints the
+lowest passing supply only from a table that flips once from pass to fail: one that never passes,
+never fails, or passes below a failing supply is refused. The bisection's step is 14.1 mV. At ss,
+1.08 V is 0.20 V above the lowest passing supply, at sf 0.15 V. The same deck written for
+carom_word4 and carom_word16 (tests/cases/word4.rom and word16.rom) and run at ss, 1.08 V, -40 C
+(``signoff sim`` on a scratch configuration of those words, outside CI) gave 0.922 V and 0.958 V.
+
+
+10 LEF and Verilog
+==================
+
+``isearchsizer compile`` writes lef/carom_8x8.lef from the array's GDS. It is a CLASS BLOCK of
+254.64 um by 108.775 um with ORIGIN 1.8 0, because the VSS drop lies left of the driver row's
+origin. Each port's PIN holds the labelled pin shape on its metal (CLK, KEY and MASK on Metal4 at
+the bottom edge, MATCH on Metal2 at the right edge, VDD on Metal3 and VSS on Metal1), and an OBS on
+each of Metal1 to TopMetal1 covers every other piece of metal, so that a router reaches the pins
+only from outside the drawn wire. signoff's lef check passes it (signoff run of 4b1eba9), and
+tests/test_tiler.py passes the LEFs of rom16x8_mixed.rom and rom3x4.rom through the same check.
+
+verilog/carom_8x8.v is a behavioural model of the array, with the ports of the LEF and VDD and
+VSS under USE_POWER_PINS. Its timing parameters are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Behaviour
+   * - T_SEARCH
+     - 5.0 ns
+     - MATCH of each matching word rises this long after CLK rises: the specification's search
+       time, which every point of row search_time meets (3.80 ns worst)
+   * - T_HOLD
+     - 1.0 ns
+     - KEY and MASK are taken at CLK rising; a change within the hold makes every MATCH of that
+       search x
+   * - T_CLEAR
+     - 0.5 ns
+     - MATCH clears this long after CLK falls, under the least hold of 1.36 ns (section 3)
+
+A CLK that falls before T_SEARCH also gives x, because the circuit decides on LAT falling, which
+follows CLK. tests/test_verilog.py runs the array bench's search list, with its timing, through the
+model under Icarus Verilog for rom8x8, rom3x4 and rom16x8_mixed and compares every MATCH, before
+the search time, after CLK falls and before the next search, with rom.py. It also plants a key
+moved inside the hold and a CLK cut short, and fails when ``iverilog`` is not on PATH.

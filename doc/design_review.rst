@@ -285,7 +285,11 @@ carries, and the test or run that covers it here, or the issue that will build i
        its edges, gives C VDD and not zero; tests/test_energy_point.py (after signoff): the
        phase lines' charge of the extracted carom_azword8 against a hand calculation from its
        extracted wiring and gate capacitance; rows az_energy and word_energy of ``signoff run
-       signoff/carom.toml``. The array's energy row comes with the array bench
+       signoff/carom.toml``. The array's energy row: benches/array_post.py integrates each
+       source's sourcing current alone (tests/test_array_post.py, a KEY source that sources and
+       sinks, in both orders), 0.4689 pJ a word on the extracted carom_8x8 at tt, 1.2 V (signoff
+       run of 4b1eba9), against 0.4714 pJ counted by hand from its lines, phases and gates
+       (tests/test_array_hand.py)
    * - S1
      - the sizer scaled the 8-bit word's wiring per bit, so that a 12-bit word's predicted
        margins were 31 % to 45 % off the extracted word's
@@ -498,9 +502,11 @@ test or run that covers it.
        so the energy row has no search of its own, and the long search would add about 0.6 pJ a word
        of inverter current
      - medium
-     - none in this issue: the energy figure comes with the energy issue, which must name its
-       search (every word at D_H = 4 with key 00011000, by the reviewer's count)
-     - pending carom:spec:energy
+     - the array bench ends with an energy search: all-mismatch where the ROM allows it, else the
+       key that leaves every word the most mismatching bits at once, named in the deck with its
+       reason; for rom8x8 key 00011000, every word at D_H = 4
+     - tests/test_array_bench.py (the choice on ROMs that allow all-mismatch and on rom8x8); row
+       energy, 0.4689 pJ a word at tt, 1.2 V (signoff run of 4b1eba9)
    * - T4
      - the cycle of the rule for a D_H >= 1 word's MATCH was not defined; opened at the key, it
        would count 63 of 144 word-searches wrong on a correct array

@@ -82,7 +82,7 @@ def simulate(folder, words):
     return found, seen
 
 
-@pytest.mark.parametrize("rom_name", ["rom8x8", "rom3x4", "rom16x8_mixed"])
+@pytest.mark.parametrize("rom_name", ["rom8x8", "rom3x4", "rom16x8_mixed", "rom16x16_dontcare"])
 def test_model_matches_rom_py_on_every_search(tmp_path, rom_name):
     words = rom.read_rom(ROOT / "tests" / "cases" / f"{rom_name}.rom").words
     found, seen = simulate(tmp_path, words)
@@ -94,57 +94,28 @@ def test_model_matches_rom_py_on_every_search(tmp_path, rom_name):
     assert seen == expected
 
 
-def test_a_key_moved_inside_the_hold_spoils_the_search(tmp_path):
-    words = ("10", "01")
-    text = verilog.model("carom_2x2", words, "test_verilog.py")
-    bench = """`timescale 1ns / 1ps
-module bench;
-    reg CLK = 0, KEY0 = 0, KEY1 = 1, MASK0 = 0, MASK1 = 0;
-    wire MATCH0, MATCH1;
-    carom_2x2 dut (.CLK(CLK), .KEY0(KEY0), .KEY1(KEY1), .MASK0(MASK0), .MASK1(MASK1), .MATCH0(MATCH0), .MATCH1(MATCH1));
-    initial begin
-        #5 CLK = 1;
-        #0.9 KEY0 = 1;
-        #4.6 $display("moved %b%b", MATCH1, MATCH0);
-        #0.1 CLK = 0;
-        #4.9 KEY0 = 0;
-        #0.1 CLK = 1;
-        #1.0 KEY0 = 1;
-        #4.5 $display("kept %b%b", MATCH1, MATCH0);
-        $finish;
-    end
-endmodule
-"""
-    if not shutil.which("iverilog"):
-        pytest.fail("Icarus Verilog (iverilog) is not on PATH")
-    (tmp_path / "model.v").write_text(text)
-    (tmp_path / "bench.v").write_text(bench)
+def two_word_bench(tmp_path, steps):
+    """Runs the model of words 10 and 01 under a bench whose initial block holds steps; returns what it prints."""
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    (tmp_path / "model.v").write_text(verilog.model("carom_2x2", ("10", "01"), "test_verilog.py"))
+    (tmp_path / "bench.v").write_text("\n".join([
+        "`timescale 1ns / 1ps", "module bench;", "    reg CLK = 0, KEY0 = 0, KEY1 = 1, MASK0 = 0, MASK1 = 0;",
+        "    wire MATCH0, MATCH1;",
+        "    carom_2x2 dut (.CLK(CLK), .KEY0(KEY0), .KEY1(KEY1), .MASK0(MASK0), .MASK1(MASK1), .MATCH0(MATCH0), .MATCH1(MATCH1));",
+        "    initial begin"] + [f"        {step}" for step in steps] + ["        $finish;", "    end", "endmodule", ""]))
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "b.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "model.v")],
                    check=True, timeout=60)
-    out = subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=60).stdout
+    return subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=60).stdout
+
+
+def test_a_key_moved_inside_the_hold_spoils_the_search(tmp_path):
+    out = two_word_bench(tmp_path, ["#5 CLK = 1;", "#0.9 KEY0 = 1;", '#4.6 $display("moved %b%b", MATCH1, MATCH0);',
+                                    "#0.1 CLK = 0;", "#4.9 KEY0 = 0;", "#0.1 CLK = 1;", "#1.0 KEY0 = 1;",
+                                    '#4.5 $display("kept %b%b", MATCH1, MATCH0);'])
     assert "moved xx" in out and "kept 01" in out
 
 
 def test_a_clk_that_falls_before_the_search_time_gives_x(tmp_path):
-    text = verilog.model("carom_2x2", ("10", "01"), "test_verilog.py")
-    bench = """`timescale 1ns / 1ps
-module bench;
-    reg CLK = 0, KEY0 = 0, KEY1 = 1, MASK0 = 0, MASK1 = 0;
-    wire MATCH0, MATCH1;
-    carom_2x2 dut (.CLK(CLK), .KEY0(KEY0), .KEY1(KEY1), .MASK0(MASK0), .MASK1(MASK1), .MATCH0(MATCH0), .MATCH1(MATCH1));
-    initial begin
-        #5 CLK = 1;
-        #4.9 CLK = 0;
-        #0.2 $display("short %b%b", MATCH1, MATCH0);
-        $finish;
-    end
-endmodule
-"""
-    if not shutil.which("iverilog"):
-        pytest.fail("Icarus Verilog (iverilog) is not on PATH")
-    (tmp_path / "model.v").write_text(text)
-    (tmp_path / "bench.v").write_text(bench)
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "b.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "model.v")],
-                   check=True, timeout=60)
-    out = subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=60).stdout
+    out = two_word_bench(tmp_path, ["#5 CLK = 1;", "#4.9 CLK = 0;", '#0.2 $display("short %b%b", MATCH1, MATCH0);'])
     assert "short xx" in out

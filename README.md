@@ -19,11 +19,11 @@ Two commands, run from the repository root, do all set-up on a fresh machine.
 row of the specification after extraction, and compares the committed views with the ones just
 built. The project does not carry its own copy. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The
-tools ngspice, Magic, Netgen and KLayout and the kit under $PDK_ROOT (ihp-sg13g2) are used where the
-machine has them. The Python packages named in pyproject.toml (numpy, scipy, pandas, klayout,
+tools ngspice, Magic, Netgen, KLayout and Icarus Verilog and the kit under $PDK_ROOT (ihp-sg13g2)
+are used where the machine has them. The Python packages named in pyproject.toml (numpy, scipy, pandas, klayout,
 gdstk, spicelib, pytest, pytest-xdist) are installed from PyPI into .venv.
 
-`.ci/run` is the CI job. It installs missing Debian packages, runs `make test`, prints
+`.ci/run` is the CI job. It installs missing Debian packages (Icarus Verilog among them), runs `make test`, prints
 signoff/pending and the wall time, and fails unless the verdict is PASS or OPEN. doc/ci.rst gives
 the time of each stage on two cores.
 
@@ -80,11 +80,11 @@ The make targets are listed in the following table.
 | Target | Does |
 |--------|------|
 | compile | views, benches and sizing |
-| views | the compile of ARRAY (tests/cases/rom8x8.rom) with a fresh extraction of its drawn array, then build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, the autozeroed cells from sizing/az8.toml when it exists, and the bench views of carom_word4 and carom_word16 |
+| views | the compile of ARRAY (tests/cases/rom8x8.rom) with a fresh extraction of its drawn array, its LEF and Verilog under build/views/lef and build/views/verilog, then build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, the autozeroed cells from sizing/az8.toml when it exists, and the bench views of carom_word4 and carom_word16 |
 | array | the compile of ARRAY on the wire kept in data/wiring, and its array bench, as the array faults build them |
-| benches | build/views/benches/*.sp: word, mc, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word; agree4, agree8, agree16 and mc16 from tests/cases/word{4,8,16}.rom; drivers, ctrl and array from the compile of ARRAY (tests/cases/rom8x8.rom) |
+| benches | build/views/benches/*.sp: word, mc, vmin, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word; agree4, agree8, agree16 and mc16 from tests/cases/word{4,8,16}.rom; drivers, ctrl, array and standby from the compile of ARRAY (tests/cases/rom8x8.rom) |
 | sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), m32.toml marked infeasible with its report, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time; each settles on its own candidate word's extraction under build/sizing; `make size-m8 OUT=sizing` writes one into sizing/ |
-| update | sizing, then views and benches, each copied over the committed sizing/, spice/, benches/ and data/wiring/ |
+| update | sizing, then views and benches, each copied over the committed sizing/, spice/, benches/, data/wiring/, lef/ and verilog/ |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
 | characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 25 minutes with JOBS=5) |
 | drive-table | data/drive.csv and its companions: settling of the line and phase drivers at every drive and load, ss, 1.08 V, -40 C and 125 C (about 1 minute with JOBS=5) |
@@ -96,8 +96,8 @@ The make targets are listed in the following table.
 
 JOBS defaults to the number of cores that the job may use (`nproc`).
 
-The committed views (spice/, sizing/ and the generated decks in benches/) are never written by
-`make compile`. Signoff's LVS and benches read the fresh copies under build/views, and its rebuilt
+The committed views (spice/, sizing/, lef/, verilog/ and the generated decks in benches/) are never
+written by `make compile`. Signoff's LVS and benches read the fresh copies under build/views, and its rebuilt
 check compares each committed file with its fresh copy, so that a generator or table changed
 without `make update` fails CI.
 
@@ -123,8 +123,11 @@ again on the extracted wire of the drawn array (`signoff extract`) until a pass 
 that it extracted, at most four passes; extractions are kept under build/views/compile/wiring by
 the drawing they belong to. `--fresh --wiring-out FILE` writes the settled wire, which
 data/wiring/rom8x8.json keeps for rom8x8, so that `make array` and the array faults build without
-extracting their planted layouts. doc/drivers.rst gives the drivers and ctrl, doc/array8x8.rst the
-floorplan, the array bench and its figures.
+extracting their planted layouts. It also writes the array's LEF abstract, read from its GDS
+(build/views/lef, committed in lef/), and a behavioural Verilog model (build/views/verilog,
+committed in verilog/): KEY and MASK taken at CLK rising, each matching word's MATCH raised 5 ns
+later and cleared 0.5 ns after CLK falls. doc/drivers.rst gives the drivers and ctrl,
+doc/array8x8.rst the floorplan, the array bench, the views and the figures.
 
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml and az{bits}.toml from DIR in place of
 sizing/, for trial sizings kept under build/. A file that DIR does not hold is read from sizing/,
@@ -134,9 +137,13 @@ Generated files (spice/, the decks in benches/, sizing/, data/) say in their fir
 command wrote them. The data tables are committed, so that CI sizes and tests without rerunning
 `make characterise`.
 
-The energy benches (wordenergy, azenergy) count every source alike: VDD times the charge that it
-delivers while sourcing over one all-mismatch search, the supply included. A line source takes
-back on its falling edge what it gave on its rising one, so its net V times I is never used.
+The energy benches (wordenergy, azenergy, and the array bench's last search) count every source
+alike: VDD times the charge that it delivers while sourcing over one all-mismatch search, the supply
+included. A line source takes back on its falling edge what it gave on its rising one, so its net V
+times I is never used. A ROM that admits no all-mismatch search, as rom8x8 does not, is measured on
+the key that leaves every word the most mismatching bits, which the array deck names. The standby
+bench parks the compiled array with CLK low after one search, and the vmin bench bisects the
+supply of the word bench in one ngspice run.
 
 ## 4 Repository
 
@@ -149,12 +156,14 @@ The layout of the repository is as follows.
                      (the sizer's model of one extracted word), montecarlo.py (per-sample table of mc runs)
                      compiler.py (ROM reading and drive sizing of `isearchsizer compile`), drive.py (loads,
                      the drive table and its runs), driver_benches.py (drivers and ctrl decks),
-                     array_bench.py (the array bench's search list and deck)
+                     array_bench.py (the array bench's search list, its deck and the standby deck)
+    isearchsizer/views/    lef (LEF abstract from a block's GDS), verilog (behavioural model of an array)
     isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, logic (the drivers and ctrl
                      from their gate groups), array (the tiler), rows, frame (row heights shared by detector
                      and latch), draw, build
     sizing/          sizes of each word width, written by the sizer, with its reports
     spice/           netlists from the netlister
+    lef/, verilog/   the compiled array's LEF abstract and behavioural model
     benches/         ngspice decks and their post scripts
     rules/           the project's own layout rule scripts (guard ring)
     signoff/         carom.toml, crossings.toml, carom.limits.toml (locked), pending
