@@ -13,8 +13,8 @@ from word_post import PostError                           # noqa: E402
 
 SIGNALS  = ("clk", "rst", "phi", "eval", "evalb", "lat", "latb", "ken")
 LEVELS   = ("p10", "p50", "p90")
-LINE     = ("line_rise_p99", "line_fall_p01")
-OWN_NAME = re.compile(rf"(?:{'|'.join(SIGNALS)})_(?:rise|fall)_p\d0_\d+|line_(?:rise_p99|fall_p01)_\d+|vdd_supply")
+LINE     = ("line_rise_p99", "line_fall_p01", "mask_take")
+OWN_NAME = re.compile(rf"(?:{'|'.join(SIGNALS)})_(?:rise|fall)_p\d0_\d+|line_(?:rise_p99|fall_p01)_\d+|mask_take_\d+|vdd_supply")
 CLOCK    = "*> clock "
 
 
@@ -34,15 +34,26 @@ ORDERINGS = {
     "phi_before_rst":    lambda t: _less(t, "phi_fall_p10", "rst_rise_p10"),
     "lines_before_rst":  lambda t: _less(t, "line_fall_p01", "rst_rise_p10"),
     "key_closed":        lambda t: min(_less(t, "ken_fall_p50", "phi_rise_p10"), _less(t, "line_fall_p01", "ken_rise_p50")),
+    # the slowest column latch holds the MASK launched after the last CLK fall before KEN closes it
+    "ken_takes_mask":    lambda t: _less(t, "mask_take", "ken_fall_p50"),
 }
 DELAYS = {
     "t_hold_ns":    lambda t: _less(t, "clk_rise_p50", "ken_fall_p50"),
+    "t_ken_shut_ns": lambda t: _less(t, "clk_rise_p50", "ken_fall_p10"),
     "t_phi_ns":     lambda t: _less(t, "clk_rise_p50", "phi_rise_p50"),
     "t_line_ns":    lambda t: _less(t, "clk_rise_p50", "line_rise_p99"),
     "t_decide_ns":  lambda t: _less(t, "clk_fall_p50", "lat_fall_p50"),
-    # CLK low must hold EVAL's rise 1 ns ahead of RST falling after the next CLK rise
-    "t_low_min_ns": lambda t: t["eval_rise_p90"] - t["clk_fall_p50"] + t["period"] + 1.0 - _less(t, "clk_rise_p50", "rst_fall_p90"),
+    "t_ken_take_ns": lambda t: t["mask_take"] - t["clk_fall_p50"] + t["period"],
+    # CLK low must hold EVAL's rise 1 ns ahead of RST falling after the next CLK rise, and leave KEN open
+    # until the latch has taken its MASK; each margin moves one for one with CLK low
+    "t_low_min_ns": lambda t: max(t["eval_rise_p90"] - t["clk_fall_p50"] + t["period"] + 1.0 - _less(t, "clk_rise_p50", "rst_fall_p90"),
+                                  low(t) - ORDERINGS["ken_takes_mask"](t)),
 }
+
+
+def low(t):
+    """CLK low, 50 % to 50 %, in the bench's own cycle."""
+    return t["period"] - _less(t, "clk_rise_p50", "clk_fall_p50")
 
 
 def read_clock(deck_path):

@@ -82,46 +82,53 @@ in the top cell, as are SUM0 to SUM7, RST, EVAL, EVALB, LAT, LATB, PHI and KEN f
 3 Search cycle
 ==============
 
-A search takes one CLK period (10 ns in the bench, CLK high 5 ns). KEY and MASK are taken as CLK
-rises, and the KEY and MASK latches open again only after RST has risen, so a key launched from
-CLK falling, while LAT is still high, never reaches the lines of the search in progress
-(review F1). MATCH rises within the search time after CLK rises and holds until RST rises after
-CLK falls, so a consumer samples it on the falling CLK edge. The timing is given in the following
-table, from the array bench on the extracted array (commit 1ca1b3d).
+A search takes one CLK period. KEY and MASK are taken as CLK rises, and the KEY and MASK latches
+open again only after RST has risen, so a key launched from CLK falling, while LAT is still high,
+never reaches the lines of the search in progress (review F1). MATCH rises within the search time
+after CLK rises and holds until RST rises after CLK falls, so a consumer samples it on the falling
+CLK edge.
+
+Every compile states its array's cycle (README, section 3): the least CLK high, the least CLK low
+and the KEY and MASK hold, each the worst of four ctrl runs on the extracted carom_ctrl and the
+slowest line's driver (ss and sf, 1.08 V, -40 C and 125 C) rounded up to 0.1 ns. The compiler
+refuses a ROM whose cycle passes 5 ns high (the specification's search time) or 10 ns low. The
+stated cycle of rom8x8 is given in the following table (build/views/compile/rom8x8.toml, kept in
+data/wiring/rom8x8.json).
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Value
-     - Condition
-   * - search time, CLK at 50 % to MATCH at 90 %
-     - 3.32 ns worst at tt, ss and ff; 3.80 ns at sf
-     - ss, 1.08 V, -40 C; sf, 1.08 V, -40 C
-   * - KEY and MASK setup to CLK rising
-     - held from 50 ps after the CLK fall before
-     - every bench search
+     - Stated
+     - Set by, at its worst point
+   * - CLK high
+     - 4.4 ns
+     - CLK to the slowest line within 1 % (2.477 ns, ss, 125 C), the sizing's SUM-to-MID delay
+       (1.609 ns) and 0.3 ns for the latch
+   * - CLK low
+     - 4.3 ns
+     - KEN open until the column latch holds its new MASK: 4.657 ns from CLK falling, less the
+       0.370 ns from CLK rising to KEN at 50 % (ss, 125 C); EVAL's rule asks 3.4 ns there
    * - KEY and MASK hold after CLK rising
      - 1.0 ns
-     - complemented KEY and MASK at every point of row pattern
-   * - CLK high
-     - at least the search time; 45 ns held a match
-     - long search of the bench
-   * - CLK low
-     - at least 3.1 ns
-     - least CLK low of the ctrl bench (doc/drivers.rst)
+     - CLK to KEN at 10 % (0.482 ns, ss, 125 C) and 0.5 ns for KEN's spread along the driver row
    * - MATCH hold after CLK falling, to 90 % of VDD
      - 1.36 ns least
      - ff, 1.32 V, -40 C (t_match_hold_ns, signoff run of 4b1eba9)
+
+The period is 8.7 ns. The array bench, the ctrl bench and the Verilog model run at this cycle. The
+earlier bench cycle of 5 ns high and 5 ns low left KEN open long enough for rom8x8, but not for the
+heavier arrays of section 11: the least CLK low grows with the phases' loads, because RST rises
+only after PHI has fallen and the delay chain has run, and KEN opens only after RST.
 
 A hold of 0.5 ns was first stated. On the drives of the estimated wire (commit 079bd19, KEN at
 drive 2) the array bench then gave 84 and 48 wrong outputs at ss, 1.08 V, -40 C and 27 C. At -40 C
 every one was a match missed because the latches took the complemented key. The KEN line crosses
 the eight column drivers and the channel, and in that extracted array it fell to 50 % 0.45 ns and
-to 10 % 0.87 ns after CLK, against 0.34 ns to 50 % on the ctrl bench's lumped load. The hold of
-1.0 ns was kept when KEN went to drive 6. In the present array KEN reaches 50 % 0.36 ns and 10 %
-0.47 ns after CLK at ss, 1.08 V, -40 C and 27 C (the array deck with KEN probed, run once outside
-CI on 569fd22), which leaves 0.53 ns of the stated hold.
+to 10 % 0.87 ns after CLK, against 0.34 ns to 50 % on the ctrl bench's lumped load. The stated hold
+therefore adds 0.5 ns to KEN's fall on the ctrl bench. In the present array KEN reaches 50 %
+0.36 ns and 10 % 0.47 ns after CLK at ss, 1.08 V, -40 C and 27 C (the array deck with KEN probed, run
+once outside CI on 569fd22).
 
 
 4 Drives

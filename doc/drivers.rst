@@ -44,15 +44,20 @@ that must move first, as the following table gives.
      - after RST has fallen
      - after LAT has fallen and CLK is low
    * - EVAL, EVALB
-     - CLK | LAT | !PHI, PHI taken through five inverters
-     - a few gate delays after PHI has fallen
+     - CLK | LAT | !PHI, PHI taken through three inverters, the first long-channel
+     - about 0.5 ns after PHI has fallen
      - after LAT has fallen
    * - KEN
      - !CLK & RST
      - after RST has risen
      - on CLK rising
 
-RST, LAT and PHI are sensed at carom_ctrl's outputs through two inverters. The delay chain holds
+RST, LAT and PHI are sensed at carom_ctrl's outputs through two inverters. EVAL is held low past
+PHI's fall by a long-channel inverter and two short ones. With five short inverters, as first drawn,
+the hold was 0.4 ns at ss, 1.08 V, -40 C, and a 16-word, 16-bit array's EVALB (548 fF at drive 16)
+turned back before it reached 90 %, so that the ctrl bench's measures failed (``signoff sim`` of
+that ROM's ctrl bench, outside CI). The long-channel inverter holds EVAL low for at least the 0.5 ns
+window in which every phase settles. The delay chain holds
 RST until the slowest line has settled low (review D1), and the compiler sets its length from
 the slowest line's settling. KEN closes the KEY and MASK latches on CLK rising itself (review D2),
 so KEY and MASK are taken at CLK rising with the hold below, and a KEY launched from CLK falling
@@ -197,9 +202,16 @@ check, XL's stage (drive 1) has a pMOS resistance of 1.243 kohm near VDD and rea
 after PHI in the table, so t = 0.331 + 1.243 kohm x 68.4 fF x ln 50 = 0.663 ns, 16 % under the
 extracted figure (tests/test_drive_point.py holds them within 30 %).
 
-The ctrl bench runs the extracted carom_ctrl on rom8x8's phase loads, with CLK at 10 ns and half
-duty, and XL on its own driver from carom_ctrl's PHI. It prints each ordering as a margin in ns
-(negative when violated) and counts the violations. Rows ctrl_order_violations and
+The ctrl bench runs the extracted carom_ctrl on rom8x8's phase loads, clocked at the ROM's stated
+cycle (doc/array8x8.rst, section 3), with the slowest line on its own driver from carom_ctrl's PHI
+and KEN. That driver's MASK changes in every cycle, 50 ps after CLK falls, so that its latch must
+take a new value in each KEN window. It prints each ordering as a margin in ns (negative when
+violated) and counts the violations. The ordering ken_takes_mask requires the latch's output to be
+within 10 % of its new level before KEN falls to 50 % after the next CLK rise. The deck runs at a
+charge tolerance of 0.1 fC, because at the default of 10 fC a MASK edge 25 ps after CLK's fall left
+the step at 1e-23 s on the next CLK rise (ss, 1.08 V, -40 C), and the latch's charges are a few fC.
+The figures below, up to section 4, were taken at the earlier cycle of 10 ns at half duty, before
+the stated cycle and the MASK change. Rows ctrl_order_violations and
 ctrl_order_extremes (tt, ss, ff, sf and fs, each at its nominal point and at 1.08 V and 1.32 V,
 -40 C and 125 C, 25 runs) gave no violation in the same run. The least margins are listed in the
 following table. Commit 07a4623 steps both decks at 10 ps in place of 1 and 2 ps, which moved no
@@ -264,10 +276,13 @@ series. The search time row of the array will judge the whole chain.
 4 Planted faults
 ================
 
-Two faults guard the fixes of the design review (doc/design_review.rst, section 6), each a patch
-under tests/faults/ that signoff's faults check applies to a copy and builds with ``make views
+Three faults guard the fixes of the design reviews (doc/design_review.rst, sections 6 and 8), each a
+patch under tests/faults/ that signoff's faults check applies to a copy and builds with ``make views
 benches``. ctrl_no_wait raises RST from PHI without the delay chain and must fail
 ctrl_order_violations. key_latch_open holds the KEY latch open and must fail drv_latch_errors.
+ctrl_long_chain draws carom_ctrl with twice the delay pairs that the compile chose, while the cycle
+stays the one stated for the chain as chosen (the build takes the cycle kept for the drawing's key),
+and must fail ctrl_order_violations.
 Run once on patched copies with ``signoff sim signoff/carom.toml ctrl --corner tt`` and ``signoff
 sim signoff/carom.toml drivers --corner tt``, the first gave lines_before_rst violated by 281.6 ps
 in both measured cycles, and the second gave 3 wrong line levels (BL at 0.494 V where low was

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from isearchsizer import array_bench, driver_benches
+from isearchsizer import array_bench, compiler, driver_benches
 from isearchsizer.rom import RomError, bitlines, mismatches, read_rom
 
 # ------------------------------------------------------------------------------
@@ -639,8 +639,8 @@ BENCHES = {"word": word_bench, "mc": mc_bench, "wordenergy": wordenergy_bench, "
            "azstandby": lambda rom, out: standby_bench(rom, out, AUTOZERO, "azstandby"),
            "azref_early": lambda rom, out: azref_bench(rom, out, REF_EARLY_PS, "azref_early"),
            "azref_late": lambda rom, out: azref_bench(rom, out, REF_LATE_PS, "azref_late"),
-           "drivers": lambda rom, out: _write(driver_benches.drivers_deck(rom), out),
-           "ctrl": lambda rom, out: _write(driver_benches.ctrl_deck(rom), out),
+           "drivers": lambda rom, out: _write(driver_benches.drivers_deck(rom, compiler.compile_rom(rom)), out),
+           "ctrl": lambda rom, out: _write(driver_benches.ctrl_deck(rom, compiler.compile_rom(rom)), out),
            "array": lambda rom, out: _write(array_bench.deck(rom), out),
            "standby": lambda rom, out: _write(array_bench.standby_deck(rom), out)}
 

@@ -288,7 +288,7 @@ STAGE_WP_UM   = 2.0
 DRIVES        = (1, 2, 3, 4, 6, 8, 12, 16)
 PRE_FANOUT    = 4        # output-stage drive per unit of the stage before it
 DELAY_L_UM    = 1.0      # channel length of the delay chain's inverters
-EVAL_HOLD_STAGES = 5     # inverters that hold EVAL low past PHI falling, for a full swing of EVAL and EVALB
+EVAL_HOLD_STAGES = 3     # inverters that hold EVAL low past PHI falling, the first long-channel, for a full swing of EVAL and EVALB
 
 
 @dataclass(frozen=True)
@@ -427,10 +427,14 @@ def delayed(name, line, pairs):
 
 
 def falls_of(name, line, stages):
-    """The complement of a line through an odd number of inverters, sq1, sq2, ... in turn."""
+    """The complement of a line through an odd number of inverters, sq1, sq2, ... in turn, the first of them a
+    long-channel delay inverter.
+
+    Five short inverters held EVAL low for 0.4 ns past PHI falling at ss, 1.08 V, -40 C, and a 16-word, 16-bit
+    array's EVALB (548 fF at drive 16) never reached 90 % in that time."""
     groups, net = [], line
     for index in range(1, stages + 1):
-        groups.append(inv(f"{name}{index}", net, f"{name.lower()}{index}"))
+        groups.append((delay_inv if index == 1 else inv)(f"{name}{index}", net, f"{name.lower()}{index}"))
         net = f"{name.lower()}{index}"
     return groups
 

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from isearchsizer import cells, drive, netlist, rom
+from isearchsizer import cycle as search_cycle
 
 GENERATOR = "make compile (isearchsizer compile)"
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,7 @@ class Compiled:
     passes: int = 0          # drawings extracted before the drives settled; 0 for the estimate alone
     wiring: dict = None      # {net: fF} of the settled drawing, None for the estimate alone
     source: str = "estimated"
+    cycle: search_cycle.Cycle = None   # the stated search cycle of the settled drawing, None for the estimate alone
 
     @property
     def cells(self):
@@ -100,7 +102,8 @@ def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver
         if set(chosen.lines) | set(cells.PHASES) <= set(nets):
             settled = planned(nets, f", on the wire kept in {keeping}")
             if record.get("key") == wiring_key(Compiled(code, sizing, settled)):
-                return Compiled(code, sizing, settled, 0, nets, str(keeping))
+                kept_cycle = stated_cycle(Compiled(code, sizing, settled, 0, nets), path, record.get("cycle"))
+                return Compiled(code, sizing, settled, 0, nets, str(keeping), kept_cycle)
 
     for number in range(1, WIRE_PASSES + 1):
         wiring = drawn_wiring(Compiled(code, sizing, chosen))
@@ -108,14 +111,25 @@ def compile_rom(path, sizing_folder=None, table_folder=None, row_um=None, driver
         settled = again.drives() == chosen.drives()
         chosen = again
         if settled:
-            return Compiled(code, sizing, chosen, number, wiring, "extraction of the drawn array")
+            done = Compiled(code, sizing, chosen, number, wiring, "extraction of the drawn array")
+            return Compiled(code, sizing, chosen, number, wiring, done.source, stated_cycle(done, path))
     raise rom.RomError(path, 0, f"refused: the drives still changed after {WIRE_PASSES} passes of drawing and extraction")
+
+
+def stated_cycle(compiled, path, record=None, signoff=SIGNOFF):
+    """The kept cycle where a record holds one, else the cycle of the ctrl runs on the settled drawing."""
+    try:
+        if record:
+            return search_cycle.from_record(record)
+        return search_cycle.measure(compiled, path, signoff, wiring_key(compiled), GENERATOR)
+    except search_cycle.CycleError as error:
+        raise rom.RomError(path, 0, f"refused: {error}") from None
 
 
 def wiring_record(compiled):
     """The settled wire of a compile, as data/wiring keeps it."""
     return json.dumps({"generator": f"{GENERATOR} --fresh --wiring-out; do not edit", "rom": compiled.rom.path,
-                       "key": wiring_key(compiled),
+                       "key": wiring_key(compiled), "cycle": compiled.cycle.record(),
                        "nets": {net: round(value, 4) for net, value in sorted(compiled.wiring.items())}}, indent=1) + "\n"
 
 
@@ -192,6 +206,14 @@ def report(compiled):
              f"phase_ns   = {drive.PHASE_WINDOW_NS:g}",
              f"slowest    = \"{chosen.slowest_line().name}\"",
              f"cells      = [{', '.join(repr(cell.name).replace(chr(39), chr(34)) for cell in compiled.cells)}]", ""]
+    if compiled.cycle is not None:
+        stated = compiled.cycle
+        points = ", ".join(f"{process} at {temp} C" for process, temp in search_cycle.POINTS)
+        lines += ["[cycle]", f"# the least CLK high and low and the KEY and MASK hold, from the ctrl bench at {points}, {search_cycle.VDD:g} V",
+                  f"high_ns   = {stated.high_ps / 1000:g}", f"low_ns    = {stated.low_ps / 1000:g}",
+                  f"hold_ns   = {stated.hold_ps / 1000:g}", ""]
+        for point, figures in sorted(stated.points.items()):
+            lines += [f"[cycle.points.\"{point}\"]"] + [f"{name:<13} = {value:.3f}" for name, value in sorted(figures.items())] + [""]
     for title, choices in (("line", chosen.lines), ("phase", chosen.phases)):
         for name, choice in choices.items():
             lines += [f"[{title}.{name}]", f"load_ff   = {choice.load_ff:.2f}", f"drive     = {choice.drive}",
@@ -206,10 +228,12 @@ def summary(compiled):
     chosen = compiled.plan
     slowest, phase = chosen.slowest_line(), chosen.slowest_phase()
     words = "word" if compiled.rom.depth == 1 else "words"
+    stated = "" if compiled.cycle is None else (f"; cycle: CLK high {compiled.cycle.high_ps / 1000:g} ns, low "
+                                                 f"{compiled.cycle.low_ps / 1000:g} ns, hold {compiled.cycle.hold_ps / 1000:g} ns")
     return (f"compile: {compiled.rom.path}: {compiled.rom.depth} {words} of {compiled.rom.width} bits, "
             f"row {chosen.row_um:.2f} um; slowest line {slowest.name} ({slowest.load_ff:.1f} fF, drive {slowest.drive}, "
             f"{slowest.settle_ns:.3f} ns), slowest phase {phase.name} ({phase.load_ff:.1f} fF, drive {phase.drive}, "
-            f"{phase.settle_ns:.3f} ns); cells {', '.join(cell.name for cell in compiled.cells)}")
+            f"{phase.settle_ns:.3f} ns){stated}; cells {', '.join(cell.name for cell in compiled.cells)}")
 
 
 # ------------------------------------------------------------------------------
@@ -261,7 +285,7 @@ def main(argv=None):
         lef.write(Path(args.gds) / f"{top.name}.gds", top.name, port_kinds(top.ports), args.lef, f"{GENERATOR} from {args.rom}")
     if "verilog" in args.views:
         from isearchsizer.views import verilog
-        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}")
+        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}", compiled.cycle)
     out = Path(args.report or f"build/views/compile/{Path(args.rom).stem}.toml")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(compiled))

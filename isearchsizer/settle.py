@@ -112,10 +112,10 @@ def extract_config(folder, library, what, writer=GENERATOR):
     ])
 
 
-def draw_and_extract_library(library, folder, what, source, signoff=SIGNOFF, writer=GENERATOR):
-    """Netlists and GDS of a library under folder, then `signoff extract` of its last cell. Returns the
-    extracted netlist; ExtractError names what could not be extracted. writer names the command in the
-    files' first lines."""
+def draw_and_extract_library(library, folder, what, source, signoff=SIGNOFF, writer=GENERATOR, also=()):
+    """Netlists and GDS of a library under folder, then `signoff extract` of its last cell and of the cells
+    named in also, each into folder/extracted. Returns the last cell's extracted netlist; ExtractError names
+    what could not be extracted. writer names the command in the files' first lines."""
     from isearchsizer.layout import build
     folder = Path(folder)
     top = library[-1].name
@@ -123,7 +123,7 @@ def draw_and_extract_library(library, folder, what, source, signoff=SIGNOFF, wri
     build.write(library, folder / "gds")
     config = folder / "extract.toml"
     config.write_text(extract_config(folder, library, what, writer))
-    command = [signoff, "extract", str(config.resolve()), top, "-j", "1",
+    command = [signoff, "extract", str(config.resolve()), top, *also, "-j", "1",
                "--out", str((folder / "signoff").resolve()), "--to", str((folder / "extracted").resolve())]
     # signoff bounds its own tools' time; the callers bound themselves by their passes
     try:
@@ -133,7 +133,7 @@ def draw_and_extract_library(library, folder, what, source, signoff=SIGNOFF, wri
     output = run.stdout + run.stderr
     (folder / "extract.log").write_text(output)
     extracted = folder / "extracted" / f"{top}.spice"
-    if run.returncode != 0 or not extracted.is_file():
+    if run.returncode != 0 or not all((folder / "extracted" / f"{name}.spice").is_file() for name in (top, *also)):
         last = output.strip().splitlines()[-1] if output.strip() else "no output"
         raise ExtractError(f"signoff extract of {top} failed (status {run.returncode}): {last}")
     return extracted

@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 
 from isearchsizer import array_bench, rom
+from isearchsizer.cycle import Cycle
 
-ROOT = Path(__file__).resolve().parent.parent
-ROM8 = ROOT / "tests" / "cases" / "rom8x8.rom"
+ROOT  = Path(__file__).resolve().parent.parent
+ROM8  = ROOT / "tests" / "cases" / "rom8x8.rom"
+CYCLE = Cycle(4400, 4300, 1000)
 
 
 @pytest.fixture(scope="module")
@@ -79,15 +81,29 @@ def test_the_list_holds_the_long_search_mask_and_mismatch(found):
 # Stimulus
 # ------------------------------------------------------------------------------
 def test_each_key_arrives_after_the_clk_fall_and_turns_after_the_hold(found):
-    points = array_bench.input_points(found, 0, "mask")
-    starts, _ = array_bench.starts(found)
+    points = array_bench.input_points(found, 0, "mask", CYCLE)
+    starts, _ = array_bench.starts(found, CYCLE)
     for index in range(1, len(found)):
-        fall = starts[index - 1] + array_bench.HIGH_PS + found[index - 1].hold_ps + array_bench.EDGE_PS // 2
+        fall = starts[index - 1] + CYCLE.high_ps + found[index - 1].hold_ps + array_bench.EDGE_PS // 2
         launch = fall + array_bench.KEY_LAUNCH_PS
         assert any(time == launch for time, _ in points), index
-        assert any(time == starts[index] + array_bench.HOLD_PS for time, _ in points), index
+        assert any(time == starts[index] + CYCLE.hold_ps for time, _ in points), index
     times = [time for time, _ in points]
     assert times == sorted(set(times))
+
+
+def test_the_clock_runs_the_stated_cycle(found):
+    points = array_bench.clock_points(found, CYCLE)
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == "{vdd}" and before == "0"]
+    assert rises[1] - rises[0] == CYCLE.period_ps
+
+
+def test_the_deck_runs_the_roms_stated_cycle():
+    from isearchsizer import compiler
+    cycle = compiler.compile_rom(ROM8).cycle
+    text = array_bench.deck(ROM8)
+    assert f"period_ps={cycle.period_ps} " in text and f"hold_ps={cycle.hold_ps} " in text
+    assert f"high_ps={cycle.high_ps} case=lead_in" in text
 
 
 def test_the_deck_lists_every_search_with_its_expectation(found):

@@ -275,3 +275,11 @@ def test_wire_past_the_largest_drive_is_refused_naming_the_drawn_array(tmp_path,
                                                                   **dict.fromkeys(compiled.plan.lines, 20.0), "XL": 4000.0})
     with pytest.raises(rom.RomError, match="refused: XL: load .* with the largest drive .*on the wire of the drawn array"):
         compiler.compile_rom(ROM8, kept=tmp_path)
+
+
+def test_a_rom_whose_cycle_passes_the_bound_is_refused(tmp_path, capsys, monkeypatch):
+    from isearchsizer import cycle
+    # rom3x4 states a CLK low of about 4.2 ns; under a bound of 2 ns it must be refused
+    monkeypatch.setattr(cycle, "MAX_LOW_NS", 2.0)
+    message = refused(ROOT / "tests" / "cases" / "rom3x4.rom", tmp_path, capsys)
+    assert "passes the bound of 5 ns high and 2 ns low" in message

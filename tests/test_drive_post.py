@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from isearchsizer import driver_benches
+from isearchsizer import compiler, driver_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -26,14 +26,16 @@ CROSSINGS = {
     "eval_rise": (-3.3, -3.25, -3.2), "eval_fall": (5.5, 5.45, 5.4),
     "evalb_rise": (5.42, 5.47, 5.52), "evalb_fall": (-3.2, -3.25, -3.3),
     "ken_rise": (6.6, 6.65, 6.7), "ken_fall": (0.2, 0.15, 0.1),
-    "line_rise_p99": 1.5, "line_fall_p01": 6.3,
+    "line_rise_p99": 1.5, "line_fall_p01": 6.3, "mask_take": -2.0,
 }
+PERIOD_PS = 10000
 
 
 @pytest.fixture(scope="module")
 def ctrl_deck(tmp_path_factory):
+    """The clock line of a ctrl deck with a 10 ns cycle at half duty, which the crossings above follow."""
     path = tmp_path_factory.mktemp("ctrl") / "ctrl.sp"
-    path.write_text(driver_benches.ctrl_deck(ROM8))
+    path.write_text(f"*> clock period_ps={PERIOD_PS} high_ps=5000 edge_ps=50 first_ps=10000 cycles=3\n")
     return path
 
 
@@ -41,7 +43,7 @@ def ctrl_values(changes=None):
     """{measure: s} for cycles 1 and 2; changes maps (name, cycle) to a crossing in ns from the cycle start."""
     values = {"vdd_supply": VDD}
     for cycle in (1, 2):
-        start = (cycle + 1) * driver_benches.CLK_PERIOD_PS / 1000
+        start = (cycle + 1) * PERIOD_PS / 1000
         for name, times in CROSSINGS.items():
             if isinstance(times, tuple):
                 for level, time in zip(("p10", "p50", "p90"), times):
@@ -90,20 +92,39 @@ def test_ctrl_least_margin_over_cycles_in_both_orders(tmp_path, ctrl_deck, capsy
     assert status == 0 and figures["margin_lines_before_rst_ns"] == pytest.approx(0.05)
 
 
+@pytest.mark.parametrize("shift, violations", [(-0.001, 0), (0.001, 1)], ids=["in_time", "too_late"])
+def test_ctrl_ken_closing_just_after_and_before_the_latch_takes_its_mask(tmp_path, ctrl_deck, capsys, shift, violations):
+    values = ctrl_values({("mask_take", 1): CROSSINGS["ken_fall"][1] + shift})
+    status, figures = run_ctrl(tmp_path, ctrl_deck, values, capsys)
+    assert status == 0 and figures["order_violations"] == violations
+    assert figures["margin_ken_takes_mask_ns"] == pytest.approx(-shift, abs=1e-4)
+
+
+def test_ctrl_least_clk_low_is_set_by_the_later_of_eval_and_ken(tmp_path, ctrl_deck, capsys):
+    # CLK low is 5 ns: KEN closes 2.15 ns after the latch, EVAL's rule leaves 2.6 ns
+    status, figures = run_ctrl(tmp_path, ctrl_deck, ctrl_values(), capsys)
+    assert status == 0 and figures["t_low_min_ns"] == pytest.approx(5.0 - 2.15)
+    assert figures["t_ken_take_ns"] == pytest.approx(10.0 - 2.0 - 5.025)
+    values = ctrl_values({("mask_take", cycle): -4.0 for cycle in (1, 2)})
+    status, figures = run_ctrl(tmp_path, ctrl_deck, values, capsys)
+    assert status == 0 and figures["t_low_min_ns"] == pytest.approx(-3.2 - 5.025 + 10 + 1.0 - 0.175)
+
+
 def test_ctrl_lines_after_rst_counted(tmp_path, ctrl_deck, capsys):
     values = ctrl_values({("line_fall_p01", 1): 6.501})
     status, figures = run_ctrl(tmp_path, ctrl_deck, values, capsys)
     assert status == 0 and figures["order_violations"] == 1
 
 
-@pytest.mark.parametrize("drop", ["rst_rise_p10_2", "line_fall_p01_1", "ken_fall_p50_1"])
+@pytest.mark.parametrize("drop", ["rst_rise_p10_2", "line_fall_p01_1", "ken_fall_p50_1", "mask_take_2"])
 def test_ctrl_missing_edge_fails(tmp_path, ctrl_deck, capsys, drop):
     status, _ = run_ctrl(tmp_path, ctrl_deck, ctrl_values(), capsys, drop=drop)
     assert status == 2
 
 
-def test_ctrl_garbled_and_failed_measures_fail(tmp_path, ctrl_deck, capsys):
-    status, _ = run_ctrl(tmp_path, ctrl_deck, ctrl_values(), capsys, garble="phi_fall_p50_3")
+@pytest.mark.parametrize("name", ["phi_fall_p50_3", "mask_take_1"])
+def test_ctrl_garbled_and_failed_measures_fail(tmp_path, ctrl_deck, capsys, name):
+    status, _ = run_ctrl(tmp_path, ctrl_deck, ctrl_values(), capsys, garble=name)
     assert status == 2
     log = tmp_path / "run.log"
     log.write_text(log.read_text() + "meas tran rst_fall_p10_1 when v(rst)=0.108 fall=1 td=20n failed!\n")
@@ -121,7 +142,7 @@ def test_ctrl_missing_deck_fails(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def drivers_deck(tmp_path_factory):
     path = tmp_path_factory.mktemp("drivers") / "drivers.sp"
-    path.write_text(driver_benches.drivers_deck(ROM8))
+    path.write_text(driver_benches.drivers_deck(ROM8, compiler.compile_rom(ROM8)))
     return path
 
 

@@ -8,11 +8,13 @@ from pathlib import Path
 import pytest
 
 from isearchsizer import array_bench, cells, rom
+from isearchsizer.cycle import Cycle
 from isearchsizer.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 ROM8 = ROOT / "tests" / "cases" / "rom8x8.rom"
 SETTLE_PS = 100     # a sample this long before an edge that the model moves on
+CYCLE     = Cycle(4400, 4300, 1000)
 
 
 def events(points):
@@ -27,18 +29,18 @@ def events(points):
 def bench_text(name, found, width, depth):
     """A bench that drives the array bench's CLK, KEY and MASK and prints every MATCH at three points of each
     search: before the search time, after CLK falls, and before the next CLK rise."""
-    drives = [(time, f"CLK = {level};") for time, level in events(array_bench.clock_points(found))]
+    drives = [(time, f"CLK = {level};") for time, level in events(array_bench.clock_points(found, CYCLE))]
     for bit in range(width):
         for column, port in (("key", "KEY"), ("mask", "MASK")):
-            drives += [(time, f"{port}{bit} = {level};") for time, level in events(array_bench.input_points(found, bit, column))]
-    starts, end = array_bench.starts(found)
+            drives += [(time, f"{port}{bit} = {level};") for time, level in events(array_bench.input_points(found, bit, column, CYCLE))]
+    starts, end = array_bench.starts(found, CYCLE)
     edge = array_bench.EDGE_PS // 2
     samples = []
     for search, start in zip(found, starts):
         rise = start + edge
-        fall = rise + array_bench.HIGH_PS + search.hold_ps
+        fall = rise + CYCLE.high_ps + search.hold_ps
         after = starts[search.index + 1] + edge if search.index + 1 < len(found) else end
-        samples += [(rise + round(verilog.SEARCH_NS * 1000) - SETTLE_PS, search.index, "early"),
+        samples += [(rise + CYCLE.high_ps - SETTLE_PS, search.index, "early"),
                     (fall + round(verilog.CLEAR_NS * 1000) // 2, search.index, "held"),
                     (after - SETTLE_PS, search.index, "cleared")]
     matches = ", ".join(f"MATCH{row}" for row in range(depth))
@@ -67,7 +69,7 @@ def simulate(folder, words):
     depth, width = len(words), len(words[0])
     name = cells.array_name(depth, width)
     found = array_bench.searches(words)
-    (folder / "model.v").write_text(verilog.model(name, words, "test_verilog.py"))
+    (folder / "model.v").write_text(verilog.model(name, words, "test_verilog.py", CYCLE))
     (folder / "bench.v").write_text(bench_text(name, found, width, depth))
     built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(folder / "bench.v"), str(folder / "model.v")],
                            capture_output=True, text=True, timeout=120)
@@ -98,7 +100,7 @@ def two_word_bench(tmp_path, steps):
     """Runs the model of words 10 and 01 under a bench whose initial block holds steps; returns what it prints."""
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
-    (tmp_path / "model.v").write_text(verilog.model("carom_2x2", ("10", "01"), "test_verilog.py"))
+    (tmp_path / "model.v").write_text(verilog.model("carom_2x2", ("10", "01"), "test_verilog.py", Cycle(5000, 4000, 1000)))
     (tmp_path / "bench.v").write_text("\n".join([
         "`timescale 1ns / 1ps", "module bench;", "    reg CLK = 0, KEY0 = 0, KEY1 = 1, MASK0 = 0, MASK1 = 0;",
         "    wire MATCH0, MATCH1;",
@@ -119,3 +121,10 @@ def test_a_key_moved_inside_the_hold_spoils_the_search(tmp_path):
 def test_a_clk_that_falls_before_the_search_time_gives_x(tmp_path):
     out = two_word_bench(tmp_path, ["#5 CLK = 1;", "#4.9 CLK = 0;", '#0.2 $display("short %b%b", MATCH1, MATCH0);'])
     assert "short xx" in out
+
+
+def test_a_clk_low_shorter_than_stated_spoils_the_next_search(tmp_path):
+    # the model of two_word_bench states CLK low of 4.0 ns
+    out = two_word_bench(tmp_path, ["#5 CLK = 1;", "#5.2 CLK = 0;", "#3.9 CLK = 1;", '#5.1 $display("short %b%b", MATCH1, MATCH0);',
+                                    "#0.1 CLK = 0;", "#4.0 CLK = 1;", '#5.1 $display("long %b%b", MATCH1, MATCH0);'])
+    assert "short xx" in out and "long 01" in out

@@ -32,9 +32,12 @@ module carom_8x8 (
     output MATCH6,
     output MATCH7
 );
-    parameter real T_SEARCH = 5.0;
+    parameter real T_SEARCH = 4.4;
+    parameter real T_LOW    = 4.3;
     parameter real T_HOLD   = 1.0;
     parameter real T_CLEAR  = 0.5;
+    // half the time precision, so that an edge at exactly a stated time meets it
+    localparam real SLACK = 0.0005;
 
     // stored words: a cared bit of DATA must equal the key unless the mask is set
     localparam [7:0] CARE0 = 8'b11111110, DATA0 = 8'b10110010;
@@ -63,21 +66,22 @@ module carom_8x8 (
         fell  = -1.0e9;
     end
 
+    // the latches take KEY and MASK while CLK is low, so a short CLK low spoils the search
     always @(posedge CLK) begin
         rose       = $realtime;
-        key_taken  = key;
-        mask_taken = mask;
+        key_taken  = ($realtime - fell < T_LOW - SLACK) ? {8{1'bx}} : key;
+        mask_taken = ($realtime - fell < T_LOW - SLACK) ? {8{1'bx}} : mask;
     end
 
     always @(key or mask)
-        if (CLK === 1'b1 && $realtime - rose < T_HOLD) begin
+        if (CLK === 1'b1 && $realtime - rose < T_HOLD - SLACK) begin
             key_taken  = {8{1'bx}};
             mask_taken = {8{1'bx}};
         end
 
     always @(posedge CLK) begin : search
         #(T_SEARCH);
-        if (fell > rose && fell < $realtime)
+        if (fell > rose && fell < $realtime - SLACK)
             match = {8{1'bx}};
         else
             match = {hit(CARE7, DATA7), hit(CARE6, DATA6), hit(CARE5, DATA5), hit(CARE4, DATA4), hit(CARE3, DATA3), hit(CARE2, DATA2), hit(CARE1, DATA1), hit(CARE0, DATA0)};

@@ -3,16 +3,14 @@
 # ==============================================================================
 from pathlib import Path
 
-# Timing of the model, ns
-SEARCH_NS = 5.0    # CLK rising to MATCH: the specification's search time, which every signed-off point meets
-HOLD_NS   = 1.0    # KEY and MASK hold after CLK rising, as the array bench applies it
-CLEAR_NS  = 0.5    # CLK falling to MATCH cleared, under the least MATCH hold that the array bench prints
+CLEAR_NS = 0.5    # CLK falling to MATCH cleared, under the least MATCH hold that the array bench prints
 
 
-def model(name, words, generator):
-    """A module named for the array: KEY and MASK taken at CLK rising, each word's MATCH raised SEARCH_NS
-    later when the word matches and CLK is still high, cleared CLEAR_NS after CLK falls. A KEY or MASK that
-    moves within the hold, or a CLK that falls before the search time, gives MATCH of x."""
+def model(name, words, generator, cycle):
+    """A module named for the array, timed by its stated cycle: KEY and MASK taken at CLK rising, each word's
+    MATCH raised the least CLK high later when the word matches and CLK is still high, cleared CLEAR_NS after
+    CLK falls. A KEY or MASK that moves within the hold, a CLK low shorter than the stated least, or a CLK
+    that falls before the search time gives MATCH of x."""
     depth, width = len(words), len(words[0])
     top = width - 1
     keys = ", ".join(f"KEY{bit}" for bit in reversed(range(width)))
@@ -22,8 +20,10 @@ def model(name, words, generator):
              "    input  CLK,"]
     lines += [f"    input  KEY{bit}," for bit in range(width)] + [f"    input  MASK{bit}," for bit in range(width)]
     lines += [f"    output MATCH{row}" + ("," if row < depth - 1 else "") for row in range(depth)]
-    lines += [");", f"    parameter real T_SEARCH = {SEARCH_NS:.1f};", f"    parameter real T_HOLD   = {HOLD_NS:.1f};",
-              f"    parameter real T_CLEAR  = {CLEAR_NS:.1f};", ""]
+    lines += [");", f"    parameter real T_SEARCH = {cycle.high_ps / 1000:.1f};", f"    parameter real T_LOW    = {cycle.low_ps / 1000:.1f};",
+              f"    parameter real T_HOLD   = {cycle.hold_ps / 1000:.1f};", f"    parameter real T_CLEAR  = {CLEAR_NS:.1f};",
+              "    // half the time precision, so that an edge at exactly a stated time meets it",
+              "    localparam real SLACK = 0.0005;", ""]
 
     lines.append("    // stored words: a cared bit of DATA must equal the key unless the mask is set")
     for row, stored in enumerate(words):
@@ -36,13 +36,15 @@ def model(name, words, generator):
               "    function hit;", f"        input [{top}:0] care, data;",
               "        hit = ~|((key_taken ^ data) & care & ~mask_taken);", "    endfunction", "",
               "    initial begin", "        match = 0;", "        rose  = -1.0e9;", "        fell  = -1.0e9;", "    end", "",
-              "    always @(posedge CLK) begin", "        rose       = $realtime;", "        key_taken  = key;",
-              "        mask_taken = mask;", "    end", "",
-              "    always @(key or mask)", "        if (CLK === 1'b1 && $realtime - rose < T_HOLD) begin",
+              "    // the latches take KEY and MASK while CLK is low, so a short CLK low spoils the search",
+              "    always @(posedge CLK) begin", "        rose       = $realtime;",
+              "        key_taken  = ($realtime - fell < T_LOW - SLACK) ? {" + f"{width}" + "{1'bx}} : key;",
+              "        mask_taken = ($realtime - fell < T_LOW - SLACK) ? {" + f"{width}" + "{1'bx}} : mask;", "    end", "",
+              "    always @(key or mask)", "        if (CLK === 1'b1 && $realtime - rose < T_HOLD - SLACK) begin",
               "            key_taken  = {" + f"{width}" + "{1'bx}};", "            mask_taken = {" + f"{width}" + "{1'bx}};",
               "        end", "",
               "    always @(posedge CLK) begin : search", "        #(T_SEARCH);",
-              "        if (fell > rose && fell < $realtime)", f"            match = {{{depth}{{1'bx}}}};", "        else"]
+              "        if (fell > rose && fell < $realtime - SLACK)", f"            match = {{{depth}{{1'bx}}}};", "        else"]
     lines.append("            match = {" + ", ".join(f"hit(CARE{row}, DATA{row})" for row in reversed(range(depth))) + "};")
     lines += ["    end", "",
               "    always @(negedge CLK) begin : clear", "        fell = $realtime;", "        #(T_CLEAR) match = 0;", "    end", ""]
@@ -51,8 +53,8 @@ def model(name, words, generator):
     return "\n".join(lines)
 
 
-def write(name, words, out_folder, generator):
+def write(name, words, out_folder, generator, cycle):
     path = Path(out_folder) / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(model(name, words, generator))
+    path.write_text(model(name, words, generator, cycle))
     return path

@@ -123,10 +123,22 @@ again on the extracted wire of the drawn array (`signoff extract`) until a pass 
 that it extracted, at most four passes; extractions are kept under build/views/compile/wiring by
 the drawing they belong to. `--fresh --wiring-out FILE` writes the settled wire, which
 data/wiring/rom8x8.json keeps for rom8x8, so that `make array` and the array faults build without
-extracting their planted layouts. It also writes the array's LEF abstract, read from its GDS
-(build/views/lef, committed in lef/), and a behavioural Verilog model (build/views/verilog,
-committed in verilog/): KEY and MASK taken at CLK rising, each matching word's MATCH raised 5 ns
-later and cleared 0.5 ns after CLK falls. doc/drivers.rst gives the drivers and ctrl,
+extracting their planted layouts.
+
+Each compile states its array's search cycle: the least CLK high and CLK low and the KEY and MASK
+hold after CLK rising. They come from four runs of the ctrl bench on the extracted carom_ctrl and
+the slowest line's driver, at ss and sf, 1.08 V, -40 C and 125 C, clocked at the bound of 5 ns high
+and 10 ns low, and each is the worst of the four rounded up to 0.1 ns. CLK low must let EVAL rise
+1 ns before RST falls and let KEN stay open until the slowest column latch has taken its KEY and
+MASK; CLK high must cover the slowest line's settling, the sizing's SUM-to-MID delay and 0.3 ns for
+the latch; the hold is KEN's fall to 10 % plus 0.5 ns. A ROM whose cycle passes the bound is refused
+with its figures, and nothing is written. The cycle goes into the report, the kept wire record
+(data/wiring/rom8x8.json), the array and ctrl benches, which run at it, and the Verilog.
+
+It also writes the array's LEF abstract, read from its GDS (build/views/lef, committed in lef/), and
+a behavioural Verilog model (build/views/verilog, committed in verilog/): KEY and MASK taken at CLK
+rising, each matching word's MATCH raised the stated CLK high later and cleared 0.5 ns after CLK
+falls, with x for a hold, a CLK low or a CLK high shorter than stated. doc/drivers.rst gives the drivers and ctrl,
 doc/array8x8.rst the floorplan, the array bench, the views and the figures.
 
 `isearchsizer.cli views --sizing DIR` reads m{bits}.toml and az{bits}.toml from DIR in place of
@@ -156,7 +168,8 @@ The layout of the repository is as follows.
                      (the sizer's model of one extracted word), montecarlo.py (per-sample table of mc runs)
                      compiler.py (ROM reading and drive sizing of `isearchsizer compile`), drive.py (loads,
                      the drive table and its runs), driver_benches.py (drivers and ctrl decks),
-                     array_bench.py (the array bench's search list, its deck and the standby deck)
+                     array_bench.py (the array bench's search list, its deck and the standby deck),
+                     cycle.py (the stated search cycle from the ctrl runs)
     isearchsizer/views/    lef (LEF abstract from a block's GDS), verilog (behavioural model of an array)
     isearchsizer/layout/   KLayout generators: bitcell, detector, latch, word, logic (the drivers and ctrl
                      from their gate groups), array (the tiler), rows, frame (row heights shared by detector
