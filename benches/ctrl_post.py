@@ -13,8 +13,9 @@ from word_post import PostError                           # noqa: E402
 
 SIGNALS  = ("clk", "rst", "phi", "eval", "evalb", "lat", "latb", "ken")
 LEVELS   = ("p10", "p50", "p90")
-LINE     = ("line_rise_p99", "line_fall_p01", "mask_take")
-OWN_NAME = re.compile(rf"(?:{'|'.join(SIGNALS)})_(?:rise|fall)_p\d0_\d+|line_(?:rise_p99|fall_p01)_\d+|mask_take_\d+|vdd_supply")
+LINE     = ("line_rise_p99", "line_fall_p01", "mask_take", "chain_rise_p90")
+OWN_NAME = re.compile(rf"(?:{'|'.join(SIGNALS)})_(?:rise|fall)_p\d0_\d+|line_(?:rise_p99|fall_p01)_\d+|mask_take_\d+|"
+                      rf"chain_rise_p90_\d+|vdd_supply")
 CLOCK    = "*> clock "
 
 
@@ -36,6 +37,8 @@ ORDERINGS = {
     "key_closed":        lambda t: min(_less(t, "ken_fall_p50", "phi_rise_p10"), _less(t, "line_fall_p01", "ken_rise_p50")),
     # the slowest column latch holds the MASK launched after the last CLK fall before KEN closes it
     "ken_takes_mask":    lambda t: _less(t, "mask_take", "ken_fall_p50"),
+    # RST stays low as CLK falls only once the delay chain has passed PHI's rise
+    "chain_before_fall": lambda t: _less(t, "chain_rise_p90", "clk_fall_p50"),
 }
 DELAYS = {
     "t_hold_ns":    lambda t: _less(t, "clk_rise_p50", "ken_fall_p50"),
@@ -44,6 +47,7 @@ DELAYS = {
     "t_line_ns":    lambda t: _less(t, "clk_rise_p50", "line_rise_p99"),
     "t_decide_ns":  lambda t: _less(t, "clk_fall_p50", "lat_fall_p50"),
     "t_ken_take_ns": lambda t: t["mask_take"] - t["clk_fall_p50"] + t["period"],
+    "t_chain_ns":   lambda t: _less(t, "clk_rise_p50", "chain_rise_p90"),
     # CLK low must hold EVAL's rise 1 ns ahead of RST falling after the next CLK rise, and leave KEN open
     # until the latch has taken its MASK; each margin moves one for one with CLK low
     "t_low_min_ns": lambda t: max(t["eval_rise_p90"] - t["clk_fall_p50"] + t["period"] + 1.0 - _less(t, "clk_rise_p50", "rst_fall_p90"),

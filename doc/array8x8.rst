@@ -34,8 +34,8 @@ MATCH lines leave on Metal2 past it.
 The compile also writes the array's LEF abstract (lef/carom_8x8.lef) and a behavioural Verilog
 model (verilog/carom_8x8.v), both committed with their generator (section 9).
 
-The drawing is 254.6 um by 108.8 um, 27 698 um2 or 433 um2 a bit (signoff runs of commits 1ca1b3d
-and 4b1eba9, figure carom_8x8.area_um2). The stretch row area_per_bit (2560 um2) is missed by more than ten
+The drawing is 253.5 um by 108.8 um, 27 571 um2 or 431 um2 a bit (signoff run of commit a3cb5a3,
+figure carom_8x8.area_um2; 27 698 um2 before carom_ctrl's EVAL hold became a long-channel inverter). The stretch row area_per_bit (2560 um2) is missed by more than ten
 times, mostly because the drivers' row is four times as wide as the words. The words alone take
 63.3 um by 82.2 um.
 
@@ -104,7 +104,8 @@ data/wiring/rom8x8.json).
    * - CLK high
      - 4.4 ns
      - CLK to the slowest line within 1 % (2.477 ns, ss, 125 C), the sizing's SUM-to-MID delay
-       (1.609 ns) and 0.3 ns for the latch
+       (1.609 ns) and 0.3 ns for the latch; the delay chain passes PHI's rise 2.838 ns after CLK
+       there
    * - CLK low
      - 4.3 ns
      - KEN open until the column latch holds its new MASK: 4.657 ns from CLK falling, less the
@@ -264,11 +265,11 @@ the array deck on the extracted array of 079bd19, outside CI).
 6 Figures
 =========
 
-``signoff sim signoff/carom.toml array drivers ctrl -j 7`` on the extracted array of commit
-1ca1b3d gave no wrong output at any of its 30 points (tt, ss, ff, sf and fs at 1.08 V and 1.32 V
-and -40, 27 and 125 C), and pattern_quick (tt, 1.08 V, 27 C) gave none. ``signoff run
-signoff/carom.toml`` on the same commit gave the same figures, and so did the signoff run of
-4b1eba9, whose list adds the energy search (search 20). The search times in ns are given
+``signoff run signoff/carom.toml`` on commit a3cb5a3, with the array on its stated cycle of 4.4 ns
+high and 4.3 ns low, gave no wrong output at any of its 30 points (tt, ss, ff, sf and fs at 1.08 V
+and 1.32 V and -40, 27 and 125 C), and pattern_quick (tt, 1.08 V, 27 C) gave none. The search
+times in ns are given in the following table. On the earlier cycle of 5 ns high and low, the runs
+of 1ca1b3d and 4b1eba9 gave the same counts and search times within 0.015 ns. The search times in ns are given
 in the following table.
 
 .. list-table::
@@ -282,40 +283,40 @@ in the following table.
      - 1.32 V, 27 C
      - 1.32 V, 125 C
    * - tt
-     - 2.514
-     - 2.358
-     - 2.324
-     - 1.511
-     - 1.526
-     - 1.627
+     - 2.520
+     - 2.363
+     - 2.330
+     - 1.515
+     - 1.527
+     - 1.625
    * - ss
-     - 3.320
-     - 3.052
-     - 2.904
-     - 1.764
-     - 1.799
-     - 1.898
+     - 3.333
+     - 3.059
+     - 2.909
+     - 1.775
+     - 1.802
+     - 1.903
    * - ff
-     - 1.982
-     - 1.894
-     - 1.970
-     - 1.253
-     - 1.293
-     - 1.453
+     - 1.986
+     - 1.898
+     - 1.975
+     - 1.258
+     - 1.299
+     - 1.459
    * - sf
-     - 3.800
-     - 3.208
-     - 3.391
-     - 1.840
-     - 1.799
-     - 2.063
+     - 3.806
+     - 3.213
+     - 3.395
+     - 1.854
+     - 1.796
+     - 2.070
    * - fs
-     - 2.224
-     - 2.157
-     - 2.151
-     - 1.390
-     - 1.428
-     - 1.535
+     - 2.233
+     - 2.163
+     - 2.153
+     - 1.395
+     - 1.431
+     - 1.530
 
 The largest SUM-to-SUM capacitance is 0.0128 fF, between rows 1 and 2, 3 and 4, and 5 and 6, which
 share a lower edge. At 84 fF on SUM it moves a D_H = 1 word by 0.16 mV beside a matching
@@ -465,7 +466,7 @@ than ss with its own wcs corner at the same point. Its cause was not studied.
 ============================================
 
 The energy, standby and minimum-supply figures are given in the following table, each from the
-signoff run of commit 4b1eba9 (``signoff run signoff/carom.toml``, eight cores), beside the hand
+signoff run of commit a3cb5a3 (``signoff run signoff/carom.toml``, eight cores), beside the hand
 count that a test holds it to.
 
 .. list-table::
@@ -477,15 +478,15 @@ count that a test holds it to.
      - Point
      - Hand count
    * - energy a word, energy search (energy)
-     - 0.4689 pJ
+     - 0.4650 pJ
      - 1 pJ
      - tt, 1.2 V, 27 C
-     - 0.4714 pJ
+     - 0.4733 pJ
    * - standby current a word (leakage)
-     - 1.521 nA
+     - 1.534 nA
      - 20 nA
      - tt, 1.2 V, 27 C
-     - 0.83 nA (6.67 nA for the array)
+     - 0.84 nA (6.74 nA for the array)
    * - lowest supply with no wrong output, carom_word8 (vmin, stretch)
      - 0.778 V, 0.877 V, 0.680 V
      - none
@@ -497,12 +498,12 @@ count that a test holds it to.
      - 27 C
      - none
 
-Of the energy search's 3126 fC, the supply delivered 2950 fC, CLK 70 fC and the sixteen KEY and
-MASK inputs 106 fC. tests/test_array_hand.py counts the charge of one cycle by part: the nine
-lines that rise (each plate at the unit capacitor of sizing/m8.toml and each line's extracted wire
-from data/wiring/rom8x8.json) 812 fC, the seven phase lines (the oxide capacitance of every gate
-on them and their extracted wire) 1339 fC, and every inner net of the drivers and carom_ctrl once
-at its gates' oxide capacitance 992 fC. Oxide capacitance over the full swing bounds the gate
+On 4b1eba9's earlier cycle, of the energy search's 3126 fC the supply delivered 2950 fC, CLK 70 fC
+and the sixteen KEY and MASK inputs 106 fC (0.4689 pJ a word). tests/test_array_hand.py counts
+the charge of one cycle by part: the nine lines that rise (each plate at the unit capacitor of
+sizing/m8.toml and each line's extracted wire from data/wiring/rom8x8.json) 808 fC, the seven phase
+lines (the oxide capacitance of every gate on them and their extracted wire) 1365 fC, and every
+inner net of the drivers and carom_ctrl once at its gates' oxide capacitance 982 fC (a3cb5a3). Oxide capacitance over the full swing bounds the gate
 charge from above, while junctions, crowbar current and the inputs are left out, and the two
 nearly cancel: the test holds the simulated energy between 0.7 and 1.4 times the count, so that a
 factor of 2 either way fails it.
@@ -516,7 +517,7 @@ ring by about 30 uA from step to step once the steps grew to 10 ns, and it write
 the end. tests/test_array_hand.py takes those nodes, counts the devices that are off (gate within
 0.15 V of the lower of source and drain) with more than VDD/2 across them, 186 of the 662, and
 multiplies each by the drain current of one device of its size, off at 1.2 V, tt, 27 C, from an
-ngspice run of the kit's model. That gives 6.67 nA against 12.17 nA simulated. The test holds the
+ngspice run of the kit's model. That gives 6.74 nA against 12.27 nA simulated (a3cb5a3). The test holds the
 two within a factor of 3; the gate and junction leakage of the on devices make up most of the
 rest. Outside the row's point, ``signoff sim signoff/carom.toml standby --at temp=-40,125`` on
 the views of 4b1eba9 gave 0.556 nA a word at -40 C and 44.6 nA at 125 C (tt, 1.2 V), so a block
@@ -540,15 +541,16 @@ carom_word4 and carom_word16 (tests/cases/word4.rom and word16.rom) and run at s
 ==================
 
 ``isearchsizer compile`` writes lef/carom_8x8.lef from the array's GDS. It is a CLASS BLOCK of
-254.64 um by 108.775 um with ORIGIN 1.8 0, because the VSS drop lies left of the driver row's
+253.47 um by 108.775 um with ORIGIN 1.8 0, because the VSS drop lies left of the driver row's
 origin. Each port's PIN holds the labelled pin shape on its metal (CLK, KEY and MASK on Metal4 at
 the bottom edge, MATCH on Metal2 at the right edge, VDD on Metal3 and VSS on Metal1), and an OBS on
 each of Metal1 to TopMetal1 covers every other piece of metal, so that a router reaches the pins
-only from outside the drawn wire. signoff's lef check passes it (signoff run of 4b1eba9), and
+only from outside the drawn wire. signoff's lef check passes it (signoff runs of 4b1eba9 and a3cb5a3), and
 tests/test_tiler.py passes the LEFs of rom16x8_mixed.rom and rom3x4.rom through the same check.
 
 verilog/carom_8x8.v is a behavioural model of the array, with the ports of the LEF and VDD and
-VSS under USE_POWER_PINS. Its timing parameters are given in the following table.
+VSS under USE_POWER_PINS. Its timing parameters are the stated cycle of section 3, as the following
+table gives.
 
 .. list-table::
    :header-rows: 1
@@ -557,9 +559,12 @@ VSS under USE_POWER_PINS. Its timing parameters are given in the following table
      - Default
      - Behaviour
    * - T_SEARCH
-     - 5.0 ns
-     - MATCH of each matching word rises this long after CLK rises: the specification's search
-       time, which every point of row search_time meets (3.80 ns worst)
+     - 4.4 ns
+     - MATCH of each matching word rises this long after CLK rises: the stated CLK high, which
+       every point of row search_time meets (3.81 ns worst)
+   * - T_LOW
+     - 4.3 ns
+     - a CLK low shorter than this makes every MATCH of the next search x
    * - T_HOLD
      - 1.0 ns
      - KEY and MASK are taken at CLK rising; a change within the hold makes every MATCH of that
@@ -570,6 +575,7 @@ VSS under USE_POWER_PINS. Its timing parameters are given in the following table
 
 A CLK that falls before T_SEARCH also gives x, because the circuit decides on LAT falling, which
 follows CLK. tests/test_verilog.py runs the array bench's search list, with its timing, through the
-model under Icarus Verilog for rom8x8, rom3x4 and rom16x8_mixed and compares every MATCH, before
-the search time, after CLK falls and before the next search, with rom.py. It also plants a key
-moved inside the hold and a CLK cut short, and fails when ``iverilog`` is not on PATH.
+model under Icarus Verilog for rom8x8, rom3x4, rom16x8_mixed and rom16x16_dontcare and compares
+every MATCH, before the search time, after CLK falls and before the next search, with rom.py. It
+also plants a key moved inside the hold, a CLK low shorter than stated and a CLK cut short, and it
+fails when ``iverilog`` is not on PATH.

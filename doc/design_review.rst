@@ -534,3 +534,54 @@ overshoot 0.9 to 2.2 mV), IR drop on the one VDD strap (about 1.5 mV at ff, 1.32
 one-sided straps depart from the plan's section 5.1 and are recorded here), VSS rise at the
 detectors (1/30 of it reaches the margin), RST at 10 % as the window's end, SUM's leakage over the
 long search (0.6 mV), and the neighbour case (words 1 to 6, each between two matching words).
+
+
+8 Repair of the compiled cycle
+==============================
+
+Case K1 of the plan's fourth review round was found by a run of a ROM that no test case held, not
+by a reader. Its repair states every ROM's cycle from its own ctrl runs (doc/array8x8.rst, section
+3). Rows C1 and C2 were found by those runs on tests/cases/rom16x16.rom. No design review was run
+for the repair, because it builds the cycle that the plan's section 5.2 already describes and
+changes only the inside of carom_ctrl. Each row gives the failing case, its severity, the fix and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - a 16-word, 16-bit ROM compiled clean, and its array bench on rom8x8's cycle of 5 ns high and
+       low gave 292 wrong outputs at ss, 1.08 V, -40 C: KEN opened 0.69 ns before CLK rose, and the
+       latches never took the new key (288 and 289 wrong outputs at ss and sf, 1.08 V, -40 C on
+       tests/cases/rom16x16.rom, ``signoff sim`` outside CI before the repair)
+     - high
+     - the compile states each ROM's least CLK high and low and its hold from four ctrl runs (ss
+       and sf, 1.08 V, -40 C and 125 C), refuses a ROM past 5 ns high or 10 ns low, and the array
+       bench, the ctrl bench and the Verilog run at the stated cycle; the ctrl bench changes the
+       latched driver's MASK every cycle and judges ken_takes_mask
+     - tests/test_cycle.py, tests/test_cycle_point.py (rom8x8's stated low passes its ctrl run and
+       5 % under it fails), tests/test_drive_post.py; fault ctrl_long_chain caught by
+       ctrl_order_violations (signoff run of a3cb5a3); the shapes of doc/array8x8.rst, section 11
+   * - C1
+     - EVAL was held low past PHI's fall by five short inverters, 0.4 ns at ss, 1.08 V, -40 C; the
+       16x16 array's EVALB (548 fF at drive 16) turned back before 90 %, and the ctrl bench's
+       measures failed
+     - medium
+     - the first of three hold inverters is long-channel, so that EVAL stays low for more than the
+       0.5 ns in which every phase settles
+     - the ctrl runs of the three shapes of doc/array8x8.rst, section 11, at all 20 points
+   * - C2
+     - RST = !(CLK | PHI through the delay chain) rose for a moment as CLK fell when the chain had
+       not yet passed PHI's rise: the 16x16 array, clocked 3.9 ns high, had RST at 10 % 0.44 ns
+       after CLK fell at ss, 1.08 V, 125 C (two pairs of 1.5 ns), with PHI and the lines still high
+     - high
+     - the ctrl bench judges chain_before_fall, and the stated CLK high covers the chain's passing
+       of PHI's rise
+     - tests/test_drive_post.py (the chain just before and just after CLK falls), tests/test_cycle.py
+       (CLK high set by the chain), the 16x16 ctrl runs

@@ -207,7 +207,11 @@ cycle (doc/array8x8.rst, section 3), with the slowest line on its own driver fro
 and KEN. That driver's MASK changes in every cycle, 50 ps after CLK falls, so that its latch must
 take a new value in each KEN window. It prints each ordering as a margin in ns (negative when
 violated) and counts the violations. The ordering ken_takes_mask requires the latch's output to be
-within 10 % of its new level before KEN falls to 50 % after the next CLK rise. The deck runs at a
+within 10 % of its new level before KEN falls to 50 % after the next CLK rise, and chain_before_fall
+requires the delay chain's output (spd, PHI through the chain) to reach 90 % before CLK falls to
+50 %, because RST = !(CLK | spd) would otherwise rise for a moment while PHI and the lines are
+still high. A 16-word, 16-bit array with two delay pairs, clocked 3.9 ns high, gave that glitch at
+ss, 1.08 V, 125 C, where the chain's pair takes 1.5 ns. The deck runs at a
 charge tolerance of 0.1 fC, because at the default of 10 fC a MASK edge 25 ps after CLK's fall left
 the step at 1e-23 s on the next CLK rise (ss, 1.08 V, -40 C), and the latch's charges are a few fC.
 The figures below, up to section 4, were taken at the earlier cycle of 10 ns at half duty, before

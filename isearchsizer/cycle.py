@@ -18,6 +18,9 @@ POINTS   = (("ss", -40), ("ss", 125), ("sf", -40), ("sf", 125))   # the slowest 
 STEP_PS  = 100          # the stated times are rounded up to this
 LATCH_NS = 0.3          # MID to MATCH at 90 % through the latch, with room
 HOLD_GUARD_NS = 0.5     # KEN's spread along the driver row, which the ctrl bench's lumped load leaves out (review H1)
+CHECK_PASSES = 5        # runs at the stated cycle, each raising it a step where a point is not clean
+LOW_ORDERINGS  = ("ken_takes_mask", "eval_before_rst")
+HIGH_ORDERINGS = ("chain_before_fall",)
 MAX_HIGH_NS = 5.0       # the specification's search time
 MAX_LOW_NS  = 10.0
 # The runs that measure the cycle are clocked at the bound, so that every ROM within it runs unhurried there
@@ -66,14 +69,37 @@ def _up(value_ns):
 
 def stated(points, sum_to_mid_ns):
     """The cycle from each point's ctrl figures: CLK low for EVAL and KEN, CLK high for the slowest line and the
-    detector, and the hold for KEN to shut, each at its worst point and rounded up."""
+    detector and for the delay chain to pass PHI's rise, and the hold for KEN to shut, each at its worst point
+    and rounded up."""
     if not points:
         raise CycleError("no ctrl run to state a cycle from")
     worst = lambda name: max(figures[name] for figures in points.values())
-    high = _up(worst("t_line_ns") + sum_to_mid_ns + LATCH_NS)
+    high = _up(max(worst("t_line_ns") + sum_to_mid_ns + LATCH_NS, worst("t_chain_ns")))
     low = _up(worst("t_low_min_ns"))
     hold = _up(worst("t_ken_shut_ns") + HOLD_GUARD_NS)
     return Cycle(high, low, hold, points)
+
+
+def checked(cycle, run_at):
+    """The cycle raised a step at a time until the ctrl runs clean at every point when clocked at it.
+
+    A margin measured on the unhurried cycle moves one for one with CLK low or high only as long as the
+    edges of one cycle leave the next alone; a shorter cycle can move them by tens of ps. run_at(cycle)
+    gives {point: future of (margins, delays, violations)}."""
+    for _ in range(CHECK_PASSES):
+        faults = {point: future.result()[2] for point, future in run_at(cycle).items()}
+        names = {line.split(":", 1)[1].split()[0] for lines in faults.values() for line in lines}
+        if not names:
+            return cycle
+        others = names - set(LOW_ORDERINGS) - set(HIGH_ORDERINGS)
+        if others:
+            point, lines = next((point, lines) for point, lines in faults.items() if lines)
+            raise CycleError(f"at its stated cycle, CLK high {cycle.high_ps / 1000:g} ns and low {cycle.low_ps / 1000:g} ns, "
+                             f"the ctrl run at {point} C breaks an ordering that no cycle mends: {lines[0]}")
+        cycle = Cycle(cycle.high_ps + STEP_PS * bool(names & set(HIGH_ORDERINGS)),
+                      cycle.low_ps + STEP_PS * bool(names & set(LOW_ORDERINGS)), cycle.hold_ps, cycle.points)
+    raise CycleError(f"the ctrl runs were not clean at the stated cycle after {CHECK_PASSES} steps, at CLK high "
+                     f"{cycle.high_ps / 1000:g} ns and low {cycle.low_ps / 1000:g} ns")
 
 
 def within_bound(cycle):
@@ -135,11 +161,14 @@ def measure(compiled, rom_path, signoff, key, writer, work=None):
             futures = {f"{process} {temp}": pool.submit(run_point, compiled, rom_path, folder, netlists, process, temp)
                        for process, temp in POINTS}
             points = {point: future.result() for point, future in futures.items()}
+            cycle = checked(stated(points, float(compiled.sizing["predicted"]["sum_to_mid_ns"])),
+                            lambda trial: {f"{process} {temp}": pool.submit(ctrl_run, compiled, rom_path, folder, netlists,
+                                                                           process, temp, trial.high_ps, trial.low_ps)
+                                           for process, temp in POINTS})
     except (settle.ExtractError, characterise.CharacteriseError) as error:
         raise CycleError(str(error)) from None
     finally:
         shutil.rmtree(folder, ignore_errors=True)
-    cycle = stated(points, float(compiled.sizing["predicted"]["sum_to_mid_ns"]))
     partial = kept.with_suffix(f".{os.getpid()}")
     partial.write_text(json.dumps(cycle.record(), sort_keys=True, indent=1))
     os.replace(partial, kept)

@@ -205,6 +205,8 @@ def ctrl_deck(rom_path, compiled, high_ps=None, low_ps=None):
                     lines.append(f"meas tran {signal}_{edge}_{level}_{cycle} when v({signal})=$&{level} {edge}=1 td={ns(origin)}")
         lines += [f"meas tran line_rise_p99_{cycle} when v(line)=$&p99 rise=1 td={ns(start)}",
                   f"meas tran line_fall_p01_{cycle} when v(line)=$&p01 fall=1 td={ns(start + high_ps)}"]
+        # RST = !(CLK | PHI through the chain): the chain must have passed PHI's rise before CLK falls
+        lines.append(f"meas tran chain_rise_p90_{cycle} when v(xctrl.spd)=$&p90 rise=1 td={ns(start)}")
         # the latch has taken its new MASK once its output is within 10 % of the new level
         taken = "p90 rise" if cycle % 2 else "p10 fall"
         level, edge = taken.split()

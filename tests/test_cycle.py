@@ -5,7 +5,7 @@ import pytest
 
 from isearchsizer import cycle
 
-FIGURES = {"t_line_ns": 2.0, "t_low_min_ns": 3.0, "t_ken_shut_ns": 0.4}
+FIGURES = {"t_line_ns": 2.0, "t_low_min_ns": 3.0, "t_ken_shut_ns": 0.4, "t_chain_ns": 2.5}
 
 
 def points(**changes):
@@ -27,6 +27,12 @@ def test_the_worst_point_counts_in_either_order(first):
     if first:
         found = dict(reversed(list(found.items())))
     assert cycle.stated(found, 1.0).low_ps == 4300
+
+
+@pytest.mark.parametrize("chain, high", [(4.0, 4300), (4.55, 4600)], ids=["line_sets_it", "chain_sets_it"])
+def test_clk_high_covers_the_line_and_the_delay_chain(chain, high):
+    # the line (2.0 ns), SUM to MID (2.0 ns) and the latch (0.3 ns) give 4.3 ns
+    assert cycle.stated(points(t_chain_ns=chain), 2.0).high_ps == high
 
 
 def test_a_time_on_the_step_is_not_rounded_up():
@@ -56,3 +62,51 @@ def test_no_run_and_a_garbled_record_are_refused():
     with pytest.raises(cycle.CycleError):
         cycle.from_record({"high_ps": 4400, "low_ps": "x", "hold_ps": 1000})
     assert cycle.from_record({"high_ps": 4400, "low_ps": 4300, "hold_ps": 1000}).period_ps == 8700
+
+
+# ------------------------------------------------------------------------------
+# Runs at the stated cycle
+# ------------------------------------------------------------------------------
+def runs(*rounds):
+    """run_at for checked(): each call answers the next round, {point: violation lines}; the cycles tried are kept."""
+    from concurrent.futures import Future
+    tried, answers = [], iter(rounds)
+
+    def run_at(trial):
+        tried.append((trial.high_ps, trial.low_ps))
+        found = {}
+        for point, lines in next(answers).items():
+            future = Future()
+            future.set_result(({}, {}, lines))
+            found[point] = future
+        return found
+    return run_at, tried
+
+
+START = cycle.Cycle(4400, 4300, 1000)
+
+
+def test_a_clean_cycle_is_kept():
+    run_at, tried = runs({"ss 125": [], "sf 125": []})
+    assert cycle.checked(START, run_at) == START and tried == [(4400, 4300)]
+
+
+@pytest.mark.parametrize("ordering, raised", [("ken_takes_mask", (4400, 4400)), ("eval_before_rst", (4400, 4400)),
+                                              ("chain_before_fall", (4500, 4300))])
+def test_each_ordering_raises_its_own_half_of_the_cycle(ordering, raised):
+    run_at, tried = runs({"ss 125": [f"cycle 2: {ordering} by 33.5 ps"], "sf 125": []}, {"ss 125": [], "sf 125": []})
+    found = cycle.checked(START, run_at)
+    assert (found.high_ps, found.low_ps) == raised and tried == [(4400, 4300), raised]
+
+
+def test_an_ordering_that_no_cycle_mends_is_refused():
+    run_at, _ = runs({"ss 125": [], "sf 125": ["cycle 1: lines_before_rst by 2041.9 ps"]})
+    with pytest.raises(cycle.CycleError, match="lines_before_rst"):
+        cycle.checked(START, run_at)
+
+
+def test_a_cycle_never_clean_is_refused():
+    run_at, tried = runs(*[{"ss 125": ["cycle 1: ken_takes_mask by 5.0 ps"]}] * cycle.CHECK_PASSES)
+    with pytest.raises(cycle.CycleError, match="not clean"):
+        cycle.checked(START, run_at)
+    assert len(tried) == cycle.CHECK_PASSES

@@ -26,7 +26,7 @@ CROSSINGS = {
     "eval_rise": (-3.3, -3.25, -3.2), "eval_fall": (5.5, 5.45, 5.4),
     "evalb_rise": (5.42, 5.47, 5.52), "evalb_fall": (-3.2, -3.25, -3.3),
     "ken_rise": (6.6, 6.65, 6.7), "ken_fall": (0.2, 0.15, 0.1),
-    "line_rise_p99": 1.5, "line_fall_p01": 6.3, "mask_take": -2.0,
+    "line_rise_p99": 1.5, "line_fall_p01": 6.3, "mask_take": -2.0, "chain_rise_p90": 2.5,
 }
 PERIOD_PS = 10000
 
@@ -100,6 +100,15 @@ def test_ctrl_ken_closing_just_after_and_before_the_latch_takes_its_mask(tmp_pat
     assert figures["margin_ken_takes_mask_ns"] == pytest.approx(-shift, abs=1e-4)
 
 
+@pytest.mark.parametrize("shift, violations", [(-0.001, 0), (0.001, 1)], ids=["in_time", "too_late"])
+def test_ctrl_chain_passing_phi_just_before_and_after_clk_falls(tmp_path, ctrl_deck, capsys, shift, violations):
+    values = ctrl_values({("chain_rise_p90", 2): CROSSINGS["clk_fall"][1] + shift})
+    status, figures = run_ctrl(tmp_path, ctrl_deck, values, capsys)
+    assert status == 0 and figures["order_violations"] == violations
+    assert figures["margin_chain_before_fall_ns"] == pytest.approx(-shift, abs=1e-4)
+    assert figures["t_chain_ns"] == pytest.approx(5.0 + shift, abs=1e-4)
+
+
 def test_ctrl_least_clk_low_is_set_by_the_later_of_eval_and_ken(tmp_path, ctrl_deck, capsys):
     # CLK low is 5 ns: KEN closes 2.15 ns after the latch, EVAL's rule leaves 2.6 ns
     status, figures = run_ctrl(tmp_path, ctrl_deck, ctrl_values(), capsys)
@@ -116,7 +125,7 @@ def test_ctrl_lines_after_rst_counted(tmp_path, ctrl_deck, capsys):
     assert status == 0 and figures["order_violations"] == 1
 
 
-@pytest.mark.parametrize("drop", ["rst_rise_p10_2", "line_fall_p01_1", "ken_fall_p50_1", "mask_take_2"])
+@pytest.mark.parametrize("drop", ["rst_rise_p10_2", "line_fall_p01_1", "ken_fall_p50_1", "mask_take_2", "chain_rise_p90_1"])
 def test_ctrl_missing_edge_fails(tmp_path, ctrl_deck, capsys, drop):
     status, _ = run_ctrl(tmp_path, ctrl_deck, ctrl_values(), capsys, drop=drop)
     assert status == 2

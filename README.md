@@ -131,7 +131,7 @@ the slowest line's driver, at ss and sf, 1.08 V, -40 C and 125 C, clocked at the
 and 10 ns low, and each is the worst of the four rounded up to 0.1 ns. CLK low must let EVAL rise
 1 ns before RST falls and let KEN stay open until the slowest column latch has taken its KEY and
 MASK; CLK high must cover the slowest line's settling, the sizing's SUM-to-MID delay and 0.3 ns for
-the latch; the hold is KEN's fall to 10 % plus 0.5 ns. A ROM whose cycle passes the bound is refused
+the latch, and the delay chain's passing of PHI's rise; the hold is KEN's fall to 10 % plus 0.5 ns. A ROM whose cycle passes the bound is refused
 with its figures, and nothing is written. The cycle goes into the report, the kept wire record
 (data/wiring/rom8x8.json), the array and ctrl benches, which run at it, and the Verilog.
 
