@@ -579,3 +579,53 @@ model under Icarus Verilog for rom8x8, rom3x4, rom16x8_mixed and rom16x16_dontca
 every MATCH, before the search time, after CLK falls and before the next search, with rom.py. It
 also plants a key moved inside the hold, a CLK low shorter than stated and a CLK cut short, and it
 fails when ``iverilog`` is not on PATH.
+
+
+11 Other shapes
+===============
+
+rom8x8 is the array that CI signs off. Three other ROMs were compiled and run outside CI on commit
+7d2c923, each array bench on its own stated cycle and its own extracted array, with the ctrl bench
+on its phase loads at the 20 points of rows ctrl_order_violations and ctrl_order_extremes (``signoff
+sim`` on a scratch configuration of each compile's cells). tests/cases/rom16x16.rom holds 16 words of
+16 bits, the widest width that has a committed sizing, with a don't-care in every other word. The
+stated cycles are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ROM
+     - CLK high
+     - CLK low
+     - Hold
+     - Ctrl violations (20 points)
+   * - rom3x4 (3 words of 4 bits)
+     - 4.2 ns
+     - 4.2 ns
+     - 1.1 ns
+     - 0
+   * - rom16x8_mixed (16 words of 8 bits)
+     - 4.7 ns
+     - 6.2 ns
+     - 1.0 ns
+     - 0
+   * - rom16x16 (16 words of 16 bits)
+     - 4.8 ns
+     - 6.3 ns
+     - 1.1 ns
+     - 0
+
+The CLK low of the two 16-word arrays passes the 5 ns of the earlier bench cycle, because their
+heavier PHI and delay chain raise RST later after CLK falls. rom16x8_mixed's CLK high was raised
+one step by the check at the stated cycle: clocked 4.6 ns high, its delay chain passed PHI's rise
+33.5 ps after CLK fell at ss, 1.08 V, 125 C. The array benches gave the figures in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ROM
+     - Point
+     - Wrong outputs
+     - Search time
+     - MATCH hold after CLK falls

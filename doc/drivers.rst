@@ -282,8 +282,8 @@ series. The search time row of the array will judge the whole chain.
 
 Three faults guard the fixes of the design reviews (doc/design_review.rst, sections 6 and 8), each a
 patch under tests/faults/ that signoff's faults check applies to a copy and builds with ``make views
-benches``. ctrl_no_wait raises RST from PHI without the delay chain and must fail
-ctrl_order_violations. key_latch_open holds the KEY latch open and must fail drv_latch_errors.
+benches``. ctrl_no_wait feeds RST's gate from PHI in place of the delay chain's output and must
+fail ctrl_order_violations; the chain stays drawn, because the ctrl bench probes its output. key_latch_open holds the KEY latch open and must fail drv_latch_errors.
 ctrl_long_chain draws carom_ctrl with twice the delay pairs that the compile chose, while the cycle
 stays the one stated for the chain as chosen (the build takes the cycle kept for the drawing's key),
 and must fail ctrl_order_violations.

@@ -157,7 +157,7 @@ def measure(compiled, rom_path, signoff, key, writer, work=None):
         settle.draw_and_extract_library(library, folder, "the compiled array's ctrl and drivers",
                                         f"{compiled.rom.path}, for its cycle", signoff, writer, also=parts)
         netlists = [str((folder / "extracted" / f"{name}.spice").resolve()) for name in parts]
-        with ThreadPoolExecutor(max_workers=min(len(POINTS), os.cpu_count() or 1)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(POINTS), len(os.sched_getaffinity(0)))) as pool:
             futures = {f"{process} {temp}": pool.submit(run_point, compiled, rom_path, folder, netlists, process, temp)
                        for process, temp in POINTS}
             points = {point: future.result() for point, future in futures.items()}

@@ -279,7 +279,7 @@ def test_wire_past_the_largest_drive_is_refused_naming_the_drawn_array(tmp_path,
 
 def test_a_rom_whose_cycle_passes_the_bound_is_refused(tmp_path, capsys, monkeypatch):
     from isearchsizer import cycle
-    # rom3x4 states a CLK low of about 4.2 ns; under a bound of 2 ns it must be refused
+    # rom8x8's kept cycle has a CLK low of 4.3 ns; under a bound of 2 ns it must be refused
     monkeypatch.setattr(cycle, "MAX_LOW_NS", 2.0)
-    message = refused(ROOT / "tests" / "cases" / "rom3x4.rom", tmp_path, capsys)
+    message = refused(ROOT / "tests" / "cases" / "rom8x8.rom", tmp_path, capsys)
     assert "passes the bound of 5 ns high and 2 ns low" in message
