@@ -629,3 +629,58 @@ table.
      - Wrong outputs
      - Search time
      - MATCH hold after CLK falls
+   * - rom3x4
+     - ss, 1.08 V, -40 C
+     - 0
+     - 2.720 ns
+     - 2.772 ns
+   * - rom3x4
+     - sf, 1.08 V, -40 C
+     - 0
+     - 2.278 ns
+     - 2.265 ns
+   * - rom3x4
+     - ff, 1.32 V, 125 C
+     - 0
+     - 1.096 ns
+     - 1.668 ns
+   * - rom16x8_mixed
+     - ss, 1.08 V, -40 C
+     - 0
+     - 3.365 ns
+     - 4.167 ns
+   * - rom16x8_mixed
+     - sf, 1.08 V, -40 C
+     - 0
+     - 3.852 ns
+     - 3.504 ns
+   * - rom16x8_mixed
+     - ff, 1.32 V, 125 C
+     - 0
+     - 1.460 ns
+     - 2.970 ns
+   * - rom16x16
+     - ss, 1.08 V, -40 C
+     - 0
+     - 4.049 ns
+     - 4.322 ns
+   * - rom16x16
+     - sf, 1.08 V, -40 C
+     - 289 (every match missed)
+     - none
+     - none
+   * - rom16x16
+     - ff, 1.32 V, 125 C
+     - 0
+     - 1.834 ns
+     - 3.024 ns
+
+The two ss and sf runs of rom16x16 were stopped by ``signoff sim`` after about ten minutes without
+output, for a reason that was not found, and were run again in ngspice on the same run decks and
+extracted netlists (13 minutes each, outside signoff; the figures are array_post.py's on their
+waveforms). At sf, 1.08 V, -40 C every matching 16-bit word misses its match: the first search's
+matching word has SUM at 0.545 V as LAT falls, 5 mV over VDD/2, while the fixed trip sits some
+30 mV higher at sf (plan, section 2.4). The keys were taken, so this is not the cycle's fault but
+the 16-bit fixed-trip word's, whose match-side margin the extracted carom_word16 also gives
+negative at sf, 1.2 V. The sizer still serves 16 bits, and the miss stands in signoff/pending
+under sizer:sizing:m16_sf until the sizer's served range is repaired.
