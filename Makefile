@@ -21,7 +21,7 @@ WIDTH_BENCHES := agree4:4 agree8:8 agree16:16 mc16:16
 ARRAY_BENCHES := drivers ctrl array standby
 OUT      ?= $(BUILT)/sizing
 
-.PHONY: compile views array benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
+.PHONY: compile views word-views array benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
 
 compile: views benches sizing
 
@@ -38,6 +38,10 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli compile $(ARRAY) --fresh --wiring-out $(BUILT)/wiring/$(notdir $(ARRAY:.rom=.json)) \
 		--spice $(BUILT)/spice --gds build/gds --lef $(BUILT)/lef --verilog $(BUILT)/verilog
+	$(MAKE) --no-print-directory word-views
+
+# The words' views alone, as the sizer fault builds them: its row runs a word, not the array
+word-views: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli views --rom $(ROM) --spice $(BUILT)/spice
 	for width in $(WIDTHS); do \
 		$(PYTHON) -m isearchsizer.cli views --bench-view --rom tests/cases/word$$width.rom --spice $(BUILT)/spice || exit 1; \

@@ -262,13 +262,14 @@ def main(argv=None):
     parser.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS,
                         help="the array's LEF is read from its GDS, so lef needs gds")
     parser.add_argument("--fresh", action="store_true", help="extract the drawn array even where data/wiring keeps its wire")
+    parser.add_argument("--kept", default=None, help="folder of kept wire records in place of data/wiring")
     parser.add_argument("--wiring-out", default=None, help="write the settled wire here, as data/wiring keeps it")
     args = parser.parse_args(argv)
     if "lef" in args.views and "gds" not in args.views:
         parser.error("--views lef needs gds: the LEF is read from the array's GDS")
 
     try:
-        compiled = compile_rom(args.rom, args.sizing, fresh=args.fresh)
+        compiled = compile_rom(args.rom, args.sizing, fresh=args.fresh, kept=args.kept)
     except (rom.RomError, drive.TableError) as error:
         print(f"isearchsizer compile: {error}; nothing written", file=sys.stderr)
         return 1

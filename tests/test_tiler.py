@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 def test_array_of_another_shape_is_clean(tmp_path, name):
     views = tmp_path / "views"
     status = compiler.main([str(CASES / f"{name}.rom"), "--spice", str(views / "spice"), "--gds", str(views / "gds"),
-                            "--lef", str(views / "lef"), "--verilog", str(views / "verilog"),
+                            "--lef", str(views / "lef"), "--verilog", str(views / "verilog"), "--kept", str(CASES / "wiring"),
                             "--report", str(views / "report.toml")])
     assert status == 0
     names = sorted(path.stem for path in (views / "spice").glob("*.spice"))

@@ -81,6 +81,7 @@ The make targets are listed in the following table.
 |--------|------|
 | compile | views, benches and sizing |
 | views | the compile of ARRAY (tests/cases/rom8x8.rom) with a fresh extraction of its drawn array, its LEF and Verilog under build/views/lef and build/views/verilog, then build/views/spice/{cell}.spice and build/gds/{cell}.gds from sizing/m8.toml and the ROM word, the autozeroed cells from sizing/az8.toml when it exists, and the bench views of carom_word4 and carom_word16 |
+| word-views | the words' views of `views` alone, without the array, as the sizer fault builds them |
 | array | the compile of ARRAY on the wire kept in data/wiring, and its array bench, as the array faults build them |
 | benches | build/views/benches/*.sp: word, mc, vmin, wordenergy and wordstandby of the fixed-trip word, and azword, azmc, azwake, azenergy, azstandby, azref_early and azref_late of the autozeroed word, from the ROM word; agree4, agree8, agree16 and mc16 from tests/cases/word{4,8,16}.rom; drivers, ctrl, array and standby from the compile of ARRAY (tests/cases/rom8x8.rom) |
 | sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), m32.toml marked infeasible with its report, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time; each settles on its own candidate word's extraction under build/sizing; `make size-m8 OUT=sizing` writes one into sizing/ |
@@ -123,7 +124,8 @@ again on the extracted wire of the drawn array (`signoff extract`) until a pass 
 that it extracted, at most four passes; extractions are kept under build/views/compile/wiring by
 the drawing they belong to. `--fresh --wiring-out FILE` writes the settled wire, which
 data/wiring/rom8x8.json keeps for rom8x8, so that `make array` and the array faults build without
-extracting their planted layouts.
+extracting their planted layouts. `--kept DIR` reads such records from DIR in place of data/wiring;
+tests/cases/wiring keeps those of rom3x4 and rom16x8_mixed for the tiler's test.
 
 Each compile states its array's search cycle: the least CLK high and CLK low and the KEY and MASK
 hold after CLK rising. They come from four runs of the ctrl bench on the extracted carom_ctrl and
