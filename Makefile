@@ -20,10 +20,19 @@ WIDTH_BENCHES := agree4:4 agree8:8 agree16:16 mc16:16
 # Benches of the array's drivers and ctrl, written from the compile of ARRAY
 ARRAY_BENCHES := drivers ctrl array standby
 OUT      ?= $(BUILT)/sizing
+# A sub-make under `make compile` takes its slots from the job server; one started alone takes JOBS
+SHARED_JOBS = $(if $(findstring jobserver,$(MAKEFLAGS)),,-j$(JOBS))
 
-.PHONY: compile views word-views array benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
+.PHONY: compile views-benches views word-views array benches first-cut characterise drive-table sizing update test pytest pytest-extracted rules signoff mc500 clean
 
-compile: views benches sizing
+# The views and benches of the array and words share no file with the sizings, so the two chains run side by side
+# under one job server: the compile's single-threaded drawing and extraction fill the cores that the sizings leave.
+compile: $(VENV)/installed
+	$(MAKE) --no-print-directory -j$(JOBS) views-benches sizing
+
+views-benches: $(VENV)/installed
+	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory benches
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -71,7 +80,7 @@ SIZINGS := $(SIZED:%=size-m%) $(UNSERVED:%=unserved-m%) size-az8
 
 sizing: $(VENV)/installed
 	rm -rf $(BUILT)/sizing
-	$(MAKE) --no-print-directory -j$(JOBS) $(SIZINGS)
+	$(MAKE) --no-print-directory $(SHARED_JOBS) $(SIZINGS)
 
 size-m%: $(VENV)/installed
 	$(PYTHON) -m isearchsizer.cli size --bits $* --vdd $(SUPPLY) --target $(TARGET) --out $(OUT) > /dev/null

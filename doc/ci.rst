@@ -172,3 +172,27 @@ was not found. The slower run leaves 9 minutes of the hour, which the energy, st
 benches of the next step must fit in. On the eight cores of this
 machine, without taskset, a clean clone of f3d24d7 (which differs from 37add0f in a refusal path of
 the compiler, its tests and documents) took 802 s: pytest 80 s, spec 452 s and faults 118 s.
+
+8 With the array's views, energy, standby, vmin and stated cycle
+================================================================
+
+The spec rows add the array bench at tt, 1.2 V, 27 C for row energy (32 array runs in all, each
+with the energy search added to its list), the standby bench of the array, and the vmin bench at
+five corners (seven word-bench passes each). The compile of rom8x8 in ``make views`` now also
+extracts carom_ctrl and the drivers and runs eight ctrl decks for the stated cycle, and the faults
+check adds ctrl_long_chain (15 entries). ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a
+clean clone of 1960d61, with nothing else running, took 4275 s: set-up 321 s, pytest 563 s, drc,
+lvs and pex 24 s each, spec 2840 s, faults 510 s and the tests after signoff 37 s. The array runs
+took 3359 of the spec stage's thread-seconds, 108 s a run on average over their 31 points (83 s at
+tt, 1.2 V, run alone). An earlier clean clone, 3ca42c4, took 4164 s while other simulations shared
+the machine.
+
+That is over the hour, so three things were changed at 2653ca1, none of them a row, point, sample or
+fault. The array deck runs on KLU, which ran the tt point in 77.4 s against 82.7 s with the same
+figures to the last printed digit (the run's deck of 1960d61, once each, outside CI); a 200 ps step
+gave no gain and moved the search time by 0.06 ns, and KLU ran the mc16 and ctrl decks 5 to 7 %
+slower, so they keep the default solver. The tiler's test compiles its two ROMs from wire records
+kept in tests/cases/wiring, in place of extracting them and running their ctrl decks, which had
+made pytest four times longer. The sizer fault builds the word views alone (``make word-views``),
+because its row runs a word, and a new m = 8 sizing otherwise made the build extract the array and
+state its cycle again.

@@ -56,6 +56,17 @@ def number(path, line, row, name):
     return value
 
 
+def numbers(path, line, row, names):
+    """number() of each column, with one pass for a clean row: the charge table holds near a million values."""
+    try:
+        values = [float(row[name]) for name in names]
+    except ValueError:
+        values = None
+    if values is None or not all(map(math.isfinite, values)):
+        return [number(path, line, row, name) for name in names]
+    return values
+
+
 def condition_of(path, line, row):
     return Condition(row["mos"], number(path, line, row, "vdd_v"), number(path, line, row, "temp_c"))
 
@@ -131,7 +142,7 @@ def pair_curves(path, rows, key_of, volts_of, columns):
     gates, mids = {}, {}
     for line, row in rows:
         key = key_of(line, row)
-        values = [number(path, line, row, name) for name in columns]
+        values = numbers(path, line, row, columns)
         if row["quantity"] == "q_fc":
             target, values, label = gates, [value * 1e-15 for value in values], "Q_g"
         elif row["quantity"] == "mid_v":
