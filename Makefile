@@ -11,8 +11,8 @@ SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 TARGET   ?= 4
 SUPPLY   ?= 1.08
-SIZED    := 4 8 16
-UNSERVED := 32
+SIZED    := 4 8
+UNSERVED := 16 32
 BUILT    := build/views
 BENCHES  := word mc vmin wordenergy wordstandby azword azmc azwake azenergy azstandby azref_early azref_late
 # Benches of one width each, written from tests/cases/word{width}.rom: bench:width

@@ -682,5 +682,7 @@ waveforms). At sf, 1.08 V, -40 C every matching 16-bit word misses its match: th
 matching word has SUM at 0.545 V as LAT falls, 5 mV over VDD/2, while the fixed trip sits some
 30 mV higher at sf (plan, section 2.4). The keys were taken, so this is not the cycle's fault but
 the 16-bit fixed-trip word's, whose match-side margin the extracted carom_word16 also gives
-negative at sf, 1.2 V. The sizer still serves 16 bits, and the miss stands in signoff/pending
-under sizer:sizing:m16_sf until the sizer's served range is repaired.
+negative at sf, 1.2 V. Since the sizer judges the skewed corners (doc/sizer.rst, section 6), the
+fixed trip no longer serves 16 bits at 1.08 V (-14.5 mV at fs/wcs) and ``isearchsizer compile``
+refuses 16-bit ROMs, so the miss of signoff/pending row sizer:sizing:m16_sf is closed by refusal;
+the figures above were made on the sizing of a3cb5a3.

@@ -585,3 +585,65 @@ the test or run that covers it.
        of PHI's rise
      - tests/test_drive_post.py (the chain just before and just after CLK falls), tests/test_cycle.py
        (CLK high set by the chain), the 16x16 ctrl runs
+
+9 Agreement as drawn and the served range
+=========================================
+
+The sizer's second agreement attempt worked the fourth round's cases G1, G3, G4 and G5 of the plan's
+review, and two cases that its own runs found. The figures name the signoff run of the working tree
+on six cores that preceded the commit that closes these rows (its figures are in doc/sizer.rst,
+section 5.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - G1
+     - a budget at one width and corner cannot separate the error's terms
+     - medium
+     - not built in this step: the probes (injection, held-lines phi_F, DC trip at sf and fs, the
+       ramp with and without the latch and at three rates, the history spread) and their fit as a
+       constant plus a share of the trip offset are still to be run; issue 24 stays open for them
+     - none yet
+   * - G3
+     - near a skewed corner's zero margin the agreement grows without bound, and a width whose
+       fixed trip fails there without mismatch was called served
+     - high
+     - a fixed-trip width whose margin is at or below zero at any skewed point (sf and fs with each
+       cap corner, every supply from the sizing's up and every temperature) is infeasible for the
+       fixed trip and pointed to ``--detector autozero``; the sizer tries larger units before it
+       refuses; m = 16 at 1.08 V is now refused (-14.5 mV at fs/wcs) and 16-bit ROMs with it
+     - tests/test_skewed.py (zero refused, 0.01 mV served, both orders), tests/test_agree_post.py
+       (each side), tests/test_sizer.py (widest width 8 with ideal parts, 9 refused),
+       tests/test_compiler.py (16-bit ROM refused)
+   * - G4
+     - equations (4) and (5) carried Q_inj with opposite meanings
+     - medium
+     - the model's sign was already the plan's revised one (charge taken from SUM); the pytest that
+       places a known charge on SUM and the injection probe on the extracted word are not built yet
+     - none yet
+   * - G5
+     - two budget probes did not measure what they were assigned
+     - medium
+     - not built in this step (the three-rate fit and the latch ramp belong to the budget of G1)
+     - none yet
+   * - D1
+     - with the skewed corners at each cap corner, the 8-bit word at the least unit side that meets
+       the target (1.94 um, the committed sizing) keeps -2.0 mV at fs/wcs, 1.08 V, 27 C
+     - high
+     - the sizer raises the unit side to 2.895 um (C_1 13.03 fF), where the least skewed margin is
+       0.01 mV; margin/sigma 5.40, area estimate 799 um2 against 637 um2
+     - ``make sizing`` (sizing/m8_report.txt); the spec rows of the signoff run above
+   * - D2
+     - the larger units put 88.6 fF on BLB1; the drive table gave drive 1 0.989 ns, within the
+       1 ns window, and the drivers bench on the extracted array 1.024 ns (drv_settle_ns failed),
+       with two delay pairs that stretched the stated cycle to 4.7 / 6.1 ns
+     - high
+     - a line's drive must settle within 0.95 of its window by the table; BLB1 takes drive 2, the
+       chain one pair, and the stated cycle is 4.2 / 4.3 ns
+     - tests/test_compiler.py (the share, the window in the refusal); drv_settle_ns in the signoff
+       run above

@@ -100,8 +100,13 @@ the kit's Magic extraction deck. That estimate is only the first pass: the compi
 whole array, extracts it and chooses every drive again on the extracted wire until the drives
 settle (doc/array8x8.rst, section 4).
 
-Each line takes the least drive whose settling, from PHI at 50 % until the line stays within 1 %
-of VDD, is at most 1.0 ns, and each phase the least within 0.5 ns. data/drive.csv holds that
+Each line takes the least drive whose settling by the table, from PHI at 50 % until the line stays
+within 1 % of VDD, is at most 0.95 of its 1.0 ns window (drive.LINE_TABLE_SHARE), and each phase
+the least within 0.5 ns. The share was set when the word was resized for the skewed corners
+(doc/sizer.rst, section 6): the table put rom8x8's BLB1 (88.6 fF) at 0.989 ns with drive 1, and the
+drivers bench on the extracted array gave 1.024 ns at ss, 1.08 V, -40 C (a signoff run on six cores
+of the working tree before the share, spec row drv_settle_ns), so a table figure within 3.5 % of the
+window is not taken. data/drive.csv holds that
 settling for every drive and load from 5 fF to 5 pF, at ss, 1.08 V, at -40 C and 125 C, of which
 the slower is used; the line path starts from a 200 ps PHI edge. It is written with
 data/drive_devices.csv (the output stage's resistance near its settled level), data/drive_gates.csv

@@ -114,6 +114,28 @@ it lowered Q_g(0.6 V) of the 1 / 2.5 / 0.18 um inverter from 5.71 fC (pre_layout
 schematic default) to 4.18 fC. With tables taken at pre_layout=1, the balance of
 ``study/equation_one.py`` had put phi_F of the extracted word about 14 mV below ngspice at tt.
 
+The gate charge, switch and delay tables write the clocked inverter as extraction writes the drawn
+word: one device a finger (the kit's PCell fingers of at most 2 um), each with the junction
+areas and perimeters that the extraction gives it (an end strip of 0.34 um is one finger's, an
+inner strip of 0.38 um is shared and each finger takes half), never as one device with ng
+(isearchsizer/devices.py, ``finger_lines``). Fingers with equal junctions are written once with
+the kit device's multiplier m, which the kit passes to the model as mult; in ngspice that gave the
+same charge to seven digits as the fingers written one by one (study/finger_charge.sp, third
+inverter). tests/test_finger_lines.py compares the charge deck's devices of sizing/m4, m8 and m16
+(count with m, W, L and both junctions) with the extracted carom_word4, 8 and 16 of the signoff
+run. A table over sizes was kept, rather than a run of each candidate's own extracted detector in
+each settling pass, because the sizer searches every size of the table at every pass and the
+tables run once (about 15 minutes with ``--jobs 6``), while a pass's extraction already gives
+SUM's wiring.
+
+Three tables keep one device a type with ng: the trip table (data/trip.csv), whose DC trip
+matched the extracted words' ramp crossings within 0.4 mV at every width and corner (section 5)
+and whose 45 decks of 390 inverters, written a finger a device, ran over 8 minutes each on one
+thread before they were stopped; the mismatch table (data/sigma.csv), because the kit draws the
+width and length mismatch once for each instance, so fingers grouped with m would share one
+draw where the extracted word's fingers draw their own; and the autozeroed detector's tables of
+section 7.2, which were not characterised again here. ``Inverter.ng_lines`` writes them.
+
 .. list-table::
    :header-rows: 1
 
@@ -234,7 +256,8 @@ oxide capacitance over the kit's charge length (tests/test_hand.py).
 
 ``make sizing`` and ``isearchsizer size --bits 32 --vdd 1.08 --target 4`` gave the sizes in the
 following table at 1.08 V with target 4 (sizing/m{M}_report.txt lists every point and every pass of
-the settling loop).
+the settling loop). The table is of the sizings before the tables were taken as drawn and the
+skewed corners were judged; section 6 lists the committed m = 4, 8, 16 and 32 since then.
 
 .. list-table::
    :header-rows: 1
@@ -430,16 +453,117 @@ The 16-bit stretch rows (mc16, 40 samples at ss, 1.08 V on the extracted carom_w
 sigma/mean of 0.133 (match side) and 0.154 (D_H = 1 side), margin/sigma of 7.5 and 6.5, in
 ``signoff run signoff/carom.toml``.
 
+5.2 Second attempt: the charge as drawn
+---------------------------------------
+
+The second attempt characterised the charge, switch and delay tables with the inverter a finger a
+device as drawn (section 2), resized the widths (``make sizing``: m = 8 also moved to a larger unit
+for the skewed corners, section 6; m = 4 kept its sizing, whose inverter is one finger a type), and
+ran ``signoff run signoff/carom.toml`` on six cores of the working tree before the commit that
+holds these tables. margin_error_pct, the larger side, predicted against simulated hi / lo margins
+in mV at 1.2 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - carom_word4
+     - 2.9 % (59.5 / 62.2 against 60.8 / 60.4)
+     - 10.0 %
+     - 15.6 % (36.4 / 80.5 against 43.2 / 73.0)
+     - 19.1 % (32.7 / 92.5 against 40.4 / 83.7)
+     - 14.1 %
+   * - carom_word8
+     - 1.4 % (38.4 / 31.7 against 37.9 / 32.0)
+     - 2.3 %
+     - 0.5 %
+     - 5.9 %
+     - 16.2 % (67.6 / 5.35 against 66.8 / 6.39)
+   * - carom_word16 (best sizing, bench view)
+     - 1.9 % (18.9 / 13.3 against 18.6 / 13.4)
+     - 3.1 %
+     - 1.3 %
+     - 11.8 % (-5.6 / 40.3 against -6.3 / 40.8)
+     - 8.7 %
+
+agreement_m16 now passes at all five corners (27.3 to 42.1 % before), which confirms the finger
+writing as the largest term at m = 16; agreement_m8 passes at four and misses at fs by 1.0 mV on a
+6.4 mV D_H = 1 margin (42.8 % before, on the smaller unit); agreement_m4 is unchanged, because its
+one-finger inverter is written alike both ways, and its sf and ff misses are the share of the
+corner's trip offset that review G1 of the fourth round describes. The budget by term that would
+separate that share (the probes of G1 and G5) was not run in this step; agreement_m4 and m8 stay in
+signoff/pending with these figures as the second attempt. Every row of the resized word and array
+passed in the same run: pattern at 30 points, search time 3.83 ns at worst (sf, 1.08 V, -40 C),
+energy 0.501 pJ, leakage 1.69 nA a word, vmin 0.680 to 0.947 V, mc margins sigma/mean 0.136 and
+0.165, ctrl orderings 0 at 25 points, drivers 0.93 ns at worst after the change of
+doc/drivers.rst, section 2.
+
 6 Skewed MOS corners
 ====================
 
-The fixed trip is not sized for mos_sf and mos_fs, where the inverter's trip moves by about
-+30 mV and -30 mV against a SUM that does not follow. The report lists the margins there. For
-sizing/m8.toml the least are 4.4 mV on the match side at sf, 1.08 V, 125 C and 1.7 mV on the
-D_H = 1 side at fs, 1.08 V, 27 C, under one trip sigma (4.6 mV). The extracted word passes the
-word bench at all twelve skewed crossings, with 2.7 mV at sf, 1.08 V, 125 C (doc/word8.rst), but the
-fixed trip cannot hold margin/sigma there. That case stays open for the autozeroed detector
-(signoff/pending, study:crossings:skew).
+The fixed trip is not sized to the target at mos_sf and mos_fs, where the inverter's trip moves by
+about +30 mV and -30 mV against a SUM that does not follow, but a served width must still work
+there without mismatch (plan section 4 step 4, review G3 of the fourth round). The sizer takes the
+skewed corners with each cap corner (sf and fs with typ, wcs and bcs) at every supply from the
+sizing's up and every temperature, and a design whose margin is at or below zero at any of those
+points is not served. For each inverter whose least unit side meets the target but fails there,
+it tries larger sides (0.25 um apart, then halved to the 5 nm grid), since a larger C_1 shrinks the
+share of SUM's capacitance that the cap corner does not scale; the least area that holds both
+wins. Where no size holds both, the width is reported infeasible for the fixed trip, with the
+skewed point and a pointer to ``--detector autozero``, and its best sizing is written marked
+infeasible. The report prints hi and lo margins and margin/sigma at every skewed point.
+tests/test_skewed.py holds the cases: a zero margin at one skewed point refused and 0.01 mV served,
+with the failing point listed first and last.
+
+With the tables of section 2 (``make sizing``, this issue's run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width at 1.08 V
+     - Result
+     - Least skewed margin
+   * - m = 4
+     - served: Wn 1 / Wp 1.5 / L 0.13 um, C_1 4.22 fF, margin/sigma 4.10, 383 um2
+     - 13.0 mV (sf/bcs, 1.08 V, -40 C, match side)
+   * - m = 8
+     - served: Wn 1 / Wp 2.5 / L 0.18 um, C_1 13.03 fF (side 2.895 um, before 1.94 um and 5.96 fF),
+       C_R 76.59 fF, margin/sigma 5.40, 799 um2 (before 637 um2)
+     - 0.01 mV (sf/bcs, 1.08 V, 125 C, match side) and 0.04 mV (fs/wcs, 1.08 V, 27 C)
+   * - m = 16
+     - infeasible for the fixed trip; best Wn 4 / Wp 10 / L 0.18 um, C_1 20.8 fF, margin/sigma 4.00
+     - -14.5 mV (fs/wcs, 1.08 V, 27 C, D_H = 1 side)
+   * - m = 32
+     - infeasible: margin/sigma reaches only 2.04
+     - (not reached)
+
+With ideal parts (``size()`` without a wiring, one run each outside the loop) the sizer serves m = 5
+(least skewed margin 11.7 mV), 6 (3.0 mV) and 7 (0.32 mV) and refuses m = 9 (-4.2 mV at fs/wcs,
+1.08 V, 27 C), 10, 11 and 12 at 1.08 V, so the fixed trip serves 4 to 8 bits there; widths were
+not run at 1.2 V, nor through the settling loop from 9 to 24 bits, in this step.
+
+At the least unit side that meets the target (1.94 um) the 8-bit word kept -2.0 mV at fs/wcs,
+1.08 V, 27 C, so m = 8 is now served on a unit side half as large again, at the smallest C_1 whose
+skewed margins stay above zero; they stay above zero by 0.01 mV only, under the model's own error
+at those points, which the agreement rows measure at sf and fs with typical caps only. m = 16 is no
+longer served by the fixed trip: ``isearchsizer compile`` refuses 16-bit ROMs
+(tests/test_compiler.py), which also closes the compiled 16x16 array's missed matches at sf of
+doc/array8x8.rst section 11. The agreement_m16 and 16-bit stretch rows still run on its best
+sizing as a bench view.
+
+The settling loop ends when a pass draws a word with the same inverter, a unit side within one 5 nm
+grid step and a C_R within 1 % of its length (C_R is solved from the unit, so it moves further) of
+the word whose extraction it solved on (isearchsizer/settle.py). A cycle of one grid step in the
+unit's side and C_R, which had ended a 1.08 V width unsettled after 8 passes at review, now ends in
+a sizing (tests/test_settle.py, both orders), as does the three-pass cycle that the sizer fault's
+build fell into (unit 1.995, 2.005 and 2 um, C_R 11.715 to 11.805 um), which first ended its build
+unsettled in this step's signoff run. Drawings further apart keep the floor rule. m = 32 now
+settles in 3 passes (C_R 167.915 and 168.03 um at one unit), where it took 4.
 
 7 Autozeroed detector
 =====================

@@ -25,6 +25,11 @@ LONG_HOLD_PS    = 40000
 # the x* margins by under 0.01 mV from 25 ps (carom_word8 and carom_azword8, ss, 1.08 V, seed 1), 3.5 times faster.
 MAX_STEP_PS     = 50
 RAMP_STEP_PS    = 100
+# A deck with a ramp lets ngspice's truncation error set its step up to 500 ps, which the slow ramp allows: on the
+# signoff run's decks of 1960d61 at one point each (agree8 tt, mc, mc16 and azmc ss, 1.08 V, sample 1) the crossing's
+# line level moved by 0.004 to 0.036 mV, SUM at the decisions by at most 0.03 mV, and the runs took 0.35 to 0.65
+# of the time of a 100 ps bound.
+RAMP_MAX_STEP_PS = 500
 
 CLK_RISE_PS     = 0
 RST_FALL_PS     = 200
@@ -381,8 +386,8 @@ def word_deck(word, searches, rom_label, ramps=(), bench="word", style=FIXED, po
     # Run and measures
     lines += _rule("Run and measures")
     lines.append(".control")
-    step = RAMP_STEP_PS if ramps else MAX_STEP_PS
-    lines.append(f"tran {step}p {ns(stop)} 0 {step}p")
+    step, bound = (RAMP_STEP_PS, RAMP_MAX_STEP_PS) if ramps else (MAX_STEP_PS, MAX_STEP_PS)
+    lines.append(f"tran {step}p {ns(stop)} 0 {bound}p")
     lines.append(f"meas tran vdd_supply find v(vdd) at={ns(VDD_SAMPLE_PS)}")
     for search, start in zip(searches, starts):
         k = search.index

@@ -289,7 +289,10 @@ def trip_deck(condition, sizes, library=None, seed=None):
         lines.insert(3, f".options seed={seed}")
     lines.append("Vsum   sum    0  0")
     for index, size in enumerate(sizes):
-        lines += size.lines(index, "sum", f"mid{index}")
+        # One device a type with ng (Inverter.ng_lines), as the trip table was characterised: its trip matched the
+        # extracted words' ramp crossings within 0.4 mV at every width and corner (doc/sizer.rst, section 5), and
+        # the 45 decks of 390 inverters written a finger a device run about 8 minutes each on one thread.
+        lines += size.ng_lines(index, "sum", f"mid{index}")
     lines.append(".save v(sum) " + " ".join(f"v(mid{index})" for index in range(len(sizes))))
     lines += ["", ".control", "set num_threads=1", f"dc Vsum 0 {condition.vdd:g} {DC_STEP_V:g}"]
     lines += [f"meas dc trip{index} when v(mid{index})={condition.vdd / 2:g}" for index in range(len(sizes))]
@@ -539,7 +542,7 @@ def az_trip_deck(condition, sizes):
                    f"{condition.temp:g} C", f"mos_{condition.mos}", condition)
     for index, size in enumerate(sizes):
         lines += [f"Va{index} vdd a{index} 0", f"Ix{index} 0 x{index} dc 0 ac 1"]
-        lines += size.lines(index, f"x{index}", f"x{index}", supply=f"a{index}")
+        lines += size.ng_lines(index, f"x{index}", f"x{index}", supply=f"a{index}")
     lines += ["", ".control", "set num_threads=1", "dc Ix0 0 1p 1p"]
     for index in range(len(sizes)):
         lines += [f"meas dc vt{index} find v(x{index}) at=0", f"meas dc icb{index} find i(va{index}) at=0"]
@@ -557,7 +560,7 @@ def az_charge_deck(condition, sizes, trips):
         low, high = trips[condition, size] - AZ_CHARGE_SPAN, trips[condition, size] + AZ_CHARGE_SPAN
         lines += [f"Vu{index} u{index} 0 pwl(0 {low:.6f} {AZ_RAMP_NS:g}n {high:.6f})",
                   f"Vd{index} d{index} 0 pwl(0 {high:.6f} {AZ_RAMP_NS:g}n {low:.6f})"]
-        lines += size.lines(f"u{index}", f"u{index}", f"mu{index}") + size.lines(f"d{index}", f"d{index}", f"md{index}")
+        lines += size.ng_lines(f"u{index}", f"u{index}", f"mu{index}") + size.ng_lines(f"d{index}", f"d{index}", f"md{index}")
         saved += [f"v(u{index})", f"v(d{index})", f"i(vu{index})", f"i(vd{index})", f"v(mu{index})", f"v(md{index})"]
     lines += [".save " + " ".join(saved), "", ".control", "set num_threads=1", f"tran 20p {AZ_RAMP_NS:g}n 0 20p",
               "write azcharge.raw " + " ".join(saved), ".endc", ".end"]
@@ -576,7 +579,7 @@ def inject_deck(condition, sizes, gate_set, loads):
             for load in loads:
                 index = len(cases)
                 cases.append((size, gate, load))
-                lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+                lines += size.ng_lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
                 lines += [hold_line(index, f"m{index}"), f"Cs{index} s{index} 0 {load - KICK_FF:g}f",
                           f"Ck{index} s{index} kick {KICK_FF:g}f", f"Cm{index} m{index} 0 {AZ_MID_LOAD_FF:g}f"]
                 measures += [f"meas tran reset{index} find v(s{index}) at={RELEASE_NS - 0.1:g}n",
@@ -607,7 +610,7 @@ def wake_deck(condition, sizes, gate_set, loads):
             for load in loads:
                 index = len(cases)
                 cases.append((size, gate, load))
-                lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+                lines += size.ng_lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
                 lines += [hold_line(index, f"m{index}"), f"Cs{index} s{index} 0 {load:g}f", f"Cm{index} m{index} 0 {AZ_MID_LOAD_FF:g}f"]
     saved = [f"v(s{index})" for index in range(len(cases))]
     lines += [".save " + " ".join(saved), "", ".control", "set num_threads=1", f"tran 20p {WAKE_STOP_NS:g}n 0 50p",
@@ -628,7 +631,7 @@ def sigma_word_deck(condition, sizes, gate_set, seed):
             for distance in (0, 1):
                 index = len(cases)
                 cases.append((size, gate, distance))
-                lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+                lines += size.ng_lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
                 lines += [hold_line(index, f"m{index}"),
                           f"Ch{index} s{index} vdd {(AZ_BITS - distance) * AZ_UNIT_FF:g}f",
                           f"Cz{index} s{index} ref {AZ_UNIT_FF / 2:g}f", f"Cw{index} s{index} 0 {AZ_STILL_FF:g}f",
@@ -681,7 +684,7 @@ def history_deck(condition, sizes, gate_set, load):
         for gate in gate_set:
             index = len(cases)
             cases.append((size, gate))
-            lines += size.lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
+            lines += size.ng_lines(index, f"s{index}", f"m{index}") + gate.lines(index, f"s{index}", f"m{index}")
             lines += [hold_line(index, f"m{index}"),
                       f"Co{index} s{index} one {unit:.4f}f", f"Cr{index} s{index} rest {(AZ_BITS - 1) * unit:.4f}f",
                       f"Cz{index} s{index} ref {unit / 2:.4f}f", f"Cw{index} s{index} 0 {AZ_STILL_FF:g}f",

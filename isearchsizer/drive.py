@@ -20,6 +20,10 @@ GENERATOR = "make drive-table (isearchsizer characterise-drive)"
 # Windows and the table's point
 # ------------------------------------------------------------------------------
 LINE_WINDOW_NS  = 1.0
+# A line's drive is chosen to settle within this share of its window by the table: the table put rom8x8's BLB1
+# (88.6 fF, drive 1) at 0.989 ns where the drivers bench on the extracted array gave 1.024 ns (ss, 1.08 V, -40 C,
+# signoff run of the sizing resized for the skewed corners, doc/drivers.rst).
+LINE_TABLE_SHARE = 0.95
 PHASE_WINDOW_NS = 0.5
 BAND            = 0.01      # of VDD, settled
 MOS             = "ss"
@@ -284,7 +288,7 @@ def plan(words, sizing, table, row_um, driver_um=None, wiring=None):
     lines, refused = {}, []
     for name, (load, plates) in line_loads(words, sizing, row_um, wiring).items():
         try:
-            choice = least_drive(table, "line", name, load, LINE_WINDOW_NS)
+            choice = least_drive(table, "line", name, load, LINE_WINDOW_NS * LINE_TABLE_SHARE)
         except DriveError as error:
             refused.append((load, name, error))
             continue

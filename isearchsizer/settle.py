@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from isearchsizer import cells, netlist
+from isearchsizer import cells, kit, netlist
 from isearchsizer.layout import bitcell
 from isearchsizer.detector import BalanceError
 from isearchsizer.sizer import (DATA, Infeasible, SizerError, az_report_text, az_sizing_text, report_text,
@@ -82,6 +82,27 @@ def drawn(design, detector):
     if detector == "autozero":
         return design.size, design.gate, design.side, design.zero_side
     return design.size, design.side, design.width
+
+
+# C_R is solved from the unit and the wiring, so it moves by more than a grid step when the unit moves by one
+C_R_SHARE = 0.01
+
+
+def within_a_step(one, other, detector="fixed"):
+    """Two drawings with the same devices whose unit sides differ by at most one drawing grid step, as do the
+    other lengths, except C_R of the fixed trip, which may differ by up to 1 % of its length."""
+    if one is None or other is None or len(one) != len(other):
+        return False
+    for index, (a, b) in enumerate(zip(one, other)):
+        if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+            allowed = kit.GRID_UM
+            if detector == "fixed" and index == 2:
+                allowed = max(kit.GRID_UM, C_R_SHARE * max(a, b))
+            if abs(a - b) > allowed + 1e-9:
+                return False
+        elif a != b:
+            return False
+    return True
 
 
 # ------------------------------------------------------------------------------
@@ -168,9 +189,12 @@ def settle(bits, vdd, target, detector="fixed", data=DATA, work=WORK, extract=No
     """Solve, draw, extract and solve again until two passes draw the same word.
 
     Pass 1 solves with ideal parts; each later pass solves with the extraction of the word that the pass
-    before it drew. A pass that draws again what the pass two before it drew has found a cycle of two
-    drawings one grid step apart, each the least that meets the target on the other's wiring; the passes
-    after it try no unit side under the larger of the two, which meets the target on its own wiring.
+    before it drew. The loop has settled when a pass draws the same word as the pass before it, or one whose
+    unit side and every other length lie within one drawing grid step of it and whose C_R, which the balance
+    solves from the unit, lies within 1 % of its length (a cycle of one grid step, whose wiring differs by less
+    than the extraction resolves); the sizing is that pass's, solved on the extraction of the pass before. A pass that draws again what the pass two before it drew,
+    further apart than that, has found a cycle of two drawings, each the least that meets the target on the
+    other's wiring; the passes after it try no unit side under the larger of the two.
     Raises Unsettled with every pass when max_passes end without two equal drawings.
     """
     if int(max_passes) != max_passes or max_passes < 2:
@@ -187,7 +211,7 @@ def settle(bits, vdd, target, detector="fixed", data=DATA, work=WORK, extract=No
         passes.append(Pass(number, design, wiring, infeasible))
         if design is None:
             return Settled(None, infeasible, wiring, passes)
-        if number > 1 and drawn(design, detector) == drawn(passes[-2].design, detector):
+        if number > 1 and within_a_step(drawn(design, detector), drawn(passes[-2].design, detector), detector):
             return Settled(design, infeasible, wiring, passes)
         if number > 2 and drawn(design, detector) == drawn(passes[-3].design, detector):
             floor = max(design.side, passes[-2].design.side)

@@ -24,12 +24,15 @@ SIZING    = ROOT / "sizing"
 # Corners, bounds and budgets
 # ------------------------------------------------------------------------------
 PAIRED          = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("ss", "bcs"), ("ff", "wcs"))
-SKEWED          = (("sf", "typ"), ("fs", "typ"))
+# The project's skewed MOS corners with each cap corner: the fixed trip is not sized to the target there, but a
+# fixed-trip word whose margin reaches zero at one of them fails without mismatch and is not served.
+SKEWED          = tuple((mos, cap) for mos in ("sf", "fs") for cap in ("typ", "wcs", "bcs"))
 TEMPERATURES    = (-40, 27, 125)
 MC_POINT        = ("ss", "wcs", 27)
 MAX_GATE_UM2    = 40.0
 MAX_C1_FF       = 50.0
 SCAN_STEP_UM    = 0.05
+SKEW_STEP_UM    = 0.25
 MARGIN_STEP_V   = 1e-4
 MARGIN_SPAN_V   = (-0.1, 0.3)
 QUICK_SLACK     = 0.02
@@ -441,7 +444,7 @@ def size(bits, vdd, target, folder=DATA, max_gate=MAX_GATE_UM2, max_c1=MAX_C1_FF
     mc_index = chosen.index(mc_point)
 
     # Small inverters first, so that the area found early prunes the larger ones
-    designs, best = [], None
+    designs, best, skew_best = [], None, None
     candidates = sorted(tables.sizes(), key=lambda size: (size.wn * (1 + size.ratio) * size.l, size))
     for candidate in candidates:
         if candidate.wn * candidate.l > max_gate + 1e-9:
@@ -465,17 +468,28 @@ def size(bits, vdd, target, folder=DATA, max_gate=MAX_GATE_UM2, max_c1=MAX_C1_FF
             if best is None or design.ratio > best.ratio:
                 best = design
             continue
+        design.skewed = skewed_margins(design, tables, wiring)
+        if skewed_worst(design)[0] <= 0:
+            if skew_best is None or skewed_worst(design)[0] > skewed_worst(skew_best)[0]:
+                skew_best = design
+            # A larger C_1 shrinks the share of SUM's capacitance that the cap corner does not scale
+            design = least_skewed_side(word, design, sigma_trip, mc_index, target, limit, area_cap, tables, wiring)
+            if design is None:
+                continue
+            design.delay, design.delay_at = delay_check(design, tables)
+            if design.delay is None or design.delay > DELAY_BUDGET_NS:
+                continue
         designs.append(design)
 
+    if not designs and skew_best is not None:
+        raise Infeasible(skewed_reason(target, skew_best), skew_best)
     if not designs:
         if best is not None:
             best.skewed = skewed_margins(best, tables, wiring)
             if best.delay is None:
                 best.delay, best.delay_at = delay_check(best, tables)
         raise Infeasible(binding_reason(bits, vdd, target, best, max_c1, max_gate), best)
-    chosen_design = least_area(designs)
-    chosen_design.skewed = skewed_margins(chosen_design, tables, wiring)
-    return chosen_design
+    return least_area(designs)
 
 
 def binding_reason(bits, vdd, target, best, max_c1, max_gate):
@@ -492,6 +506,61 @@ def binding_reason(bits, vdd, target, best, max_c1, max_gate):
                 f"at {best.worst}, sigma {best.sigma * 1e3:.2f} mV) within C_1 <= {max_c1:g} fF and W L <= {max_gate:g} um2")
     return (f"every size that meets margin/sigma {target:g} misses the {DELAY_BUDGET_NS:g} ns SUM-to-MID budget "
             f"(best {where}: {best.delay_at or 'no delay'})")
+
+
+def least_skewed_side(word, design, fit_sigma, mc_index, target, limit, area_cap, tables, wiring):
+    """Least unit side over the design's at which it still meets the target and its margins at the skewed corners
+    stay above zero, or None. Sides are tried SKEW_STEP_UM apart, then halved down to the drawing grid."""
+    def at(side):
+        found = evaluate(word, side, fit_sigma, mc_index, target)
+        if found is None or not meets(found, target):
+            return None
+        found.vdd = design.vdd
+        found.skewed = skewed_margins(found, tables, wiring)
+        return found if skewed_worst(found)[0] > 0 else None
+
+    # The skewed margins rise with C_1 at a fixed inverter, as margin/sigma does, so a miss at the bound ends it.
+    if at(limit) is None:
+        return None
+    previous = design.side
+    sides = list(np.round(np.arange(design.side + SKEW_STEP_UM, limit + 1e-9, SKEW_STEP_UM), 3))
+    if not sides or sides[-1] < limit - 1e-9:
+        sides.append(limit)
+    for side in sides:
+        if word_area(word.bits, word.size, side, kit.MIM_MIN_SIDE_UM) >= area_cap:
+            return None
+        found = at(side)
+        if found is not None:
+            low, high = previous, side
+            while high - low > kit.GRID_UM + 1e-9:
+                middle = kit.snap((low + high) / 2)
+                if middle in (low, high):
+                    break
+                better = at(middle)
+                if better is not None:
+                    high, found = middle, better
+                else:
+                    low = middle
+            return found
+        previous = side
+    return None
+
+
+def skewed_worst(design):
+    """Least margin at the skewed corners, with its point and side."""
+    if not design.skewed:
+        raise SizerError("the design carries no margins at the skewed corners")
+    margin, point, side_name = min(((min(high, low), point, "match side" if high <= low else "D_H = 1 side")
+                                    for point, high, low in design.skewed), key=lambda found: found[0])
+    return margin, point, side_name
+
+
+def skewed_reason(target, design):
+    margin, point, side_name = skewed_worst(design)
+    where = f"Wn {design.size.wn:g} / Wp {design.size.wp:g} / L {design.size.l:g} um, C_1 {design.c1_ff:.1f} fF"
+    return (f"every size that meets margin/sigma {target:g} leaves a margin at or below zero at a skewed MOS corner, "
+            f"where the fixed trip moves against SUM without any mismatch (best {where}: {margin * 1e3:.1f} mV at "
+            f"{point}, {side_name}); the autozeroed detector (--detector autozero) holds its threshold there")
 
 
 def skewed_margins(design, tables, wiring=None):
@@ -964,9 +1033,10 @@ def report_text(bits, vdd, target, design=None, infeasible=None, basis=()):
         lines.append(f"{str(point):<28}{design.trips[index]:>9.4f}{design.match[index]:>12.4f}{design.miss[index]:>12.4f}"
                      f"{(design.match[index] - design.trips[index]) * 1e3:>8.2f}{(design.trips[index] - design.miss[index]) * 1e3:>8.2f}")
     if design.skewed:
-        lines += ["", "Skewed MOS corners, which the fixed trip is not sized for:"]
+        lines += ["", f"Skewed MOS corners, where the fixed trip is not sized to the target but must keep a margin above zero:",
+                  f"{'point':<28}{'':>33}{'hi mV':>8}{'lo mV':>8}{'m/sigma':>9}"]
         for point, high, low in design.skewed:
-            lines.append(f"{str(point):<28}{'':>33}{high * 1e3:>8.2f}{low * 1e3:>8.2f}")
+            lines.append(f"{str(point):<28}{'':>33}{high * 1e3:>8.2f}{low * 1e3:>8.2f}{min(high, low) / design.sigma:>9.2f}")
     if basis:
         lines += [""] + list(basis)
     return "\n".join(lines) + "\n"

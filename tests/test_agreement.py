@@ -95,12 +95,7 @@ def test_committed_sizings_name_their_own_extraction():
 MISSES = {
     (4, "ff"): "m = 4 at ff: 15.6 %, the model's phi_F 2 to 3 mV under ngspice on a 43 mV match-side margin",
     (4, "sf"): "m = 4 at the skewed corner sf: 19.1 % on the match side",
-    (8, "fs"): "m = 8 at the skewed corner fs: 42.8 %, 3.1 mV off a D_H = 1 margin of 7.1 mV that the fixed trip leaves there",
-    (16, "tt"): "m = 16 at tt: 27.3 %, the model's phi_F 3 to 4 mV over ngspice on 15 mV margins",
-    (16, "ss"): "m = 16 at ss: 23.9 %",
-    (16, "ff"): "m = 16 at ff: 35.2 %",
-    (16, "sf"): "m = 16 at sf: 42.1 %",
-    (16, "fs"): "m = 16 at fs: 31.1 %",
+    (8, "fs"): "m = 8 at the skewed corner fs: 16.2 %, 1.0 mV off a D_H = 1 margin of 6.4 mV that the fixed trip leaves there",
 }
 CASES = [pytest.param(bits, corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[bits, corner]))
          if (bits, corner) in MISSES else (bits, corner)

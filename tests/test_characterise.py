@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from isearchsizer import characterise
+from isearchsizer import devices, characterise
 from isearchsizer.characterise import CharacteriseError, parse_log
 from isearchsizer.devices import DRAWN, Condition, FitError, Gate, Inverter, fit_sigma
 
@@ -72,11 +72,47 @@ def test_empty_log_fails():
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def test_inverter_drawn_as_the_detector():
+def test_inverter_with_ng_for_the_mismatch_tables():
     size = Inverter(4, 1.75, 0.13)
-    lines = size.lines(0, "sum", "mid0")
+    lines = size.ng_lines(0, "sum", "mid0")
     assert "w=7u l=0.13u ng=4" in lines[1] and "w=4u l=0.13u ng=2" in lines[2]
     assert "w=28u l=0.13u ng=16" in lines[0] and "w=16u l=0.13u ng=8" in lines[3]
+
+
+def fingers_of(lines):
+    """(device, width, count) of each line, m counted."""
+    found = []
+    for line in lines:
+        fields = dict(item.split("=") for item in line.split()[6:] if "=" in item)
+        found.append((line.split()[0].split("_")[0], fields["w"], int(fields["m"])))
+    return found
+
+
+def test_inverter_one_device_a_finger_as_drawn():
+    # Wn 4 / Wp 7 in fingers of 2 / 1.75 um: 2 and 4 fingers, the clock devices 8 and 16
+    lines = Inverter(4, 1.75, 0.13).lines(0, "sum", "mid0")
+    counts = {}
+    for device, width, count in fingers_of(lines):
+        counts[device] = counts.get(device, 0) + count
+        assert width in ("2u", "1.75u")
+    assert counts == {"XMPC0": 16, "XMPI0": 4, "XMNI0": 2, "XMNC0": 8}
+    assert all("ng=" not in line and "pre_layout=0" in line for line in lines)
+
+
+def test_finger_junctions_by_hand():
+    # three fingers of 2 um, strips outer|inner|outer|inner: the first finger has the left end (0.34 um, 2 W + 0.68)
+    # and half an inner strip (0.19 um, W + 0.38); the last has its drain on the right end
+    lines = devices.finger_lines("XM", "d", "g", "s", "0", "n", 6, 0.18, 3)
+    junctions = [tuple(item for item in line.split() if item[:3] in ("ad=", "pd=", "as=", "ps=", "m=1", "m=2")) for line in lines]
+    assert junctions == [("ad=0.38p", "pd=2.38u", "as=0.68p", "ps=4.68u", "m=1"),
+                         ("ad=0.38p", "pd=2.38u", "as=0.38p", "ps=2.38u", "m=1"),
+                         ("ad=0.68p", "pd=4.68u", "as=0.38p", "ps=2.38u", "m=1")]
+    assert [line.split()[1] for line in lines] == ["d", "d", "d"]
+
+
+def test_finger_count_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match="fingers"):
+        devices.finger_lines("XM", "d", "g", "s", "0", "n", 1.001, 0.18, 2)
 
 
 def test_trip_deck_measures_every_size():

@@ -104,10 +104,10 @@ def test_each_column_sized_for_its_own_line(table, sizing, heavy_first):
     assert settles[-1][0] > settles[-2][0] or settles[-1][1] == chosen.slowest_line().name
     assert chosen.slowest_line().settle_ns == settles[-1][0]
     for choice in chosen.lines.values():
-        assert choice.settle_ns <= drive.LINE_WINDOW_NS
+        assert choice.settle_ns <= drive.LINE_WINDOW_NS * drive.LINE_TABLE_SHARE
         smaller = [one for one in cells.DRIVES if one < choice.drive]
         if smaller:
-            assert table.settling("line", smaller[-1], choice.load_ff) > drive.LINE_WINDOW_NS
+            assert table.settling("line", smaller[-1], choice.load_ff) > drive.LINE_WINDOW_NS * drive.LINE_TABLE_SHARE
     names = {cell.name for cell in chosen.driver_cells(8)}
     assert cells.bldrv_name(*chosen.column(heavy)) in names and cells.bldrv_name(*chosen.column(light)) in names
 
@@ -136,7 +136,8 @@ def test_rom_past_the_window_refused_with_its_line(tmp_path, capsys, monkeypatch
     path = write(tmp_path, "tall.rom", "".join("0" + ("1010101" if row % 2 else "0101010") + "\n" for row in range(16)))
     message = refused(path, tmp_path, capsys)
     assert "refused: BL7: load" in message and "with the largest drive (16)" in message
-    assert "over its 1 ns window at ss, 1.08 V, -40 and 125 C" in message
+    # the table's share of the line's 1 ns window (drive.LINE_TABLE_SHARE)
+    assert f"over its {drive.LINE_WINDOW_NS * drive.LINE_TABLE_SHARE:g} ns window at ss, 1.08 V, -40 and 125 C" in message
 
 
 def test_load_past_the_table_refused(table):
@@ -177,8 +178,24 @@ def test_signoff_lists_every_cell_of_the_rom8x8_compile():
     assert "carom_8x8" in listed
 
 
-def test_many_dont_cares_refused_on_xl(tmp_path, capsys):
+def test_sixteen_bit_words_refused_while_their_fixed_trip_is_infeasible(tmp_path, capsys):
+    # sizing/m16.toml is the best sizing of a width that the fixed trip does not serve (its skewed corners)
     message = refused(ROOT / "tests" / "cases" / "rom16x16_dontcare.rom", tmp_path, capsys)
+    assert "16-bit words can't be compiled" in message and "m = 16 is infeasible" in message
+
+
+def test_many_dont_cares_refused_on_xl(tmp_path, capsys):
+    # The XL load of 256 don't-care plates, on the 16-bit word's best sizing taken as a test case
+    sizing = tmp_path / "sizing"
+    sizing.mkdir()
+    text = (ROOT / "sizing" / "m16.toml").read_text()
+    (sizing / "m16.toml").write_text(text.replace('status = "infeasible"', 'status = "test case"', 1))
+    out = tmp_path / "out"
+    status = compiler.main([str(ROOT / "tests" / "cases" / "rom16x16_dontcare.rom"), "--sizing", str(sizing),
+                            "--spice", str(out / "spice"), "--gds", str(out / "gds"), "--lef", str(out / "lef"),
+                            "--verilog", str(out / "verilog"), "--report", str(out / "drives.toml")])
+    message = capsys.readouterr().err
+    assert status == 1 and "nothing written" in message and not out.exists()
     assert "refused: XL: load" in message and "with the largest drive (16)" in message
 
 
@@ -256,8 +273,8 @@ def test_kept_wire_of_another_drawing_is_not_used(tmp_path, monkeypatch):
     assert compiled.plan.drives() == compiler.compile_rom(ROM8).plan.drives()
 
 
-def test_kept_wire_of_a_narrower_rom_of_the_same_name_is_passed_by(tmp_path, monkeypatch):
-    (tmp_path / "rom8x8.rom").write_text("10101010x1010101\n")
+def test_kept_wire_of_a_rom_of_another_width_and_the_same_name_is_passed_by(tmp_path, monkeypatch):
+    (tmp_path / "rom8x8.rom").write_text("10x1\n")
     calls = []
 
     def drawn(compiled, work=None, signoff=None):
@@ -266,7 +283,8 @@ def test_kept_wire_of_a_narrower_rom_of_the_same_name_is_passed_by(tmp_path, mon
 
     monkeypatch.setattr(compiler, "drawn_wiring", drawn)
     compiled = compiler.compile_rom(tmp_path / "rom8x8.rom")
-    assert calls and compiled.source == "extraction of the drawn array" and "BL15" in compiled.plan.lines
+    assert calls and compiled.source == "extraction of the drawn array" and "BL3" in compiled.plan.lines
+    assert "BL4" not in compiled.plan.lines
 
 
 def test_wire_past_the_largest_drive_is_refused_naming_the_drawn_array(tmp_path, monkeypatch):

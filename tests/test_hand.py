@@ -104,7 +104,7 @@ def test_injection_against_a_held_sum(tmp_path, az_loaded, spiceinit):
     trip = az_loaded.trips[NOMINAL, AZ_SIZE]
     vdd = NOMINAL.vdd
     lines = [f"Vrst rst 0 pwl(0 {vdd:g} 1n {vdd:g} 1.1n 0)", f"Vrstb rstb 0 pwl(0 0 1n 0 1.1n {vdd:g})",
-             f"Vsum s 0 {trip:.7f}", "Cm m 0 5f"] + AZ_SIZE.lines(0, "s", "m") + WIDE_GATE.lines(0, "s", "m") \
+             f"Vsum s 0 {trip:.7f}", "Cm m 0 5f"] + AZ_SIZE.ng_lines(0, "s", "m") + WIDE_GATE.lines(0, "s", "m") \
         + [characterise.hold_line(0, "m")]
     deck = nominal_deck("held SUM", lines, ["meas tran q integ i(vsum) from=0.9n to=4n"], "tran 5p 4.1n 0 5p")
     held = characterise.run(Job(tmp_path / "held", deck, ("q",)), spiceinit).values["q"]
@@ -116,7 +116,7 @@ def test_injection_against_a_held_sum(tmp_path, az_loaded, spiceinit):
 
 def test_trip_crowbar_and_conductance_by_a_forced_node(tmp_path, az_loaded, spiceinit):
     trip = az_loaded.trips[NOMINAL, AZ_SIZE]
-    lines = ["Va vdd a 0", f"Vx x 0 {trip:.7f}"] + AZ_SIZE.lines(0, "x", "x", supply="a")
+    lines = ["Va vdd a 0", f"Vx x 0 {trip:.7f}"] + AZ_SIZE.ng_lines(0, "x", "x", supply="a")
     measures = [f"meas dc i_low find i(vx) at={trip - 2e-3:.7f}", f"meas dc i_high find i(vx) at={trip + 2e-3:.7f}",
                 f"meas dc i_trip find i(vx) at={trip:.7f}", f"meas dc supply find i(va) at={trip:.7f}"]
     deck = nominal_deck("forced trip", lines, measures, f"dc Vx {trip - 3e-3:.7f} {trip + 3e-3:.7f} 0.0005")

@@ -50,12 +50,51 @@ def test_settles_in_two_passes(design4, monkeypatch, tmp_path):
 
 
 def test_a_sizing_that_moves_every_pass_is_refused(design4, monkeypatch, tmp_path):
-    moved = [dataclasses.replace(design4, side=design4.side + 0.005 * (index % 2)) for index in range(4)]
+    # two grid steps of the unit's side each pass: more than the loop takes as settled
+    moved = [dataclasses.replace(design4, side=design4.side + 0.010 * (index % 2)) for index in range(4)]
     monkeypatch.setattr(settle, "size", searcher(moved))
     calls = []
     with pytest.raises(settle.Unsettled) as refused:
         settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract(calls), max_passes=4)
     assert [step.number for step in refused.value.passes] == [1, 2, 3, 4] and len(calls) == 4
+
+
+@pytest.mark.parametrize("order", ["larger_first", "smaller_first"])
+def test_passes_a_grid_step_apart_in_side_and_c_r_end_in_a_sizing(design4, monkeypatch, tmp_path, order):
+    # the case of the review: from pass 3 on, the unit's side and C_R alternate one 5 nm grid step apart
+    step = 0.005 if order == "larger_first" else -0.005
+    first = dataclasses.replace(design4, side=design4.side + 0.05)
+    one = dataclasses.replace(design4, side=design4.side + step, width=design4.width + step)
+    moved = [first, design4, one, design4, one, design4, one, design4]
+    monkeypatch.setattr(settle, "size", searcher(moved))
+    calls = []
+    result = settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract(calls))
+    assert len(result.passes) == 3 and result.design is one and result.infeasible is None
+    assert result.wiring is result.passes[-1].wiring and calls[-1] == (design4.side, "pass2")
+
+
+def test_the_sizer_fault_cycle_of_three_passes_ends_in_a_sizing(design4, monkeypatch, tmp_path):
+    # the passes of sizer_no_cgate's build: the unit 1.995, 2.005, 2 um and C_R 11.715, 11.805, 11.76 um in turn
+    sides = [(1.145, 7.585), (1.995, 11.83), (1.995, 11.715), (2.005, 11.805), (2.0, 11.76), (1.995, 11.72)]
+    moved = [dataclasses.replace(design4, side=side, width=width) for side, width in sides]
+    monkeypatch.setattr(settle, "size", searcher(moved))
+    result = settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract([]))
+    assert len(result.passes) == 3 and result.design.side == 1.995 and result.design.width == 11.715
+
+
+def test_c_r_further_than_its_share_does_not_settle(design4, monkeypatch, tmp_path):
+    one = dataclasses.replace(design4, side=2.0, width=10.0)
+    other = dataclasses.replace(design4, side=2.0, width=10.2)
+    monkeypatch.setattr(settle, "size", searcher([one, other, one, other]))
+    with pytest.raises(settle.Unsettled):
+        settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract([]), max_passes=4)
+
+
+def test_passes_a_step_apart_with_another_inverter_do_not_settle(design4, monkeypatch, tmp_path):
+    other = dataclasses.replace(design4, size=dataclasses.replace(design4.size, wn=design4.size.wn * 2))
+    monkeypatch.setattr(settle, "size", searcher([design4, other, design4, other]))
+    with pytest.raises(settle.Unsettled):
+        settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract([]), max_passes=4)
 
 
 def test_unsettled_command_writes_no_sizing(design4, monkeypatch, tmp_path):
@@ -137,8 +176,14 @@ def test_committed_sizing_is_solved_again_from_its_recorded_extraction(stem, det
     path = ROOT / "sizing" / f"{stem}.toml"
     recorded = settle.recorded_wiring(path)
     search = sizer.size_autozero if detector == "autozero" else sizer.size
-    again = search(recorded.bits, SUPPLY, TARGET, wiring=recorded)
     written = tomllib.loads(path.read_text())
+    try:
+        again = search(recorded.bits, SUPPLY, TARGET, wiring=recorded)
+        assert written["status"] == "sized"
+    except Infeasible as verdict:
+        # a width that is not served records its best sizing, which the search finds again with the same reason
+        assert written["status"] == "infeasible" and written["reason"] == verdict.reason
+        again = verdict.best
     inverter = written["inverter"]
     assert (again.size.wn, again.size.wp, again.size.l) == (inverter["wn_um"], inverter["wp_um"], inverter["l_um"])
     assert again.side == written["unit_cap"]["side_um"]

@@ -14,7 +14,8 @@ from isearchsizer.sizer import Infeasible, Point, SizerError
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.08
 TARGET = 4.0
-WIDEST = 27       # widest word that the sizer alone serves with ideal parts at 1.08 V and margin/sigma 4 (doc/sizer.rst)
+WIDEST = 8        # widest word that the sizer alone serves with ideal parts at 1.08 V, margin/sigma 4 and above zero at
+                  # every skewed point (doc/sizer.rst, section 6)
 
 
 @pytest.fixture(scope="module")
@@ -58,9 +59,20 @@ def test_target_met_exactly(design8, loaded):
     assert found is not None and found.side <= design8.side and found.ratio >= design8.ratio
 
 
-def test_target_just_missed(design8, loaded):
+@pytest.fixture(scope="module")
+def least8(design8, loaded):
+    """The least unit side at which design8's inverter meets the target, before the skewed corners raise it."""
     word, mc_index = word_for(design8, loaded)
-    assert sizer.least_side(word, design8.sigma_trip, mc_index, design8.ratio * (1 + 1e-9), design8.side) is None
+    return sizer.least_side(word, design8.sigma_trip, mc_index, TARGET, sizer.side_limit(sizer.MAX_C1_FF))
+
+
+def test_skewed_corners_raise_the_side_over_the_least(design8, least8):
+    assert least8.side < design8.side and least8.size == design8.size
+
+
+def test_target_just_missed(design8, least8, loaded):
+    word, mc_index = word_for(design8, loaded)
+    assert sizer.least_side(word, design8.sigma_trip, mc_index, least8.ratio * (1 + 1e-9), least8.side) is None
 
 
 def test_meets_is_inclusive(design8):
@@ -68,13 +80,13 @@ def test_meets_is_inclusive(design8):
     assert not sizer.meets(design8, np.nextafter(design8.ratio, math.inf))
 
 
-def test_c1_at_its_bound_and_just_over(design8, loaded):
+def test_c1_at_its_bound_and_just_over(design8, least8, loaded):
     word, mc_index = word_for(design8, loaded)
-    at_bound = sizer.side_limit(design8.c1_ff)
-    assert at_bound == pytest.approx(design8.side)
-    assert sizer.least_side(word, design8.sigma_trip, mc_index, TARGET, at_bound).side == pytest.approx(design8.side)
-    below = sizer.side_limit(design8.c1_ff - 0.01)
-    assert below < design8.side
+    at_bound = sizer.side_limit(least8.c1_ff)
+    assert at_bound == pytest.approx(least8.side)
+    assert sizer.least_side(word, design8.sigma_trip, mc_index, TARGET, at_bound).side == pytest.approx(least8.side)
+    below = sizer.side_limit(least8.c1_ff - 0.01)
+    assert below < least8.side
     assert sizer.least_side(word, design8.sigma_trip, mc_index, TARGET, below) is None
 
 
@@ -90,9 +102,9 @@ def test_bounds_may_only_tighten():
         sizer.size(8, SUPPLY, TARGET, max_gate=sizer.MAX_GATE_UM2 + 0.01)
 
 
-def test_width_just_feasible_and_next_infeasible():
-    assert sizer.size(WIDEST, SUPPLY, TARGET).ratio >= TARGET
-    with pytest.raises(Infeasible, match="margin/sigma reaches only"):
+def test_width_just_feasible_and_next_infeasible(design8):
+    assert WIDEST == design8.bits and design8.ratio >= TARGET and sizer.skewed_worst(design8)[0] > 0
+    with pytest.raises(Infeasible, match="at or below zero at a skewed MOS corner"):
         sizer.size(WIDEST + 1, SUPPLY, TARGET)
 
 

@@ -8,7 +8,7 @@ import pytest
 
 from isearchsizer import cells, characterise, kit, netlist, tables
 from isearchsizer.characterise import Job
-from isearchsizer.devices import DRAWN, Condition, Inverter
+from isearchsizer.devices import Condition, Inverter, finger_lines
 from isearchsizer.detector import SumNode, phi_f
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,9 +45,18 @@ def side_of(capacitance_ff):
 
 
 def drawn(subcircuit):
-    """MOS lines with pre_layout=0, as extraction writes them and as the tables were taken."""
-    return "\n".join(f"{line} {DRAWN}" if " sg13_lv_" in line and line.startswith("X") else line
-                     for line in subcircuit.splitlines()) + "\n"
+    """MOS lines as extraction writes the drawn detector and as the charge table was taken: one device a finger
+    with its junctions (devices.finger_lines, the drain on the inner strips), pre_layout=0."""
+    lines = []
+    for line in subcircuit.splitlines():
+        fields = line.split()
+        if not (line.startswith("X") and len(fields) > 5 and fields[5].startswith("sg13_lv_")):
+            lines.append(line)
+            continue
+        values = dict(item.split("=", 1) for item in fields[6:] if "=" in item)
+        lines += finger_lines(fields[0], *fields[1:5], fields[5][len("sg13_lv_")], float(values["w"].rstrip("u")),
+                              float(values["l"].rstrip("u")), int(values.get("ng", "1")))
+    return "\n".join(lines) + "\n"
 
 
 def check_deck(detector, sides, states, cap_corner):

@@ -32,7 +32,7 @@ module carom_8x8 (
     output MATCH6,
     output MATCH7
 );
-    parameter real T_SEARCH = 4.4;
+    parameter real T_SEARCH = 4.2;
     parameter real T_LOW    = 4.3;
     parameter real T_HOLD   = 1.0;
     parameter real T_CLEAR  = 0.5;

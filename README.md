@@ -60,8 +60,10 @@ hold devices are one finger each, 0.15 to 2 um wide.
 
 The generators draw every sizing in the sizer's range: unit side 1.145 to 5.8 um, C_R from the
 kit's least MIM up to 150 um long at the unit's height, Wn 1 to 16 um with Wp/Wn 1 to 8 and L 0.13
-to 0.5 um in fingers of 0.15 to 2 um, and words of 4 to 24 bits (the widths that the sizer serves
-at 1.08 V with margin/sigma 4). The sizer's settling loop drew and extracted m = 20 to 24 and the
+to 0.5 um in fingers of 0.15 to 2 um, and words of 4 to 24 bits (the widths that the sizer served
+at 1.08 V with margin/sigma 4 before it judged the skewed corners; since then the sizer alone serves
+4 to 8 bits at 1.08 V with ideal parts and refuses 9 to 12, the settling loop sized 4 and 8 and
+refused 16 and 32, doc/sizer.rst section 6, and wider words are drawn as bench views). The sizer's settling loop drew and extracted m = 20 to 24 and the
 infeasible m = 32 (C_R 170 um) without DRC; carom_word4, carom_word8 and carom_word16
 (tests/cases/word4.rom, word8.rom, word16.rom) go through DRC, LVS and pex in `signoff run`. C_R stays one plate. The
 inverter stays one row of each type, so that a high Wp/Wn gives a long detector (about 170 um for
@@ -87,7 +89,7 @@ The make targets are listed in the following table.
 | sizing | build/views/sizing/m4, m8, m16.toml and their reports at SUPPLY (1.08 V) and TARGET (4), m32.toml marked infeasible with its report, and az8.toml for the autozeroed word (`--detector autozero`), JOBS at a time; each settles on its own candidate word's extraction under build/sizing; `make size-m8 OUT=sizing` writes one into sizing/ |
 | update | sizing, then views and benches, each copied over the committed sizing/, spice/, benches/, data/wiring/, lef/ and verilog/ |
 | first-cut | study/first_cut.py: trip centring, gate charge, C_R sweep and corner table of the hand estimate into data/ |
-| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; about 12 minutes with JOBS=6), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 25 minutes with JOBS=5) |
+| characterise | the sizer's ngspice tables into data/ (trip, charge, switch, delay, sigma; `--tables charge delay` took 855 s with --jobs 6, the charge deck writing the inverter a finger a device as drawn, doc/sizer.rst section 2), then the autozeroed detector's (az_trip, az_charge, az_inject, az_wake, az_sigma, az_history; about 25 minutes with JOBS=5) |
 | drive-table | data/drive.csv and its companions: settling of the line and phase drivers at every drive and load, ss, 1.08 V, -40 C and 125 C (about 1 minute with JOBS=5) |
 | pytest | the project's tests, less those marked extracted, on JOBS workers (pytest-xdist, one test file a worker) |
 | rules | rules/guard_ring.py on every detector in build/gds: a closed p+ ring on VSS round its transistors |
@@ -104,9 +106,13 @@ without `make update` fails CI.
 
 The sizer is also run alone, as `isearchsizer size --bits M --vdd V --target T [--detector
 autozero] [--out DIR] [--work DIR]`. It solves, draws its candidate word, extracts it with
-`signoff extract`, and solves again until two passes draw the same word (at most 8 passes); the
-sizing file's [extraction] table names the netlist it rests on. It exits with status 1 when no size
-within C_1 <= 50 fF and W L <= 40 um2 serves the width, and then writes its best sizing marked
+`signoff extract`, and solves again until a pass draws the same word as the pass before it, or one
+with the same inverter, a unit within one 5 nm grid step and a C_R within 1 % of it (at most 8
+passes); the sizing file's [extraction]
+table names the netlist it rests on. It exits with status 1 when no size within C_1 <= 50 fF and
+W L <= 40 um2 serves the width, and a fixed-trip width also counts as not served when its margin
+is at or below zero at any skewed MOS corner (sf and fs with each cap corner; the report names the
+point and points to `--detector autozero`). It then writes its best sizing marked
 `status = "infeasible"`, which `isearchsizer views` refuses unless `--bench-view` asks for the
 agreement and stretch benches' views. It exits with status 2 on a request it refuses and with 3,
 writing no sizing, when the loop does not settle. doc/sizer.rst describes its equations, tables,
