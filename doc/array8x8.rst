@@ -686,3 +686,22 @@ negative at sf, 1.2 V. Since the sizer judges the skewed corners (doc/sizer.rst,
 fixed trip no longer serves 16 bits at 1.08 V (-14.5 mV at fs/wcs) and ``isearchsizer compile``
 refuses 16-bit ROMs, so the miss of signoff/pending row sizer:sizing:m16_sf is closed by refusal;
 the figures above were made on the sizing of a3cb5a3.
+
+12 The word resized for the skewed corners
+==========================================
+
+Sections 3 to 11 give the figures of commit a3cb5a3 and its shapes. Since the sizer judges the
+skewed corners with each cap corner (doc/sizer.rst, section 6), carom_word8 has a unit of 2.895 um
+(C_1 13.03 fF, C_R 76.59 fF) in place of 1.94 um. Its lines are heavier, and under the drive
+table's share of doc/drivers.rst, section 2, the compile gives drive 2 to BLB1, BLB2, BL3, BL4, BLB4, BL5, BLB5, BL6, BLB6, BL7, BLB7 (from
+86.0 fF up) and drive 1 to the others. The
+compile of tests/cases/rom8x8.rom now states CLK high 4.2 ns, low 4.3 ns and hold 1 ns (period
+8.5 ns; the slowest line BLB0, 82.8 fF at drive 1, 0.936 ns by the table; the slowest phase RST,
+78.4 fF at drive 2). ``signoff run signoff/carom.toml`` on six cores of the working tree before
+commit 856e6ea (the same drawing) gave: pattern 0 wrong outputs at all 30 points; search time
+3.831 ns at worst (sf, 1.08 V, -40 C) and 1.204 ns at best; energy 0.5013 pJ a word; leakage
+1.685 nA a word; vmin 0.778 V (tt), 0.891 V (ss), 0.680 V (ff), 0.947 V (sf) and 0.722 V (fs);
+drivers 0.929 ns at worst (ss, 1.08 V, -40 C, XL); ctrl orderings 0 at 25 points; carom_word8
+941.19 um2 and carom_8x8 28 181 um2 (440 um2 a bit). The clean clone's CI run of 856e6ea is
+recorded in doc/ci.rst, section 9. The other shapes of section 11 were not run again on the
+resized word.

@@ -7,6 +7,9 @@ from isearchsizer import sizer
 from isearchsizer.sizer import Infeasible, Point
 
 SUPPLY, TARGET = 1.08, 4.0
+# Inverters of W L up to 0.2 um2 (Wn 1 um at L 0.13 and 0.18 um, m = 4's own among them): a refusal scans every
+# candidate without an area to prune by, so the bound keeps these cases short
+MAX_GATE = 0.2
 SF = Point("sf", "bcs", 1.08, 125)
 FS = Point("fs", "wcs", 1.32, -40)
 
@@ -26,7 +29,7 @@ def margins(worst_point, worst_mv):
 def test_a_zero_margin_at_one_skewed_point_is_refused_for_the_fixed_trip(monkeypatch, worst):
     monkeypatch.setattr(sizer, "skewed_margins", margins(worst, 0.0))
     with pytest.raises(Infeasible) as refused:
-        sizer.size(4, SUPPLY, TARGET)
+        sizer.size(4, SUPPLY, TARGET, max_gate=MAX_GATE)
     reason = refused.value.reason
     assert "skewed MOS corner" in reason and "--detector autozero" in reason and str(worst) in reason
     assert refused.value.best is not None and refused.value.best.skewed
@@ -35,7 +38,7 @@ def test_a_zero_margin_at_one_skewed_point_is_refused_for_the_fixed_trip(monkeyp
 @pytest.mark.parametrize("worst", [SF, FS], ids=["sf_listed_last", "fs_listed_first"])
 def test_a_margin_just_above_zero_there_is_served(monkeypatch, worst):
     monkeypatch.setattr(sizer, "skewed_margins", margins(worst, 0.01))
-    design = sizer.size(4, SUPPLY, TARGET)
+    design = sizer.size(4, SUPPLY, TARGET, max_gate=MAX_GATE)
     margin, point, side = sizer.skewed_worst(design)
     assert point == worst and margin == pytest.approx(1e-5) and side == "match side"
 
