@@ -196,3 +196,48 @@ kept in tests/cases/wiring, in place of extracting them and running their ctrl d
 made pytest four times longer. The sizer fault builds the word views alone (``make word-views``),
 because its row runs a word, and a new m = 8 sizing otherwise made the build extract the array and
 state its cycle again.
+
+9 With the word resized for the skewed corners
+==============================================
+
+Three changes since section 8 cut the work without dropping a row, point, sample or fault:
+
+- In ``make compile``, the views and the sizings run side by side under one job server.
+- The charge table parses a clean row in one pass.
+- The ramp decks (mc, mc16, azmc and agree4, 8 and 16) bound their step at 500 ps in place of 100 ps
+  (isearchsizer/benches.py).
+
+A clean clone of 3960f40 (the first two changes, on the earlier word) took 3807 s under
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``:
+
+- set-up 226 s (359 s at 2653ca1);
+- pytest 222 s;
+- drc, lvs and pex 23 s each;
+- spec 2647 s;
+- faults 413 s;
+- the tests after signoff 295 s.
+
+That run shared the machine with the sizer's characterisation and sizings on the other six cores.
+Its verdict was SIGNOFF OPEN.
+
+The clean clone of 856e6ea failed the rebuilt check on benches/ctrl.sp. Its PHI load printed
+150.04 fF against the committed 150.03 fF, which was written from a working tree whose compile
+caches had been made before the drive change. The run was stopped in its spec stage, and the
+committed deck was replaced by the clean clone's.
+
+The clean clone of 0cdb869 is the run of this section. Its stages so far:
+
+- set-up 412 s, with the sizer now scanning the skewed corners for every candidate of the
+  infeasible m = 16 and m = 32;
+- pytest 571 s. The same files took about 400 thread-seconds in the working tree (``--durations``),
+  so much of the difference is probably the clean clone's empty compile caches; that was not
+  checked;
+- rebuilt 64 of 64;
+- drc, lvs and pex 28 to 34 s.
+
+Its spec stage had run for more than 2500 s when this was written, so the whole run is over the
+hour on two cores. The eight-core time was not measured in this step. The cuts still to make are:
+
+- set-up: the skewed scan of widths that no candidate serves, which could be stopped by a check at
+  the bound before the least-side scan;
+- pytest: the sizer's refusal of m = 9 (83 s) and the cold caches.
