@@ -235,9 +235,12 @@ The clean clone of 0cdb869 is the run of this section. Its stages so far:
 - rebuilt 64 of 64;
 - drc, lvs and pex 28 to 34 s.
 
-Its spec stage had run for more than 2500 s when this was written, so the whole run is over the
-hour on two cores. The eight-core time was not measured in this step. The cuts still to make are:
+The run ended with exit 0 and SIGNOFF OPEN after 3795 s: spec 2149 s (31 of 33 items; the
+agreement_m4 and m8 rows are pending), faults 459 s (14 of 15; sizer_no_cgate is pending) and the
+tests after signoff 201 s. That is over the hour on two cores. The eight-core time was not measured
+in this step. The cuts still to make are:
 
 - set-up: the skewed scan of widths that no candidate serves, which could be stopped by a check at
   the bound before the least-side scan;
-- pytest: the sizer's refusal of m = 9 (83 s) and the cold caches.
+- pytest and the tests after signoff: the sizer's refusal of m = 9 (83 s), and the cold caches
+  (the tests after signoff took 201 s here against 45 s in the working tree).
