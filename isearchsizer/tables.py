@@ -199,11 +199,32 @@ def read_sigma(folder):
     return points
 
 
+# The settling loop sizes four to five times a process, so a parse of unchanged files is kept; the key holds each
+# file's inode, size and change time, so a file written again is parsed again. Nothing mutates a Tables.
+TABLE_FILES = ("trip.csv", "charge.csv", "switch.csv", "delay.csv", "sigma.csv")
+_LOADED = {}
+
+
+def _signature(folder):
+    try:
+        stats = tuple((name, (folder / name).stat()) for name in TABLE_FILES)
+    except OSError:
+        return None
+    return str(folder.resolve()), tuple((name, st.st_ino, st.st_size, st.st_mtime_ns) for name, st in stats)
+
+
 def load(folder=DATA):
     folder = Path(folder)
+    key = _signature(folder)
+    if key is not None and key in _LOADED:
+        return _LOADED[key]
     gates, mids = read_charges(folder)
     switches, injected = read_switch(folder)
-    return Tables(read_trips(folder), gates, mids, switches, injected, read_delays(folder), read_sigma(folder), folder)
+    loaded = Tables(read_trips(folder), gates, mids, switches, injected, read_delays(folder), read_sigma(folder), folder)
+    if key is not None:
+        _LOADED.clear()
+        _LOADED[key] = loaded
+    return loaded
 
 
 # ------------------------------------------------------------------------------

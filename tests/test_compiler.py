@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_compiler.py: ROM refusals and drives sized from each line's load
 # ==============================================================================
+import json
 from pathlib import Path
 
 import pytest
@@ -256,7 +257,6 @@ def test_wire_sums_every_capacitor_of_a_net(tmp_path):
 
 
 def test_kept_wire_of_another_drawing_is_not_used(tmp_path, monkeypatch):
-    import json
     record = json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())
     nets = dict(record["nets"])
     record["key"] = "another drawing"
@@ -282,6 +282,10 @@ def test_kept_wire_of_a_rom_of_another_width_and_the_same_name_is_passed_by(tmp_
         return dict.fromkeys(list(compiled.plan.lines) + list(cells.PHASES), 20.0)
 
     monkeypatch.setattr(compiler, "drawn_wiring", drawn)
+    # The cycle of this made-up ROM is not what the test judges: rom8x8's kept cycle stands in for its ctrl runs
+    kept_cycle = json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())["cycle"]
+    monkeypatch.setattr(compiler, "stated_cycle",
+                        lambda compiled, path, record=None, signoff=None: compiler.search_cycle.from_record(kept_cycle))
     compiled = compiler.compile_rom(tmp_path / "rom8x8.rom")
     assert calls and compiled.source == "extraction of the drawn array" and "BL3" in compiled.plan.lines
     assert "BL4" not in compiled.plan.lines

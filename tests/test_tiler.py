@@ -32,3 +32,16 @@ def test_array_of_another_shape_is_clean(tmp_path, name):
     verdict = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else run.stderr
     assert "PASS  drc" in run.stdout and "PASS  lvs" in run.stdout and "PASS  lef" in run.stdout, run.stdout[-2000:]
     assert "SIGNOFF PARTIAL" in verdict
+
+
+@pytest.mark.parametrize("name", ["rom16x8_mixed", "rom3x4"])
+def test_the_tiler_roms_take_their_kept_wire(name, monkeypatch):
+    """The records in tests/cases/wiring must match today's drawing, or the test above extracts the array and runs
+    its ctrl decks (three minutes more on two cores); a drawing change is followed by
+    `isearchsizer compile ROM --fresh --wiring-out tests/cases/wiring/ROM.json`."""
+    def drawn(compiled, work=None, signoff=None):
+        raise AssertionError(f"{name}: the kept record's key is not today's drawing's")
+
+    monkeypatch.setattr(compiler, "drawn_wiring", drawn)
+    compiled = compiler.compile_rom(CASES / f"{name}.rom", kept=CASES / "wiring")
+    assert compiled.source == str(CASES / "wiring" / f"{name}.json")
