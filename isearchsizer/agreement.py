@@ -84,7 +84,8 @@ def inverter_of(sizing, tables):
 
 
 def predict(sizing_path, netlist, cell, word, point, data=DATA):
-    """(hi, lo, wiring) of the sizer's model: phi_F(0) - trip and trip - phi_F(1) in V at the point."""
+    """(hi, lo, wiring) of the sizer's model at the point, in V, read as the bench reads ngspice: (1 - x*) step and
+    x* step (Word.line_margins), not phi_F(0) - trip and trip - phi_F(1)."""
     sizing = read_sizing(sizing_path)
     if sizing.get("bits") != len(word):
         raise AgreementError(f"{sizing_path} sizes {sizing.get('bits')} bits, and the word {word} has {len(word)}")
@@ -92,8 +93,8 @@ def predict(sizing_path, netlist, cell, word, point, data=DATA):
     wiring = groups(netlist, word, "fixed", cell)
     tables = load(data)
     model = Word(len(word), inverter_of(sizing, tables), [point], tables, wiring)
-    match, miss = model.levels(sizing["unit_cap"]["side_um"], sizing["reference_cap"]["w_um"])
-    return float(match[0] - model.trips[0]), float(model.trips[0] - miss[0]), wiring
+    hi, lo = model.line_margins(sizing["unit_cap"]["side_um"], sizing["reference_cap"]["w_um"])
+    return float(hi[0]), float(lo[0]), wiring
 
 
 def error_pct(predicted, simulated):

@@ -164,6 +164,22 @@ class Word:
         miss = np.array([phi_f(self.node(k, side, width, 1)) for k in range(len(self.points))])
         return match, miss
 
+    def line_margins(self, side, width):
+        """(hi, lo) at every point as the benches read them (architecture section 1.3): (1 - x*) step and x* step,
+        x* being the level of one mismatching bit's line, over VDD, at which SUM reaches the trip. The balance is
+        linear in that plate's swing, so x* = Q(trip) / (C_unit VDD), Q(trip) being the D_H = 1 node's charge
+        balance at the trip; SUM's capacitance varies with its level (the inverter's gate), so x* is not
+        (trip - phi_F(1)) / step, and at m = 4 the two readings differ by up to 8 mV (doc/sizer.rst, section 5.3)."""
+        match, miss = self.levels(side, width)
+        hi, lo = [], []
+        for index, point in enumerate(self.points):
+            node = self.node(index, side, width, 1)
+            x_star = node.residual(float(self.trips[index])) / (self.unit(side, point) * point.vdd)
+            step = match[index] - miss[index]
+            hi.append((1 - x_star) * step)
+            lo.append(x_star * step)
+        return np.array(hi), np.array(lo)
+
     # --------------------------------------------------------------------------
     # Widest margin over every point, and the C_R width that gives it
     # --------------------------------------------------------------------------
@@ -175,6 +191,7 @@ class Word:
         self.vdds = np.array([point.vdd for point in self.points])
         self.above = self.trips[:, None] + self.margins[None, :]
         self.below = self.trips[:, None] - self.margins[None, :]
+        self.positive_below = self.below > 0
         self.extra_above = np.array([self.extra(k, self.above[k]) for k in range(len(self.points))])
         self.extra_below = np.array([self.extra(k, self.below[k]) for k in range(len(self.points))])
         moving = sum(farads * sign for farads, sign in self.moving)
@@ -189,14 +206,29 @@ class Word:
         drive_match = self.bits * unit * self.vdds + self.fixed_drive
         drive_miss = drive_match - unit * self.vdds
 
-        # C_R below which phi_F(0) clears the trip by the margin, and above which phi_F(1) stays under it
-        with np.errstate(invalid="ignore", divide="ignore"):
-            high = (drive_match[:, None] - linear[:, None] * self.above - self.extra_above) / self.above
-            low = (drive_miss[:, None] - linear[:, None] * self.below - self.extra_below) / self.below
+        # C_R below which phi_F(0) clears the trip by the margin, and above which phi_F(1) stays under it. The
+        # arithmetic is (drive - linear * level - extra) / level, then (C - offset) / slope, in that order, worked in
+        # place: this is the sizer's innermost loop, and the doubles are those of the plain expression.
         offset = np.array([kit.mim_ff(0.0, side, point.cap, point.temp) for point in self.points]) * 1e-15
         slope = np.array([kit.mim_ff(1.0, side, point.cap, point.temp) for point in self.points]) * 1e-15 - offset
-        high_width = np.where(np.isfinite(high), (high - offset[:, None]) / slope[:, None], -np.inf).min(axis=0)
-        low_width = np.where(np.isfinite(low) & (self.below > 0), (low - offset[:, None]) / slope[:, None], np.inf).max(axis=0)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            high = np.multiply(linear[:, None], self.above)
+            np.subtract(drive_match[:, None], high, out=high)
+            high -= self.extra_above
+            high /= self.above
+            high -= offset[:, None]
+            high /= slope[:, None]
+            low = np.multiply(linear[:, None], self.below)
+            np.subtract(drive_miss[:, None], low, out=low)
+            low -= self.extra_below
+            low /= self.below
+            low -= offset[:, None]
+            low /= slope[:, None]
+        # A C_R that is not a number (outside the tables, or a level at 0 V) bounds nothing that way
+        high[~np.isfinite(high)] = -np.inf
+        low[~(np.isfinite(low) & self.positive_below)] = np.inf
+        high_width = high.min(axis=0)
+        low_width = low.max(axis=0)
         feasible = np.nonzero(low_width <= high_width)[0]
         if len(feasible) == 0:
             return None

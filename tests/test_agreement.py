@@ -92,11 +92,8 @@ def test_committed_sizings_name_their_own_extraction():
 # ------------------------------------------------------------------------------
 # The agreement rows as signoff ran them: a failing corner is a listed miss
 # ------------------------------------------------------------------------------
-MISSES = {
-    (4, "ff"): "m = 4 at ff: 15.6 %, the model's phi_F 2 to 3 mV under ngspice on a 43 mV match-side margin",
-    (4, "sf"): "m = 4 at the skewed corner sf: 19.1 % on the match side",
-    (8, "fs"): "m = 8 at the skewed corner fs: 16.2 %, 1.0 mV off a D_H = 1 margin of 6.4 mV that the fixed trip leaves there",
-}
+# No width misses since the model reads its margins as the bench does (Word.line_margins, doc/sizer.rst, 5.3)
+MISSES = {}
 CASES = [pytest.param(bits, corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[bits, corner]))
          if (bits, corner) in MISSES else (bits, corner)
          for bits in (4, 8, 16) for corner in ("tt", "ss", "ff", "sf", "fs")]
