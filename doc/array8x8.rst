@@ -703,5 +703,35 @@ commit 856e6ea (the same drawing) gave: pattern 0 wrong outputs at all 30 points
 1.685 nA a word; vmin 0.778 V (tt), 0.891 V (ss), 0.680 V (ff), 0.947 V (sf) and 0.722 V (fs);
 drivers 0.929 ns at worst (ss, 1.08 V, -40 C, XL); ctrl orderings 0 at 25 points; carom_word8
 941.19 um2 and carom_8x8 28 181 um2 (440 um2 a bit). The clean clone's CI run of 856e6ea is
-recorded in doc/ci.rst, section 9. The other shapes of section 11 were not run again on the
-resized word.
+recorded in doc/ci.rst, section 9.
+
+Of the shapes of section 11, rom3x4 draws the same array as before (its 4-bit word kept its sizing,
+and its kept wire record keeps its key), so its figures stand. rom16x16 is refused. rom16x8_mixed,
+16 words of the widest width that the sizer now serves, was compiled again on the resized word and
+run outside CI on the drawing of commit 102389d (``isearchsizer compile`` into a scratch folder,
+its array and ctrl benches by ``python -m isearchsizer.benches``, and ``signoff sim`` on a scratch
+configuration of its cells, as in section 11). Its compile states CLK high 4.1 ns, low 4.4 ns and
+hold 1 ns (the slowest line XL, 786.5 fF at drive 12; the slowest phase PHI, 162.5 fF at drive 6).
+The ctrl bench gave 0 order violations at its 20 points (sf, fs, ss, ff and tt at 1.08 and 1.32 V,
+-40 and 125 C), the least margin 0.053 ns (KEN takes MASK). The array bench gave the figures in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Wrong outputs
+     - Search time
+     - MATCH hold after CLK falls
+   * - ss, 1.08 V, -40 C
+     - 0
+     - 3.541 ns
+     - 2.970 ns
+   * - sf, 1.08 V, -40 C
+     - 0
+     - 3.893 ns
+     - 2.427 ns
+   * - ff, 1.32 V, 125 C
+     - 0
+     - 1.408 ns
+     - 1.778 ns

@@ -244,3 +244,38 @@ in this step. The cuts still to make are:
   the bound before the least-side scan;
 - pytest and the tests after signoff: the sizer's refusal of m = 9 (83 s), and the cold caches
   (the tests after signoff took 201 s here against 45 s in the working tree).
+
+10 Kept wire for the tiler's test, and a faster sizer
+======================================================
+
+The cold clone's pytest of section 9 spent 183 s in the tiler's test of rom16x8_mixed and 94 s in a
+compiler test, where a warm tree spent 43 s and under 3 s. The first compiled its ROM from a
+record in tests/cases/wiring whose key was of the drawing before the word was resized, so it drew
+and extracted the array and ran its ctrl decks for the cycle; the record was written again
+(``isearchsizer compile tests/cases/rom16x8_mixed.rom --fresh --wiring-out ...``) and
+tests/test_tiler.py now fails when a record's key is not today's drawing's. The second ran the
+ctrl decks of a made-up ROM whose cycle it does not judge; it takes rom8x8's kept cycle. The sizer
+reads a curve at one voltage in pure Python (the same doubles as ``np.interp``, checked on 200 000
+points), parses its tables once a process, and works the C_R bounds in place; the sizings of m = 4,
+8, 16, 32 and az8 came out byte for byte the same (``isearchsizer size`` into a scratch folder,
+compared with sizing/). No row, point, sample or fault was dropped.
+
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of 102389d took 3295 s, with exit
+0 and SIGNOFF OPEN (agreement_m4 and m8 and sizer_no_cgate were still pending at that commit):
+
+- set-up 294 s;
+- pytest 236 s;
+- drc, lvs and pex 27 to 30 s;
+- spec 2229 s (the array's 31 runs about 2800 thread-seconds of it);
+- faults 465 s;
+- the tests after signoff 38 s.
+
+Other simulations ran on the machine's six other cores during that run. The tests after signoff
+took 201 s in section 9 and 38 s here, with the same tests; the cause of the earlier figure was not
+found.
+
+The array deck was tried outside CI at its tt point (one ngspice run each, the same deck and
+netlist): 88 % of its time is the models' load, 4 Newton iterations a timepoint. A largest step of
+0.5 ns cut the iterations by 10 % but moved the search time by 0.07 ns, and RELTOL of 2e-3 and 5e-3
+ran 13 % and 21 % faster but moved the search time by 0.017 ns and the energy by 0.6 %; ABSTOL 1e-10,
+VNTOL 1e-5, ITL4 6 and Gear changed nothing or ran slower. The deck keeps its settings.

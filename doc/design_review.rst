@@ -589,8 +589,8 @@ the test or run that covers it.
 9 Agreement as drawn and the served range
 =========================================
 
-The sizer's second agreement attempt worked the fourth round's cases G1, G3, G4 and G5 of the plan's
-review, and two cases that its own runs found. The figures name the signoff run of the working tree
+The sizer's second and third agreement attempts worked the fourth round's cases G1, G3, G4 and G5 of
+the plan's review, and three cases that their own runs found. The figures name the signoff run of the working tree
 on six cores that preceded the commit that closes these rows (its figures are in doc/sizer.rst,
 section 5.2).
 
@@ -605,10 +605,16 @@ section 5.2).
    * - G1
      - a budget at one width and corner cannot separate the error's terms
      - medium
-     - not built in this step: the probes (injection, held-lines phi_F, DC trip at sf and fs, the
-       ramp with and without the latch and at three rates, the history spread) and their fit as a
-       constant plus a share of the trip offset are still to be run; issue 24 stays open for them
-     - none yet
+     - the budget runs at m = 4 (tt, sf, fs, ff) and m = 16 (tt, sf, fs) on the extracted words, each
+       term fitted as a constant plus a share of the trip offset (doc/sizer.rst, section 5.3). The
+       share at m = 4 (0.22 of the trip offset) was the bench's reading of x* through SUM's
+       level-dependent capacitance, which the model left out; the model now reads its margins on
+       the line as the benches do, and every agreement row holds within 6 %. A constant phi_F offset
+       of -1 to -2.8 mV at m = 4 remains, under 3 % of its margins
+     - ``python -m isearchsizer.budget`` on signoff's agree4 and agree16 run folders (section 5.3);
+       tests/test_budget.py (three-rate fit, corner fit, decks, logs, held phi_F of m = 16 against
+       the model within 0.5 mV, the two readings); the agreement rows of ``signoff run
+       signoff/carom.toml``
    * - G3
      - near a skewed corner's zero margin the agreement grows without bound, and a width whose
        fixed trip fails there without mismatch was called served
@@ -623,14 +629,21 @@ section 5.2).
    * - G4
      - equations (4) and (5) carried Q_inj with opposite meanings
      - medium
-     - the model's sign was already the plan's revised one (charge taken from SUM); the pytest that
-       places a known charge on SUM and the injection probe on the extracted word are not built yet
-     - none yet
+     - the model's sign was already the plan's revised one (charge taken from SUM); a second
+       simulation places a known charge on SUM and the model gives its level within 0.2 mV, and the
+       opposite sign misses by 15 mV; on the extracted word the lines-low probe measures the
+       constant terms together (-2.5 to -3.4 mV at m = 4, -0.22 mV at m = 16)
+     - tests/test_budget.py::test_the_injection_term_has_the_sign_and_size_of_a_charge_taken_from_sum;
+       the lines_low probe of doc/sizer.rst, section 5.3
    * - G5
      - two budget probes did not measure what they were assigned
      - medium
-     - not built in this step (the three-rate fit and the latch ramp belong to the budget of G1)
-     - none yet
+     - the latch's probe holds LAT and LATB at their decision levels through the ramp (0.06 to 0.11 mV
+       at m = 4); the ramp runs at 400, 800 and 1600 ns and is fitted as x0 + k r + L / r, whose x0
+       matches the extracted detector's DC trip to 0.001 mV at every point, leaving a lag of 0.24 mV
+       (m = 4) and 0.04 mV (m = 16) at the bench's rate
+     - tests/test_budget.py (the fit in both orders of the rates, refusals); the lat_held and rate
+       probes of doc/sizer.rst, section 5.3
    * - D1
      - with the skewed corners at each cap corner, the 8-bit word at the least unit side that meets
        the target (1.94 um, the committed sizing) keeps -2.0 mV at fs/wcs, 1.08 V, 27 C
@@ -647,3 +660,12 @@ section 5.2).
        chain one pair, and the stated cycle is 4.2 / 4.3 ns
      - tests/test_compiler.py (the share, the window in the refusal); drv_settle_ns in the signoff
        run above
+   * - D3
+     - in the sweep of every width from 4 to 24 bits, m = 12 at 1.08 V ended unsettled after 8
+       passes: refused at every pass, its best sizing hopped between two inverters drawn on each
+       other's wiring
+     - high
+     - a width refused on the extraction of every drawing tried is refused with the last pass's
+       reason and best sizing; a width served on any pass that does not settle stays unsettled
+     - tests/test_settle.py (refused on every drawing, both orders; served once, unsettled); the
+       sweep of doc/sizer.rst, section 6

@@ -503,6 +503,201 @@ energy 0.501 pJ, leakage 1.69 nA a word, vmin 0.680 to 0.947 V, mc margins sigma
 0.165, ctrl orderings 0 at 25 points, drivers 0.93 ns at worst after the change of
 doc/drivers.rst, section 2.
 
+5.3 Third attempt: the error by term, and the margin as the benches read it
+-------------------------------------------------------------------------
+
+``python -m isearchsizer.budget --run RUN --deck benches/agree{M}.sp --sizing sizing/m{M}.toml --out
+DIR --jobs 2`` splits the error of one agreement run into terms (review G1 and G5 of the fourth
+round). RUN is signoff's run folder of that row and corner (its run.sp and the extracted
+cells.spice); the probes are second simulations of the same extracted word on the same run deck:
+
+- held: the bench's own deck with SUM read 80 ps after RST falls in each of its four searches
+  (history), and its phi_F(0) and phi_F(1) read with the lines held at their decision levels;
+- fine: the same deck at half ngspice's RELTOL (resolution);
+- lines_low: every line held low, so that only XL (the don't-care plates), the phases and the reset
+  switch move (the model's constant terms: injection, gate and wiring);
+- lat_held: the ramp with LAT and LATB held at their decision levels, where the bench returns them
+  to reset before the ramp (the latch's term);
+- rate_400 and rate_1600: the ramp over 400 and 1600 ns besides the bench's 800 ns, fitted as
+  x0 + k r + L / r (the quasi-static crossing x0, the lag k r and the leakage L / r);
+- dc: a DC sweep of SUM on the extracted word (SUM brought out as a port, RST open, the inverter
+  enabled), whose MID crossing is the trip.
+
+Each term is in mV of SUM, model less ngspice; with them error_hi = phi0 - (trip + static + lag) +
+map and error_lo = (trip + static + lag) - phi1 - map, which isearchsizer/budget.py checks against
+the bench's own reading. That sum closes by construction, since its terms partition the same
+levels; the independent comparisons are the DC trip against the three-rate fit (static) and the
+held phi_F against the model. The command exits with status 1 when the terms miss the bench's error
+by more than 0.2 mV, a margin moves by more than 0.1 mV at half RELTOL, or SUM after RST spreads by
+more than 0.2 mV over the searches; none of the cases below did. The terms at 1.2 V, 27 C, on the extracted carom_word4 and
+carom_word16 of the signoff run of section 5.2 (the drawing of commit 0cdb869, which the later
+commits keep), are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (mV)
+     - m = 4: tt / sf / fs / ff
+     - m = 16: tt / sf / fs
+     - Fit over tt, sf, fs, m = 4 and m = 16 (constant + share of the trip offset)
+   * - phi0: model phi_F(0) less held
+     - -1.86 / -1.01 / -2.07 / -1.98
+     - 0.13 / 0.09 / -0.04
+     - -1.64 + 0.016 x; 0.06 + 0.002 x
+   * - phi1: model phi_F(1) less held
+     - -2.27 / -2.10 / -2.41 / -2.79
+     - -0.08 / -0.09 / 0.14
+     - -2.26 + 0.005 x; -0.01 - 0.004 x
+   * - trip: table less the extracted DC trip
+     - 0.00 at every corner
+     - 0.00 at every corner
+     - 0
+   * - static: DC trip less the quasi-static crossing
+     - 0.00 at every corner
+     - 0.00 at every corner
+     - 0
+   * - lag: quasi-static less the crossing at 800 ns
+     - -0.24 / -0.23 / -0.24 / -0.15
+     - -0.04 / -0.04 / -0.04
+     - -0.24; -0.04
+   * - map: the reading of x* (model's less bench's)
+     - 1.48 / 0.85 / 1.62 / 1.24
+     - 0.18 / 0.11 / 0.02
+     - 1.31 - 0.012 x; 0.10 + 0.001 x
+   * - of which the LAT state
+     - 0.08 / 0.11 / 0.11 / 0.06
+     - -0.01 / 0.00 / 0.00
+     - 0.10; 0.00
+   * - low: every line low, model less ngspice
+     - -2.70 / -2.47 / -2.94 / -3.35
+     - -0.22 / -0.22 / -0.23
+     - -2.70 + 0.007 x; -0.23
+   * - history: spread of SUM after RST over four searches
+     - 0.002 / 0.001 / 0.002 / 0.001
+     - 0.004 / 0.002 / 0.005
+     - under 0.2 mV everywhere
+   * - resolution: a margin at half RELTOL
+     - 0.001 / 0.001 / 0.029 / 0.000
+     - 0.001 / 0.001 / 0.002
+     - under 0.1 mV everywhere
+   * - error hi / lo
+     - -0.14 / 0.56, 0.07 / 1.02, -0.21 / 0.55, -0.60 / 1.40
+     - 0.35 / -0.14, 0.24 / -0.07, 0.03 / -0.21
+     -
+
+The trip offsets (the table's trip at the corner less at tt) are 32.4 mV (sf), -33.7 mV (fs) and
+0.95 mV (ff) at m = 4 and 29.1 mV and -28.8 mV at m = 16; x in the fit is that offset in mV.
+
+The budget found the term that the model left out. The benches read a margin on the line
+(architecture section 1.3): x* is the ramped line's level, over VDD, at which SUM reaches the trip,
+and margin_lo = x* step. The model had given phi_F(0) - trip and trip - phi_F(1), the margins on
+SUM, which equal the line's only while SUM's capacitance is the same at every level. It is not: the
+inverter's gate capacitance changes most near the trip, and the unit and C_R of m = 4 are small
+beside it. At m = 4 the bench's own reading moved SUM's crossing from the level that x* maps to by
+-0.28 mV at tt, 6.94 mV at sf, -7.72 mV at fs and 4.90 mV at ff, a share of 0.22 of the corner's
+trip offset: the share that review G1 saw. The model now reads its margins the same way
+(``Word.line_margins``): the balance is linear in the ramped plate's swing, so x* is the D_H = 1
+node's charge balance at the trip over C_unit VDD, and the predicted margins are (1 - x*) step and
+x* step. tests/test_budget.py shows that the two readings agree when the gate and switch curves are
+made straight and differ otherwise. ``signoff run signoff/carom.toml`` of the working tree of this
+change on six cores (commit 469e294 with its documents) gave margin_error_pct, the larger side, with
+predicted against simulated hi / lo margins in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - carom_word4
+     - 0.9 %
+     - 1.0 %
+     - 1.9 % (42.6 / 74.4 against 43.2 / 73.0)
+     - 1.2 % (40.5 / 84.7 against 40.4 / 83.7)
+     - 1.4 %
+   * - carom_word8
+     - 1.2 %
+     - 1.8 %
+     - 0.9 %
+     - 3.6 %
+     - 6.0 % (67.0 / 6.01 against 66.8 / 6.39)
+   * - carom_word16 (best sizing, bench view)
+     - 1.9 %
+     - 2.4 %
+     - 1.8 %
+     - 3.8 % (-6.11 / 40.8 against -6.35 / 40.8)
+     - 1.7 %
+
+Every spec row passed in that run (33 of 33), and the faults check judged sizer_no_cgate (15 of 15):
+with the gate's charge dropped the resized word missed by 150 to 2191 %. Its rebuilt check failed on
+two stray files that an earlier compile of the working tree had left under build/views; the clean
+clone's CI run is in doc/ci.rst. The term that remains in map (1.3 mV at m = 4) is the model's
+phi_F offset seen through the same reading, and the LAT state adds 0.1 mV.
+
+What remains is a constant offset of the model's phi_F at m = 4, -1 to -2.8 mV on the held levels
+and -2.5 to -3.4 mV with every line low, with almost no share of the trip offset (0.016 at most);
+at m = 16 every term is within 0.25 mV. The trip table matches the extracted detector's DC trip
+and the three-rate fit to the printed 0.001 mV at all seven points, the lag is 0.24 mV (m = 4) and
+0.04 mV (m = 16), history stays under 0.01 mV and every deck resolves 0.03 mV or better. The m = 4
+offset is under 3 % of its margins and was not traced further in this step; the -12.3 mV that
+ngspice gives SUM 80 ps after RST falls (m = 4, tt) lies under the tables' 0 V floor, where the model
+cannot be read.
+
+Four widths that no test case holds were drawn and run as in section 5.1, outside CI, with the
+sizings of the sweep of section 6: each sizing was drawn from a one-word ROM by ``isearchsizer views
+--bench-view``, its agreement deck written by ``benches.agree_bench``, and the cells run through
+``signoff run --only drc,lvs,pex`` (clean for all four) and ``signoff sim CONFIG agreeM --corner
+tt,ss,ff,sf,fs`` on a scratch configuration (the scratch folders were not kept). margin_error_pct,
+the larger side, at 1.2 V, 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width (word)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - m = 5 at 1.08 V, served (1x010)
+     - 1.3 %
+     - 3.7 %
+     - 0.9 %
+     - 3.0 %
+     - 1.3 %
+   * - m = 6 at 1.08 V, served (10x101)
+     - 1.8 %
+     - 3.5 %
+     - 1.0 %
+     - 3.4 %
+     - 2.6 %
+   * - m = 9 at 1.2 V, served (10x100101)
+     - 0.9 %
+     - 1.3 %
+     - 0.7 %
+     - 3.8 %
+     - 13.1 % (lo 1.87 against 2.15 mV)
+   * - m = 12 at 1.2 V, refused, best sizing (10x1001x01x1)
+     - 1.7 %
+     - 2.7 %
+     - 1.7 %
+     - 49.7 % (hi 1.06 against 0.71 mV)
+     - 4.7 %
+
+Every difference is under 0.5 mV; the two large percentages are of the thin margins that the fixed
+trip leaves at a skewed corner (review G3 of the fourth round), which the sizer judges against zero,
+not against the target.
+
+The sizer's search and its reports still judge the margins on SUM (phi_F - trip): only the agreement
+model (isearchsizer/agreement.py) reads them on the line. At the agreement rows' points (1.2 V,
+27 C) the two readings of the committed sizings differ by under 0.2 mV for m = 8 and 16 at tt, ss and
+ff, by 0.7 to 1.1 mV for m = 8 at sf and fs, and by up to 7.8 mV at m = 4 (sf: 32.7 / 92.5 mV on SUM
+against 40.5 / 84.7 mV on the line); moving the sizer's search to the line's reading resizes every
+width and was not done in this step.
+
 6 Skewed MOS corners
 ====================
 
@@ -544,8 +739,40 @@ With the tables of section 2 (``make sizing``, this issue's run):
 
 With ideal parts (``size()`` without a wiring, one run each outside the loop) the sizer serves m = 5
 (least skewed margin 11.7 mV), 6 (3.0 mV) and 7 (0.32 mV) and refuses m = 9 (-4.2 mV at fs/wcs,
-1.08 V, 27 C), 10, 11 and 12 at 1.08 V, so the fixed trip serves 4 to 8 bits there; widths were
-not run at 1.2 V, nor through the settling loop from 9 to 24 bits, in this step.
+1.08 V, 27 C), 10, 11 and 12 at 1.08 V, so the fixed trip serves 4 to 8 bits there.
+
+Every width from 4 to 24 bits was then sized through the settling loop at 1.08 V and at 1.2 V, for
+each detector, two at a time outside CI (``isearchsizer size --bits M --vdd V --target 4 [--detector
+autozero] --out DIR --work DIR``, on the sizer of commit 2ecccd6; the sizings and reports were not
+kept in the repository). Each width settled or was refused with its reason:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector, supply
+     - Served (margin/sigma; passes)
+     - Refused, with the binding reason
+   * - fixed trip, 1.08 V
+     - 4 (4.10), 5 (4.04), 6 (4.01), 7 (4.43), 8 (5.40); 4 passes each
+     - 9 to 22 at a skewed corner (-4.5 mV at fs/wcs for m = 9, falling to -19.1 mV for m = 22);
+       23 and 24 reach margin/sigma 3.83 and 3.73 only, at C_1 50 fF and Wn 16 um
+   * - fixed trip, 1.2 V
+     - 4 (4.14), 5 (4.02), 6 (4.01), 7 (4.02), 8 (4.23), 9 (5.18); 4 passes each, 5 for m = 9
+     - 10 to 22 at a skewed corner (-4.5 mV at fs/wcs for m = 10 to -19.3 mV for m = 22); 23 and
+       24 reach margin/sigma 3.99 and 3.73 only
+   * - autozeroed, 1.08 V
+     - 4 to 16, 3 passes each
+     - 17 to 24: SUM's load (100.3 fF at m = 17) passes the 20 to 100 fF of the history table
+   * - autozeroed, 1.2 V
+     - none
+     - every width: the autozeroed sigma table holds 1.08 V only (ss_v1p08_t27)
+
+In that sweep m = 12 at 1.08 V first ended unsettled after 8 passes: the sizer refused it at every
+pass, and its best sizing hopped between a 1 / 2.5 um inverter on a 5.4 to 5.7 um unit and a
+4 / 10 um inverter on a 2.9 um unit, each drawn on the other's wiring (19.6 and 34.4 fF on SUM). The
+loop now ends such a width as refused, with the last pass's reason and best sizing, when every pass
+on an extracted wiring refused it (tests/test_settle.py, both orders); a width served on any of
+those passes that does not settle is still unsettled. Run again, m = 12 at 1.08 V is refused.
 
 At the least unit side that meets the target (1.94 um) the 8-bit word kept -2.0 mV at fs/wcs,
 1.08 V, 27 C, so m = 8 is now served on a unit side half as large again, at the smallest C_1 whose

@@ -1,7 +1,7 @@
 # ==============================================================================
 # budget.py: the agreement error of one extracted word at one corner, split by term
 # ==============================================================================
-# Review G1 and G5 of the fourth round (../shared/design-review.md) and plan section 4: the error of an agreement
+# Review G1 and G5 of the fourth round of the plan's design review, and plan section 4: the error of an agreement
 # row (the sizer's margins against the x* ramp of ngspice) is split into terms, each from a second simulation of the
 # same extracted word on the deck that signoff ran:
 #
@@ -47,13 +47,13 @@ BENCH_RAMP_NS  = 800.0
 RAMP_END_NS    = 843.0            # the bench's ramp runs from 43 ns to 843 ns; later events shift with its end
 RATES_NS       = (400.0, 800.0, 1600.0)
 RST_FALLS_NS   = (10.38, 20.38, 30.38, 40.38)   # 80 ps after each RST fall, before any line moves at 10.4 ns
-CLOSE_MV       = 0.2
-RESOLVE_MV     = 0.1
+CLOSE_MV       = 0.2     # the terms must add up to the bench's error (plan section 4)
+RESOLVE_MV     = 0.1     # every agreement deck resolves 0.1 mV at half its RELTOL
+HISTORY_MV     = 0.2     # SUM after RST, spread over the bench's searches
 DC_STEP_V      = 1e-4
 TIME           = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)n\b")
 SEARCH_TAG     = re.compile(r"(?m)^\*> search (\d+) .*\bkind=(\w+)")
 RAMP_TAG       = re.compile(r"(?m)^\*> ramp (\d+) .*\bline=(\w+) .*\bmatch=(\d+) dh1=(\d+) low=(\S+) high=(\S+)")
-HELD_NAMES     = ("vdd_supply",)
 
 
 class BudgetError(ValueError):
@@ -184,7 +184,7 @@ def dc_deck(run_text, cell, vdd):
     ports = [word.lower() for word in words[1:-1]]
     fixed = {"vdd": None, "0": None, "eval": vdd, "latb": vdd}
     lines = head + [" ".join(words[:-1] + ["sum", words[-1]]), "Vsupply vdd 0 {vdd}", "Vhalf half 0 {vdd/2}",
-                    f"Vsum sum 0 0"]
+                    "Vsum sum 0 0"]
     for port in ports:
         if port in ("vdd", "0", "match"):
             continue
@@ -355,6 +355,15 @@ def run_case(run_folder, bench, sizing, out, workers=1, reuse=False):
     return point, predicted, terms(predicted, results, table)
 
 
+def verdict(found):
+    """The budget's own limits that a case misses, as text; none when it holds."""
+    misses = []
+    for name, limit in (("closes", CLOSE_MV), ("resolution", RESOLVE_MV), ("history", HISTORY_MV)):
+        if not found[name] <= limit:
+            misses.append(f"{name} {found[name]:.3f} mV (at most {limit:g})")
+    return misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The agreement error of one extracted word at one corner, by term.")
     parser.add_argument("--run", required=True, help="signoff's run folder of an agreement row (run.sp, cells.spice)")
@@ -370,7 +379,10 @@ def main(argv=None):
         print(f"budget: {error}", file=sys.stderr)
         return 1
     print(json.dumps({"point": str(point), "model": predicted.__dict__, "terms_mv": found}, indent=1))
-    return 0
+    misses = verdict(found)
+    for miss in misses:
+        print(f"budget: {miss}", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -195,7 +195,8 @@ def settle(bits, vdd, target, detector="fixed", data=DATA, work=WORK, extract=No
     than the extraction resolves); the sizing is that pass's, solved on the extraction of the pass before. A pass that draws again what the pass two before it drew,
     further apart than that, has found a cycle of two drawings, each the least that meets the target on the
     other's wiring; the passes after it try no unit side under the larger of the two.
-    Raises Unsettled with every pass when max_passes end without two equal drawings.
+    When max_passes end without two equal drawings, a width refused on the extraction of every drawing tried
+    is refused with the last pass's reason and best sizing; otherwise Unsettled is raised with every pass.
     """
     if int(max_passes) != max_passes or max_passes < 2:
         raise SizerError(f"the settling loop needs at least 2 passes, not {max_passes}")
@@ -216,6 +217,14 @@ def settle(bits, vdd, target, detector="fixed", data=DATA, work=WORK, extract=No
         if number > 2 and drawn(design, detector) == drawn(passes[-3].design, detector):
             floor = max(design.side, passes[-2].design.side)
         wiring = extract(design, detector, work / f"pass{number}")
+    # A width that the sizer refused on the extraction of every drawing it tried is refused, not unsettled: its
+    # best sizing moves with the wiring, but no wiring serves it (m = 12 at 1.08 V hopped between two inverters)
+    extracted = passes[1:]
+    if extracted and all(step.infeasible for step in extracted):
+        last = passes[-1]
+        reason = (f"{last.infeasible} (refused on the extraction of each of the {len(extracted)} drawings tried; "
+                  f"the best sizing, the last pass's, did not settle)")
+        return Settled(last.design, reason, last.wiring, passes)
     raise Unsettled(passes)
 
 

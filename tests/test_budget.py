@@ -204,3 +204,15 @@ def test_line_margins_are_the_sum_margins_only_for_a_linear_sum(monkeypatch):
     match, miss = word.levels(side, width)
     assert lo[0] == pytest.approx(word.trips[0] - miss[0], abs=1e-9)
     assert hi[0] == pytest.approx(match[0] - word.trips[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("name, limit", [("closes", 0.2), ("resolution", 0.1), ("history", 0.2)])
+def test_each_limit_of_the_budget_fails_just_past_it(name, limit):
+    found = {"closes": 0.0, "resolution": 0.0, "history": 0.0}
+    assert budget.verdict(found) == []
+    found[name] = limit
+    assert budget.verdict(found) == []
+    found[name] = limit + 0.001
+    assert len(budget.verdict(found)) == 1 and budget.verdict(found)[0].startswith(name)
+    found[name] = float("nan")
+    assert budget.verdict(found)

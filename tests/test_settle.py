@@ -97,6 +97,37 @@ def test_passes_a_step_apart_with_another_inverter_do_not_settle(design4, monkey
         settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract([]), max_passes=4)
 
 
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_a_width_refused_on_every_drawing_is_refused_not_unsettled(design4, monkeypatch, tmp_path, order):
+    # the sweep's m = 12 at 1.08 V: every pass refused at a skewed corner, its best hopping between two inverters
+    small = dataclasses.replace(design4, side=2.93, width=24.085)
+    large = dataclasses.replace(design4, side=5.64, width=61.335,
+                                size=dataclasses.replace(design4.size, wn=design4.size.wn * 4))
+    designs = [small, large] * 2 if order == "small_first" else [large, small] * 2
+    queue = list(designs)
+
+    def refused(bits, vdd, target, data, wiring=None, floor=0.0):
+        raise Infeasible(f"m = {bits} refused at pass {len(designs) - len(queue) + 1}", queue.pop(0))
+    monkeypatch.setattr(settle, "size", refused)
+    result = settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract([]), max_passes=4)
+    assert result.design is designs[-1] and result.wiring is result.passes[-1].wiring
+    assert result.infeasible.startswith("m = 4 refused at pass 4") and "each of the 3 drawings" in result.infeasible
+
+
+def test_a_width_served_on_one_drawing_that_does_not_settle_is_unsettled(design4, monkeypatch, tmp_path):
+    moved = [dataclasses.replace(design4, side=design4.side + 0.010 * (index % 2)) for index in range(4)]
+    queue = list(moved)
+
+    def mostly_refused(bits, vdd, target, data, wiring=None, floor=0.0):
+        design = queue.pop(0)
+        if len(queue) != 1:
+            raise Infeasible("refused by the test", design)
+        return design
+    monkeypatch.setattr(settle, "size", mostly_refused)
+    with pytest.raises(settle.Unsettled):
+        settle.settle(4, SUPPLY, TARGET, work=tmp_path, extract=fake_extract([]), max_passes=4)
+
+
 def test_unsettled_command_writes_no_sizing(design4, monkeypatch, tmp_path):
     def never(*args, **kwargs):
         raise settle.Unsettled([settle.Pass(1, design4, None, None), settle.Pass(2, design4, None, None)])

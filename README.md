@@ -61,9 +61,10 @@ hold devices are one finger each, 0.15 to 2 um wide.
 The generators draw every sizing in the sizer's range: unit side 1.145 to 5.8 um, C_R from the
 kit's least MIM up to 150 um long at the unit's height, Wn 1 to 16 um with Wp/Wn 1 to 8 and L 0.13
 to 0.5 um in fingers of 0.15 to 2 um, and words of 4 to 24 bits (the widths that the sizer served
-at 1.08 V with margin/sigma 4 before it judged the skewed corners; since then the sizer alone serves
-4 to 8 bits at 1.08 V with ideal parts and refuses 9 to 12, the settling loop sized 4 and 8 and
-refused 16 and 32, doc/sizer.rst section 6, and wider words are drawn as bench views). The sizer's settling loop drew and extracted m = 20 to 24 and the
+at 1.08 V with margin/sigma 4 before it judged the skewed corners; since then, through the settling
+loop, the fixed trip serves 4 to 8 bits at 1.08 V and 4 to 9 bits at 1.2 V and refuses wider words,
+and the autozeroed detector serves 4 to 16 bits at 1.08 V and no width at 1.2 V, whose sigma it has
+no table for, doc/sizer.rst section 6; refused widths are drawn as bench views). The sizer's settling loop drew and extracted m = 20 to 24 and the
 infeasible m = 32 (C_R 170 um) without DRC; carom_word4, carom_word8 and carom_word16
 (tests/cases/word4.rom, word8.rom, word16.rom) go through DRC, LVS and pex in `signoff run`. C_R stays one plate. The
 inverter stays one row of each type, so that a high Wp/Wn gives a long detector (about 170 um for
@@ -117,6 +118,9 @@ point and points to `--detector autozero`). It then writes its best sizing marke
 agreement and stretch benches' views. It exits with status 2 on a request it refuses and with 3,
 writing no sizing, when the loop does not settle. doc/sizer.rst describes its equations, tables,
 loop and results, and the agreement benches agree4, agree8 and agree16 (benches/agree_post.py).
+`python -m isearchsizer.budget --run RUN --deck benches/agreeM.sp --sizing sizing/mM.toml --out DIR`
+splits the error of one agreement run (RUN is signoff's run folder of that row and corner) into
+terms by second simulations of the same extracted word (doc/sizer.rst section 5.3).
 
 `isearchsizer compile ROM` (run by `make views` on tests/cases/rom8x8.rom) reads a ROM code file of
 1 to 16 words, one a line in 0, 1 and x with `#` comments, and the sizing of its width. It refuses,
@@ -173,7 +177,8 @@ The layout of the repository is as follows.
                      detector.py (charge balance), devices.py (detector sizes, conditions, sigma fit),
                      tables.py, characterise.py, sizer.py, wiring.py (SUM's extracted wiring by group),
                      settle.py (the settling loop over sizer, layout and signoff extract), agreement.py
-                     (the sizer's model of one extracted word), montecarlo.py (per-sample table of mc runs)
+                     (the sizer's model of one extracted word), budget.py (its error by term),
+                     montecarlo.py (per-sample table of mc runs)
                      compiler.py (ROM reading and drive sizing of `isearchsizer compile`), drive.py (loads,
                      the drive table and its runs), driver_benches.py (drivers and ctrl decks),
                      array_bench.py (the array bench's search list, its deck and the standby deck),
