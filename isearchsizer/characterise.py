@@ -181,6 +181,9 @@ class Result:
     raw: object = None
 
 
+ONE_THREAD = "set num_threads=1"
+
+
 def kit_environment():
     root = os.environ.get("PDK_ROOT")
     spiceinit = Path(root or "/nonexistent", kit.KIT, "libs.tech", "ngspice", ".spiceinit")
@@ -235,7 +238,9 @@ def run(job, spiceinit):
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
     (job.folder / "deck.sp").write_text(job.deck)
-    shutil.copy(spiceinit, job.folder / ".spiceinit")
+    # One thread a run: ngspice built with OpenMP otherwise takes two, whose waiting thread spins on the cores that
+    # the other runs of the pool need (a two-core test stage ran 5 times slower with two such runs side by side).
+    (job.folder / ".spiceinit").write_text(Path(spiceinit).read_text() + "\n" + ONE_THREAD + "\n")
 
     status = NGspiceSimulator.run(job.folder / "deck.sp", cwd=job.folder, exe_log=True)
     log = job.folder / "deck.log"

@@ -243,3 +243,12 @@ def test_history_spreads_leave_out_the_first_search():
     phi = [0.2, 0.510, 0.580, 0.512, 0.5105, 0.581, 0.5835]
     spreads = characterise.history_spreads(phi)
     assert spreads[1] == pytest.approx(0.002) and spreads[0] == pytest.approx(0.0035) and set(spreads) == {0, 1}
+
+
+def test_every_own_run_is_one_thread(tmp_path):
+    # ngspice takes two OpenMP threads unless told; the run's .spiceinit tells it, whatever the deck says
+    deck = "* one thread\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    job = characterise.Job(tmp_path / "one", deck, ())
+    characterise.run(job, characterise.kit_environment())
+    init = (tmp_path / "one" / ".spiceinit").read_text().splitlines()
+    assert init[-1] == "set num_threads=1" and any(line.startswith("osdi") for line in init)
