@@ -279,3 +279,36 @@ netlist): 88 % of its time is the models' load, 4 Newton iterations a timepoint.
 0.5 ns cut the iterations by 10 % but moved the search time by 0.07 ns, and RELTOL of 2e-3 and 5e-3
 ran 13 % and 21 % faster but moved the search time by 0.017 ns and the energy by 0.6 %; ABSTOL 1e-10,
 VNTOL 1e-5, ITL4 6 and Gear changed nothing or ran slower. The deck keeps its settings.
+
+11 With the agreement rows judged, and one thread a run
+=======================================================
+
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of ca2a833, with the machine
+otherwise quiet, took 3648 s, 48 s over the hour, with exit 0 and SIGNOFF PASS (every row of the
+configuration passed; signoff/pending still lists the parts not built):
+
+- set-up 285 s;
+- pytest 237 s;
+- drc, lvs and pex 28 to 44 s;
+- spec 2258 s;
+- faults 612 s: sizer_no_cgate is now judged, and the ctrl faults' builds took 68 to 86 s;
+- the tests after signoff 209 s.
+
+The tests after signoff ran in 38 s at 102389d and in 209 s here. The cause: ngspice built with
+OpenMP runs two threads unless a deck or its .spiceinit sets num_threads. The project's own runs
+(``characterise.run``: the tests' decks, the cycle's ctrl runs, the budget, the characterisation)
+copied the kit's .spiceinit, which does not set it, and several of their decks did not set it
+either. Two such runs side by side on two cores left each one's second thread spinning on the
+other's core. test_az_point's history deck took 201 s and test_mc_point's ramp 172 s, against 22 s
+and 7 s with one thread a run. The time depends on which of them happen to overlap, which is why it
+moved from run to run. Signoff's own runs were not affected: its .spiceinit sets one thread. Since
+87137ea, each of the project's own runs writes ``set num_threads=1`` into the .spiceinit of its
+folder (tests/test_characterise.py). The same tests then took 70 s on two cores (ci12's tree with
+that change, run again outside CI).
+
+A clean clone of 87137ea was started under ``taskset -c 0,1`` at the same time as a second clean
+clone under ``taskset -c 2-7``. The six-core run was started so that a green result of that commit
+would be known within this step; it shares the machine's memory with the two-core run for its first
+twenty minutes or so. The six-core run ended green in 1479 s with SIGNOFF PASS: spec 920 s, faults
+212 s, the tests after signoff 33 s. The two-core run ends after this step, so its time is not in
+this document yet; the eight-core time was not measured.
