@@ -30,8 +30,8 @@ class Curve:
             raise BalanceError(f"{self.name}: holds a value that is not a number")
         if np.any(np.diff(volts) <= 0):
             raise BalanceError(f"{self.name}: its voltages do not rise")
-        # The charge balance calls a curve a million times a sizing, so the arrays are made once, with lists and
-        # segment slopes for the scalar path.
+        # The charge balance calls a curve a million times a sizing, so the arrays are made once, with lists for
+        # the scalar path.
         object.__setattr__(self, "_volts", volts)
         object.__setattr__(self, "_values", values)
         object.__setattr__(self, "_xs", volts.tolist())

@@ -211,19 +211,18 @@ class Word:
         # place: this is the sizer's innermost loop, and the doubles are those of the plain expression.
         offset = np.array([kit.mim_ff(0.0, side, point.cap, point.temp) for point in self.points]) * 1e-15
         slope = np.array([kit.mim_ff(1.0, side, point.cap, point.temp) for point in self.points]) * 1e-15 - offset
+        def bound(drive, level, extra):
+            found = np.multiply(linear[:, None], level)
+            np.subtract(drive[:, None], found, out=found)
+            found -= extra
+            found /= level
+            found -= offset[:, None]
+            found /= slope[:, None]
+            return found
+
         with np.errstate(invalid="ignore", divide="ignore"):
-            high = np.multiply(linear[:, None], self.above)
-            np.subtract(drive_match[:, None], high, out=high)
-            high -= self.extra_above
-            high /= self.above
-            high -= offset[:, None]
-            high /= slope[:, None]
-            low = np.multiply(linear[:, None], self.below)
-            np.subtract(drive_miss[:, None], low, out=low)
-            low -= self.extra_below
-            low /= self.below
-            low -= offset[:, None]
-            low /= slope[:, None]
+            high = bound(drive_match, self.above, self.extra_above)
+            low = bound(drive_miss, self.below, self.extra_below)
         # A C_R that is not a number (outside the tables, or a level at 0 V) bounds nothing that way
         high[~np.isfinite(high)] = -np.inf
         low[~(np.isfinite(low) & self.positive_below)] = np.inf

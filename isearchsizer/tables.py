@@ -200,7 +200,7 @@ def read_sigma(folder):
 
 
 # The settling loop sizes four to five times a process, so a parse of unchanged files is kept; the key holds each
-# file's inode, size and change time, so a file written again is parsed again. Nothing mutates a Tables.
+# file's inode, size and modification time, so a file written again is parsed again. Nothing mutates a Tables.
 TABLE_FILES = ("trip.csv", "charge.csv", "switch.csv", "delay.csv", "sigma.csv")
 _LOADED = {}
 
