@@ -743,7 +743,7 @@ With ideal parts (``size()`` without a wiring, one run each outside the loop) th
 
 Every width from 4 to 24 bits was then sized through the settling loop at 1.08 V and at 1.2 V, for
 each detector, two at a time outside CI (``isearchsizer size --bits M --vdd V --target 4 [--detector
-autozero] --out DIR --work DIR``, on the sizer of commit 2ecccd6; the sizings and reports were not
+autozero] --out DIR --work DIR``, on the sizer of commit 469e294, before the loop rule below; the sizings and reports were not
 kept in the repository). Each width settled or was refused with its reason:
 
 .. list-table::
