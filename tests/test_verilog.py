@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_verilog.py: behavioural Verilog of the array against rom.py
 # ==============================================================================
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,11 +9,14 @@ from pathlib import Path
 import pytest
 
 from isearchsizer import array_bench, cells, rom
+from isearchsizer import cycle as search_cycle
 from isearchsizer.cycle import Cycle
 from isearchsizer.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 ROM8 = ROOT / "tests" / "cases" / "rom8x8.rom"
+SHIPPED = ROOT / "verilog" / "carom_8x8.v"
+KEPT8 = ROOT / "data" / "wiring" / "rom8x8.json"
 SETTLE_PS = 100     # a sample this long before an edge that the model moves on
 CYCLE     = Cycle(4400, 4300, 1000)
 
@@ -128,3 +132,65 @@ def test_a_clk_low_shorter_than_stated_spoils_the_next_search(tmp_path):
     out = two_word_bench(tmp_path, ["#5 CLK = 1;", "#5.2 CLK = 0;", "#3.9 CLK = 1;", '#5.1 $display("short %b%b", MATCH1, MATCH0);',
                                     "#0.1 CLK = 0;", "#4.0 CLK = 1;", '#5.1 $display("long %b%b", MATCH1, MATCH0);'])
     assert "short xx" in out and "long 01" in out
+
+
+# ------------------------------------------------------------------------------
+# The shipped view, sampled as the datasheet tells a consumer
+# ------------------------------------------------------------------------------
+def timed_block(steps):
+    """An initial block that runs steps, (time in ps, text) in time order."""
+    lines, now = ["    initial begin"], 0
+    for time, text in steps:
+        if time > now:
+            lines.append(f"        #{(time - now) / 1000:.3f};")
+            now = time
+        lines.append(f"        {text}")
+    return lines + ["    end"]
+
+
+def flop_bench_text(name, found, width, depth, cycle):
+    """The array bench's CLK, KEY and MASK at cycle, with every MATCH taken by a flop on CLK falling and printed
+    before the next CLK rise. CLK has a process of its own, as a clock generator would."""
+    clock = [(time, f"CLK = {level};") for time, level in events(array_bench.clock_points(found, cycle))]
+    drives = []
+    for bit in range(width):
+        for column, port in (("key", "KEY"), ("mask", "MASK")):
+            drives += [(time, f"{port}{bit} = {level};") for time, level in events(array_bench.input_points(found, bit, column, cycle))]
+    starts, end = array_bench.starts(found, cycle)
+    edge = array_bench.EDGE_PS // 2
+    samples = [((starts[search.index + 1] + edge if search.index + 1 < len(found) else end) - SETTLE_PS, search.index)
+               for search in found]
+    stimulus = sorted([(time, 0, text) for time, text in drives] +
+                      [(time, 1, f'$display("sample {index} flop %b", sampled);') for time, index in samples])
+    matches = ", ".join(f"MATCH{row}" for row in range(depth))
+    lines = ["`timescale 1ns / 1ps", "module bench;", "    reg CLK;"]
+    lines += [f"    reg KEY{bit}, MASK{bit};" for bit in range(width)]
+    lines += [f"    wire MATCH{row};" for row in range(depth)]
+    lines += [f"    reg [{depth - 1}:0] sampled;", f"    always @(negedge CLK) sampled <= {{{matches}}};"]
+    ports = ["CLK"] + [f"KEY{bit}" for bit in range(width)] + [f"MASK{bit}" for bit in range(width)] + \
+            [f"MATCH{row}" for row in range(depth)]
+    lines.append(f"    {name} dut ({', '.join(f'.{port}({port})' for port in ports)});")
+    lines += timed_block(clock)
+    lines += timed_block([(time, text) for time, _, text in stimulus] + [(end, "$finish;")])
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.xfail(strict=True, reason="compiler:verilog_sample: at the stated least CLK high MATCH rises at the CLK "
+                                       "fall itself, so a flop that samples on CLK falling reads every match as 0")
+def test_shipped_model_sampled_on_clk_falling_at_the_stated_cycle(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    words = rom.read_rom(ROM8).words
+    stated = search_cycle.from_record(json.loads(KEPT8.read_text())["cycle"])
+    found = array_bench.searches(words)
+    (tmp_path / "bench.v").write_text(flop_bench_text(cells.array_name(len(words), len(words[0])), found, len(words[0]),
+                                                      len(words), stated))
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "b.vvp"), str(tmp_path / "bench.v"), str(SHIPPED)],
+                   check=True, timeout=120)
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    seen = {int(parts[1]): parts[3] for parts in map(str.split, ran.stdout.splitlines()) if parts[:1] == ["sample"]}
+    expected = {search.index: "".join("1" if rom.matches(stored, search.key, search.mask) else "0" for stored in words)
+                for search in found}
+    assert seen == expected
