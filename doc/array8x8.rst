@@ -90,9 +90,12 @@ CLK edge.
 
 Every compile states its array's cycle (README, section 3): the least CLK high, the least CLK low
 and the KEY and MASK hold, each the worst of four ctrl runs on the extracted carom_ctrl and the
-slowest line's driver (ss and sf, 1.08 V, -40 C and 125 C) rounded up to 0.1 ns. The compiler
-refuses a ROM whose cycle passes 5 ns high (the specification's search time) or 10 ns low. The
-stated cycle of rom8x8 is given in the following table (build/views/compile/rom8x8.toml, kept in
+slowest line's driver (ss and sf, 1.08 V, -40 C and 125 C) rounded up to 0.1 ns. The least CLK
+high is the first 0.1 ns step above the search time (section 10), so that MATCH is valid when CLK
+falls. The compiler refuses a ROM whose cycle passes 5 ns high (the specification's search time) or
+10 ns low.
+
+The stated cycle of rom8x8 is given in the following table (build/views/compile/rom8x8.toml, kept in
 data/wiring/rom8x8.json).
 
 .. list-table::
@@ -549,8 +552,8 @@ only from outside the drawn wire. signoff's lef check passes it (signoff runs of
 tests/test_tiler.py passes the LEFs of rom16x8_mixed.rom and rom3x4.rom through the same check.
 
 verilog/carom_8x8.v is a behavioural model of the array, with the ports of the LEF and VDD and
-VSS under USE_POWER_PINS. Its timing parameters are the stated cycle of section 3, as the following
-table gives.
+VSS under USE_POWER_PINS. Its timing parameters are the compile's stated cycle of rom8x8 (section
+12) and its search time, as the following table gives.
 
 .. list-table::
    :header-rows: 1
@@ -559,9 +562,16 @@ table gives.
      - Default
      - Behaviour
    * - T_SEARCH
-     - 4.4 ns
-     - MATCH of each matching word rises this long after CLK rises: the stated CLK high, which
-       every point of row search_time meets (3.81 ns worst)
+     - 4.171 ns
+     - MATCH of each matching word rises this long after CLK rises, while CLK is still high. This is
+       the compile's search time (search_ns of build/views/compile/rom8x8.toml): the slowest line at
+       its worst ctrl point (2.452 ns, ss, 125 C, data/wiring/rom8x8.json), the sizing's SUM-to-MID
+       delay (1.419 ns) and 0.3 ns for the latch. The array bench's worst search time is 3.831 ns
+       (section 12).
+   * - T_HIGH
+     - 4.2 ns
+     - the stated least CLK high, the first 0.1 ns step above T_SEARCH; a CLK that falls sooner
+       makes every MATCH of that search x
    * - T_LOW
      - 4.3 ns
      - a CLK low shorter than this makes every MATCH of the next search x
@@ -573,12 +583,15 @@ table gives.
      - 0.5 ns
      - MATCH clears this long after CLK falls, under the least hold of 1.36 ns (section 3)
 
-A CLK that falls before T_SEARCH also gives x, because the circuit decides on LAT falling, which
-follows CLK. tests/test_verilog.py runs the array bench's search list, with its timing, through the
-model under Icarus Verilog for rom8x8, rom3x4, rom16x8_mixed and rom16x16_dontcare and compares
-every MATCH, before the search time, after CLK falls and before the next search, with rom.py. It
-also plants a key moved inside the hold, a CLK low shorter than stated and a CLK cut short, and it
-fails when ``iverilog`` is not on PATH.
+Because T_SEARCH lies under T_HIGH, MATCH is valid before CLK falls on the stated cycle, and a flop
+on CLK falling takes it. tests/test_verilog.py runs the array bench's search list, with its timing
+and with CLK driven from a process of its own, under Icarus Verilog. It runs the generated model of
+rom8x8, rom3x4 and rom16x8_mixed on each one's kept cycle, that of rom16x16_dontcare on rom8x8's
+cycle, and the shipped verilog/carom_8x8.v. Every MATCH is compared with rom.py before the search
+time, between the search time and the CLK fall, after CLK falls and before the next search, as is
+the value that a flop on CLK falling took. The test also plants a key moved inside the hold, a CLK
+low shorter than stated and CLK highs shorter than stated, one ending before T_SEARCH and one 1 ps
+short of T_HIGH, and it fails when ``iverilog`` is not on PATH.
 
 
 11 Other shapes
@@ -690,7 +703,8 @@ the figures above were made on the sizing of a3cb5a3.
 12 The word resized for the skewed corners
 ==========================================
 
-Sections 3 to 11 give the figures of commit a3cb5a3 and its shapes. Since the sizer judges the
+Sections 3 to 11 give the figures of commit a3cb5a3 and its shapes, except the Verilog model's
+parameters in section 10, which are those of the present compile. Since the sizer judges the
 skewed corners with each cap corner (doc/sizer.rst, section 6), carom_word8 has a unit of 2.895 um
 (C_1 13.03 fF, C_R 76.59 fF) in place of 1.94 um. Its lines are heavier, and under the drive
 table's share of doc/drivers.rst, section 2, the compile gives drive 2 to BLB1, BLB2, BL3, BL4, BLB4, BL5, BLB5, BL6, BLB6, BL7, BLB7 (from

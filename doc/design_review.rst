@@ -669,3 +669,25 @@ section 5.2).
        reason and best sizing; a width served on any pass that does not settle stays unsettled
      - tests/test_settle.py (refused on every drawing, both orders; served once, unsettled); the
        sweep of doc/sizer.rst, section 6
+
+
+10 Views and datasheet conditions
+=================================
+
+The compiled views and the array datasheet were worked against a consumer's use of them. The cases
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - V1
+     - at the least CLK high, the Verilog model's MATCH rose as CLK fell, so a flop on CLK falling
+       read every match as 0
+     - low
+     - MATCH rises at the compile's search time, under the least CLK high
+     - tests/test_verilog.py (a flop on CLK falling)

@@ -33,6 +33,17 @@ class Compiled:
     cycle: search_cycle.Cycle = None   # the stated search cycle of the settled drawing, None for the estimate alone
 
     @property
+    def search_ps(self):
+        """CLK rising to MATCH valid on the stated cycle's runs; None for the estimate alone."""
+        if self.cycle is None:
+            return None
+        found = search_cycle.search_ps(self.cycle.points, float(self.sizing["predicted"]["sum_to_mid_ns"]))
+        if found >= self.cycle.high_ps:
+            raise search_cycle.CycleError(f"the search time of {found / 1000:g} ns does not lie under the least CLK high "
+                                          f"of {self.cycle.high_ps / 1000:g} ns, so MATCH would not be valid when CLK falls")
+        return found
+
+    @property
     def cells(self):
         """Every cell of the array, leaves first."""
         width = self.rom.width
@@ -211,7 +222,9 @@ def report(compiled):
         points = ", ".join(f"{process} at {temp} C" for process, temp in search_cycle.POINTS)
         lines += ["[cycle]", f"# the least CLK high and low and the KEY and MASK hold, from the ctrl bench at {points}, {search_cycle.VDD:g} V",
                   f"high_ns   = {stated.high_ps / 1000:g}", f"low_ns    = {stated.low_ps / 1000:g}",
-                  f"hold_ns   = {stated.hold_ps / 1000:g}", ""]
+                  f"hold_ns   = {stated.hold_ps / 1000:g}",
+                  "# CLK rising to MATCH at 90 %: the slowest line, the sizing's SUM to MID and the latch, at the worst point",
+                  f"search_ns = {compiled.search_ps / 1000:g}", ""]
         for point, figures in sorted(stated.points.items()):
             lines += [f"[cycle.points.\"{point}\"]"] + [f"{name:<13} = {value:.3f}" for name, value in sorted(figures.items())] + [""]
     for title, choices in (("line", chosen.lines), ("phase", chosen.phases)):
@@ -270,6 +283,10 @@ def main(argv=None):
 
     try:
         compiled = compile_rom(args.rom, args.sizing, fresh=args.fresh, kept=args.kept)
+        search_ps = compiled.search_ps
+    except search_cycle.CycleError as error:
+        print(f"isearchsizer compile: {args.rom}: refused: {error}; nothing written", file=sys.stderr)
+        return 1
     except (rom.RomError, drive.TableError) as error:
         print(f"isearchsizer compile: {error}; nothing written", file=sys.stderr)
         return 1
@@ -286,7 +303,7 @@ def main(argv=None):
         lef.write(Path(args.gds) / f"{top.name}.gds", top.name, port_kinds(top.ports), args.lef, f"{GENERATOR} from {args.rom}")
     if "verilog" in args.views:
         from isearchsizer.views import verilog
-        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}", compiled.cycle)
+        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}", compiled.cycle, search_ps)
     out = Path(args.report or f"build/views/compile/{Path(args.rom).stem}.toml")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(compiled))

@@ -67,6 +67,18 @@ def _up(value_ns):
     return int(math.ceil(round(value_ns * 1000 / STEP_PS, 6)) * STEP_PS)
 
 
+def search_ps(points, sum_to_mid_ns):
+    """CLK rising to MATCH at 90 %: the slowest line at its worst point, SUM to MID and the latch, rounded up
+    to 1 ps."""
+    if not points:
+        raise CycleError("no ctrl run to state a search time from")
+    try:
+        line = max(float(figures["t_line_ns"]) for figures in points.values())
+    except (KeyError, TypeError, ValueError) as error:
+        raise CycleError(f"a ctrl point without a line settling time ({error})") from None
+    return int(math.ceil(round((line + sum_to_mid_ns + LATCH_NS) * 1000, 6)))
+
+
 def stated(points, sum_to_mid_ns):
     """The cycle from each point's ctrl figures: CLK low for EVAL and KEN, CLK high for the slowest line and the
     detector and for the delay chain to pass PHI's rise, and the hold for KEN to shut, each at its worst point
@@ -74,7 +86,8 @@ def stated(points, sum_to_mid_ns):
     if not points:
         raise CycleError("no ctrl run to state a cycle from")
     worst = lambda name: max(figures[name] for figures in points.values())
-    high = _up(max(worst("t_line_ns") + sum_to_mid_ns + LATCH_NS, worst("t_chain_ns")))
+    # CLK high is the first step above the search time, so that MATCH is valid before CLK falls
+    high = max((search_ps(points, sum_to_mid_ns) // STEP_PS + 1) * STEP_PS, _up(worst("t_chain_ns")))
     low = _up(worst("t_low_min_ns"))
     hold = _up(worst("t_ken_shut_ns") + HOLD_GUARD_NS)
     return Cycle(high, low, hold, points)

@@ -305,3 +305,21 @@ def test_a_rom_whose_cycle_passes_the_bound_is_refused(tmp_path, capsys, monkeyp
     monkeypatch.setattr(cycle, "MAX_LOW_NS", 2.0)
     message = refused(ROOT / "tests" / "cases" / "rom8x8.rom", tmp_path, capsys)
     assert "passes the bound of 5 ns high and 2 ns low" in message
+
+
+@pytest.mark.parametrize("high_ps, fails", [(4171, True), (4172, False)], ids=["search_at_high", "search_under_high"])
+def test_a_kept_cycle_whose_search_time_reaches_clk_high_is_refused(tmp_path, capsys, monkeypatch, high_ps, fails):
+    # rom8x8's kept points and sizing give a search time of 4.171 ns
+    kept_cycle = {**json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())["cycle"], "high_ps": high_ps}
+    monkeypatch.setattr(compiler, "stated_cycle",
+                        lambda compiled, path, record=None, signoff=None: compiler.search_cycle.from_record(kept_cycle))
+    if fails:
+        assert "does not lie under the least CLK high of 4.171 ns" in refused(ROM8, tmp_path, capsys)
+    else:
+        assert compiler.compile_rom(ROM8).search_ps == 4171
+
+
+def test_a_kept_cycle_without_its_ctrl_points_is_refused(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(compiler, "stated_cycle",
+                        lambda compiled, path, record=None, signoff=None: compiler.search_cycle.Cycle(4200, 4300, 1000))
+    assert "no ctrl run to state a search time from" in refused(ROM8, tmp_path, capsys)

@@ -1,9 +1,15 @@
 # ==============================================================================
 # test_cycle.py: the stated search cycle from the ctrl runs
 # ==============================================================================
+import json
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from isearchsizer import cycle
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FIGURES = {"t_line_ns": 2.0, "t_low_min_ns": 3.0, "t_ken_shut_ns": 0.4, "t_chain_ns": 2.5}
 
@@ -31,8 +37,38 @@ def test_the_worst_point_counts_in_either_order(first):
 
 @pytest.mark.parametrize("chain, high", [(4.0, 4300), (4.55, 4600)], ids=["line_sets_it", "chain_sets_it"])
 def test_clk_high_covers_the_line_and_the_delay_chain(chain, high):
-    # the line (2.0 ns), SUM to MID (2.0 ns) and the latch (0.3 ns) give 4.3 ns
-    assert cycle.stated(points(t_chain_ns=chain), 2.0).high_ps == high
+    # the line (2.0 ns), SUM to MID (1.999 ns) and the latch (0.3 ns) give 4.299 ns
+    assert cycle.stated(points(t_chain_ns=chain), 1.999).high_ps == high
+
+
+@pytest.mark.parametrize("sum_to_mid, high", [(1.999, 4300), (2.0, 4400)], ids=["under_the_step", "on_the_step"])
+def test_clk_high_lies_above_the_search_time(sum_to_mid, high):
+    stated = cycle.stated(points(), sum_to_mid)
+    assert stated.high_ps == high and cycle.search_ps(stated.points, sum_to_mid) < stated.high_ps
+
+
+def test_search_time_of_rom8x8_by_hand():
+    kept = cycle.from_record(json.loads((ROOT / "data" / "wiring" / "rom8x8.json").read_text())["cycle"])
+    with (ROOT / "sizing" / "m8.toml").open("rb") as handle:
+        sum_to_mid = tomllib.load(handle)["predicted"]["sum_to_mid_ns"]
+    # the slowest line settles in 2.452 ns at ss, 125 C; SUM to MID takes 1.419 ns and the latch 0.3 ns
+    assert kept.points["ss 125"]["t_line_ns"] == 2.452 and sum_to_mid == 1.419
+    assert cycle.search_ps(kept.points, sum_to_mid) == 4171 < kept.high_ps == 4200
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["worst_first", "worst_last"])
+def test_search_time_takes_the_slowest_line_in_either_order(first):
+    found = points(t_line_ns=2.5)
+    if first:
+        found = dict(reversed(list(found.items())))
+    assert cycle.search_ps(found, 1.0) == 3800
+
+
+@pytest.mark.parametrize("found", [{}, {"ss -40": {"t_low_min_ns": 3.0}}, {"ss -40": {"t_line_ns": "fast"}}],
+                         ids=["no_run", "no_line", "garbled_line"])
+def test_search_time_without_a_line_time_is_refused(found):
+    with pytest.raises(cycle.CycleError):
+        cycle.search_ps(found, 1.0)
 
 
 def test_a_time_on_the_step_is_not_rounded_up():
@@ -41,11 +77,12 @@ def test_a_time_on_the_step_is_not_rounded_up():
 
 @pytest.mark.parametrize("change, fails", [({"t_low_min_ns": cycle.MAX_LOW_NS + 0.001}, True),
                                            ({"t_low_min_ns": cycle.MAX_LOW_NS}, False),
-                                           ({"t_line_ns": cycle.MAX_HIGH_NS - 1.3 + 0.001}, True),
-                                           ({"t_line_ns": cycle.MAX_HIGH_NS - 1.3}, False)],
+                                           ({"t_line_ns": cycle.MAX_HIGH_NS - 1.3}, True),
+                                           ({"t_line_ns": cycle.MAX_HIGH_NS - 1.3 - 0.001}, False)],
                          ids=["low_past", "low_at", "high_past", "high_at"])
 def test_a_cycle_past_the_bound_is_refused(change, fails):
-    # the sizing's SUM to MID of 1.0 ns and the latch's 0.3 ns add to the line's settling
+    # the sizing's SUM to MID of 1.0 ns and the latch's 0.3 ns add to the line's settling, and CLK high is the
+    # step above that search time
     found = cycle.stated(points(**change), 1.0)
     if fails:
         with pytest.raises(cycle.CycleError, match="passes the bound"):

@@ -32,7 +32,8 @@ module carom_8x8 (
     output MATCH6,
     output MATCH7
 );
-    parameter real T_SEARCH = 4.2;
+    parameter real T_SEARCH = 4.171;
+    parameter real T_HIGH   = 4.2;
     parameter real T_LOW    = 4.3;
     parameter real T_HOLD   = 1.0;
     parameter real T_CLEAR  = 0.5;
@@ -81,13 +82,13 @@ module carom_8x8 (
 
     always @(posedge CLK) begin : search
         #(T_SEARCH);
-        if (fell > rose && fell < $realtime - SLACK)
-            match = {8{1'bx}};
-        else
+        if (fell < rose)
             match = {hit(CARE7, DATA7), hit(CARE6, DATA6), hit(CARE5, DATA5), hit(CARE4, DATA4), hit(CARE3, DATA3), hit(CARE2, DATA2), hit(CARE1, DATA1), hit(CARE0, DATA0)};
     end
 
     always @(negedge CLK) begin : clear
+        if (rose > fell && $realtime - rose < T_HIGH - SLACK)
+            match = {8{1'bx}};
         fell = $realtime;
         #(T_CLEAR) match = 0;
     end

@@ -6,11 +6,14 @@ from pathlib import Path
 CLEAR_NS = 0.5    # CLK falling to MATCH cleared, under the least MATCH hold that the array bench prints
 
 
-def model(name, words, generator, cycle):
+def model(name, words, generator, cycle, search_ps):
     """A module named for the array, timed by its stated cycle: KEY and MASK taken at CLK rising, each word's
-    MATCH raised the least CLK high later when the word matches and CLK is still high, cleared CLEAR_NS after
-    CLK falls. A KEY or MASK that moves within the hold, a CLK low shorter than the stated least, or a CLK
-    that falls before the search time gives MATCH of x."""
+    MATCH raised search_ps later when the word matches and CLK is still high, cleared CLEAR_NS after CLK
+    falls. A KEY or MASK that moves within the hold, or a CLK high or low shorter than the stated least, gives
+    MATCH of x."""
+    if not 0 < search_ps < cycle.high_ps:
+        raise ValueError(f"a search time of {search_ps} ps must lie under the least CLK high of {cycle.high_ps} ps, "
+                         f"so that MATCH is valid when CLK falls")
     depth, width = len(words), len(words[0])
     top = width - 1
     keys = ", ".join(f"KEY{bit}" for bit in reversed(range(width)))
@@ -20,8 +23,9 @@ def model(name, words, generator, cycle):
              "    input  CLK,"]
     lines += [f"    input  KEY{bit}," for bit in range(width)] + [f"    input  MASK{bit}," for bit in range(width)]
     lines += [f"    output MATCH{row}" + ("," if row < depth - 1 else "") for row in range(depth)]
-    lines += [");", f"    parameter real T_SEARCH = {cycle.high_ps / 1000:.1f};", f"    parameter real T_LOW    = {cycle.low_ps / 1000:.1f};",
-              f"    parameter real T_HOLD   = {cycle.hold_ps / 1000:.1f};", f"    parameter real T_CLEAR  = {CLEAR_NS:.1f};",
+    lines += [");", f"    parameter real T_SEARCH = {search_ps / 1000:.3f};", f"    parameter real T_HIGH   = {cycle.high_ps / 1000:.1f};",
+              f"    parameter real T_LOW    = {cycle.low_ps / 1000:.1f};", f"    parameter real T_HOLD   = {cycle.hold_ps / 1000:.1f};",
+              f"    parameter real T_CLEAR  = {CLEAR_NS:.1f};",
               "    // half the time precision, so that an edge at exactly a stated time meets it",
               "    localparam real SLACK = 0.0005;", ""]
 
@@ -43,18 +47,19 @@ def model(name, words, generator, cycle):
               "    always @(key or mask)", "        if (CLK === 1'b1 && $realtime - rose < T_HOLD - SLACK) begin",
               "            key_taken  = {" + f"{width}" + "{1'bx}};", "            mask_taken = {" + f"{width}" + "{1'bx}};",
               "        end", "",
-              "    always @(posedge CLK) begin : search", "        #(T_SEARCH);",
-              "        if (fell > rose && fell < $realtime - SLACK)", f"            match = {{{depth}{{1'bx}}}};", "        else"]
+              "    always @(posedge CLK) begin : search", "        #(T_SEARCH);", "        if (fell < rose)"]
     lines.append("            match = {" + ", ".join(f"hit(CARE{row}, DATA{row})" for row in reversed(range(depth))) + "};")
     lines += ["    end", "",
-              "    always @(negedge CLK) begin : clear", "        fell = $realtime;", "        #(T_CLEAR) match = 0;", "    end", ""]
+              "    always @(negedge CLK) begin : clear",
+              "        if (rose > fell && $realtime - rose < T_HIGH - SLACK)", f"            match = {{{depth}{{1'bx}}}};",
+              "        fell = $realtime;", "        #(T_CLEAR) match = 0;", "    end", ""]
     lines += [f"    assign MATCH{row} = match[{row}];" for row in range(depth)]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
-def write(name, words, out_folder, generator, cycle):
+def write(name, words, out_folder, generator, cycle, search_ps):
     path = Path(out_folder) / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(model(name, words, generator, cycle))
+    path.write_text(model(name, words, generator, cycle, search_ps))
     return path

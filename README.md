@@ -143,13 +143,14 @@ the slowest line's driver, at ss and sf, 1.08 V, -40 C and 125 C, clocked at the
 and 10 ns low, and each is the worst of the four rounded up to 0.1 ns. CLK low must let EVAL rise
 1 ns before RST falls and let KEN stay open until the slowest column latch has taken its KEY and
 MASK; CLK high must cover the slowest line's settling, the sizing's SUM-to-MID delay and 0.3 ns for
-the latch, and the delay chain's passing of PHI's rise; the hold is KEN's fall to 10 % plus 0.5 ns. A ROM whose cycle passes the bound is refused
-with its figures, and nothing is written. The cycle goes into the report, the kept wire record
-(data/wiring/rom8x8.json), the array and ctrl benches, which run at it, and the Verilog.
+the latch, and the delay chain's passing of PHI's rise; the hold is KEN's fall to 10 % plus 0.5 ns. The first three
+make the search time (search_ns in the report), and CLK high is at least the first 0.1 ns step above it. A ROM whose
+cycle passes the bound is refused with its figures, and nothing is written. The cycle goes into the report, the kept
+wire record (data/wiring/rom8x8.json), the array and ctrl benches, which run at it, and the Verilog.
 
 It also writes the array's LEF abstract, read from its GDS (build/views/lef, committed in lef/), and
 a behavioural Verilog model (build/views/verilog, committed in verilog/): KEY and MASK taken at CLK
-rising, each matching word's MATCH raised the stated CLK high later and cleared 0.5 ns after CLK
+rising, each matching word's MATCH raised the search time later, before CLK falls, and cleared 0.5 ns after CLK
 falls, with x for a hold, a CLK low or a CLK high shorter than stated. doc/drivers.rst gives the drivers and ctrl,
 doc/array8x8.rst the floorplan, the array bench, the views and the figures.
 
