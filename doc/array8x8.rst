@@ -68,7 +68,9 @@ in the top cell, as are SUM0 to SUM7, RST, EVAL, EVALB, LAT, LATB, PHI and KEN f
    * - MATCH0 to MATCH7
      - out
      - Metal2, right edge
-     - high while word n matches, from the search time until RST rises
+     - high while word n matches, from the search time until RST rises. The search time and the
+       stated cycle hold with 5 fF on MATCH (the array bench's load); a heavier load lengthens the
+       search time.
    * - VDD
      - supply
      - Metal3 strap, right side
@@ -93,7 +95,11 @@ and the KEY and MASK hold, each the worst of four ctrl runs on the extracted car
 slowest line's driver (ss and sf, 1.08 V, -40 C and 125 C) rounded up to 0.1 ns. The least CLK
 high is the first 0.1 ns step above the search time (section 10), so that MATCH is valid when CLK
 falls. The compiler refuses a ROM whose cycle passes 5 ns high (the specification's search time) or
-10 ns low.
+10 ns low. The cycle and hold were found with 50 ps edges on CLK, KEY and MASK, measured between
+50 % points. Slow edges on CLK and KEY together fail at ss, 1.08 V, -40 C, because the column
+latches take the next key. CLK idles low. CLK high was run up to 44.2 ns (the array bench's long
+search). SUM floats while CLK is high, so a CLK high of some microseconds loses matches at ff,
+125 C.
 
 The stated cycle of rom8x8 is given in the following table (build/views/compile/rom8x8.toml, kept in
 data/wiring/rom8x8.json).
@@ -270,9 +276,10 @@ the array deck on the extracted array of 079bd19, outside CI).
 
 ``signoff run signoff/carom.toml`` on commit a3cb5a3, with the array on its stated cycle of 4.4 ns
 high and 4.3 ns low, gave no wrong output at any of its 30 points (tt, ss, ff, sf and fs at 1.08 V
-and 1.32 V and -40, 27 and 125 C), and pattern_quick (tt, 1.08 V, 27 C) gave none. The search
-times in ns are given in the following table. On the earlier cycle of 5 ns high and low, the runs
-of 1ca1b3d and 4b1eba9 gave the same counts and search times within 0.015 ns. The search times in ns are given
+and 1.32 V and -40, 27 and 125 C) (without mismatch; at sf and fs the fixed trip's margins are a
+fraction of the trip sigma, doc/word8.rst, section 5), and pattern_quick (tt, 1.08 V, 27 C) gave
+none. On the earlier cycle of 5 ns high and low, the runs of 1ca1b3d and 4b1eba9 gave the same
+counts and search times within 0.015 ns. The search times in ns are given
 in the following table.
 
 .. list-table::
@@ -567,7 +574,8 @@ VSS under USE_POWER_PINS. Its timing parameters are the compile's stated cycle o
        the compile's search time (search_ns of build/views/compile/rom8x8.toml): the slowest line at
        its worst ctrl point (2.452 ns, ss, 125 C, data/wiring/rom8x8.json), the sizing's SUM-to-MID
        delay (1.419 ns) and 0.3 ns for the latch. The array bench's worst search time is 3.831 ns
-       (section 12).
+       (section 12). The search time and the stated cycle hold with 5 fF on MATCH (the array
+       bench's load); a heavier load lengthens the search time.
    * - T_HIGH
      - 4.2 ns
      - the stated least CLK high, the first 0.1 ns step above T_SEARCH; a CLK that falls sooner
@@ -712,7 +720,7 @@ table's share of doc/drivers.rst, section 2, the compile gives drive 2 to BLB1, 
 compile of tests/cases/rom8x8.rom now states CLK high 4.2 ns, low 4.3 ns and hold 1 ns (period
 8.5 ns; the slowest line BLB0, 82.8 fF at drive 1, 0.936 ns by the table; the slowest phase RST,
 78.4 fF at drive 2). ``signoff run signoff/carom.toml`` on six cores of the working tree before
-commit 856e6ea (the same drawing) gave: pattern 0 wrong outputs at all 30 points; search time
+commit 856e6ea (the same drawing) gave: pattern 0 wrong outputs at all 30 points without mismatch; search time
 3.831 ns at worst (sf, 1.08 V, -40 C) and 1.204 ns at best; energy 0.5013 pJ a word; leakage
 1.685 nA a word; vmin 0.778 V (tt), 0.891 V (ss), 0.680 V (ff), 0.947 V (sf) and 0.722 V (fs);
 drivers 0.929 ns at worst (ss, 1.08 V, -40 C, XL); ctrl orderings 0 at 25 points; carom_word8

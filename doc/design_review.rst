@@ -691,3 +691,9 @@ are given in the following table.
      - low
      - MATCH rises at the compile's search time, under the least CLK high
      - tests/test_verilog.py (a flop on CLK falling)
+   * - V2
+     - the array datasheet gave no MATCH load, input edges, longest CLK high or mismatch caveat,
+       each of which a user can fail
+     - low
+     - doc/array8x8.rst, sections 2, 3, 6 and 10, state them
+     - documents only, no test

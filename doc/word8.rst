@@ -266,8 +266,7 @@ listed in the following table.
 The sized word passes at every skewed corner, where the hand-estimate word missed every match at
 sf. The margins there are a fraction of the trip sigma (4.6 mV at ss, 1.08 V): 2.7 mV at sf,
 1.08 V, 125 C and 3.2 mV at fs, 1.08 V, 27 C, before mismatch. This is case 2 of the second review
-(doc/design_review.rst) and stays open in signoff/pending until the autozeroed detector holds the
-skewed corners with margin.
+(doc/design_review.rst).
 
 6 Monte Carlo
 =============
