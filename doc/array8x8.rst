@@ -93,8 +93,8 @@ CLK edge.
 Every compile states its array's cycle (README, section 3): the least CLK high, the least CLK low
 and the KEY and MASK hold, each the worst of four ctrl runs on the extracted carom_ctrl and the
 slowest line's driver (ss and sf, 1.08 V, -40 C and 125 C) rounded up to 0.1 ns. The least CLK
-high is the first 0.1 ns step above the search time (section 10), so that MATCH is valid when CLK
-falls. The compiler refuses a ROM whose cycle passes 5 ns high (the specification's search time) or
+high is at least the first 0.1 ns step above the search time (section 10), so that MATCH is valid
+when CLK falls. The compiler refuses a ROM whose cycle passes 5 ns high (the specification's search time) or
 10 ns low. The cycle and hold were found with 50 ps edges on CLK, KEY and MASK, measured between
 50 % points. Slow edges on CLK and KEY together fail at ss, 1.08 V, -40 C, because the column
 latches take the next key. CLK idles low. CLK high was run up to 44.2 ns (the array bench's long
@@ -578,8 +578,8 @@ VSS under USE_POWER_PINS. Its timing parameters are the compile's stated cycle o
        bench's load); a heavier load lengthens the search time.
    * - T_HIGH
      - 4.2 ns
-     - the stated least CLK high, the first 0.1 ns step above T_SEARCH; a CLK that falls sooner
-       makes every MATCH of that search x
+     - the stated least CLK high, here the first 0.1 ns step above T_SEARCH; a CLK that falls
+       sooner makes every MATCH of that search x
    * - T_LOW
      - 4.3 ns
      - a CLK low shorter than this makes every MATCH of the next search x
