@@ -312,3 +312,16 @@ would be known within this step; it shares the machine's memory with the two-cor
 twenty minutes or so. The six-core run ended green in 1479 s with SIGNOFF PASS: spec 920 s, faults
 212 s, the tests after signoff 33 s. The two-core run ends after this step, so its time is not in
 this document yet; the eight-core time was not measured.
+
+
+12 With the Verilog model's search time
+=======================================
+
+``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of 1054b4f took 1998 s, with
+exit 0 and SIGNOFF PASS. Its stages were pytest 137 s, drc, lvs and pex 23 to 29 s, spec 1403 s,
+faults 255 s and the tests after signoff 19 s. For its first five minutes, seven scratch compiles
+ran on cores 2 to 7, and for its last ten minutes a six-core clean clone of 8f55ba4 (a document
+change later) ran beside it. That six-core run took 743 s with SIGNOFF PASS (spec 461 s, faults
+97 s). The two-core spec stage took 2258 s at ca2a833 and 1403 s here; the share of the one-thread
+change of 87137ea in that drop was not measured.
+
