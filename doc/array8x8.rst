@@ -98,8 +98,10 @@ when CLK falls. The compiler refuses a ROM whose cycle passes 5 ns high (the spe
 10 ns low. The cycle and hold were found with 50 ps edges on CLK, KEY and MASK, measured between
 50 % points. Slow edges on CLK and KEY together fail at ss, 1.08 V, -40 C, because the column
 latches take the next key. CLK idles low. CLK high was run up to 44.2 ns (the array bench's long
-search). SUM floats while CLK is high, so a CLK high of some microseconds loses matches at ff,
-125 C.
+search, pattern row of the clean-clone CI of 1054b4f, doc/ci.rst section 12). SUM floats while CLK
+is high, so a CLK high of some microseconds loses matches at ff, 125 C. The slow-edge and long-CLK
+cases were run once outside CI, on the extracted carom_8x8 with 2 ns edges and on the extracted
+carom_word8 with CLK high of 10 us, and are recorded in issue 34 of the project's tracker.
 
 The stated cycle of rom8x8 is given in the following table (build/views/compile/rom8x8.toml, kept in
 data/wiring/rom8x8.json).
@@ -573,7 +575,7 @@ VSS under USE_POWER_PINS. Its timing parameters are the compile's stated cycle o
      - MATCH of each matching word rises this long after CLK rises, while CLK is still high. This is
        the compile's search time (search_ns of build/views/compile/rom8x8.toml): the slowest line at
        its worst ctrl point (2.452 ns, ss, 125 C, data/wiring/rom8x8.json), the sizing's SUM-to-MID
-       delay (1.419 ns) and 0.3 ns for the latch. The array bench's worst search time is 3.831 ns
+       delay (1.419 ns, sizing/m8.toml) and 0.3 ns for the latch. The array bench's worst search time is 3.831 ns
        (section 12). The search time and the stated cycle hold with 5 fF on MATCH (the array
        bench's load); a heavier load lengthens the search time.
    * - T_HIGH

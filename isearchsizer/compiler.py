@@ -37,11 +37,7 @@ class Compiled:
         """CLK rising to MATCH valid on the stated cycle's runs; None for the estimate alone."""
         if self.cycle is None:
             return None
-        found = search_cycle.search_ps(self.cycle.points, float(self.sizing["predicted"]["sum_to_mid_ns"]))
-        if found >= self.cycle.high_ps:
-            raise search_cycle.CycleError(f"the search time of {found / 1000:g} ns does not lie under the least CLK high "
-                                          f"of {self.cycle.high_ps / 1000:g} ns, so MATCH would not be valid when CLK falls")
-        return found
+        return search_cycle.search_under_high(self.cycle, float(self.sizing["predicted"]["sum_to_mid_ns"]))
 
     @property
     def cells(self):
@@ -131,8 +127,11 @@ def stated_cycle(compiled, path, record=None, signoff=SIGNOFF):
     """The kept cycle where a record holds one, else the cycle of the ctrl runs on the settled drawing."""
     try:
         if record:
-            return search_cycle.from_record(record)
-        return search_cycle.measure(compiled, path, signoff, wiring_key(compiled), GENERATOR)
+            found = search_cycle.from_record(record)
+        else:
+            found = search_cycle.measure(compiled, path, signoff, wiring_key(compiled), GENERATOR)
+        search_cycle.search_under_high(found, float(compiled.sizing["predicted"]["sum_to_mid_ns"]))
+        return found
     except search_cycle.CycleError as error:
         raise rom.RomError(path, 0, f"refused: {error}") from None
 
@@ -283,10 +282,6 @@ def main(argv=None):
 
     try:
         compiled = compile_rom(args.rom, args.sizing, fresh=args.fresh, kept=args.kept)
-        search_ps = compiled.search_ps
-    except search_cycle.CycleError as error:
-        print(f"isearchsizer compile: {args.rom}: refused: {error}; nothing written", file=sys.stderr)
-        return 1
     except (rom.RomError, drive.TableError) as error:
         print(f"isearchsizer compile: {error}; nothing written", file=sys.stderr)
         return 1
@@ -303,7 +298,8 @@ def main(argv=None):
         lef.write(Path(args.gds) / f"{top.name}.gds", top.name, port_kinds(top.ports), args.lef, f"{GENERATOR} from {args.rom}")
     if "verilog" in args.views:
         from isearchsizer.views import verilog
-        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}", compiled.cycle, search_ps)
+        verilog.write(top.name, compiled.rom.words, args.verilog, f"{GENERATOR} from {args.rom}", compiled.cycle,
+                      compiled.search_ps)
     out = Path(args.report or f"build/views/compile/{Path(args.rom).stem}.toml")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(compiled))

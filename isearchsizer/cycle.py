@@ -79,6 +79,15 @@ def search_ps(points, sum_to_mid_ns):
     return int(math.ceil(round((line + sum_to_mid_ns + LATCH_NS) * 1000, 6)))
 
 
+def search_under_high(cycle, sum_to_mid_ns):
+    """The search time of a stated cycle; refused where it does not lie under the least CLK high."""
+    found = search_ps(cycle.points, sum_to_mid_ns)
+    if found >= cycle.high_ps:
+        raise CycleError(f"the search time of {found / 1000:g} ns does not lie under the least CLK high of "
+                         f"{cycle.high_ps / 1000:g} ns, so MATCH would not be valid when CLK falls")
+    return found
+
+
 def stated(points, sum_to_mid_ns):
     """The cycle from each point's ctrl figures: CLK low for EVAL and KEN, CLK high for the slowest line and the
     detector and for the delay chain to pass PHI's rise, and the hold for KEN to shut, each at its worst point

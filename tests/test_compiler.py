@@ -308,18 +308,26 @@ def test_a_rom_whose_cycle_passes_the_bound_is_refused(tmp_path, capsys, monkeyp
 
 
 @pytest.mark.parametrize("high_ps, fails", [(4171, True), (4172, False)], ids=["search_at_high", "search_under_high"])
-def test_a_kept_cycle_whose_search_time_reaches_clk_high_is_refused(tmp_path, capsys, monkeypatch, high_ps, fails):
+def test_a_kept_cycle_whose_search_time_reaches_clk_high_is_refused(tmp_path, high_ps, fails):
     # rom8x8's kept points and sizing give a search time of 4.171 ns
-    kept_cycle = {**json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())["cycle"], "high_ps": high_ps}
-    monkeypatch.setattr(compiler, "stated_cycle",
-                        lambda compiled, path, record=None, signoff=None: compiler.search_cycle.from_record(kept_cycle))
+    record = json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())
+    record["cycle"]["high_ps"] = high_ps
+    (tmp_path / "kept").mkdir()
+    (tmp_path / "kept" / "rom8x8.json").write_text(json.dumps(record))
     if fails:
-        assert "does not lie under the least CLK high of 4.171 ns" in refused(ROM8, tmp_path, capsys)
+        with pytest.raises(rom.RomError, match="does not lie under the least CLK high of 4.171 ns"):
+            compiler.compile_rom(ROM8, kept=tmp_path / "kept")
     else:
-        assert compiler.compile_rom(ROM8).search_ps == 4171
+        assert compiler.compile_rom(ROM8, kept=tmp_path / "kept").search_ps == 4171
 
 
-def test_a_kept_cycle_without_its_ctrl_points_is_refused(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(compiler, "stated_cycle",
-                        lambda compiled, path, record=None, signoff=None: compiler.search_cycle.Cycle(4200, 4300, 1000))
-    assert "no ctrl run to state a search time from" in refused(ROM8, tmp_path, capsys)
+def test_a_kept_cycle_without_its_ctrl_points_is_refused(tmp_path, capsys):
+    record = json.loads((compiler.KEPT_WIRING / "rom8x8.json").read_text())
+    del record["cycle"]["points"]
+    (tmp_path / "kept").mkdir()
+    (tmp_path / "kept" / "rom8x8.json").write_text(json.dumps(record))
+    status = compiler.main([str(ROM8), "--kept", str(tmp_path / "kept"), "--spice", str(tmp_path / "out" / "spice"),
+                            "--views", "spice", "--report", str(tmp_path / "out" / "drives.toml")])
+    message = capsys.readouterr().err
+    assert status == 1 and "no ctrl run to state a search time from" in message and "nothing written" in message
+    assert not (tmp_path / "out").exists()

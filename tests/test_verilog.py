@@ -22,7 +22,7 @@ SETTLE_PS = 100     # a sample this long before an edge that the model moves on
 def kept(record, bits):
     """The stated cycle of a kept wire record and its search time on the committed sizing of bits."""
     stated = search_cycle.from_record(json.loads(record.read_text())["cycle"])
-    return stated, search_cycle.search_ps(stated.points, float(cells.read_sizing(bits)["predicted"]["sum_to_mid_ns"]))
+    return stated, search_cycle.search_under_high(stated, float(cells.read_sizing(bits)["predicted"]["sum_to_mid_ns"]))
 
 
 CYCLES = {"rom8x8": kept(ROOT / "data" / "wiring" / "rom8x8.json", 8),
